@@ -1,0 +1,77 @@
+#-----------------------------------------------------------------------
+# Makefile  build, simulation and test of the readout channel
+#-----------------------------------------------------------------------
+PDK_ROOT  ?= /opt/pdk
+XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS     := preamp shaper disc_amp comparator bias
+NETLISTS  := $(CELLS:%=build/spice/%.spice) build/spice/ctrl.spice
+CELL_MODELS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog/primitives.v \
+             $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog/sky130_fd_sc_hd.v
+CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+CORNER    ?= tt
+TEMP      ?= 27
+VDD       ?= 1.8
+
+export TMPDIR := /tmp
+
+.PHONY: all build sim noise test unit ctrl-test writer-test signoff clean
+
+all: build
+
+#-----------------------------------------------------------------------
+# Netlists
+#-----------------------------------------------------------------------
+build: $(NETLISTS)
+
+build/spice/%.spice: xschem/%.sch
+	@mkdir -p build/spice $(HOME)/.xschem
+	@rm -f $@
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) -o build/spice \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' $<
+	tclsh scripts/check_netlist.tcl $@ $*
+
+build/ctrl/ctrl_synth.v: rtl/ctrl.sv scripts/synth_ctrl.tcl
+	@mkdir -p build/ctrl
+	yosys -q -c scripts/synth_ctrl.tcl
+
+build/spice/ctrl.spice: build/ctrl/ctrl_synth.v scripts/ctrl_spice.tcl
+	@mkdir -p build/spice
+	tclsh scripts/ctrl_spice.tcl
+
+#-----------------------------------------------------------------------
+# Simulation at one corner
+#-----------------------------------------------------------------------
+sim: build
+	tclsh scripts/sim.tcl benches/channel.sp $(CORNER) $(TEMP) $(VDD)
+
+noise: build
+	tclsh scripts/sim.tcl benches/noise.sp $(CORNER) $(TEMP) $(VDD)
+
+#-----------------------------------------------------------------------
+# Tests and sign-off
+#-----------------------------------------------------------------------
+test: build unit signoff
+
+unit: ctrl-test writer-test
+
+ctrl-test: build/ctrl/ctrl_synth.v
+	iverilog -g2012 -o build/ctrl/ctrl_tb.vvp tb/ctrl_tb.sv rtl/ctrl.sv
+	vvp -n build/ctrl/ctrl_tb.vvp
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#1 -o build/ctrl/ctrl_tb_gate.vvp \
+	  tb/ctrl_tb.sv build/ctrl/ctrl_synth.v $(CELL_MODELS)
+	vvp -n build/ctrl/ctrl_tb_gate.vvp
+
+writer-test:
+	tclsh tests/spice_writer/run.tcl
+
+signoff: build
+	@status=0; \
+	for config in $(CONFIGS); do \
+	  signoff run $$config || status=1; \
+	done; \
+	echo "Open items (signoff/pending):"; cat signoff/pending; \
+	exit $$status
+
+clean:
+	rm -rf build

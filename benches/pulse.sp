@@ -1,0 +1,52 @@
+pulse: gain and peaking time for 20 fC from the tube
+*-----------------------------------------------------------------------
+* pulse.sp  charge gain and peaking time at the shaper output
+*-----------------------------------------------------------------------
+.include ../spice/frontend.spice
+.include ../tests/cases/tube.spice
+
+.param charge = 20f
+.param start  = 40n
+
+* supply and sources
+vsupply      vdd       0         {vdd}
+vthr_p       thr_p_src 0         {0.58*vdd + 0.03}
+vthr_n       thr_n_src 0         {0.58*vdd - 0.03}
+rthr_p       thr_p_src thr_p     1k
+rthr_n       thr_n_src thr_n     1k
+rlow         code_low  0         1k
+rhigh        code_high vdd       1k
+
+* tube, dummy and charge
+xtube        anode in tube
+xdummy       in_dummy dummy
+icharge      anode 0 pwl(0 0 {start} 0 {start+1n} {charge/1n} {start+2n} 0)
+
+* front end, hysteresis 0100, trim 0
+xfe          in in_dummy thr_p thr_n code_low code_high code_low code_low
++            code_low code_low code_low code_low code_low hit vdd 0 frontend
+
+.control
+save v(xfe.sh_outp) v(xfe.sh_outn) v(xfe.pre_out) v(xfe.dum_out) v(xfe.xsh.s1p) v(xfe.xsh.t1)
+tran 0.05n 160n 0 0.2n
+
+let signal = v(xfe.sh_outp) - v(xfe.sh_outn)
+meas tran baseline find signal at=35n
+meas tran top max signal from=40n to=140n
+let slope = deriv(signal)
+meas tran peak_at when slope=0 fall=1 from=45n
+
+* stage 1 input level and its sink headroom
+meas tran pre_level find v(xfe.pre_out) at=35n
+meas tran dummy_level find v(xfe.dum_out) at=35n
+meas tran sink_vds find v(xfe.xsh.s1p) at=35n
+meas tran triode_vds find v(xfe.xsh.t1) at=35n
+
+let gain_mv_fc = (top - baseline)*1e3/20
+let peaking_ns = (peak_at - 41n)*1e9
+let pre_level_v = pre_level
+let dummy_level_v = dummy_level
+let stage1_sink_vds_mv = (sink_vds - triode_vds)*1e3
+print gain_mv_fc peaking_ns pre_level_v dummy_level_v stage1_sink_vds_mv
+.endc
+.end

@@ -1,0 +1,31 @@
+*-----------------------------------------------------------------------
+* frontend.spice  preamplifier pair, shaper and discriminator
+*-----------------------------------------------------------------------
+.subckt frontend in in_dummy thr_p thr_n hyst_3 hyst_2 hyst_1 hyst_0
++ trim_4 trim_3 trim_2 trim_1 trim_0 hit vdd vss
+
+* bias
+xbias        vb_n vb_p vb_nc vb_pc vcm vdd vss                bias
+
+* preamplifier pair
+xpre         in       pre_out  vb_n vb_p vb_nc vb_pc vcm vdd vss  preamp
+xdum         in_dummy dum_out  vb_n vb_p vb_nc vb_pc vcm vdd vss  preamp
+
+* shaper
+xsh          pre_out dum_out sh_outp sh_outn vb_p vdd vss     shaper
+
+* discriminator
+xda          sh_outp sh_outn thr_p thr_n trim_4 trim_3 trim_2 trim_1 trim_0
++            da_outp da_outn vb_n vdd vss                     disc_amp
+xcmp         da_outp da_outn hyst_3 hyst_2 hyst_1 hyst_0 hit vb_n vdd vss
++                                                             comparator
+
+* wiring between blocks, estimated
+cw_pre       pre_out  vss  20f
+cw_dum       dum_out  vss  20f
+cw_shp       sh_outp  vss  20f
+cw_shn       sh_outn  vss  20f
+cw_dap       da_outp  vss  10f
+cw_dan       da_outn  vss  10f
+cw_hit       hit      vss  10f
+.ends frontend

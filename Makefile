@@ -15,7 +15,7 @@ VDD       ?= 1.8
 
 export TMPDIR := /tmp
 
-.PHONY: all build sim noise test unit ctrl-test writer-test signoff clean
+.PHONY: all build sim noise test unit ctrl-test writer-test measure-test signoff clean
 
 all: build
 
@@ -53,7 +53,7 @@ noise: build
 #-----------------------------------------------------------------------
 test: build unit signoff
 
-unit: ctrl-test writer-test
+unit: ctrl-test writer-test measure-test
 
 ctrl-test: build/ctrl/ctrl_synth.v
 	iverilog -g2012 -o build/ctrl/ctrl_tb.vvp tb/ctrl_tb.sv rtl/ctrl.sv
@@ -64,6 +64,9 @@ ctrl-test: build/ctrl/ctrl_synth.v
 
 writer-test:
 	tclsh tests/spice_writer/run.tcl
+
+measure-test: build
+	tclsh tests/measure/run.tcl
 
 signoff: build
 	@status=0; \

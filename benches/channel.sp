@@ -52,7 +52,8 @@ let last = samples - 1
 let prior = samples - 2
 let before = high[0,$&prior]
 let after = high[1,$&last]
-let rising = after gt before
+let late = time gt 30n
+let rising = (after gt before)*late[1,$&last]
 let hits = mean(rising)*length(rising)
 
 meas tran rise_at when v(out)=v(half) rise=1 from=30n

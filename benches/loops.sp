@@ -1,10 +1,10 @@
-preamplifier loop gain, signal and dummy inputs
+loops: preamplifier and common-mode loop gains
 *-----------------------------------------------------------------------
 * loops.sp  loop gain and phase margin of the feedback amplifiers
 *-----------------------------------------------------------------------
 
-.param vdd=1.8
 .include $ROOT/tests/cases/tube.spice
+.include $ROOT/spice/frontend.spice
 
 vdd        vdd        0          {vdd}
 xbias      vb_n vb_p vb_nc vb_pc vcm vdd 0 bias
@@ -22,6 +22,23 @@ xdum       dum_in dum_out vb_n vb_p vb_nc vb_pc vcm vdd 0 preamp
 cdum       dum_out    0          0.2p
 idum       0          xdum.fb    dc 0 ac 0
 
+*-----------------------------------------------------------------------
+* whole front end for the shaper common-mode loops
+*-----------------------------------------------------------------------
+vthr_p     thr_p_src  0          {0.58*vdd + 0.03}
+vthr_n     thr_n_src  0          {0.58*vdd - 0.03}
+rthr_p     thr_p_src  thr_p      1k
+rthr_n     thr_n_src  thr_n      1k
+rlow       code_low   0          1k
+rhigh      code_high  vdd        1k
+xfe_tube   fe_anode   fe_in      tube
+xfe_board  fe_in_dummy           dummy
+xfe        fe_in fe_in_dummy thr_p thr_n code_low code_high code_low code_low
++          code_low code_low code_low code_low code_low hit vdd 0 frontend
+icm1       0          xfe.xsh.t1 dc 0 ac 0
+icm2       0          xfe.xsh.t2 dc 0 ac 0
+icm3       0          xfe.xsh.t3 dc 0 ac 0
+
 .control
 set num_threads=1
 op
@@ -29,9 +46,11 @@ op
 *-----------------------------------------------------------------------
 * preamplifier loops
 *-----------------------------------------------------------------------
-* Tian's method at the probe vloop (out to fb) of each copy: a voltage
-* run and a current run, one copy at a time, so that nothing couples in
-* through the shared bias nodes. Plots ac1 to ac4 in that order.
+* Tian's method (Tian et al., Striving for Small-Signal Stability, IEEE
+* Circuits and Devices Magazine, 2001) at the probe vloop (out to fb) of
+* each copy. One copy is driven at a time, so that nothing couples in
+* through the shared bias nodes. These must stay the deck's first four
+* AC analyses, because the results are read from plots ac1 to ac4.
 alter @v.xsig.vloop[acmag]=1
 ac dec 50 1k 10g
 alter @v.xsig.vloop[acmag]=0
@@ -52,7 +71,8 @@ let i2 = ac2.i(v.xsig.vloop)
 let v2 = ac2.v(xsig.fb)
 let loop_sig = -1/(1 - 1/(2*(i1*v2 - v1*i2) - v1 - i2))
 let loop_sig_db = db(loop_sig)
-let loop_sig_deg = 180/pi*ph(loop_sig)
+let loop_sig_deg = 180/pi*cph(loop_sig)
+let low_sig = loop_sig_deg[0]
 
 * dummy input
 let i1 = ac3.i(v.xdum.vloop)
@@ -61,8 +81,11 @@ let i2 = ac4.i(v.xdum.vloop)
 let v2 = ac4.v(xdum.fb)
 let loop_dum = -1/(1 - 1/(2*(i1*v2 - v1*i2) - v1 - i2))
 let loop_dum_db = db(loop_dum)
-let loop_dum_deg = 180/pi*ph(loop_dum)
+let loop_dum_deg = 180/pi*cph(loop_dum)
+let low_dum = loop_dum_deg[0]
 
+* The phase is unwrapped from 1 kHz, where both loops are near 0 degrees,
+* so a loop past -180 degrees at its crossing gives a negative margin.
 * A failed measure keeps its old value, so each starts from one that
 * fails the check below and no margin is printed without its crossing.
 let fu_sig = -1
@@ -74,9 +97,9 @@ meas ac ph_sig find loop_sig_deg at=fu_sig
 meas ac fu_dum when loop_dum_db=0 cross=last
 meas ac ph_dum find loop_dum_deg at=fu_dum
 
-if (fu_sig gt 0) & (fu_dum gt 0)
-  let pm_signal_deg = 180 - abs(ph_sig)
-  let pm_dummy_deg = 180 - abs(ph_dum)
+if (fu_sig gt 0) & (fu_dum gt 0) & (abs(low_sig) lt 90) & (abs(low_dum) lt 90)
+  let pm_signal_deg = 180 + ph_sig
+  let pm_dummy_deg = 180 + ph_dum
   let fu_signal_mhz = fu_sig/1e6
   let fu_dummy_mhz = fu_dum/1e6
   let preamp_pm_deg = pm_signal_deg
@@ -88,6 +111,100 @@ if (fu_sig gt 0) & (fu_dum gt 0)
   echo "fu_signal_mhz = $&fu_signal_mhz"
   echo "fu_dummy_mhz = $&fu_dummy_mhz"
   echo "preamp_pm_deg = $&preamp_pm_deg"
+end
+
+*-----------------------------------------------------------------------
+* shaper common-mode loops
+*-----------------------------------------------------------------------
+* Each stage's loop is broken at its probe between the triode pair and the
+* sinks, with the same method. These are AC analyses ac5 to ac10.
+
+* stage 1
+alter @v.xfe.xsh.vloop1[acmag]=1
+ac dec 50 1k 10g
+alter @v.xfe.xsh.vloop1[acmag]=0
+alter icm1 acmag=1
+ac dec 50 1k 10g
+alter icm1 acmag=0
+let i1 = ac5.i(v.xfe.xsh.vloop1)
+let v1 = ac5.v(xfe.xsh.t1)
+let i2 = i(v.xfe.xsh.vloop1)
+let v2 = v(xfe.xsh.t1)
+let loop_cm = -1/(1 - 1/(2*(i1*v2 - v1*i2) - v1 - i2))
+let loop_cm_db = db(loop_cm)
+let loop_cm_deg = 180/pi*cph(loop_cm)
+let fu_cm = -1
+let ph_cm = 0
+meas ac fu_cm when loop_cm_db=0 cross=last
+meas ac ph_cm find loop_cm_deg at=fu_cm
+let pm_cm = 180 + ph_cm
+let low_cm = loop_cm_deg[0]
+
+* stage 2
+alter @v.xfe.xsh.vloop2[acmag]=1
+ac dec 50 1k 10g
+alter @v.xfe.xsh.vloop2[acmag]=0
+alter icm2 acmag=1
+ac dec 50 1k 10g
+alter icm2 acmag=0
+let i1 = ac7.i(v.xfe.xsh.vloop2)
+let v1 = ac7.v(xfe.xsh.t2)
+let i2 = i(v.xfe.xsh.vloop2)
+let v2 = v(xfe.xsh.t2)
+let loop_cm = -1/(1 - 1/(2*(i1*v2 - v1*i2) - v1 - i2))
+let loop_cm_db = db(loop_cm)
+let loop_cm_deg = 180/pi*cph(loop_cm)
+let fu_cm = -1
+let ph_cm = 0
+meas ac fu_cm when loop_cm_db=0 cross=last
+meas ac ph_cm find loop_cm_deg at=fu_cm
+let pm_cm = 180 + ph_cm
+let low_cm = loop_cm_deg[0]
+
+* stage 3
+alter @v.xfe.xsh.vloop3[acmag]=1
+ac dec 50 1k 10g
+alter @v.xfe.xsh.vloop3[acmag]=0
+alter icm3 acmag=1
+ac dec 50 1k 10g
+alter icm3 acmag=0
+let i1 = ac9.i(v.xfe.xsh.vloop3)
+let v1 = ac9.v(xfe.xsh.t3)
+let i2 = i(v.xfe.xsh.vloop3)
+let v2 = v(xfe.xsh.t3)
+let loop_cm = -1/(1 - 1/(2*(i1*v2 - v1*i2) - v1 - i2))
+let loop_cm_db = db(loop_cm)
+let loop_cm_deg = 180/pi*cph(loop_cm)
+let fu_cm = -1
+let ph_cm = 0
+meas ac fu_cm when loop_cm_db=0 cross=last
+meas ac ph_cm find loop_cm_deg at=fu_cm
+let pm_cm = 180 + ph_cm
+let low_cm = loop_cm_deg[0]
+
+* Worst of the three, printed only when every crossing was found and
+* every loop starts as negative feedback.
+if (ac6.fu_cm gt 0) & (ac8.fu_cm gt 0) & (ac10.fu_cm gt 0) & (abs(ac6.low_cm) lt 90) & (abs(ac8.low_cm) lt 90) & (abs(ac10.low_cm) lt 90)
+  let pm_stage1_deg = ac6.pm_cm
+  let pm_stage2_deg = ac8.pm_cm
+  let pm_stage3_deg = ac10.pm_cm
+  let cm_pm_deg = pm_stage1_deg
+  if (pm_stage2_deg lt cm_pm_deg)
+    let cm_pm_deg = pm_stage2_deg
+  end
+  if (pm_stage3_deg lt cm_pm_deg)
+    let cm_pm_deg = pm_stage3_deg
+  end
+  let fu_stage1_mhz = ac6.fu_cm/1e6
+  let fu_stage2_mhz = ac8.fu_cm/1e6
+  let fu_stage3_mhz = ac10.fu_cm/1e6
+  echo "pm_stage1_deg = $&pm_stage1_deg"
+  echo "pm_stage2_deg = $&pm_stage2_deg"
+  echo "pm_stage3_deg = $&pm_stage3_deg"
+  echo "fu_stage1_mhz = $&fu_stage1_mhz"
+  echo "fu_stage2_mhz = $&fu_stage2_mhz"
+  echo "fu_stage3_mhz = $&fu_stage3_mhz"
+  echo "cm_pm_deg = $&cm_pm_deg"
 end
 .endc
 

@@ -30,7 +30,8 @@ xfe          in in_dummy thr_p thr_n code_low code_high code_low code_low
 +            code_low code_low code_low code_low code_low hit vdd 0 frontend
 
 .control
-save v(xfe.sh_outp) v(xfe.sh_outn)
+* The transient runs first with every node kept, because a save list
+* ahead of the noise analysis leaves it nothing to store.
 tran 0.05n 160n 0 0.2n
 let signal = v(xfe.sh_outp) - v(xfe.sh_outn)
 meas tran baseline find signal at=35n
@@ -38,9 +39,8 @@ meas tran top max signal from=40n to=140n
 let volts_per_electron = (top - baseline)/20e-15*1.602177e-19
 
 noise v(xfe.sh_outp,xfe.sh_outn) icharge dec 20 1k 2g
-setplot noise2
-let enc_e = onoise_total/volts_per_electron
-let noise_uv = onoise_total*1e6
+let noise_uv = noise2.onoise_total*1e6
+let enc_e = noise2.onoise_total/tran1.volts_per_electron
 print noise_uv enc_e
 .endc
 .end

@@ -3,7 +3,6 @@ Discriminator offset at the shaper output
 * offset.sp : disc_amp and comparator trip points on a slow ramp
 * ============================================================================
 
-.param vdd=1.8
 
 * ----------------------------------------------------------------------------
 * Supply, bias and common mode
@@ -50,9 +49,10 @@ let t_fall = -1
 meas tran t_rise when v(out)=$&half rise=1
 meas tran t_fall when v(out)=$&half fall=1
 
-* A failed measure keeps -1, so no figure is printed from it.
-if t_rise > 1u
-  if t_fall > t_rise
+* A failed measure keeps -1, and a rise or fall outside its own half of
+* the ramp is a bounce, so neither case prints a figure.
+if t_rise > 1u & t_rise < 9u
+  if t_fall > 9u
     meas tran v_rise find v(ramp) at=$&t_rise
     meas tran v_fall find v(ramp) at=$&t_fall
     let offset_mv = 500 * (v_rise + v_fall)

@@ -40,9 +40,10 @@ let analog = -v(vdd)*i(vsupply)
 let logic = -v(vddd)*i(vlogic)
 meas tran analog_avg avg analog from=100n to=300n
 meas tran logic_avg avg logic from=100n to=300n
+meas tran supply_end find v(vdd) at=300n
 let analog_mw = analog_avg*1e3
 let logic_mw = logic_avg*1e3
-let power_mw = analog_mw + logic_mw
+let power_mw = analog_mw + logic_mw + 0*supply_end
 print analog_mw logic_mw power_mw
 .endc
 .end

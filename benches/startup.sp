@@ -3,7 +3,6 @@ bias start-up after a supply ramp
 * startup.sp  bias start-up after a supply ramp
 *-----------------------------------------------------------------------
 
-.param vdd=1.8
 
 *-----------------------------------------------------------------------
 * ramped copy
@@ -20,6 +19,12 @@ vrp        rdp        0          0
 xrp        rdp rvb_p vdd_ramp vdd_ramp sky130_fd_pr__pfet_01v8 L=0.5 W=10 nf=1 ad=2.9 as=2.9 pd=20.58
 + ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0
 
+* gate loads of the channel's current sources, as MOS capacitors
+xrgn       0 rvb_n 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=400 nf=80 ad=58 as=58 pd=446 ps=446
++ nrd=0.0007 nrs=0.0007 sa=0 sb=0 sd=0
+xrgp       vdd_ramp rvb_p vdd_ramp vdd_ramp sky130_fd_pr__pfet_01v8 L=0.5 W=600 nf=60 ad=87 as=87
++ pd=620 ps=620 nrd=0.0005 nrs=0.0005 sa=0 sb=0 sd=0
+
 *-----------------------------------------------------------------------
 * live copy, reference for the final currents
 *-----------------------------------------------------------------------
@@ -32,6 +37,11 @@ xln        ldn lvb_n 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=5 nf=1 ad=1.45 as=1.45 
 vlp        ldp        0          0
 xlp        ldp lvb_p vdd_live vdd_live sky130_fd_pr__pfet_01v8 L=0.5 W=10 nf=1 ad=2.9 as=2.9 pd=20.58
 + ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0
+
+xlgn       0 lvb_n 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=400 nf=80 ad=58 as=58 pd=446 ps=446
++ nrd=0.0007 nrs=0.0007 sa=0 sb=0 sd=0
+xlgp       vdd_live lvb_p vdd_live vdd_live sky130_fd_pr__pfet_01v8 L=0.5 W=600 nf=60 ad=87 as=87
++ pd=620 ps=620 nrd=0.0005 nrs=0.0005 sa=0 sb=0 sd=0
 
 * The nodesets hold the live copy out of the zero-current state, so its
 * operating point is the live one even without a start-up circuit.
@@ -54,7 +64,7 @@ let unit_n_live_ua = unit_n_live*1e6
 let unit_p_live_ua = unit_p_live*1e6
 print ref_live_ua unit_n_live_ua unit_p_live_ua
 
-* the design current is 31 to 52 uA over the corners
+* the design current is 31 to 54 uA over the corners
 let live_ok = (ref_live_ua gt 20) & (ref_live_ua lt 80) & (unit_n_live_ua gt 20) & (unit_n_live_ua lt 80) & (unit_p_live_ua gt 20) & (unit_p_live_ua lt 80)
 
 *-----------------------------------------------------------------------

@@ -58,7 +58,14 @@ set handle [open $wrapper w]
 puts $handle [join [concat $header $body] \n]
 close $handle
 
+# Model checks are off because some kit bins fail them at -40 C, and the
+# behaviour is set to match the kit's own start-up file.
+set handle [open $folder/.spiceinit w]
+puts $handle "set ng_nomodcheck\nset ngbehavior=hsa\nset num_threads=1"
+close $handle
+
 # run and report
+cd $folder
 if {[catch {exec ngspice -b $wrapper 2>@1} output]} {
   puts stderr $output
   puts stderr "sim.tcl: ngspice failed on $wrapper"
@@ -71,7 +78,10 @@ if {[regexp -line -nocase {^\s*error\b.*$} $output problem]} {
   puts stderr "sim.tcl: $problem (log in $folder/$name.log)"
   exit 1
 }
-set figures [regexp -all -line -inline {^[a-z_][a-z0-9_]* = \S+$} $output]
+set figures {}
+foreach {line figure_name value} [regexp -all -line -inline {^(?:[a-z]+[0-9]+\.)?([a-z_][a-z0-9_]*) = (\S+)$} $output] {
+  lappend figures "$figure_name = $value"
+}
 if {[llength $figures] == 0} {
   puts stderr "sim.tcl: no figures printed (log in $folder/$name.log)"
   exit 1

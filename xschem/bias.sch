@@ -109,12 +109,12 @@ C {sky130_fd_pr/res_high_po.sym} 1220 250 0 0 {name=R2 W=1 L=24 model=res_high_p
 C {lab_pin.sym} 1220 220 0 0 {name=l48 lab=nsrc}
 C {lab_pin.sym} 1220 280 0 0 {name=l49 lab=vss}
 C {lab_pin.sym} 1200 250 0 0 {name=l50 lab=vss}
-T {about 0.35 V at 50 uA, cascode margin} 1270 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1620 -450 0 0 {name=R3 W=1 L=24 model=res_high_po spiceprefix=X mult=1}
+T {about 0.35 V at 50 uA, nfet cascode margin} 1270 230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1620 -450 0 0 {name=R3 W=1 L=36 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1620 -480 0 0 {name=l51 lab=vdd}
 C {lab_pin.sym} 1620 -420 0 0 {name=l52 lab=psrc}
 C {lab_pin.sym} 1600 -450 0 0 {name=l53 lab=vss}
-T {matches R2} 1670 -470 0 0 0.2 0.2 {}
+T {0.5 V at 50 uA, pfet cascode margin as large as vss allows} 1670 -470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 -300 0 0 {name=M10 L=0.5 W=10 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -137,7 +137,7 @@ C {sky130_fd_pr/res_high_po.sym} 2000 -300 0 0 {name=R4 W=0.35 L=58 model=res_hi
 C {lab_pin.sym} 2000 -330 0 0 {name=l62 lab=vdd}
 C {lab_pin.sym} 2000 -270 0 0 {name=l63 lab=vcm}
 C {lab_pin.sym} 1980 -300 0 0 {name=l64 lab=vss}
-T {2 x 165k, about 5 uA} 2050 -320 0 0 0.2 0.2 {}
+T {2 x 54 kOhm, 17 uA at tt} 2050 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2000 0 0 0 {name=R5 W=0.35 L=58 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2000 -30 0 0 {name=l65 lab=vcm}
 C {lab_pin.sym} 2000 30 0 0 {name=l66 lab=vss}
@@ -194,37 +194,38 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 600 0 0 {name=C6 model=cap_mim_m3_1 W=40 
 C {lab_pin.sym} 2000 570 0 0 {name=l90 lab=vcm}
 C {lab_pin.sym} 2000 630 0 0 {name=l91 lab=vss}
 T {about 3.3 pF} 2050 580 0 0 0.2 0.2 {}
-C {capa.sym} 0 900 0 0 {name=C10 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 0 900 0 0 {name=C10 m=1 value=10f}
 C {lab_pin.sym} 0 870 0 0 {name=l92 lab=pref}
 C {lab_pin.sym} 0 930 0 0 {name=l93 lab=vss}
 T {wire} 50 880 0 0 0.2 0.2 {}
-C {capa.sym} 200 900 0 0 {name=C11 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 200 900 0 0 {name=C11 m=1 value=5f}
 C {lab_pin.sym} 200 870 0 0 {name=l94 lab=src}
 C {lab_pin.sym} 200 930 0 0 {name=l95 lab=vss}
-C {capa.sym} 400 900 0 0 {name=C12 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 400 900 0 0 {name=C12 m=1 value=5f}
 C {lab_pin.sym} 400 870 0 0 {name=l96 lab=nsrc}
 C {lab_pin.sym} 400 930 0 0 {name=l97 lab=vss}
-C {capa.sym} 600 900 0 0 {name=C13 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 600 900 0 0 {name=C13 m=1 value=5f}
 C {lab_pin.sym} 600 870 0 0 {name=l98 lab=psrc}
 C {lab_pin.sym} 600 930 0 0 {name=l99 lab=vss}
-C {capa.sym} 800 900 0 0 {name=C14 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 800 900 0 0 {name=C14 m=1 value=5f}
 C {lab_pin.sym} 800 870 0 0 {name=l100 lab=kick}
 C {lab_pin.sym} 800 930 0 0 {name=l101 lab=vss}
-C {capa.sym} 1000 900 0 0 {name=C15 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 1000 900 0 0 {name=C15 m=1 value=20f}
 C {lab_pin.sym} 1000 870 0 0 {name=l102 lab=vb_n}
 C {lab_pin.sym} 1000 930 0 0 {name=l103 lab=vss}
-C {capa.sym} 1200 900 0 0 {name=C16 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 1200 900 0 0 {name=C16 m=1 value=20f}
 C {lab_pin.sym} 1200 870 0 0 {name=l104 lab=vb_p}
 C {lab_pin.sym} 1200 930 0 0 {name=l105 lab=vss}
-C {capa.sym} 1400 900 0 0 {name=C17 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 1400 900 0 0 {name=C17 m=1 value=20f}
 C {lab_pin.sym} 1400 870 0 0 {name=l106 lab=vb_nc}
 C {lab_pin.sym} 1400 930 0 0 {name=l107 lab=vss}
-C {capa.sym} 1600 900 0 0 {name=C18 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 1600 900 0 0 {name=C18 m=1 value=20f}
 C {lab_pin.sym} 1600 870 0 0 {name=l108 lab=vb_pc}
 C {lab_pin.sym} 1600 930 0 0 {name=l109 lab=vss}
-C {capa.sym} 1800 900 0 0 {name=C19 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 1800 900 0 0 {name=C19 m=1 value=20f}
 C {lab_pin.sym} 1800 870 0 0 {name=l110 lab=vcm}
 C {lab_pin.sym} 1800 930 0 0 {name=l111 lab=vss}
+T {bias.sch  constant-gm reference and bias distribution} -800 -700 0 0 0.3 0.3 {}
 C {opin.sym} -400 0 0 0 {name=p1 lab=vb_n}
 C {opin.sym} -400 40 0 0 {name=p2 lab=vb_p}
 C {opin.sym} -400 80 0 0 {name=p3 lab=vb_nc}

@@ -94,28 +94,29 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 0 0 0 {name=C3 model=cap_mim_m3_1 W=70 L=
 C {lab_pin.sym} 2800 -30 0 0 {name=l43 lab=vb_ncf}
 C {lab_pin.sym} 2800 30 0 0 {name=l44 lab=vss}
 T {about 10 pF} 2850 -20 0 0 0.2 0.2 {}
-C {capa.sym} 0 700 0 0 {name=C10 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 0 700 0 0 {name=C10 m=1 value=20f}
 C {lab_pin.sym} 0 670 0 0 {name=l45 lab=out}
 C {lab_pin.sym} 0 730 0 0 {name=l46 lab=vss}
 T {wire} 50 680 0 0 0.2 0.2 {}
-C {capa.sym} 200 700 0 0 {name=C11 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 200 700 0 0 {name=C11 m=1 value=10f}
 C {lab_pin.sym} 200 670 0 0 {name=l47 lab=casc}
 C {lab_pin.sym} 200 730 0 0 {name=l48 lab=vss}
-C {capa.sym} 400 700 0 0 {name=C12 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 400 700 0 0 {name=C12 m=1 value=20f}
 C {lab_pin.sym} 400 670 0 0 {name=l49 lab=in}
 C {lab_pin.sym} 400 730 0 0 {name=l50 lab=vss}
-C {capa.sym} 600 700 0 0 {name=C13 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 600 700 0 0 {name=C13 m=1 value=10f}
 C {lab_pin.sym} 600 670 0 0 {name=l51 lab=fb}
 C {lab_pin.sym} 600 730 0 0 {name=l52 lab=vss}
-C {capa.sym} 800 700 0 0 {name=C14 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 800 700 0 0 {name=C14 m=1 value=10f}
 C {lab_pin.sym} 800 670 0 0 {name=l53 lab=vb_pf}
 C {lab_pin.sym} 800 730 0 0 {name=l54 lab=vss}
-C {capa.sym} 1000 700 0 0 {name=C15 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 1000 700 0 0 {name=C15 m=1 value=10f}
 C {lab_pin.sym} 1000 670 0 0 {name=l55 lab=vb_ncf}
 C {lab_pin.sym} 1000 730 0 0 {name=l56 lab=vss}
-C {capa.sym} 1200 700 0 0 {name=C16 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 1200 700 0 0 {name=C16 m=1 value=5f}
 C {lab_pin.sym} 1200 670 0 0 {name=l57 lab=lift}
 C {lab_pin.sym} 1200 730 0 0 {name=l58 lab=vss}
+T {preamp.sch  shunt-feedback transimpedance preamplifier} -400 -700 0 0 0.3 0.3 {}
 C {ipin.sym} -400 0 0 0 {name=p1 lab=in}
 C {opin.sym} -400 40 0 0 {name=p2 lab=out}
 C {ipin.sym} -400 80 0 0 {name=p3 lab=vb_n}

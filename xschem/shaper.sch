@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M4_1 L=1 W=80 nf=4 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M4_1 L=1.0 W=80.0 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -14,7 +14,7 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vb_sp}
 C {lab_pin.sym} 20 -30 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
 T {top source, L=1 keeps its output resistance well above Rz/2} 40 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 0 0 0 {name=M4A_1 L=1 W=80 nf=4 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 420 0 0 0 {name=M4A_1 L=1.0 W=80.0 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -61,353 +61,363 @@ C {lab_pin.sym} 2120 -30 0 1 {name=l21 lab=s1n}
 C {lab_pin.sym} 2080 0 0 0 {name=l22 lab=vb_sh}
 C {lab_pin.sym} 2120 30 0 1 {name=l23 lab=t1}
 C {lab_pin.sym} 2120 0 0 1 {name=l24 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 260 0 0 {name=M1_1 L=0.5 W=30.0 nf=4 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 0 260 0 0 {name=M1_1 L=0.25 W=48.0 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 230 0 1 {name=l25 lab=t1}
+C {lab_pin.sym} 20 230 0 1 {name=l25 lab=tri1}
 C {lab_pin.sym} -20 260 0 0 {name=l26 lab=o1p}
 C {lab_pin.sym} 20 290 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 20 260 0 1 {name=l28 lab=vss}
-T {triode pair at about 50 mV VDS, senses the output common mode, gate area adds to the pole} 40 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 260 0 0 {name=M1A_1 L=0.5 W=30.0 nf=4 mult=1
+T {triode pair at 20 to 40 mV VDS senses the output common mode, short L keeps its gate load small} 40 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 260 0 0 {name=M1A_1 L=0.25 W=48.0 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 440 230 0 1 {name=l29 lab=t1}
+C {lab_pin.sym} 440 230 0 1 {name=l29 lab=tri1}
 C {lab_pin.sym} 400 260 0 0 {name=l30 lab=o1n}
 C {lab_pin.sym} 440 290 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 440 260 0 1 {name=l32 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 840 260 0 0 {name=RZA_1 W=1 L=75.76 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 840 230 0 1 {name=l33 lab=o1p}
-C {lab_pin.sym} 840 290 0 1 {name=l34 lab=z1}
-C {lab_pin.sym} 820 260 0 0 {name=l35 lab=vss}
-T {drain resistor half, against gate and junction capacitance it sets the stage pole} 880 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1260 260 0 0 {name=RZB_1 W=1 L=75.76 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1260 230 0 1 {name=l36 lab=z1}
-C {lab_pin.sym} 1260 290 0 1 {name=l37 lab=o1n}
-C {lab_pin.sym} 1240 260 0 0 {name=l38 lab=vss}
-C {capa.sym} 1680 260 0 0 {name=CWP_1 m=1 value=15f}
-C {lab_pin.sym} 1680 230 0 1 {name=l39 lab=o1p}
-C {lab_pin.sym} 1680 290 0 1 {name=l40 lab=vss}
-T {wire estimate} 1720 300 0 0 0.2 0.2 {}
-C {capa.sym} 2100 260 0 0 {name=CWN_1 m=1 value=15f}
-C {lab_pin.sym} 2100 230 0 1 {name=l41 lab=o1n}
+C {vsource.sym} 840 260 0 0 {name=VLOOP1 value=0}
+C {lab_pin.sym} 840 230 0 1 {name=l33 lab=tri1}
+C {lab_pin.sym} 840 290 0 1 {name=l34 lab=t1}
+T {loop-break probe of the common-mode loop, 0 V, for the loops bench} 880 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1260 260 0 0 {name=RZA_1 W=1 L=75.76 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1260 230 0 1 {name=l35 lab=o1p}
+C {lab_pin.sym} 1260 290 0 1 {name=l36 lab=z1}
+C {lab_pin.sym} 1240 260 0 0 {name=l37 lab=vss}
+T {drain resistor half, against gate and junction capacitance it sets the stage pole} 1300 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1680 260 0 0 {name=RZB_1 W=1 L=75.76 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1680 230 0 1 {name=l38 lab=z1}
+C {lab_pin.sym} 1680 290 0 1 {name=l39 lab=o1n}
+C {lab_pin.sym} 1660 260 0 0 {name=l40 lab=vss}
+C {capa.sym} 2100 260 0 0 {name=CWP_1 m=1 value=15f}
+C {lab_pin.sym} 2100 230 0 1 {name=l41 lab=o1p}
 C {lab_pin.sym} 2100 290 0 1 {name=l42 lab=vss}
-C {capa.sym} 0 520 0 0 {name=CWSP_1 m=1 value=8f}
-C {lab_pin.sym} 0 490 0 1 {name=l43 lab=s1p}
+T {wire estimate} 2140 300 0 0 0.2 0.2 {}
+C {capa.sym} 0 520 0 0 {name=CWN_1 m=1 value=15f}
+C {lab_pin.sym} 0 490 0 1 {name=l43 lab=o1n}
 C {lab_pin.sym} 0 550 0 1 {name=l44 lab=vss}
-C {capa.sym} 420 520 0 0 {name=CWSN_1 m=1 value=8f}
-C {lab_pin.sym} 420 490 0 1 {name=l45 lab=s1n}
+C {capa.sym} 420 520 0 0 {name=CWSP_1 m=1 value=8f}
+C {lab_pin.sym} 420 490 0 1 {name=l45 lab=s1p}
 C {lab_pin.sym} 420 550 0 1 {name=l46 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 840 520 0 0 {name=M4_2 L=1 W=80 nf=4 mult=1
+C {capa.sym} 840 520 0 0 {name=CWSN_1 m=1 value=8f}
+C {lab_pin.sym} 840 490 0 1 {name=l47 lab=s1n}
+C {lab_pin.sym} 840 550 0 1 {name=l48 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 520 0 0 {name=M4_2 L=1.0 W=80.0 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 860 550 0 1 {name=l47 lab=o2n}
-C {lab_pin.sym} 820 520 0 0 {name=l48 lab=vb_sp}
-C {lab_pin.sym} 860 490 0 1 {name=l49 lab=vdd}
-C {lab_pin.sym} 860 520 0 1 {name=l50 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 520 0 0 {name=M4A_2 L=1 W=80 nf=4 mult=1
+C {lab_pin.sym} 1280 550 0 1 {name=l49 lab=o2n}
+C {lab_pin.sym} 1240 520 0 0 {name=l50 lab=vb_sp}
+C {lab_pin.sym} 1280 490 0 1 {name=l51 lab=vdd}
+C {lab_pin.sym} 1280 520 0 1 {name=l52 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1680 520 0 0 {name=M4A_2 L=1.0 W=80.0 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1280 550 0 1 {name=l51 lab=o2p}
-C {lab_pin.sym} 1240 520 0 0 {name=l52 lab=vb_sp}
-C {lab_pin.sym} 1280 490 0 1 {name=l53 lab=vdd}
-C {lab_pin.sym} 1280 520 0 1 {name=l54 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1680 520 0 0 {name=M3_2 L=0.5 W=160.0 nf=16 mult=1
+C {lab_pin.sym} 1700 550 0 1 {name=l53 lab=o2p}
+C {lab_pin.sym} 1660 520 0 0 {name=l54 lab=vb_sp}
+C {lab_pin.sym} 1700 490 0 1 {name=l55 lab=vdd}
+C {lab_pin.sym} 1700 520 0 1 {name=l56 lab=vdd}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 520 0 0 {name=M3_2 L=0.5 W=160.0 nf=16 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1700 490 0 1 {name=l55 lab=o2n}
-C {lab_pin.sym} 1660 520 0 0 {name=l56 lab=o1p}
-C {lab_pin.sym} 1700 550 0 1 {name=l57 lab=s2p}
-C {lab_pin.sym} 1700 520 0 1 {name=l58 lab=vss}
-T {lvt pair, W=160 for gm well above 2/Rs} 1720 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 520 0 0 {name=M3A_2 L=0.5 W=160.0 nf=16 mult=1
+C {lab_pin.sym} 2120 490 0 1 {name=l57 lab=o2n}
+C {lab_pin.sym} 2080 520 0 0 {name=l58 lab=o1p}
+C {lab_pin.sym} 2120 550 0 1 {name=l59 lab=s2p}
+C {lab_pin.sym} 2120 520 0 1 {name=l60 lab=vss}
+T {lvt pair, W=160 for gm well above 2/Rs} 2140 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 780 0 0 {name=M3A_2 L=0.5 W=160.0 nf=16 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2120 490 0 1 {name=l59 lab=o2p}
-C {lab_pin.sym} 2080 520 0 0 {name=l60 lab=o1n}
-C {lab_pin.sym} 2120 550 0 1 {name=l61 lab=s2n}
-C {lab_pin.sym} 2120 520 0 1 {name=l62 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 780 0 0 {name=M2_2 L=2.0 W=240.0 nf=24 mult=1
+C {lab_pin.sym} 20 750 0 1 {name=l61 lab=o2p}
+C {lab_pin.sym} -20 780 0 0 {name=l62 lab=o1n}
+C {lab_pin.sym} 20 810 0 1 {name=l63 lab=s2n}
+C {lab_pin.sym} 20 780 0 1 {name=l64 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 420 780 0 0 {name=M2_2 L=2.0 W=240.0 nf=24 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 750 0 1 {name=l63 lab=s2p}
-C {lab_pin.sym} -20 780 0 0 {name=l64 lab=vb_sh}
-C {lab_pin.sym} 20 810 0 1 {name=l65 lab=t2}
-C {lab_pin.sym} 20 780 0 1 {name=l66 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 420 780 0 0 {name=M2A_2 L=2.0 W=240.0 nf=24 mult=1
+C {lab_pin.sym} 440 750 0 1 {name=l65 lab=s2p}
+C {lab_pin.sym} 400 780 0 0 {name=l66 lab=vb_sh}
+C {lab_pin.sym} 440 810 0 1 {name=l67 lab=t2}
+C {lab_pin.sym} 440 780 0 1 {name=l68 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 840 780 0 0 {name=M2A_2 L=2.0 W=240.0 nf=24 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 440 750 0 1 {name=l67 lab=s2n}
-C {lab_pin.sym} 400 780 0 0 {name=l68 lab=vb_sh}
-C {lab_pin.sym} 440 810 0 1 {name=l69 lab=t2}
-C {lab_pin.sym} 440 780 0 1 {name=l70 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 840 780 0 0 {name=M1_2 L=0.5 W=30.0 nf=4 mult=1
+C {lab_pin.sym} 860 750 0 1 {name=l69 lab=s2n}
+C {lab_pin.sym} 820 780 0 0 {name=l70 lab=vb_sh}
+C {lab_pin.sym} 860 810 0 1 {name=l71 lab=t2}
+C {lab_pin.sym} 860 780 0 1 {name=l72 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 780 0 0 {name=M1_2 L=0.25 W=48.0 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 860 750 0 1 {name=l71 lab=t2}
-C {lab_pin.sym} 820 780 0 0 {name=l72 lab=o2p}
-C {lab_pin.sym} 860 810 0 1 {name=l73 lab=vss}
-C {lab_pin.sym} 860 780 0 1 {name=l74 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 780 0 0 {name=M1A_2 L=0.5 W=30.0 nf=4 mult=1
+C {lab_pin.sym} 1280 750 0 1 {name=l73 lab=tri2}
+C {lab_pin.sym} 1240 780 0 0 {name=l74 lab=o2p}
+C {lab_pin.sym} 1280 810 0 1 {name=l75 lab=vss}
+C {lab_pin.sym} 1280 780 0 1 {name=l76 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 780 0 0 {name=M1A_2 L=0.25 W=48.0 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1280 750 0 1 {name=l75 lab=t2}
-C {lab_pin.sym} 1240 780 0 0 {name=l76 lab=o2n}
-C {lab_pin.sym} 1280 810 0 1 {name=l77 lab=vss}
-C {lab_pin.sym} 1280 780 0 1 {name=l78 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1680 780 0 0 {name=RZA_2 W=1 L=75.76 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1680 750 0 1 {name=l79 lab=o2p}
-C {lab_pin.sym} 1680 810 0 1 {name=l80 lab=z2}
-C {lab_pin.sym} 1660 780 0 0 {name=l81 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2100 780 0 0 {name=RZB_2 W=1 L=75.76 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2100 750 0 1 {name=l82 lab=z2}
-C {lab_pin.sym} 2100 810 0 1 {name=l83 lab=o2n}
-C {lab_pin.sym} 2080 780 0 0 {name=l84 lab=vss}
-C {capa.sym} 0 1040 0 0 {name=CWP_2 m=1 value=15f}
-C {lab_pin.sym} 0 1010 0 1 {name=l85 lab=o2p}
-C {lab_pin.sym} 0 1070 0 1 {name=l86 lab=vss}
-C {capa.sym} 420 1040 0 0 {name=CWN_2 m=1 value=15f}
-C {lab_pin.sym} 420 1010 0 1 {name=l87 lab=o2n}
-C {lab_pin.sym} 420 1070 0 1 {name=l88 lab=vss}
-C {capa.sym} 840 1040 0 0 {name=CWSP_2 m=1 value=8f}
-C {lab_pin.sym} 840 1010 0 1 {name=l89 lab=s2p}
+C {lab_pin.sym} 1700 750 0 1 {name=l77 lab=tri2}
+C {lab_pin.sym} 1660 780 0 0 {name=l78 lab=o2n}
+C {lab_pin.sym} 1700 810 0 1 {name=l79 lab=vss}
+C {lab_pin.sym} 1700 780 0 1 {name=l80 lab=vss}
+C {vsource.sym} 2100 780 0 0 {name=VLOOP2 value=0}
+C {lab_pin.sym} 2100 750 0 1 {name=l81 lab=tri2}
+C {lab_pin.sym} 2100 810 0 1 {name=l82 lab=t2}
+C {sky130_fd_pr/res_high_po.sym} 0 1040 0 0 {name=RZA_2 W=1 L=75.76 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 1010 0 1 {name=l83 lab=o2p}
+C {lab_pin.sym} 0 1070 0 1 {name=l84 lab=z2}
+C {lab_pin.sym} -20 1040 0 0 {name=l85 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 420 1040 0 0 {name=RZB_2 W=1 L=75.76 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 420 1010 0 1 {name=l86 lab=z2}
+C {lab_pin.sym} 420 1070 0 1 {name=l87 lab=o2n}
+C {lab_pin.sym} 400 1040 0 0 {name=l88 lab=vss}
+C {capa.sym} 840 1040 0 0 {name=CWP_2 m=1 value=15f}
+C {lab_pin.sym} 840 1010 0 1 {name=l89 lab=o2p}
 C {lab_pin.sym} 840 1070 0 1 {name=l90 lab=vss}
-C {capa.sym} 1260 1040 0 0 {name=CWSN_2 m=1 value=8f}
-C {lab_pin.sym} 1260 1010 0 1 {name=l91 lab=s2n}
+C {capa.sym} 1260 1040 0 0 {name=CWN_2 m=1 value=15f}
+C {lab_pin.sym} 1260 1010 0 1 {name=l91 lab=o2n}
 C {lab_pin.sym} 1260 1070 0 1 {name=l92 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 1040 0 0 {name=M4_3 L=1 W=80 nf=4 mult=1
+C {capa.sym} 1680 1040 0 0 {name=CWSP_2 m=1 value=8f}
+C {lab_pin.sym} 1680 1010 0 1 {name=l93 lab=s2p}
+C {lab_pin.sym} 1680 1070 0 1 {name=l94 lab=vss}
+C {capa.sym} 2100 1040 0 0 {name=CWSN_2 m=1 value=8f}
+C {lab_pin.sym} 2100 1010 0 1 {name=l95 lab=s2n}
+C {lab_pin.sym} 2100 1070 0 1 {name=l96 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1300 0 0 {name=M4_3 L=1.0 W=80.0 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1700 1070 0 1 {name=l93 lab=outn}
-C {lab_pin.sym} 1660 1040 0 0 {name=l94 lab=vb_sp}
-C {lab_pin.sym} 1700 1010 0 1 {name=l95 lab=vdd}
-C {lab_pin.sym} 1700 1040 0 1 {name=l96 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 1040 0 0 {name=M4A_3 L=1 W=80 nf=4 mult=1
+C {lab_pin.sym} 20 1330 0 1 {name=l97 lab=outn}
+C {lab_pin.sym} -20 1300 0 0 {name=l98 lab=vb_sp}
+C {lab_pin.sym} 20 1270 0 1 {name=l99 lab=vdd}
+C {lab_pin.sym} 20 1300 0 1 {name=l100 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 420 1300 0 0 {name=M4A_3 L=1.0 W=80.0 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2120 1070 0 1 {name=l97 lab=outp}
-C {lab_pin.sym} 2080 1040 0 0 {name=l98 lab=vb_sp}
-C {lab_pin.sym} 2120 1010 0 1 {name=l99 lab=vdd}
-C {lab_pin.sym} 2120 1040 0 1 {name=l100 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1300 0 0 {name=M3_3 L=0.5 W=160.0 nf=16 mult=1
+C {lab_pin.sym} 440 1330 0 1 {name=l101 lab=outp}
+C {lab_pin.sym} 400 1300 0 0 {name=l102 lab=vb_sp}
+C {lab_pin.sym} 440 1270 0 1 {name=l103 lab=vdd}
+C {lab_pin.sym} 440 1300 0 1 {name=l104 lab=vdd}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 1300 0 0 {name=M3_3 L=0.5 W=160.0 nf=16 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 1270 0 1 {name=l101 lab=outn}
-C {lab_pin.sym} -20 1300 0 0 {name=l102 lab=o2p}
-C {lab_pin.sym} 20 1330 0 1 {name=l103 lab=s3p}
-C {lab_pin.sym} 20 1300 0 1 {name=l104 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 1300 0 0 {name=M3A_3 L=0.5 W=160.0 nf=16 mult=1
+C {lab_pin.sym} 860 1270 0 1 {name=l105 lab=outn}
+C {lab_pin.sym} 820 1300 0 0 {name=l106 lab=o2p}
+C {lab_pin.sym} 860 1330 0 1 {name=l107 lab=s3p}
+C {lab_pin.sym} 860 1300 0 1 {name=l108 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1260 1300 0 0 {name=M3A_3 L=0.5 W=160.0 nf=16 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 440 1270 0 1 {name=l105 lab=outp}
-C {lab_pin.sym} 400 1300 0 0 {name=l106 lab=o2n}
-C {lab_pin.sym} 440 1330 0 1 {name=l107 lab=s3n}
-C {lab_pin.sym} 440 1300 0 1 {name=l108 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 840 1300 0 0 {name=M2_3 L=2.0 W=240.0 nf=24 mult=1
+C {lab_pin.sym} 1280 1270 0 1 {name=l109 lab=outp}
+C {lab_pin.sym} 1240 1300 0 0 {name=l110 lab=o2n}
+C {lab_pin.sym} 1280 1330 0 1 {name=l111 lab=s3n}
+C {lab_pin.sym} 1280 1300 0 1 {name=l112 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 1300 0 0 {name=M2_3 L=2.0 W=240.0 nf=24 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 860 1270 0 1 {name=l109 lab=s3p}
-C {lab_pin.sym} 820 1300 0 0 {name=l110 lab=vb_sh}
-C {lab_pin.sym} 860 1330 0 1 {name=l111 lab=t3}
-C {lab_pin.sym} 860 1300 0 1 {name=l112 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 1300 0 0 {name=M2A_3 L=2.0 W=240.0 nf=24 mult=1
+C {lab_pin.sym} 1700 1270 0 1 {name=l113 lab=s3p}
+C {lab_pin.sym} 1660 1300 0 0 {name=l114 lab=vb_sh}
+C {lab_pin.sym} 1700 1330 0 1 {name=l115 lab=t3}
+C {lab_pin.sym} 1700 1300 0 1 {name=l116 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 1300 0 0 {name=M2A_3 L=2.0 W=240.0 nf=24 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1280 1270 0 1 {name=l113 lab=s3n}
-C {lab_pin.sym} 1240 1300 0 0 {name=l114 lab=vb_sh}
-C {lab_pin.sym} 1280 1330 0 1 {name=l115 lab=t3}
-C {lab_pin.sym} 1280 1300 0 1 {name=l116 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 1300 0 0 {name=M1_3 L=0.5 W=30.0 nf=4 mult=1
+C {lab_pin.sym} 2120 1270 0 1 {name=l117 lab=s3n}
+C {lab_pin.sym} 2080 1300 0 0 {name=l118 lab=vb_sh}
+C {lab_pin.sym} 2120 1330 0 1 {name=l119 lab=t3}
+C {lab_pin.sym} 2120 1300 0 1 {name=l120 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1560 0 0 {name=M1_3 L=0.25 W=48.0 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1700 1270 0 1 {name=l117 lab=t3}
-C {lab_pin.sym} 1660 1300 0 0 {name=l118 lab=outp}
-C {lab_pin.sym} 1700 1330 0 1 {name=l119 lab=vss}
-C {lab_pin.sym} 1700 1300 0 1 {name=l120 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 1300 0 0 {name=M1A_3 L=0.5 W=30.0 nf=4 mult=1
+C {lab_pin.sym} 20 1530 0 1 {name=l121 lab=tri3}
+C {lab_pin.sym} -20 1560 0 0 {name=l122 lab=outp}
+C {lab_pin.sym} 20 1590 0 1 {name=l123 lab=vss}
+C {lab_pin.sym} 20 1560 0 1 {name=l124 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 420 1560 0 0 {name=M1A_3 L=0.25 W=48.0 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2120 1270 0 1 {name=l121 lab=t3}
-C {lab_pin.sym} 2080 1300 0 0 {name=l122 lab=outn}
-C {lab_pin.sym} 2120 1330 0 1 {name=l123 lab=vss}
-C {lab_pin.sym} 2120 1300 0 1 {name=l124 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 0 1560 0 0 {name=RZA_3 W=1 L=75.76 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 1530 0 1 {name=l125 lab=outp}
-C {lab_pin.sym} 0 1590 0 1 {name=l126 lab=z3}
-C {lab_pin.sym} -20 1560 0 0 {name=l127 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 420 1560 0 0 {name=RZB_3 W=1 L=75.76 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 420 1530 0 1 {name=l128 lab=z3}
-C {lab_pin.sym} 420 1590 0 1 {name=l129 lab=outn}
-C {lab_pin.sym} 400 1560 0 0 {name=l130 lab=vss}
-C {capa.sym} 840 1560 0 0 {name=CWP_3 m=1 value=15f}
-C {lab_pin.sym} 840 1530 0 1 {name=l131 lab=outp}
-C {lab_pin.sym} 840 1590 0 1 {name=l132 lab=vss}
-C {capa.sym} 1260 1560 0 0 {name=CWN_3 m=1 value=15f}
-C {lab_pin.sym} 1260 1530 0 1 {name=l133 lab=outn}
-C {lab_pin.sym} 1260 1590 0 1 {name=l134 lab=vss}
-C {capa.sym} 1680 1560 0 0 {name=CWSP_3 m=1 value=8f}
-C {lab_pin.sym} 1680 1530 0 1 {name=l135 lab=s3p}
-C {lab_pin.sym} 1680 1590 0 1 {name=l136 lab=vss}
-C {capa.sym} 2100 1560 0 0 {name=CWSN_3 m=1 value=8f}
-C {lab_pin.sym} 2100 1530 0 1 {name=l137 lab=s3n}
+C {lab_pin.sym} 440 1530 0 1 {name=l125 lab=tri3}
+C {lab_pin.sym} 400 1560 0 0 {name=l126 lab=outn}
+C {lab_pin.sym} 440 1590 0 1 {name=l127 lab=vss}
+C {lab_pin.sym} 440 1560 0 1 {name=l128 lab=vss}
+C {vsource.sym} 840 1560 0 0 {name=VLOOP3 value=0}
+C {lab_pin.sym} 840 1530 0 1 {name=l129 lab=tri3}
+C {lab_pin.sym} 840 1590 0 1 {name=l130 lab=t3}
+C {sky130_fd_pr/res_high_po.sym} 1260 1560 0 0 {name=RZA_3 W=1 L=75.76 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1260 1530 0 1 {name=l131 lab=outp}
+C {lab_pin.sym} 1260 1590 0 1 {name=l132 lab=z3}
+C {lab_pin.sym} 1240 1560 0 0 {name=l133 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1680 1560 0 0 {name=RZB_3 W=1 L=75.76 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1680 1530 0 1 {name=l134 lab=z3}
+C {lab_pin.sym} 1680 1590 0 1 {name=l135 lab=outn}
+C {lab_pin.sym} 1660 1560 0 0 {name=l136 lab=vss}
+C {capa.sym} 2100 1560 0 0 {name=CWP_3 m=1 value=15f}
+C {lab_pin.sym} 2100 1530 0 1 {name=l137 lab=outp}
 C {lab_pin.sym} 2100 1590 0 1 {name=l138 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 0 1820 0 0 {name=RS1A W=1 L=6.53 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 1790 0 1 {name=l139 lab=s1p}
-C {lab_pin.sym} 0 1850 0 1 {name=l140 lab=y1}
-C {lab_pin.sym} -20 1820 0 0 {name=l141 lab=vss}
-T {source resistor half, stage 1 gain about 3.7} 40 1860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 420 1820 0 0 {name=RS1B W=1 L=6.53 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 420 1790 0 1 {name=l142 lab=y1}
-C {lab_pin.sym} 420 1850 0 1 {name=l143 lab=s1n}
-C {lab_pin.sym} 400 1820 0 0 {name=l144 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 840 1820 0 0 {name=RS2A W=1 L=12.06 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 840 1790 0 1 {name=l145 lab=s2p}
-C {lab_pin.sym} 840 1850 0 1 {name=l146 lab=y2a}
-C {lab_pin.sym} 820 1820 0 0 {name=l147 lab=vss}
-T {source R-C, 39 ns differentiator for the bipolar shape} 880 1860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 1820 0 0 {name=CS2 model=cap_mim_m3_1 W=47.28 L=47.28 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1260 1790 0 1 {name=l148 lab=y2a}
-C {lab_pin.sym} 1260 1850 0 1 {name=l149 lab=y2b}
-T {4.5 pF, matched halves in layout} 1300 1860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1680 1820 0 0 {name=RS2B W=1 L=12.06 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1680 1790 0 1 {name=l150 lab=y2b}
-C {lab_pin.sym} 1680 1850 0 1 {name=l151 lab=s2n}
-C {lab_pin.sym} 1660 1820 0 0 {name=l152 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2100 1820 0 0 {name=RS3A W=1 L=75.76 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2100 1790 0 1 {name=l153 lab=s3p}
-C {lab_pin.sym} 2100 1850 0 1 {name=l154 lab=y3}
-C {lab_pin.sym} 2080 1820 0 0 {name=l155 lab=vss}
-T {DC path, keeps the stage 3 DC gain at 1} 2140 1860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 2080 0 0 {name=RS3B W=1 L=75.76 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 2050 0 1 {name=l156 lab=y3}
-C {lab_pin.sym} 0 2110 0 1 {name=l157 lab=s3n}
-C {lab_pin.sym} -20 2080 0 0 {name=l158 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 420 2080 0 0 {name=R3A W=1 L=17.29 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 420 2050 0 1 {name=l159 lab=s3p}
-C {lab_pin.sym} 420 2110 0 1 {name=l160 lab=y3a}
-C {lab_pin.sym} 400 2080 0 0 {name=l161 lab=vss}
-T {mid-band leg, 19 ns} 460 2120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 840 2080 0 0 {name=CS3 model=cap_mim_m3_1 W=28.13 L=28.13 MF=1 spiceprefix=X}
-C {lab_pin.sym} 840 2050 0 1 {name=l162 lab=y3a}
-C {lab_pin.sym} 840 2110 0 1 {name=l163 lab=y3b}
-T {1.6 pF} 880 2120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1260 2080 0 0 {name=R3B W=1 L=17.29 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1260 2050 0 1 {name=l164 lab=y3b}
-C {lab_pin.sym} 1260 2110 0 1 {name=l165 lab=s3n}
-C {lab_pin.sym} 1240 2080 0 0 {name=l166 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 2080 0 0 {name=M4R L=1 W=20 nf=1 mult=1
+C {capa.sym} 0 1820 0 0 {name=CWN_3 m=1 value=15f}
+C {lab_pin.sym} 0 1790 0 1 {name=l139 lab=outn}
+C {lab_pin.sym} 0 1850 0 1 {name=l140 lab=vss}
+C {capa.sym} 420 1820 0 0 {name=CWSP_3 m=1 value=8f}
+C {lab_pin.sym} 420 1790 0 1 {name=l141 lab=s3p}
+C {lab_pin.sym} 420 1850 0 1 {name=l142 lab=vss}
+C {capa.sym} 840 1820 0 0 {name=CWSN_3 m=1 value=8f}
+C {lab_pin.sym} 840 1790 0 1 {name=l143 lab=s3n}
+C {lab_pin.sym} 840 1850 0 1 {name=l144 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1260 1820 0 0 {name=RS1A W=1 L=5.91 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1260 1790 0 1 {name=l145 lab=s1p}
+C {lab_pin.sym} 1260 1850 0 1 {name=l146 lab=y1}
+C {lab_pin.sym} 1240 1820 0 0 {name=l147 lab=vss}
+T {source resistor half, sets the stage-1 gain} 1300 1860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1680 1820 0 0 {name=RS1B W=1 L=5.91 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1680 1790 0 1 {name=l148 lab=y1}
+C {lab_pin.sym} 1680 1850 0 1 {name=l149 lab=s1n}
+C {lab_pin.sym} 1660 1820 0 0 {name=l150 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2100 1820 0 0 {name=RS2A W=1 L=11.76 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2100 1790 0 1 {name=l151 lab=s2p}
+C {lab_pin.sym} 2100 1850 0 1 {name=l152 lab=y2a}
+C {lab_pin.sym} 2080 1820 0 0 {name=l153 lab=vss}
+T {source R-C, 33 ns differentiator for the bipolar shape} 2140 1860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2080 0 0 {name=CS2 model=cap_mim_m3_1 W=44.01 L=44.01 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 2050 0 1 {name=l154 lab=y2a}
+C {lab_pin.sym} 0 2110 0 1 {name=l155 lab=y2b}
+T {3.9 pF} 40 2120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 420 2080 0 0 {name=RS2B W=1 L=11.76 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 420 2050 0 1 {name=l156 lab=y2b}
+C {lab_pin.sym} 420 2110 0 1 {name=l157 lab=s2n}
+C {lab_pin.sym} 400 2080 0 0 {name=l158 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 840 2080 0 0 {name=RS3A W=1 L=75.76 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 840 2050 0 1 {name=l159 lab=s3p}
+C {lab_pin.sym} 840 2110 0 1 {name=l160 lab=y3}
+C {lab_pin.sym} 820 2080 0 0 {name=l161 lab=vss}
+T {DC path, keeps the stage 3 DC gain at 1} 880 2120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1260 2080 0 0 {name=RS3B W=1 L=75.76 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1260 2050 0 1 {name=l162 lab=y3}
+C {lab_pin.sym} 1260 2110 0 1 {name=l163 lab=s3n}
+C {lab_pin.sym} 1240 2080 0 0 {name=l164 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1680 2080 0 0 {name=R3A W=1 L=16.53 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1680 2050 0 1 {name=l165 lab=s3p}
+C {lab_pin.sym} 1680 2110 0 1 {name=l166 lab=y3a}
+C {lab_pin.sym} 1660 2080 0 0 {name=l167 lab=vss}
+T {mid-band leg, 18 ns} 1720 2120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 2080 0 0 {name=CS3 model=cap_mim_m3_1 W=27.69 L=27.69 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2100 2050 0 1 {name=l168 lab=y3a}
+C {lab_pin.sym} 2100 2110 0 1 {name=l169 lab=y3b}
+T {1.55 pF} 2140 2120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 2340 0 0 {name=R3B W=1 L=16.53 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 2310 0 1 {name=l170 lab=y3b}
+C {lab_pin.sym} 0 2370 0 1 {name=l171 lab=s3n}
+C {lab_pin.sym} -20 2340 0 0 {name=l172 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 420 2340 0 0 {name=M4R L=1.0 W=20.0 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1700 2110 0 1 {name=l167 lab=vb_sp}
-C {lab_pin.sym} 1660 2080 0 0 {name=l168 lab=vb_sp}
-C {lab_pin.sym} 1700 2050 0 1 {name=l169 lab=vdd}
-C {lab_pin.sym} 1700 2080 0 1 {name=l170 lab=vdd}
-T {replica top, a quarter of M4, sets vb_sp} 1720 2120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 2080 0 0 {name=M3R L=0.5 W=40.0 nf=4 mult=1
+C {lab_pin.sym} 440 2370 0 1 {name=l173 lab=vb_sp}
+C {lab_pin.sym} 400 2340 0 0 {name=l174 lab=vb_sp}
+C {lab_pin.sym} 440 2310 0 1 {name=l175 lab=vdd}
+C {lab_pin.sym} 440 2340 0 1 {name=l176 lab=vdd}
+T {replica top, a quarter of M4, sets vb_sp} 460 2380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 2340 0 0 {name=M3R L=0.5 W=40.0 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2120 2050 0 1 {name=l171 lab=vb_sp}
-C {lab_pin.sym} 2080 2080 0 0 {name=l172 lab=vref}
-C {lab_pin.sym} 2120 2110 0 1 {name=l173 lab=sr}
-C {lab_pin.sym} 2120 2080 0 1 {name=l174 lab=vss}
-T {replica pair device, a quarter of M3 of stages 2 and 3} 2140 2120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2340 0 0 {name=M2R L=2.0 W=60.0 nf=6 mult=1
+C {lab_pin.sym} 860 2310 0 1 {name=l177 lab=vb_sp}
+C {lab_pin.sym} 820 2340 0 0 {name=l178 lab=vref}
+C {lab_pin.sym} 860 2370 0 1 {name=l179 lab=sr}
+C {lab_pin.sym} 860 2340 0 1 {name=l180 lab=vss}
+T {replica pair device, a quarter of M3 of stages 2 and 3} 880 2380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 2340 0 0 {name=M2R L=2.0 W=60.0 nf=6 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 2310 0 1 {name=l175 lab=sr}
-C {lab_pin.sym} -20 2340 0 0 {name=l176 lab=vb_sh}
-C {lab_pin.sym} 20 2370 0 1 {name=l177 lab=tr}
-C {lab_pin.sym} 20 2340 0 1 {name=l178 lab=vss}
-T {replica sink, a quarter of M2} 40 2380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 2340 0 0 {name=M1R L=0.5 W=7.5 nf=1 mult=1
+C {lab_pin.sym} 1280 2310 0 1 {name=l181 lab=sr}
+C {lab_pin.sym} 1240 2340 0 0 {name=l182 lab=vb_sh}
+C {lab_pin.sym} 1280 2370 0 1 {name=l183 lab=tr}
+C {lab_pin.sym} 1280 2340 0 1 {name=l184 lab=vss}
+T {replica sink, a quarter of M2} 1300 2380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 2340 0 0 {name=M1R L=0.25 W=12.0 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 440 2310 0 1 {name=l179 lab=tr}
-C {lab_pin.sym} 400 2340 0 0 {name=l180 lab=vref}
-C {lab_pin.sym} 440 2370 0 1 {name=l181 lab=vss}
-C {lab_pin.sym} 440 2340 0 1 {name=l182 lab=vss}
-T {replica triode, gate at the wanted output level} 460 2380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 2340 0 0 {name=MBP L=0.5 W=10 nf=1 mult=1
+C {lab_pin.sym} 1700 2310 0 1 {name=l185 lab=tr}
+C {lab_pin.sym} 1660 2340 0 0 {name=l186 lab=vref}
+C {lab_pin.sym} 1700 2370 0 1 {name=l187 lab=vss}
+C {lab_pin.sym} 1700 2340 0 1 {name=l188 lab=vss}
+T {replica triode, gate at the wanted output level} 1720 2380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 2340 0 0 {name=MBP L=0.5 W=10 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 860 2370 0 1 {name=l183 lab=vb_sh}
-C {lab_pin.sym} 820 2340 0 0 {name=l184 lab=vb_p}
-C {lab_pin.sym} 860 2310 0 1 {name=l185 lab=vdd}
-C {lab_pin.sym} 860 2340 0 1 {name=l186 lab=vdd}
-T {one vb_p unit, 50 uA} 880 2380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 2340 0 0 {name=MBN L=2.0 W=20.0 nf=2 mult=1
+C {lab_pin.sym} 2120 2370 0 1 {name=l189 lab=vb_sh}
+C {lab_pin.sym} 2080 2340 0 0 {name=l190 lab=vb_p}
+C {lab_pin.sym} 2120 2310 0 1 {name=l191 lab=vdd}
+C {lab_pin.sym} 2120 2340 0 1 {name=l192 lab=vdd}
+T {one vb_p unit, 50 uA} 2140 2380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2600 0 0 {name=MBN L=2.0 W=20.0 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1280 2310 0 1 {name=l187 lab=vb_sh}
-C {lab_pin.sym} 1240 2340 0 0 {name=l188 lab=vb_sh}
-C {lab_pin.sym} 1280 2370 0 1 {name=l189 lab=vss}
-C {lab_pin.sym} 1280 2340 0 1 {name=l190 lab=vss}
-T {sink reference, 2.5 uA/um keeps the sinks out of triode at ss_cold} 1300 2380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1680 2340 0 0 {name=RT W=1 L=128.06 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1680 2310 0 1 {name=l191 lab=vdd}
-C {lab_pin.sym} 1680 2370 0 1 {name=l192 lab=vref}
-C {lab_pin.sym} 1660 2340 0 0 {name=l193 lab=vss}
-T {divider to 0.58 vdd} 1720 2380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2100 2340 0 0 {name=RB W=1 L=177.29 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2100 2310 0 1 {name=l194 lab=vref}
-C {lab_pin.sym} 2100 2370 0 1 {name=l195 lab=vss}
-C {lab_pin.sym} 2080 2340 0 0 {name=l196 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2600 0 0 {name=CREF model=cap_mim_m3_1 W=44.57 L=44.57 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 2570 0 1 {name=l197 lab=vref}
-C {lab_pin.sym} 0 2630 0 1 {name=l198 lab=vss}
-T {common-mode reference decoupling} 40 2640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 420 2600 0 0 {name=CSP model=cap_mim_m3_1 W=31.47 L=31.47 MF=1 spiceprefix=X}
-C {lab_pin.sym} 420 2570 0 1 {name=l199 lab=vb_sp}
-C {lab_pin.sym} 420 2630 0 1 {name=l200 lab=vdd}
-T {top gate decoupling} 460 2640 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 2570 0 1 {name=l193 lab=vb_sh}
+C {lab_pin.sym} -20 2600 0 0 {name=l194 lab=vb_sh}
+C {lab_pin.sym} 20 2630 0 1 {name=l195 lab=vss}
+C {lab_pin.sym} 20 2600 0 1 {name=l196 lab=vss}
+T {sink reference, 2.5 uA/um keeps the sinks out of triode at ss_cold} 40 2640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 420 2600 0 0 {name=RT W=1 L=128.06 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 420 2570 0 1 {name=l197 lab=vdd}
+C {lab_pin.sym} 420 2630 0 1 {name=l198 lab=vref}
+C {lab_pin.sym} 400 2600 0 0 {name=l199 lab=vss}
+T {divider to 0.58 vdd, the output level of every stage} 460 2640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 840 2600 0 0 {name=RB W=1 L=177.29 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 840 2570 0 1 {name=l200 lab=vref}
+C {lab_pin.sym} 840 2630 0 1 {name=l201 lab=vss}
+C {lab_pin.sym} 820 2600 0 0 {name=l202 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 2600 0 0 {name=CREF model=cap_mim_m3_1 W=44.57 L=44.57 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1260 2570 0 1 {name=l203 lab=vref}
+C {lab_pin.sym} 1260 2630 0 1 {name=l204 lab=vss}
+T {common-mode reference decoupling} 1300 2640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 2600 0 0 {name=CSP model=cap_mim_m3_1 W=31.47 L=31.47 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1680 2570 0 1 {name=l205 lab=vb_sp}
+C {lab_pin.sym} 1680 2630 0 1 {name=l206 lab=vdd}
+T {top gate decoupling} 1720 2640 0 0 0.2 0.2 {}
 C {ipin.sym} -300 0 0 0 {name=p1 lab=inp}
 C {ipin.sym} -300 40 0 0 {name=p2 lab=inn}
 C {opin.sym} -300 80 0 0 {name=p3 lab=outp}

@@ -1,0 +1,126 @@
+.. ---------------------------------------------------------------------
+.. design_review.rst  review findings and the runs that cover them
+.. ---------------------------------------------------------------------
+
+===============
+Design review
+===============
+
+1. Findings on the architecture
+===============================
+
+The architecture was reviewed before design work by cases worked through
+it at the worst corner. The findings, their fixes and the runs that cover
+them are listed in the table below. A row of ``signoff/pending`` is named
+where the covering run is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - MIM-set stage poles move 0.74 to 1.33 over the corners, so peaking
+       leaves 12 to 20 ns at ff_cold and ss_hot.
+     - serious
+     - Stage poles set by drain resistors against gate and junction
+       capacitance. MIM only for the bipolar R-C and decoupling.
+     - peaking row at every corner (schematic until the shaper is drawn,
+       ``shaper_layout`` in pending)
+   * - R2
+     - Time slew budgeted at typical only reaches 5.2 to 6 ns at ss_hot.
+     - serious
+     - Slew budgeted at ss_hot, gain aimed at 8.5 mV/fC, 0.8 mA each for
+       disc_amp and comparator.
+     - slew row at every corner
+   * - R3
+     - Shaper gain of 40 sized for a single-pole pulse gives 10.3 to
+       13 mV/fC with the real pole set.
+     - serious
+     - Mid-band shaper gain about 30, tube charge split budgeted.
+     - gain and peaking rows
+   * - R4
+     - Preamplifier output at its V_GS (0.56 to 0.71 V) is below the
+       stage-1 input range.
+     - serious
+     - About 30 uA through the feedback resistor lifts the output to vcm.
+       Stage 1 uses a native pair.
+     - pulse bench figures ``pre_level_v`` and ``stage1_sink_vds_mv`` at
+       every corner
+   * - R5
+     - Dummy preamplifier with 2 pF keeps its whole loop gain and has
+       25 to 30 degrees of margin.
+     - serious
+     - About 0.25 pF across the feedback resistor in both copies.
+     - preamp_stability row, each preamplifier with its own source
+   * - R6
+     - One-edge sampling of the capture gives 13 + 3n periods plus the
+       path delay for hits just before an edge.
+     - serious
+     - Synchronisers on both clock edges, clear 24 + 6n half periods after
+       the first edge that sees the capture.
+     - directed Icarus test of ctrl (hit phase swept over a period at
+       every setting), function row on transistors
+   * - R7
+     - One capture flop cannot serve both lead mode and time over
+       threshold.
+     - serious
+     - D tied to enable, a second flop on the falling edge of hit closes
+       the time-over-threshold window.
+     - double-pulse cases of the directed Icarus test in modes 00 and 01
+   * - R8
+     - Model fitted at one corner misses the 5% agreement at the others.
+     - moderate
+     - The model is fitted at each corner from that corner's block runs.
+     - ``channel:spec:model_agreement`` in pending
+
+2. Cases from the second review
+===============================
+
+A second reading of the plan raised four cases. They are listed in the
+table below with their outcome.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Synchronisers still hold the old hit at re-arming, so the counter
+       restarts with no hit or never starts after a quick second hit.
+     - serious
+     - The clear is a short self-timed pulse that resets the capture and
+       all four synchroniser flops, and ends once all of them read low.
+     - directed Icarus test, second hits from 0 to 15 periods after
+       re-arming with every width checked, on RTL and gate level
+   * - 2
+     - In mode 01 a pulse spanning re-arming sets the window flop while
+       the capture is clear, so the next hit is lost.
+     - serious
+     - The window flop is held clear whenever the capture is low.
+     - directed Icarus test, a pulse spanning re-arming followed by a
+       hit whose width is checked
+   * - 3
+     - A reference stuck at zero current passes a start-up row whose
+       final value is taken from the same transient.
+     - serious
+     - The final currents come from an operating point in the live state,
+       checked against the design current, and the bench gives no figure
+       if the ramp does not reach them.
+     - startup row at every corner
+   * - 4
+     - Once the shaper is drawn, rows other than gain and peaking would
+       simulate it with no wire capacitance.
+     - moderate
+     - The extracted shaper is to replace the schematic in every row that
+       contains it, and ENC and broken loops are to keep the estimated
+       wire capacitors in a wrapper outside the LVS netlist.
+     - ``shaper_layout`` in pending (not built yet)

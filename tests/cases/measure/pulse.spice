@@ -1,0 +1,37 @@
+*-----------------------------------------------------------------------
+* pulse.spice  front end stub with a CR-RC shaper pulse
+*-----------------------------------------------------------------------
+* The pulse peaks stub_peaking after the charge centroid at 41 ns, at
+* stub_gain per fC of the deck's charge.
+
+.param stub_gain    = 8m
+.param stub_peaking = 15n
+.param stub_origin  = 41n
+
+.subckt shaper inp inn outp outn vb_p vdd vss
+vsink        s1p      vss      0.573
+vtriode      t1       vss      0.05
+rp           outp     vss      1meg
+rn           outn     vss      1meg
+.ends shaper
+
+.subckt frontend in in_dummy thr_p thr_n hyst_3 hyst_2 hyst_1 hyst_0
++ trim_4 trim_3 trim_2 trim_1 trim_0 hit vdd vss
+
+* input and output loads
+rin          in       vss      1meg
+rdummy       in_dummy vss      1meg
+rhit         hit      vss      1meg
+
+* preamplifier levels
+vpre         pre_out  vss      0.89
+vdum         dum_out  vss      0.87
+
+* shaper, 12 mV output offset
+xsh          pre_out dum_out nc_p nc_n vss vdd vss shaper
+bshape       shape    vss      v = {stub_gain*charge/1f} * u(time - stub_origin)
++                              * (time - stub_origin)/stub_peaking
++                              * exp(1 - (time - stub_origin)/stub_peaking)
+bplus        sh_outp  vss      v = 0.906 + 0.5*v(shape)
+bminus       sh_outn  vss      v = 0.894 - 0.5*v(shape)
+.ends frontend

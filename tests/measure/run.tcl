@@ -1,0 +1,754 @@
+#!/usr/bin/env tclsh
+#-----------------------------------------------------------------------
+# run.tcl  tests of the bench decks' measurement code
+#-----------------------------------------------------------------------
+set root    [file normalize [file join [file dirname [info script]] .. ..]]
+set stubs   [file join $root tests cases measure]
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] \
+                       measure_test.[pid]]
+set jobs    2
+set limit_s 60
+
+# Plot names and printed formats depend on these, so they are the
+# sign-off tool's own .spiceinit lines.
+set init {
+  set ngbehavior=hsa
+  set numdgt=10
+  set norefvalue
+  set ng_nomodcheck
+  set num_threads=1
+}
+
+# includes replaced by the stub
+set levels {frontend.spice channel.spice}
+
+# A case runs DECK with STUB and extra .param lines, then applies its
+# checks, one a line:
+#   near NAME VALUE TOLERANCE  printed by a clean run, within TOLERANCE
+#                              (absolute, or relative with %); VALUE may
+#                              name another figure
+#   less NAME OTHER            both printed, NAME below OTHER
+#   atmost NAME VALUE          absent, or at most VALUE
+#   absent NAME                not printed, or the run voided by an error
+set cases {}
+
+proc case {name deck stub parameters checks} {
+  lappend ::cases [dict create name $name deck $deck stub $stub \
+                     parameters $parameters checks $checks]
+}
+
+#-----------------------------------------------------------------------
+# pulse.sp
+#-----------------------------------------------------------------------
+case pulse_known pulse.sp pulse.spice {} {
+  near gain_mv_fc          8.0    2%
+  near peaking_ns          15.0   2%
+  near pre_level_v         0.89   0.5%
+  near dummy_level_v       0.87   0.5%
+  near stage1_sink_vds_mv  523    2%
+}
+
+case pulse_slow pulse.sp pulse.spice {stub_gain=5m stub_peaking=19n} {
+  near gain_mv_fc          5.0    2%
+  near peaking_ns          19.0   2%
+}
+
+case pulse_negative pulse.sp pulse.spice {stub_gain=-8m} {
+  atmost gain_mv_fc        0
+}
+
+case pulse_no_peak pulse.sp pulse.spice {stub_peaking=1u} {
+  absent gain_mv_fc
+  absent peaking_ns
+}
+
+case pulse_bare pulse.sp pulse_bare.spice {} {
+  absent pre_level_v
+  absent stage1_sink_vds_mv
+}
+
+#-----------------------------------------------------------------------
+# noise.sp
+#-----------------------------------------------------------------------
+# rms noise of a single-pole R-C over the deck's 1 kHz to 2 GHz
+proc rc_noise {resistance capacitance} {
+  set boltzmann 1.380649e-23
+  set kelvin    300.15
+  set pi        [expr {acos(-1)}]
+  set corner    [expr {1.0/(2*$pi*$resistance*$capacitance)}]
+  set share     [expr {2/$pi*(atan(2e9/$corner) - atan(1e3/$corner))}]
+  return [expr {sqrt($boltzmann*$kelvin/$capacitance*$share)}]
+}
+
+# ENC of that noise with a gain in volts per fC
+proc rc_enc {resistance capacitance gain} {
+  set electron 1.602177e-19
+  return [expr {[rc_noise $resistance $capacitance]/($gain/1e-15*$electron)}]
+}
+
+case noise_known noise.sp noise.spice {} "
+  near noise_uv  [expr {[rc_noise 100e3 0.1e-12]*1e6}]  2%
+  near enc_e     [rc_enc 100e3 0.1e-12 8e-3]            2%
+"
+
+case noise_scaled noise.sp noise.spice {stub_gain=2m stub_capacitance=0.4p} "
+  near noise_uv  [expr {[rc_noise 100e3 0.4e-12]*1e6}]  2%
+  near enc_e     [rc_enc 100e3 0.4e-12 2e-3]            2%
+"
+
+case noise_negative noise.sp noise.spice {stub_gain=-8m} {
+  absent enc_e
+}
+
+case noise_flat noise.sp noise.spice {stub_gain=0} {
+  absent enc_e
+}
+
+case noise_no_output noise.sp noise_bare.spice {} {
+  absent enc_e
+}
+
+#-----------------------------------------------------------------------
+# slew.sp
+#-----------------------------------------------------------------------
+case slew_known slew.sp slew.spice {} {
+  near delay_small_ns  10.0   2%
+  near delay_large_ns  4.0    2%
+  near slew_ns         6.0    2%
+}
+
+case slew_reversed slew.sp slew.spice {stub_base=12n stub_walk=-8n} {
+  near delay_small_ns  4.0    2%
+  near delay_large_ns  10.0   2%
+  near slew_ns         -6.0   2%
+}
+
+case slew_glitch slew.sp slew.spice {stub_glitch=1} {
+  near slew_ns         6.0    2%
+}
+
+case slew_inverted slew.sp slew.spice {stub_before=1 stub_after=0} {
+  absent slew_ns
+}
+
+case slew_small_missed slew.sp slew.spice {stub_least=50f} {
+  absent slew_ns
+}
+
+case slew_no_edge slew.sp slew.spice {stub_after=0} {
+  absent slew_ns
+}
+
+#-----------------------------------------------------------------------
+# balance.sp
+#-----------------------------------------------------------------------
+# the stub's tail from 540 ns to 3.04 us, per volt of peak
+proc tail_area {ratio decay} {
+  return [expr {$ratio*$decay*(exp(-409e-9/$decay) - exp(-2909e-9/$decay))}]
+}
+
+case balance_known balance.sp balance.spice {} "
+  near lobe_ns_mv  [expr {30e-9*0.16*1e12}]                    1%
+  near tail_ns_mv  [expr {-[tail_area 0.002 1e-6]*0.16*1e12}]  2%
+  near tail_pct    [expr {100*[tail_area 0.002 1e-6]/30e-9}]   2%
+"
+
+case balance_double_tail balance.sp balance.spice {stub_ratio=0.004} "
+  near tail_pct    [expr {100*[tail_area 0.004 1e-6]/30e-9}]   2%
+"
+
+case balance_inverted balance.sp balance.spice {stub_gain=-2m} {
+  absent tail_pct
+}
+
+case balance_no_crossing balance.sp balance.spice {stub_floor=2m} {
+  absent tail_pct
+}
+
+#-----------------------------------------------------------------------
+# overload.sp
+#-----------------------------------------------------------------------
+case overload_low overload.sp overload.spice {} {
+  near reference_mv  160    1%
+  near probe_mv      144    1%
+  near error_pct     10     2%
+  near preamp_low    0.25   1%
+  near preamp_high   1.55   1%
+}
+
+case overload_high overload.sp overload.spice {stub_probe=0.176} {
+  near probe_mv      176    1%
+  near error_pct     10     2%
+}
+
+case overload_inverted overload.sp overload.spice {stub_probe=-0.16} {
+  near error_pct     100    2%
+}
+
+case overload_no_reference overload.sp overload.spice {stub_reference=0} {
+  absent error_pct
+}
+
+#-----------------------------------------------------------------------
+# power.sp
+#-----------------------------------------------------------------------
+case power_analog power.sp power.spice {} {
+  near analog_mw  9.0    1%
+  near logic_mw   1.8    1%
+  near power_mw   10.8   1%
+}
+
+case power_logic power.sp power.spice {stub_analog=1m stub_logic=10m} {
+  near analog_mw  1.8    1%
+  near logic_mw   9.0    1%
+  near power_mw   10.8   1%
+}
+
+case power_broken power.sp power.spice {stub_break=1} {
+  absent power_mw
+}
+
+#-----------------------------------------------------------------------
+# channel.sp
+#-----------------------------------------------------------------------
+case channel_known channel.sp channel.spice {} {
+  near hits          1      0.01
+  near delay_ns      9.0    2%
+  near width_cycles  12.4   1%
+}
+
+case channel_two_hits channel.sp channel.spice \
+  {stub_width=100n stub_period=200n stub_count=2} {
+  near hits          2      0.01
+  near width_cycles  4.0    1%
+}
+
+# The deck counts the rising edges of out after reset.
+case channel_reset_glitch channel.sp channel.spice {stub_glitch=1} {
+  near hits          1      0.01
+  near width_cycles  12.4   1%
+}
+
+case channel_inverted channel.sp channel.spice {stub_before=1 stub_after=0} {
+  atmost width_cycles  0
+}
+
+case channel_no_hit channel.sp channel.spice {stub_after=0} {
+  absent width_cycles
+}
+
+#-----------------------------------------------------------------------
+# loops.sp
+#-----------------------------------------------------------------------
+# unity-gain frequency and phase margin of gain/((1 + jf/pole1)(1 + jf/pole2))
+proc two_pole {gain pole1 pole2} {
+  set a      [expr {1.0/($pole1*$pole1*$pole2*$pole2)}]
+  set b      [expr {1.0/($pole1*$pole1) + 1.0/($pole2*$pole2)}]
+  set c      [expr {1.0 - $gain*$gain}]
+  set unity  [expr {sqrt((-$b + sqrt($b*$b - 4*$a*$c))/(2*$a))}]
+  set degree [expr {180/acos(-1)}]
+  set margin [expr {180 - $degree*(atan($unity/$pole1) + atan($unity/$pole2))}]
+  return [list $unity $margin]
+}
+
+# The same with a resonance of quality q at f0, at its last crossing
+proc ringing {gain pole1 pole2 f0 q} {
+  set degree [expr {180/acos(-1)}]
+  set unity 0
+  set previous 0
+  for {set step 0} {$step <= 70000} {incr step} {
+    set f [expr {1e3*10**($step/10000.0)}]
+    set real [expr {1 - ($f/$f0)**2}]
+    set imaginary [expr {$f/($f0*$q)}]
+    set size [expr {$gain/sqrt((1 + ($f/$pole1)**2)*(1 + ($f/$pole2)**2)
+                               *($real**2 + $imaginary**2))}]
+    if {$step > 0 && ($size - 1)*($previous - 1) <= 0} {
+      set unity $f
+      set angle [expr {-atan($f/$pole1) - atan($f/$pole2) - atan2($imaginary, $real)}]
+    }
+    set previous $size
+  }
+  return [list $unity [expr {180 + $degree*$angle}]]
+}
+
+# loop gain 500, half the stub amplifier's
+lassign [two_pole 500 10e3 10e6] unity margin
+lassign [two_pole 500 10e3 20e6] unity_20 margin_20
+lassign [two_pole 500 10e3 40e6] unity_40 margin_40
+case loops_known loops.sp loops.spice {} "
+  near pm_signal_deg  $margin                  2%
+  near pm_dummy_deg   $margin                  2%
+  near fu_signal_mhz  [expr {$unity/1e6}]      2%
+  near fu_dummy_mhz   [expr {$unity/1e6}]      2%
+  near preamp_pm_deg  $margin                  2%
+  near pm_stage1_deg  $margin                  2%
+  near pm_stage2_deg  $margin_20               2%
+  near pm_stage3_deg  $margin_40               2%
+  near fu_stage1_mhz  [expr {$unity/1e6}]      2%
+  near fu_stage3_mhz  [expr {$unity_40/1e6}]   2%
+  near cm_pm_deg      $margin                  2%
+"
+
+case loops_wide loops.sp loops.spice {stub_pole2=40meg} "
+  near fu_signal_mhz  [expr {$unity_40/1e6}]   2%
+  near preamp_pm_deg  $margin_40               2%
+"
+
+case loops_signal_worse loops.sp loops.spice {stub_sense_fb=1 stub_sense_in=-1} {
+  less pm_signal_deg  pm_dummy_deg
+  near preamp_pm_deg  pm_signal_deg            0.01
+}
+
+case loops_dummy_worse loops.sp loops.spice {stub_sense_fb=0 stub_sense_in=1} {
+  less pm_dummy_deg   pm_signal_deg
+  near preamp_pm_deg  pm_dummy_deg             0.01
+}
+
+case loops_stage2_worst loops.sp loops.spice \
+  {stub_stage_pole1=40meg stub_stage_pole2=10meg stub_stage_pole3=20meg} "
+  near pm_stage2_deg  $margin                  2%
+  near cm_pm_deg      $margin                  2%
+"
+
+case loops_stage3_worst loops.sp loops.spice \
+  {stub_stage_pole1=20meg stub_stage_pole2=40meg stub_stage_pole3=10meg} "
+  near pm_stage3_deg  $margin                  2%
+  near cm_pm_deg      $margin                  2%
+"
+
+lassign [ringing 500 10e3 10e6 15e6 10] unity_ring margin_ring
+case loops_ringing loops.sp loops.spice {stub_ring=1} "
+  near fu_signal_mhz  [expr {$unity_ring/1e6}]  2%
+  near pm_signal_deg  $margin_ring              5
+  near pm_dummy_deg   $margin_ring              5
+  near preamp_pm_deg  $margin_ring              5
+"
+
+case loops_stage_ringing loops.sp loops.spice {stub_stage_ring1=1} "
+  near pm_stage1_deg  $margin_ring              5
+  near cm_pm_deg      $margin_ring              5
+"
+
+case loops_positive_feedback loops.sp loops.spice {stub_gain=-1000} {
+  atmost preamp_pm_deg  0
+}
+
+case loops_stage_positive_feedback loops.sp loops.spice {stub_stage_gain2=-1000} {
+  atmost cm_pm_deg      0
+}
+
+case loops_no_crossing loops.sp loops.spice {stub_gain=0.5} {
+  absent preamp_pm_deg
+}
+
+case loops_stage_no_crossing loops.sp loops.spice {stub_stage_gain3=0.5} {
+  absent cm_pm_deg
+}
+
+#-----------------------------------------------------------------------
+# startup.sp
+#-----------------------------------------------------------------------
+# Time after the 10 us ramp at which a square-law current comes within
+# 5% of final, its overdrive settling with tau from below (approach -1)
+# or above (1). The stub starts as the ramp passes 1.7 V.
+proc settle {tau approach} {
+  set share [expr {$approach < 0 ? 1 - sqrt(0.95) : sqrt(1.05) - 1}]
+  return [expr {(10e-6*1.7/1.8 + $tau*log(1/$share) - 10e-6)*1e6}]
+}
+
+case startup_known startup.sp startup.spice {} "
+  near ref_live_ua      40                              1%
+  near unit_n_live_ua   40                              1%
+  near unit_p_live_ua   40                              1%
+  near settle_us        [settle 1e-6 -1]                2%
+  near ramp_settled_us  [expr {[settle 1e-6 -1] + 10}]  2%
+"
+
+case startup_ref_slowest startup.sp startup.spice {stub_tau_ref=2u} "
+  near settle_us        [settle 2e-6 -1]                2%
+"
+
+case startup_n_slowest startup.sp startup.spice {stub_tau_n=2u} "
+  near settle_us        [settle 2e-6 -1]                2%
+"
+
+case startup_p_slowest startup.sp startup.spice {stub_tau_p=2u} "
+  near settle_us        [settle 2e-6 -1]                2%
+"
+
+case startup_from_above startup.sp startup.spice \
+  {stub_approach=1 stub_tau_ref=2u stub_tau_n=2u stub_tau_p=2u} "
+  near settle_us        [settle 2e-6 1]                 2%
+"
+
+case startup_during_ramp startup.sp startup.spice \
+  {stub_tau_ref=0.1u stub_tau_n=0.1u stub_tau_p=0.1u} {
+  near settle_us        0                               1e-9
+}
+
+# The last crossing counts, here the end of the dip at 21 us.
+case startup_late_dip startup.sp startup.spice {stub_dip=1} "
+  near settle_us        [expr {21.02 - 0.02*(1 - sqrt(0.95))/0.2 - 10}]  1%
+"
+
+case startup_unsettled startup.sp startup.spice {stub_final=0.9} {
+  absent settle_us
+}
+
+case startup_drifts_away startup.sp startup.spice {stub_final=0.9 stub_drift=25u} {
+  absent settle_us
+}
+
+case startup_live_low startup.sp startup.spice {stub_overdrive=0.2} {
+  absent settle_us
+}
+
+#-----------------------------------------------------------------------
+# offset.sp
+#-----------------------------------------------------------------------
+case offset_positive offset.sp offset.spice {} {
+  near offset_mv  1.5    2%
+}
+
+case offset_negative offset.sp offset.spice {stub_offset=-3m stub_hysteresis=5m} {
+  near offset_mv  -3.0   2%
+}
+
+case offset_inverted offset.sp offset.spice {stub_polarity=-1} {
+  absent offset_mv
+}
+
+case offset_latched offset.sp offset.spice {stub_offset=-10m stub_hysteresis=15m} {
+  absent offset_mv
+}
+
+case offset_no_trip offset.sp offset.spice {stub_offset=30m} {
+  absent offset_mv
+}
+
+#-----------------------------------------------------------------------
+# Wrapper deck
+#-----------------------------------------------------------------------
+proc read_text {path} {
+  set handle [open $path r]
+  set text [read $handle]
+  close $handle
+  return $text
+}
+
+proc write_text {path text} {
+  set handle [open $path w]
+  puts -nonewline $handle $text
+  close $handle
+}
+
+# The deck's own lines, with the stub in place of its levels. Case
+# parameters follow the stub, so they override its defaults.
+proc wrapper {deck stub parameters} {
+  global root stubs levels
+  set path [file join $root benches $deck]
+  set lines [split [read_text $path] \n]
+  set body {}
+  foreach line [lrange $lines 1 end] {
+    if {[regexp -nocase {^\s*\.lib\s} $line]} continue
+    if {[regexp -nocase {^\s*\.include\s+(\S+)} $line -> target]} {
+      set target [string map [list {$ROOT} $root] [string trim $target {"'}]]
+      if {[file tail $target] in $levels} continue
+      if {[file pathtype $target] eq "relative"} {
+        set target [file normalize [file join [file dirname $path] $target]]
+      }
+      if {![file readable $target]} {
+        error "$deck includes $target, which cannot be read"
+      }
+      set line ".include $target"
+    }
+    lappend body $line
+  }
+  set header [list [lindex $lines 0] ".param vdd = 1.8" ".param vddd = 1.8" \
+                   ".include [file join $stubs $stub]"]
+  foreach parameter $parameters {
+    lappend header ".param $parameter"
+  }
+  return [join [concat $header $body] \n]\n
+}
+
+#-----------------------------------------------------------------------
+# Runs, two at a time
+#-----------------------------------------------------------------------
+proc launch {index} {
+  global cases scratch root stubs init limit_s running output
+  set entry [lindex $cases $index]
+  set folder [file join $scratch [dict get $entry name]]
+  file mkdir $folder
+  set output($index) ""
+  if {[catch {
+    write_text [file join $folder run.sp] \
+      [wrapper [dict get $entry deck] [dict get $entry stub] [dict get $entry parameters]]
+    set lines [lmap line [split [string trim $init] \n] {string trim $line}]
+    write_text [file join $folder .spiceinit] [join $lines \n]\n
+
+    # ngspice reads .spiceinit from its working folder
+    cd $folder
+    set pipe [open [list | timeout $limit_s ngspice -b run.sp 2>@1] r]
+  } problem]} {
+    cd $root
+    finish $index 1 "cannot run: $problem"
+    return
+  }
+  cd $root
+  fconfigure $pipe -blocking 0
+  incr running
+  fileevent $pipe readable [list collect $index $pipe]
+}
+
+proc collect {index pipe} {
+  global output running
+  append output($index) [read $pipe]
+  if {![eof $pipe]} return
+  fconfigure $pipe -blocking 1
+  set status [catch {close $pipe} message options]
+  if {$status && [lindex [dict get $options -errorcode] 0] eq "CHILDSTATUS"
+      && [lindex [dict get $options -errorcode] 2] == 124} {
+    set message "cannot run: timed out after $::limit_s s"
+  }
+  incr running -1
+  finish $index $status $message
+}
+
+proc finish {index status message} {
+  global output scratch cases verdict pending
+  set entry [lindex $cases $index]
+  write_text [file join $scratch [dict get $entry name] run.log] $output($index)
+  set verdict($index) [judge $entry $output($index) $status $message]
+  incr pending -1
+  after idle next
+}
+
+proc next {} {
+  global jobs running queue pending finished
+  while {$running < $jobs && [llength $queue] > 0} {
+    set index [lindex $queue 0]
+    set queue [lrange $queue 1 end]
+    launch $index
+  }
+  if {$pending == 0} {
+    set finished 1
+  }
+}
+
+#-----------------------------------------------------------------------
+# Judgement
+#-----------------------------------------------------------------------
+proc finite {value} {
+  expr {[string is double -strict $value] && ![regexp -nocase {nan|inf} $value]}
+}
+
+# "name = number" lines, without the plot prefix that print adds
+proc figures {text} {
+  set found [dict create]
+  foreach {line name value} [regexp -all -line -inline \
+      {^\s*(?:[A-Za-z_]\w*\.)*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$} $text] {
+    dict set found [string tolower $name] $value
+  }
+  return $found
+}
+
+# A failed measure alone does not void a run, so a figure printed from
+# its stale value still counts as printed.
+proc errors {text status message} {
+  set measure {}
+  set other {}
+  foreach line [split $text \n] {
+    if {[regexp -nocase {^\s*error:\s*measure\b|^\s*meas\S*\s.*failed!} $line]} {
+      lappend measure [string trim $line]
+    } elseif {[regexp -nocase {^\s*error\b|timestep too small|simulation\(s\) aborted} $line]} {
+      lappend other [string trim $line]
+    }
+  }
+  if {$status != 0} {
+    lappend other "exit: [lindex [split [string trim $message] \n] end]"
+  }
+  return [list $measure $other]
+}
+
+proc value_of {word found} {
+  if {[string is double -strict $word]} {
+    return $word
+  }
+  if {[dict exists $found $word] && [finite [dict get $found $word]]} {
+    return [dict get $found $word]
+  }
+  return {}
+}
+
+proc judge {entry text status message} {
+  if {[string match "cannot run:*" $message]} {
+    return $message
+  }
+
+  # A stub that does not load would let every must-fail check pass.
+  if {[regexp -nocase -line {^.*(undefined parameter|unknown subckt|expression err).*$} \
+         $text problem]} {
+    return "circuit not loaded: [string trim $problem]"
+  }
+  if {![regexp {Doing analysis|No\. of Data Rows} $text]} {
+    return "circuit not loaded: [lindex [split [string trim $text] \n] end]"
+  }
+
+  set found [figures $text]
+  lassign [errors $text $status $message] measure other
+  set voided [expr {[llength $other] > 0}]
+  set problems {}
+  set clean 0
+  foreach check [split [string trim [dict get $entry checks]] \n] {
+    lassign [string trim $check] kind name
+    if {$kind eq ""} continue
+    set value [expr {[dict exists $found $name] ? [dict get $found $name] : ""}]
+    set printed [expr {!$voided && [finite $value]}]
+    switch -- $kind {
+      near {
+        set clean 1
+        lassign [lrange [string trim $check] 2 3] target tolerance
+        set expected [value_of $target $found]
+        if {![finite $value]} {
+          lappend problems "$name not printed"
+        } elseif {$expected eq ""} {
+          lappend problems "$target not printed"
+        } else {
+          if {[string match *% $tolerance]} {
+            set allowed [expr {abs($expected)*[string trimright $tolerance %]/100.0}]
+          } else {
+            set allowed $tolerance
+          }
+          if {abs($value - $expected) > $allowed} {
+            lappend problems "$name = $value, expected $expected +- $tolerance"
+          }
+        }
+      }
+      less {
+        set clean 1
+        set other_name [lindex $check 2]
+        set lower [value_of $name $found]
+        set upper [value_of $other_name $found]
+        if {$lower eq "" || $upper eq ""} {
+          lappend problems "$name or $other_name not printed"
+        } elseif {!($lower < $upper)} {
+          lappend problems "$name = $lower is not below $other_name = $upper"
+        }
+      }
+      atmost {
+        set bound [lindex $check 2]
+        if {$printed && $value > $bound} {
+          lappend problems "$name = $value, must be absent or at most $bound"
+        }
+      }
+      absent {
+        if {$printed} {
+          lappend problems "$name = $value printed, must be absent"
+        }
+      }
+      default {
+        lappend problems "unknown check '$kind'"
+      }
+    }
+  }
+  if {$clean && [llength [concat $other $measure]] > 0} {
+    lappend problems "ngspice: [lindex [concat $other $measure] 0]"
+  }
+  return [join $problems "; "]
+}
+
+#-----------------------------------------------------------------------
+# Stub ports and deck coverage
+#-----------------------------------------------------------------------
+proc subcircuits {path} {
+  set text [regsub -all {\n\+} [read_text $path] { }]
+  set found [dict create]
+  foreach line [split $text \n] {
+    if {[regexp -nocase {^\s*\.subckt\s+(\S+)\s+(.*)$} $line -> name rest]} {
+      set ports {}
+      foreach word [regexp -all -inline {\S+} $rest] {
+        if {[string first = $word] >= 0} break
+        lappend ports [string tolower $word]
+      }
+      dict set found [string tolower $name] $ports
+    }
+  }
+  return $found
+}
+
+# Kit devices and cells and the stubs' own helpers are left out. The
+# project's levels and cells must match their netlists port for port.
+proc port_results {} {
+  global root stubs
+  set real [dict create]
+  foreach path [concat [glob -nocomplain [file join $root spice *.spice]] \
+                       [glob -nocomplain [file join $root build spice *.spice]]] {
+    set real [dict merge $real [subcircuits $path]]
+  }
+  set results {}
+  foreach stub [lsort [glob -nocomplain [file join $stubs *.spice]]] {
+    set problems {}
+    dict for {name ports} [subcircuits $stub] {
+      if {[string match sky130_* $name] || [string match stub_* $name]} continue
+      if {![dict exists $real $name]} {
+        lappend problems "no netlist of $name to compare (make build)"
+      } elseif {[dict get $real $name] ne $ports} {
+        lappend problems "$name ports differ from its netlist"
+      }
+    }
+    lappend results [list ports_[file rootname [file tail $stub]] [join $problems "; "]]
+  }
+  return $results
+}
+
+proc coverage_result {} {
+  global root cases
+  set tested [lsort -unique [lmap entry $cases {dict get $entry deck}]]
+  set missing {}
+  foreach path [lsort [glob -nocomplain [file join $root benches *.sp]]] {
+    if {[file tail $path] ni $tested} {
+      lappend missing [file tail $path]
+    }
+  }
+  set problem [expr {[llength $missing] ? "no cases for [join $missing {, }]" : ""}]
+  return [list coverage $problem]
+}
+
+#-----------------------------------------------------------------------
+# Run and report
+#-----------------------------------------------------------------------
+file mkdir $scratch
+set running  0
+set pending  [llength $cases]
+set queue    [lsearch -all [lrepeat [llength $cases] x] x]
+set finished [expr {$pending == 0}]
+after idle next
+if {!$finished} {
+  vwait finished
+}
+
+set results [concat [port_results] [list [coverage_result]]]
+for {set index 0} {$index < [llength $cases]} {incr index} {
+  lappend results [list [dict get [lindex $cases $index] name] $verdict($index)]
+}
+
+set passed 0
+set failed 0
+foreach result $results {
+  lassign $result name problem
+  if {$problem eq ""} {
+    puts "pass $name"
+    incr passed
+  } else {
+    puts "FAIL $name: $problem"
+    incr failed
+  }
+}
+if {$failed > 0} {
+  puts "logs in $scratch"
+} else {
+  file delete -force $scratch
+}
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]

@@ -2,6 +2,7 @@ bias start-up after a supply ramp
 *-----------------------------------------------------------------------
 * startup.sp  bias start-up after a supply ramp
 *-----------------------------------------------------------------------
+.include $ROOT/tests/cases/tube.spice
 
 
 *-----------------------------------------------------------------------
@@ -25,6 +26,11 @@ xrgn       0 rvb_n 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=400 nf=80 ad=58 as=58 pd=
 xrgp       vdd_ramp rvb_p vdd_ramp vdd_ramp sky130_fd_pr__pfet_01v8 L=0.5 W=600 nf=60 ad=87 as=87
 + pd=620 ps=620 nrd=0.0005 nrs=0.0005 sa=0 sb=0 sd=0
 
+* one preamplifier, whose filtered gate biases settle last
+vrpre      vdd_ramp   rpre_vdd   0
+xrpre      rpre_in rpre_out rvb_n rvb_p rvb_nc rvb_pc rvcm rpre_vdd 0 preamp
+xrboard    rpre_in    dummy
+
 *-----------------------------------------------------------------------
 * live copy, reference for the final currents
 *-----------------------------------------------------------------------
@@ -43,11 +49,15 @@ xlgn       0 lvb_n 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=400 nf=80 ad=58 as=58 pd=
 xlgp       vdd_live lvb_p vdd_live vdd_live sky130_fd_pr__pfet_01v8 L=0.5 W=600 nf=60 ad=87 as=87
 + pd=620 ps=620 nrd=0.0005 nrs=0.0005 sa=0 sb=0 sd=0
 
+vlpre      vdd_live   lpre_vdd   0
+xlpre      lpre_in lpre_out lvb_n lvb_p lvb_nc lvb_pc lvcm lpre_vdd 0 preamp
+xlboard    lpre_in    dummy
+
 * The nodesets hold the live copy out of the zero-current state, so its
 * operating point is the live one even without a start-up circuit.
 .nodeset v(lvb_n)=0.8 v(lvb_p)={vdd-1.2} v(xlive.pref)={vdd-1.1}
 
-.save i(vrn) i(vrp) i(vln) i(vlp) @m.xramp.xm1.msky130_fd_pr__nfet_01v8[id]
+.save i(vrn) i(vrp) i(vln) i(vlp) i(vrpre) i(vlpre) @m.xramp.xm1.msky130_fd_pr__nfet_01v8[id]
 
 .control
 set num_threads=1
@@ -59,13 +69,16 @@ op
 let ref_live = @m.xlive.xm1.msky130_fd_pr__nfet_01v8[id]
 let unit_n_live = i(vln)
 let unit_p_live = i(vlp)
+let pre_live = i(vlpre)
+let pre_live_ma = pre_live*1e3
 let ref_live_ua = ref_live*1e6
 let unit_n_live_ua = unit_n_live*1e6
 let unit_p_live_ua = unit_p_live*1e6
-print ref_live_ua unit_n_live_ua unit_p_live_ua
+print ref_live_ua unit_n_live_ua unit_p_live_ua pre_live_ma
 
-* the design current is 31 to 54 uA over the corners
-let live_ok = (ref_live_ua gt 20) & (ref_live_ua lt 80) & (unit_n_live_ua gt 20) & (unit_n_live_ua lt 80) & (unit_p_live_ua gt 20) & (unit_p_live_ua lt 80)
+* the design current is 31 to 54 uA over the corners, the preamplifier's
+* 0.8 to 1.6 mA
+let live_ok = (ref_live_ua gt 20) & (ref_live_ua lt 80) & (unit_n_live_ua gt 20) & (unit_n_live_ua lt 80) & (unit_p_live_ua gt 20) & (unit_p_live_ua lt 80) & (pre_live_ma gt 0.5) & (pre_live_ma lt 3)
 
 *-----------------------------------------------------------------------
 * supply ramp
@@ -74,8 +87,10 @@ tran 20n 30u
 let err_ref = abs(@m.xramp.xm1.msky130_fd_pr__nfet_01v8[id]/op1.ref_live - 1)
 let err_n = abs(i(vrn)/op1.unit_n_live - 1)
 let err_p = abs(i(vrp)/op1.unit_p_live - 1)
+let err_pre = abs(i(vrpre)/op1.pre_live - 1)
 let err_np = 0.5*(err_n + err_p + abs(err_n - err_p))
-let err = 0.5*(err_np + err_ref + abs(err_np - err_ref))
+let err_bias = 0.5*(err_np + err_ref + abs(err_np - err_ref))
+let err = 0.5*(err_bias + err_pre + abs(err_bias - err_pre))
 
 * A failed measure keeps its old value, so both start from values that
 * fail the check below. Currents settled before the end of the ramp give 0.

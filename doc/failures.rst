@@ -35,3 +35,73 @@ from simulation rather than from Rz/Rs.
 A ``save`` of two node voltages ahead of ``noise`` left the analysis with
 nothing to store, so ngspice aborted it. The noise analysis now runs before
 the transient and its ``save`` list.
+
+4. Corner supply overridden by the decks
+========================================
+
+Three decks carried their own ``.param vdd=1.8``. The deck comes after the
+corner's header, and ngspice keeps the last definition, so those benches
+ran at 1.8 V at every corner. The lines were removed, and the corner alone
+sets vdd.
+
+5. Preamplifier bias settling after power-up
+============================================
+
+The preamplifier filters its load and cascode gate biases. With 430 kOhm
+and 10 pF on the load gate its current settled 15 to 20 us after the supply
+ramp, which the start-up bench did not see because it held the bias cell
+alone. The filter is now 100 kOhm (1 us), and the start-up bench takes the
+preamplifier's supply current as one of its bias currents.
+
+6. Shaper common-mode loops with 9 degrees at ss_hot
+====================================================
+
+The first loop bench gave 9 to 18 degrees of common-mode phase margin at
+ss_hot and 38 to 47 degrees at ss_cold, with crossings near 170 MHz. The
+sinks were W=240, L=2, and their gate capacitance of about 3 pF a stage
+sat on the triode node inside the loop. Larger triode pairs at shorter L
+brought the margin to 26 degrees, and capacitance at the drain resistor
+midpoint did nothing. Sinks of W=120, L=1 give 76 degrees or more at every
+corner. The drain and source resistors were scaled down by a fifth to keep
+peaking and gain inside their rows.
+
+7. ENC above 9000 e at every corner
+===================================
+
+The noise bench gives 9600 to 12500 e. The contributions at tt, as output
+noise, are the preamplifier input device (7.5 mV, of which 6.3 mV is
+flicker noise), the stage-1 sinks of the shaper (4.6 mV each), the tube
+termination (4.2 mV), the preamplifier load (2.6 mV), the stage-2 sinks
+(2.2 mV each) and the stage-1 top sources (2.1 mV each). The termination
+and the input device's thermal noise alone come to about 5400 e, so the
+flicker noise of the input device and the current-source noise of shaper
+stage 1 must both fall by most of their power. This is open.
+
+8. Measurement faults found by the deck tests
+=============================================
+
+The tests of the decks' measurement code found three faults. The channel
+deck counted output edges during reset as hits, the loop deck would have
+reported a loop in positive feedback with a margin above 180 degrees, and
+the noise deck read a floating node as a zero signal when the circuit
+lacked it. Each deck was fixed and its test kept.
+
+9. Control logic clear and reset
+================================
+
+A clear lasting half a clock period could not keep re-arming inside
+13 + 3n periods at the worst hit phase. The clear is a short self-timed
+pulse that resets the capture and all four synchroniser flops and ends
+once they all read low. In Icarus, holding rst_n low from time zero left
+the capture unknown while its clear was a continuous assignment, so the
+clears are written as combinational always blocks.
+
+10. Discriminator bounce and trim common mode
+=============================================
+
+At hysteresis code 0 the comparator toggled twice on a slow ramp at
+ss_cold and ff_cold. A 1 uA keep-alive current on the hysteresis node and a
+small regenerative kick gated by the output stopped it. A first trim that
+only sank current moved the disc_amp output common mode by up to 95 mV and
+left the comparator 43 mV of headroom at ss_cold. The trim now steers a
+fixed set of units between the two loads.

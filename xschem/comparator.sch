@@ -23,9 +23,9 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=d1}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=inp}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=s1}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {input pair, lvt 36/0.5 at 0.1 mA. Works from
-0.93 V input common mode at ss_hot, sigma Vt
-1.1 mV} 60 40 0 0 0.2 0.2 {}
+T {input pair, lvt 60/0.5 at 0.1 mA. Works from
+0.9 V input common mode at ss_hot, sigma Vt
+0.9 mV} 60 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 560 0 0 0 {name=M2 L=0.5 W=60 nf=15 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -160,8 +160,7 @@ C {lab_pin.sym} 580 670 0 1 {name=l54 lab=d2}
 C {lab_pin.sym} 580 640 0 1 {name=l55 lab=vss}
 T {regenerative kick, gate as a capacitor. As
 out rises it lifts d2 by more than M10 and
-hs lift d1, so a slow crossing at code 0
-cannot bounce} 620 680 0 0 0.2 0.2 {}
+hs lift d1} 620 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1120 640 0 0 {name=M41 L=8 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -171,9 +170,10 @@ C {lab_pin.sym} 1140 610 0 1 {name=l56 lab=hs}
 C {lab_pin.sym} 1100 640 0 0 {name=l57 lab=vb_n}
 C {lab_pin.sym} 1140 670 0 1 {name=l58 lab=vss}
 C {lab_pin.sym} 1140 640 0 1 {name=l59 lab=vss}
-T {keep-alive sink, about 1 uA. Gives code 0 a
-hysteresis of about 0.2 mV at the shaper
-output, enough to make a slow crossing snap} 1180 680 0 0 0.2 0.2 {}
+T {keep-alive sink, about 1 uA. Pins hs and
+gives code 0 about 0.1 mV of hysteresis at
+the shaper output, so a slow crossing snaps
+instead of bouncing} 1180 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1680 640 0 0 {name=M12 L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -27,9 +27,9 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=outn}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=inp}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=sa}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {signal pair, lvt 120/0.35 in 12 fingers. 0.2
-mA at gm/Id 20 gives gm 3.9 mS, sigma Vt
-0.85 mV, and leaves the tail 130 mV past its
+T {signal pair, lvt 140/0.35 in 14 fingers. 0.2
+mA at gm/Id 20 gives gm 4 mS and sigma Vt
+0.7 mV, and leaves the tail 140 mV past its
 edge at ss_cold} 60 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 560 0 0 0 {name=M2 L=0.35 W=140 nf=14 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -87,8 +87,8 @@ C {sky130_fd_pr/res_high_po.sym} 0 320 0 0 {name=R1 W=3 L=12.5 model=res_high_po
 C {lab_pin.sym} 0 290 0 1 {name=l25 lab=vdd}
 C {lab_pin.sym} 0 350 0 1 {name=l26 lab=outp}
 C {lab_pin.sym} -20 320 0 0 {name=l27 lab=vss}
-T {load, 1.54k: gm times R gives 5, output
-common mode 1.2 V at tt and 0.93 V at
+T {load, 1.5k: gm times R gives 5, output
+common mode 1.17 V at tt and 0.9 V at
 ss_hot. 3 um wide for 0.3% matching} 60 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 560 320 0 0 {name=R2 W=3 L=12.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 560 290 0 1 {name=l28 lab=vdd}

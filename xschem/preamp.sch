@@ -76,11 +76,11 @@ C {lab_pin.sym} 1980 150 0 0 {name=l32 lab=vb_pc}
 C {lab_pin.sym} 2020 180 0 1 {name=l33 lab=vss}
 C {lab_pin.sym} 2020 150 0 1 {name=l34 lab=vdd}
 T {sinks current when in rises V_T above vb_pc} 2050 130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2400 -300 0 0 {name=R3 W=0.35 L=430 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2400 -300 0 0 {name=R3 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2400 -330 0 0 {name=l35 lab=vb_p}
 C {lab_pin.sym} 2400 -270 0 0 {name=l36 lab=vb_pf}
 C {lab_pin.sym} 2380 -300 0 0 {name=l37 lab=vss}
-T {430 kOhm, filters bias noise out of the load current} 2450 -320 0 0 0.2 0.2 {}
+T {100 kOhm, filters bias noise out of the load current, 1 us} 2450 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 0 0 0 {name=C2 model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2400 -30 0 0 {name=l38 lab=vdd}
 C {lab_pin.sym} 2400 30 0 0 {name=l39 lab=vb_pf}

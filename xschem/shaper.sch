@@ -42,7 +42,7 @@ C {lab_pin.sym} 1280 -30 0 1 {name=l13 lab=o1p}
 C {lab_pin.sym} 1240 0 0 0 {name=l14 lab=inn}
 C {lab_pin.sym} 1280 30 0 1 {name=l15 lab=s1n}
 C {lab_pin.sym} 1280 0 0 1 {name=l16 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 0 0 0 {name=M2_1 L=2.0 W=240.0 nf=24 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1680 0 0 0 {name=M2_1 L=1.0 W=120.0 nf=12 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -51,8 +51,8 @@ C {lab_pin.sym} 1700 -30 0 1 {name=l17 lab=s1p}
 C {lab_pin.sym} 1660 0 0 0 {name=l18 lab=vb_sh}
 C {lab_pin.sym} 1700 30 0 1 {name=l19 lab=t1}
 C {lab_pin.sym} 1700 0 0 1 {name=l20 lab=vss}
-T {sink, L=2 for output resistance above Rs/2} 1720 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 0 0 0 {name=M2A_1 L=2.0 W=240.0 nf=24 mult=1
+T {sink, L=1 keeps its gate capacitance out of the common-mode loop} 1720 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 0 0 0 {name=M2A_1 L=1.0 W=120.0 nf=12 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -84,12 +84,12 @@ C {vsource.sym} 840 260 0 0 {name=VLOOP1 value=0}
 C {lab_pin.sym} 840 230 0 1 {name=l33 lab=tri1}
 C {lab_pin.sym} 840 290 0 1 {name=l34 lab=t1}
 T {loop-break probe of the common-mode loop, 0 V, for the loops bench} 880 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1260 260 0 0 {name=RZA_1 W=1 L=75.76 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1260 260 0 0 {name=RZA_1 W=1 L=60.37 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1260 230 0 1 {name=l35 lab=o1p}
 C {lab_pin.sym} 1260 290 0 1 {name=l36 lab=z1}
 C {lab_pin.sym} 1240 260 0 0 {name=l37 lab=vss}
 T {drain resistor half, against gate and junction capacitance it sets the stage pole} 1300 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1680 260 0 0 {name=RZB_1 W=1 L=75.76 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1680 260 0 0 {name=RZB_1 W=1 L=60.37 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1680 230 0 1 {name=l38 lab=z1}
 C {lab_pin.sym} 1680 290 0 1 {name=l39 lab=o1n}
 C {lab_pin.sym} 1660 260 0 0 {name=l40 lab=vss}
@@ -143,7 +143,7 @@ C {lab_pin.sym} 20 750 0 1 {name=l61 lab=o2p}
 C {lab_pin.sym} -20 780 0 0 {name=l62 lab=o1n}
 C {lab_pin.sym} 20 810 0 1 {name=l63 lab=s2n}
 C {lab_pin.sym} 20 780 0 1 {name=l64 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 420 780 0 0 {name=M2_2 L=2.0 W=240.0 nf=24 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 420 780 0 0 {name=M2_2 L=1.0 W=120.0 nf=12 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -152,7 +152,7 @@ C {lab_pin.sym} 440 750 0 1 {name=l65 lab=s2p}
 C {lab_pin.sym} 400 780 0 0 {name=l66 lab=vb_sh}
 C {lab_pin.sym} 440 810 0 1 {name=l67 lab=t2}
 C {lab_pin.sym} 440 780 0 1 {name=l68 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 840 780 0 0 {name=M2A_2 L=2.0 W=240.0 nf=24 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 840 780 0 0 {name=M2A_2 L=1.0 W=120.0 nf=12 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -182,11 +182,11 @@ C {lab_pin.sym} 1700 780 0 1 {name=l80 lab=vss}
 C {vsource.sym} 2100 780 0 0 {name=VLOOP2 value=0}
 C {lab_pin.sym} 2100 750 0 1 {name=l81 lab=tri2}
 C {lab_pin.sym} 2100 810 0 1 {name=l82 lab=t2}
-C {sky130_fd_pr/res_high_po.sym} 0 1040 0 0 {name=RZA_2 W=1 L=75.76 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 1040 0 0 {name=RZA_2 W=1 L=60.37 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 1010 0 1 {name=l83 lab=o2p}
 C {lab_pin.sym} 0 1070 0 1 {name=l84 lab=z2}
 C {lab_pin.sym} -20 1040 0 0 {name=l85 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 420 1040 0 0 {name=RZB_2 W=1 L=75.76 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 420 1040 0 0 {name=RZB_2 W=1 L=60.37 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 420 1010 0 1 {name=l86 lab=z2}
 C {lab_pin.sym} 420 1070 0 1 {name=l87 lab=o2n}
 C {lab_pin.sym} 400 1040 0 0 {name=l88 lab=vss}
@@ -238,7 +238,7 @@ C {lab_pin.sym} 1280 1270 0 1 {name=l109 lab=outp}
 C {lab_pin.sym} 1240 1300 0 0 {name=l110 lab=o2n}
 C {lab_pin.sym} 1280 1330 0 1 {name=l111 lab=s3n}
 C {lab_pin.sym} 1280 1300 0 1 {name=l112 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 1300 0 0 {name=M2_3 L=2.0 W=240.0 nf=24 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1680 1300 0 0 {name=M2_3 L=1.0 W=120.0 nf=12 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -247,7 +247,7 @@ C {lab_pin.sym} 1700 1270 0 1 {name=l113 lab=s3p}
 C {lab_pin.sym} 1660 1300 0 0 {name=l114 lab=vb_sh}
 C {lab_pin.sym} 1700 1330 0 1 {name=l115 lab=t3}
 C {lab_pin.sym} 1700 1300 0 1 {name=l116 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 1300 0 0 {name=M2A_3 L=2.0 W=240.0 nf=24 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 2100 1300 0 0 {name=M2A_3 L=1.0 W=120.0 nf=12 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -277,11 +277,11 @@ C {lab_pin.sym} 440 1560 0 1 {name=l128 lab=vss}
 C {vsource.sym} 840 1560 0 0 {name=VLOOP3 value=0}
 C {lab_pin.sym} 840 1530 0 1 {name=l129 lab=tri3}
 C {lab_pin.sym} 840 1590 0 1 {name=l130 lab=t3}
-C {sky130_fd_pr/res_high_po.sym} 1260 1560 0 0 {name=RZA_3 W=1 L=75.76 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1260 1560 0 0 {name=RZA_3 W=1 L=60.37 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1260 1530 0 1 {name=l131 lab=outp}
 C {lab_pin.sym} 1260 1590 0 1 {name=l132 lab=z3}
 C {lab_pin.sym} 1240 1560 0 0 {name=l133 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1680 1560 0 0 {name=RZB_3 W=1 L=75.76 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1680 1560 0 0 {name=RZB_3 W=1 L=60.37 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1680 1530 0 1 {name=l134 lab=z3}
 C {lab_pin.sym} 1680 1590 0 1 {name=l135 lab=outn}
 C {lab_pin.sym} 1660 1560 0 0 {name=l136 lab=vss}
@@ -297,47 +297,47 @@ C {lab_pin.sym} 420 1850 0 1 {name=l142 lab=vss}
 C {capa.sym} 840 1820 0 0 {name=CWSN_3 m=1 value=8f}
 C {lab_pin.sym} 840 1790 0 1 {name=l143 lab=s3n}
 C {lab_pin.sym} 840 1850 0 1 {name=l144 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1260 1820 0 0 {name=RS1A W=1 L=5.91 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1260 1820 0 0 {name=RS1A W=1 L=6.37 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1260 1790 0 1 {name=l145 lab=s1p}
 C {lab_pin.sym} 1260 1850 0 1 {name=l146 lab=y1}
 C {lab_pin.sym} 1240 1820 0 0 {name=l147 lab=vss}
 T {source resistor half, sets the stage-1 gain} 1300 1860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1680 1820 0 0 {name=RS1B W=1 L=5.91 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1680 1820 0 0 {name=RS1B W=1 L=6.37 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1680 1790 0 1 {name=l148 lab=y1}
 C {lab_pin.sym} 1680 1850 0 1 {name=l149 lab=s1n}
 C {lab_pin.sym} 1660 1820 0 0 {name=l150 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2100 1820 0 0 {name=RS2A W=1 L=11.76 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2100 1820 0 0 {name=RS2A W=1 L=9.6 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2100 1790 0 1 {name=l151 lab=s2p}
 C {lab_pin.sym} 2100 1850 0 1 {name=l152 lab=y2a}
 C {lab_pin.sym} 2080 1820 0 0 {name=l153 lab=vss}
-T {source R-C, 33 ns differentiator for the bipolar shape} 2140 1860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2080 0 0 {name=CS2 model=cap_mim_m3_1 W=44.01 L=44.01 MF=1 spiceprefix=X}
+T {source R-C, 29 ns differentiator for the bipolar shape} 2140 1860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2080 0 0 {name=CS2 model=cap_mim_m3_1 W=45.68 L=45.68 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 2050 0 1 {name=l154 lab=y2a}
 C {lab_pin.sym} 0 2110 0 1 {name=l155 lab=y2b}
-T {3.9 pF} 40 2120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 420 2080 0 0 {name=RS2B W=1 L=11.76 model=res_high_po spiceprefix=X mult=1}
+T {4.2 pF} 40 2120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 420 2080 0 0 {name=RS2B W=1 L=9.6 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 420 2050 0 1 {name=l156 lab=y2b}
 C {lab_pin.sym} 420 2110 0 1 {name=l157 lab=s2n}
 C {lab_pin.sym} 400 2080 0 0 {name=l158 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 840 2080 0 0 {name=RS3A W=1 L=75.76 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 840 2080 0 0 {name=RS3A W=1 L=60.37 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 840 2050 0 1 {name=l159 lab=s3p}
 C {lab_pin.sym} 840 2110 0 1 {name=l160 lab=y3}
 C {lab_pin.sym} 820 2080 0 0 {name=l161 lab=vss}
 T {DC path, keeps the stage 3 DC gain at 1} 880 2120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1260 2080 0 0 {name=RS3B W=1 L=75.76 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1260 2080 0 0 {name=RS3B W=1 L=60.37 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1260 2050 0 1 {name=l162 lab=y3}
 C {lab_pin.sym} 1260 2110 0 1 {name=l163 lab=s3n}
 C {lab_pin.sym} 1240 2080 0 0 {name=l164 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1680 2080 0 0 {name=R3A W=1 L=16.53 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1680 2080 0 0 {name=R3A W=1 L=13.6 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1680 2050 0 1 {name=l165 lab=s3p}
 C {lab_pin.sym} 1680 2110 0 1 {name=l166 lab=y3a}
 C {lab_pin.sym} 1660 2080 0 0 {name=l167 lab=vss}
-T {mid-band leg, 18 ns} 1720 2120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 2080 0 0 {name=CS3 model=cap_mim_m3_1 W=27.69 L=27.69 MF=1 spiceprefix=X}
+T {mid-band leg, 17 ns} 1720 2120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 2080 0 0 {name=CS3 model=cap_mim_m3_1 W=29.85 L=29.85 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2100 2050 0 1 {name=l168 lab=y3a}
 C {lab_pin.sym} 2100 2110 0 1 {name=l169 lab=y3b}
-T {1.55 pF} 2140 2120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 2340 0 0 {name=R3B W=1 L=16.53 model=res_high_po spiceprefix=X mult=1}
+T {1.8 pF} 2140 2120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 2340 0 0 {name=R3B W=1 L=13.6 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 2310 0 1 {name=l170 lab=y3b}
 C {lab_pin.sym} 0 2370 0 1 {name=l171 lab=s3n}
 C {lab_pin.sym} -20 2340 0 0 {name=l172 lab=vss}
@@ -361,7 +361,7 @@ C {lab_pin.sym} 820 2340 0 0 {name=l178 lab=vref}
 C {lab_pin.sym} 860 2370 0 1 {name=l179 lab=sr}
 C {lab_pin.sym} 860 2340 0 1 {name=l180 lab=vss}
 T {replica pair device, a quarter of M3 of stages 2 and 3} 880 2380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 2340 0 0 {name=M2R L=2.0 W=60.0 nf=6 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1260 2340 0 0 {name=M2R L=1.0 W=30.0 nf=3 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -391,7 +391,7 @@ C {lab_pin.sym} 2080 2340 0 0 {name=l190 lab=vb_p}
 C {lab_pin.sym} 2120 2310 0 1 {name=l191 lab=vdd}
 C {lab_pin.sym} 2120 2340 0 1 {name=l192 lab=vdd}
 T {one vb_p unit, 50 uA} 2140 2380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2600 0 0 {name=MBN L=2.0 W=20.0 nf=2 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 0 2600 0 0 {name=MBN L=1.0 W=10.0 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -400,7 +400,7 @@ C {lab_pin.sym} 20 2570 0 1 {name=l193 lab=vb_sh}
 C {lab_pin.sym} -20 2600 0 0 {name=l194 lab=vb_sh}
 C {lab_pin.sym} 20 2630 0 1 {name=l195 lab=vss}
 C {lab_pin.sym} 20 2600 0 1 {name=l196 lab=vss}
-T {sink reference, 2.5 uA/um keeps the sinks out of triode at ss_cold} 40 2640 0 0 0.2 0.2 {}
+T {sink reference, 5 uA/um at L=1 as in the sinks} 40 2640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 420 2600 0 0 {name=RT W=1 L=128.06 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 420 2570 0 1 {name=l197 lab=vdd}
 C {lab_pin.sym} 420 2630 0 1 {name=l198 lab=vref}

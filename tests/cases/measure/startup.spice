@@ -63,3 +63,19 @@ rpref        pref     vss      1meg
 * reference transistor
 xm1          vdd gate_ref vss vss sky130_fd_pr__nfet_01v8
 .ends bias
+
+* preamplifier, its supply current settling linearly with stub_tau_pre.
+* A smooth supply detector keeps its step from landing on the bias stub's.
+.param stub_tau_pre = 0.5u
+.param stub_pre     = 1m
+
+.subckt preamp in out vb_n vb_p vb_nc vb_pc vcm vdd vss
+bon          on       vss      v = 1/(1 + exp(-(v(vdd) - 1.7)/2m))
+rfast        on       fast     1k
+cfast        fast     vss      10p
+rslow        on       slow     1k
+cslow        slow     vss      {stub_tau_pre/1k}
+bload        vdd      vss      i = stub_pre*(v(fast) + stub_approach*(v(fast) - v(slow)))
+rin          in       vss      1meg
+rout         out      vss      1meg
+.ends preamp

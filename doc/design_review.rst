@@ -99,15 +99,16 @@ table below with their outcome.
      - serious
      - The clear is a short self-timed pulse that resets the capture and
        all four synchroniser flops, and ends once all of them read low.
-     - directed Icarus test, second hits from 0 to 15 periods after
-       re-arming with every width checked, on RTL and gate level
+     - row ``rearm_cases`` (directed Icarus test, second hits from 0 to
+       15 periods after re-arming with every width checked), also run on
+       the gate-level netlist in ``make test``
    * - 2
      - In mode 01 a pulse spanning re-arming sets the window flop while
        the capture is clear, so the next hit is lost.
      - serious
      - The window flop is held clear whenever the capture is low.
-     - directed Icarus test, a pulse spanning re-arming followed by a
-       hit whose width is checked
+     - row ``window_cases`` (directed Icarus test, a pulse spanning
+       re-arming followed by a hit whose width is checked)
    * - 3
      - A reference stuck at zero current passes a start-up row whose
        final value is taken from the same transient.

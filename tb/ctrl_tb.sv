@@ -59,6 +59,9 @@ module ctrl_tb;
 
   int passed = 0;
   int failed = 0;
+  int rearm_failed = 0;
+  int window_failed = 0;
+  string section = "other";
 
   real width_low  = 1.0e9;
   real width_high = 0.0;
@@ -70,6 +73,8 @@ module ctrl_tb;
       passed++;
     end else begin
       failed++;
+      if (section == "rearm") rearm_failed++;
+      if (section == "window") window_failed++;
       $display("FAIL at %0.2f ns: %s", $realtime, what);
     end
   endtask
@@ -379,6 +384,7 @@ module ctrl_tb;
     check_dead_pulse(1, start, 0, "long hit: next hit");
 
     // Second hit after re-arming, from just after it to 15 periods
+    section = "rearm";
     foreach (first_phase[i]) begin
       phase = first_phase[i];
       for (int k = 0; k < 60; k++) begin
@@ -402,6 +408,7 @@ module ctrl_tb;
     end
 
     // Pulse spanning re-arming, then a separate hit
+    section = "window";
     foreach (span_mode[i]) begin
       foreach (span_phase[j]) begin
         phase = span_phase[j];
@@ -429,6 +436,10 @@ module ctrl_tb;
     end
 
     // Result
+    section = "other";
+    $display("rearm_failures = %0d", rearm_failed);
+    $display("window_failures = %0d", window_failed);
+    $display("failures = %0d", failed);
     $display("%0d passed, %0d failed", passed, failed);
     if (failed != 0)
       $fatal(1, "ctrl_tb: %0d checks failed", failed);

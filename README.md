@@ -37,8 +37,8 @@ The table below gives each row of the specification with its worst value
 over the corners tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C, passives high),
 ss_hot (1.62 V, 105 C, passives high) and ff_cold (1.98 V, -40 C, passives
 low). Every figure comes from the schematic netlists, because no block is
-drawn yet, and from the run `signoff run signoff/channel.toml` of
-2026-12-21 on the tree of the commit that last changed this table.
+drawn yet, and from `signoff run signoff/channel.toml` in the CI run of
+commit f935480 on a clean clone.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|
@@ -56,8 +56,12 @@ drawn yet, and from the run `signoff run signoff/channel.toml` of
 | bias start-up (us) | below 10 | 2.9 | 5.8 | 4.8 | 1.6 | met |
 | ENC at typical, stretch (e) | below 6000 | 10983 | | | | unmet |
 | discriminator offset sigma, stretch (mV) | below 4 | 1.47 | | | | met |
+| control logic directed test, failed checks | 0 | 0 | | | | met |
+| second hits after re-arming, failed checks | 0 | 0 | | | | met |
+| hits after a pulse across re-arming, failed checks | 0 | 0 | | | | met |
 
-The rows of the model, the logic bench, the reset test and the flow are not
+The last three rows are the project's own, from the directed test of the
+control logic in Icarus. The rows of the model, the logic bench, the reset test and the flow are not
 built yet and stand in `signoff/pending` with the ENC row. The operating
 levels that no row judges are listed in the next table, from the same run.
 
@@ -103,7 +107,7 @@ The project needs the tools below, which the machine image provides.
 | tclsh 8.6 | build scripts and tests |
 | SKY130 (sky130A) | device models and sky130_fd_sc_hd cells |
 
-`make`, `tcl` and `patch` come from Debian packages, which `.ci/run`
+`make` and `tcl` come from Debian packages, which `.ci/run`
 installs. The last line of a `signoff run` is its verdict. Only SIGNOFF PASS
 is signed off. SIGNOFF OPEN means that everything that failed stands in
 `signoff/pending`, and SIGNOFF FAIL fails CI.
@@ -112,8 +116,8 @@ is signed off. SIGNOFF OPEN means that everything that failed stands in
 
 The channel bench at ss_cold took 56 s of CPU time in one ngspice thread
 (`signoff sim signoff/channel.toml channel --corner ss_cold`, kit loading
-included). The whole of `.ci/run` took CI_WALL of wall time on this 8-core
-machine.
+included). The whole of `.ci/run` took 2 min 23 s of wall time on a clean clone on
+this 8-core machine (commit f935480).
 
 ## 6. Files
 

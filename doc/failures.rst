@@ -68,14 +68,11 @@ peaking and gain inside their rows.
 7. ENC above 9000 e at every corner
 ===================================
 
-The noise bench gives 9600 to 12500 e. The contributions at tt, as output
-noise, are the preamplifier input device (7.5 mV, of which 6.3 mV is
-flicker noise), the stage-1 sinks of the shaper (4.6 mV each), the tube
-termination (4.2 mV), the preamplifier load (2.6 mV), the stage-2 sinks
-(2.2 mV each) and the stage-1 top sources (2.1 mV each). The termination
-and the input device's thermal noise alone come to about 5400 e, so the
-flicker noise of the input device and the current-source noise of shaper
-stage 1 must both fall by most of their power. This is open.
+The first noise bench gave 9600 to 12500 e. The input device's flicker
+noise and the shaper's stage-1 sinks dominated, with the tube termination
+next. A lower stage-1 source resistance and a larger input device brought
+the figures to 6155 to 8476 e, which still misses the row at tt and
+ss_hot. The attempts are recorded in ``doc/attempts/enc.rst``.
 
 8. Measurement faults found by the deck tests
 =============================================

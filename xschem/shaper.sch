@@ -61,7 +61,7 @@ C {lab_pin.sym} 2120 -30 0 1 {name=l21 lab=s1n}
 C {lab_pin.sym} 2080 0 0 0 {name=l22 lab=vb_sh}
 C {lab_pin.sym} 2120 30 0 1 {name=l23 lab=t1}
 C {lab_pin.sym} 2120 0 0 1 {name=l24 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 260 0 0 {name=M1_1 L=0.25 W=48.0 nf=4 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 0 260 0 0 {name=M1_1 L=0.55 W=56.0 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -70,8 +70,8 @@ C {lab_pin.sym} 20 230 0 1 {name=l25 lab=tri1}
 C {lab_pin.sym} -20 260 0 0 {name=l26 lab=o1p}
 C {lab_pin.sym} 20 290 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 20 260 0 1 {name=l28 lab=vss}
-T {triode pair at 20 to 40 mV VDS senses the output common mode, short L keeps its gate load small} 40 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 260 0 0 {name=M1A_1 L=0.25 W=48.0 nf=4 mult=1
+T {triode pair at tens of mV VDS senses the output common mode, its gate area is part of the stage pole} 40 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 260 0 0 {name=M1A_1 L=0.55 W=56.0 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -84,12 +84,12 @@ C {vsource.sym} 840 260 0 0 {name=VLOOP1 value=0}
 C {lab_pin.sym} 840 230 0 1 {name=l33 lab=tri1}
 C {lab_pin.sym} 840 290 0 1 {name=l34 lab=t1}
 T {loop-break probe of the common-mode loop, 0 V, for the loops bench} 880 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1260 260 0 0 {name=RZA_1 W=1 L=60.37 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1260 260 0 0 {name=RZA_1 W=1 L=44.99 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1260 230 0 1 {name=l35 lab=o1p}
 C {lab_pin.sym} 1260 290 0 1 {name=l36 lab=z1}
 C {lab_pin.sym} 1240 260 0 0 {name=l37 lab=vss}
 T {drain resistor half, against gate and junction capacitance it sets the stage pole} 1300 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1680 260 0 0 {name=RZB_1 W=1 L=60.37 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1680 260 0 0 {name=RZB_1 W=1 L=44.99 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1680 230 0 1 {name=l38 lab=z1}
 C {lab_pin.sym} 1680 290 0 1 {name=l39 lab=o1n}
 C {lab_pin.sym} 1660 260 0 0 {name=l40 lab=vss}
@@ -161,7 +161,7 @@ C {lab_pin.sym} 860 750 0 1 {name=l69 lab=s2n}
 C {lab_pin.sym} 820 780 0 0 {name=l70 lab=vb_sh}
 C {lab_pin.sym} 860 810 0 1 {name=l71 lab=t2}
 C {lab_pin.sym} 860 780 0 1 {name=l72 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 780 0 0 {name=M1_2 L=0.25 W=48.0 nf=4 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1260 780 0 0 {name=M1_2 L=0.55 W=56.0 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -170,7 +170,7 @@ C {lab_pin.sym} 1280 750 0 1 {name=l73 lab=tri2}
 C {lab_pin.sym} 1240 780 0 0 {name=l74 lab=o2p}
 C {lab_pin.sym} 1280 810 0 1 {name=l75 lab=vss}
 C {lab_pin.sym} 1280 780 0 1 {name=l76 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 780 0 0 {name=M1A_2 L=0.25 W=48.0 nf=4 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1680 780 0 0 {name=M1A_2 L=0.55 W=56.0 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -182,11 +182,11 @@ C {lab_pin.sym} 1700 780 0 1 {name=l80 lab=vss}
 C {vsource.sym} 2100 780 0 0 {name=VLOOP2 value=0}
 C {lab_pin.sym} 2100 750 0 1 {name=l81 lab=tri2}
 C {lab_pin.sym} 2100 810 0 1 {name=l82 lab=t2}
-C {sky130_fd_pr/res_high_po.sym} 0 1040 0 0 {name=RZA_2 W=1 L=60.37 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 1040 0 0 {name=RZA_2 W=1 L=44.99 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 1010 0 1 {name=l83 lab=o2p}
 C {lab_pin.sym} 0 1070 0 1 {name=l84 lab=z2}
 C {lab_pin.sym} -20 1040 0 0 {name=l85 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 420 1040 0 0 {name=RZB_2 W=1 L=60.37 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 420 1040 0 0 {name=RZB_2 W=1 L=44.99 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 420 1010 0 1 {name=l86 lab=z2}
 C {lab_pin.sym} 420 1070 0 1 {name=l87 lab=o2n}
 C {lab_pin.sym} 400 1040 0 0 {name=l88 lab=vss}
@@ -256,7 +256,7 @@ C {lab_pin.sym} 2120 1270 0 1 {name=l117 lab=s3n}
 C {lab_pin.sym} 2080 1300 0 0 {name=l118 lab=vb_sh}
 C {lab_pin.sym} 2120 1330 0 1 {name=l119 lab=t3}
 C {lab_pin.sym} 2120 1300 0 1 {name=l120 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1560 0 0 {name=M1_3 L=0.25 W=48.0 nf=4 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 0 1560 0 0 {name=M1_3 L=0.55 W=56.0 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -265,7 +265,7 @@ C {lab_pin.sym} 20 1530 0 1 {name=l121 lab=tri3}
 C {lab_pin.sym} -20 1560 0 0 {name=l122 lab=outp}
 C {lab_pin.sym} 20 1590 0 1 {name=l123 lab=vss}
 C {lab_pin.sym} 20 1560 0 1 {name=l124 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 420 1560 0 0 {name=M1A_3 L=0.25 W=48.0 nf=4 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 420 1560 0 0 {name=M1A_3 L=0.55 W=56.0 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -277,11 +277,11 @@ C {lab_pin.sym} 440 1560 0 1 {name=l128 lab=vss}
 C {vsource.sym} 840 1560 0 0 {name=VLOOP3 value=0}
 C {lab_pin.sym} 840 1530 0 1 {name=l129 lab=tri3}
 C {lab_pin.sym} 840 1590 0 1 {name=l130 lab=t3}
-C {sky130_fd_pr/res_high_po.sym} 1260 1560 0 0 {name=RZA_3 W=1 L=60.37 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1260 1560 0 0 {name=RZA_3 W=1 L=44.99 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1260 1530 0 1 {name=l131 lab=outp}
 C {lab_pin.sym} 1260 1590 0 1 {name=l132 lab=z3}
 C {lab_pin.sym} 1240 1560 0 0 {name=l133 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1680 1560 0 0 {name=RZB_3 W=1 L=60.37 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1680 1560 0 0 {name=RZB_3 W=1 L=44.99 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1680 1530 0 1 {name=l134 lab=z3}
 C {lab_pin.sym} 1680 1590 0 1 {name=l135 lab=outn}
 C {lab_pin.sym} 1660 1560 0 0 {name=l136 lab=vss}
@@ -297,47 +297,47 @@ C {lab_pin.sym} 420 1850 0 1 {name=l142 lab=vss}
 C {capa.sym} 840 1820 0 0 {name=CWSN_3 m=1 value=8f}
 C {lab_pin.sym} 840 1790 0 1 {name=l143 lab=s3n}
 C {lab_pin.sym} 840 1850 0 1 {name=l144 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1260 1820 0 0 {name=RS1A W=1 L=6.37 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1260 1820 0 0 {name=RS1A W=1 L=2.06 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1260 1790 0 1 {name=l145 lab=s1p}
 C {lab_pin.sym} 1260 1850 0 1 {name=l146 lab=y1}
 C {lab_pin.sym} 1240 1820 0 0 {name=l147 lab=vss}
-T {source resistor half, sets the stage-1 gain} 1300 1860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1680 1820 0 0 {name=RS1B W=1 L=6.37 model=res_high_po spiceprefix=X mult=1}
+T {source resistor half, low so that the stage-1 current sources add little noise} 1300 1860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1680 1820 0 0 {name=RS1B W=1 L=2.06 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1680 1790 0 1 {name=l148 lab=y1}
 C {lab_pin.sym} 1680 1850 0 1 {name=l149 lab=s1n}
 C {lab_pin.sym} 1660 1820 0 0 {name=l150 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2100 1820 0 0 {name=RS2A W=1 L=9.6 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2100 1820 0 0 {name=RS2A W=1 L=10.22 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2100 1790 0 1 {name=l151 lab=s2p}
 C {lab_pin.sym} 2100 1850 0 1 {name=l152 lab=y2a}
 C {lab_pin.sym} 2080 1820 0 0 {name=l153 lab=vss}
-T {source R-C, 29 ns differentiator for the bipolar shape} 2140 1860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2080 0 0 {name=CS2 model=cap_mim_m3_1 W=45.68 L=45.68 MF=1 spiceprefix=X}
+T {source R-C, 44 ns differentiator for the bipolar shape} 2140 1860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2080 0 0 {name=CS2 model=cap_mim_m3_1 W=54.62 L=54.62 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 2050 0 1 {name=l154 lab=y2a}
 C {lab_pin.sym} 0 2110 0 1 {name=l155 lab=y2b}
-T {4.2 pF} 40 2120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 420 2080 0 0 {name=RS2B W=1 L=9.6 model=res_high_po spiceprefix=X mult=1}
+T {6 pF} 40 2120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 420 2080 0 0 {name=RS2B W=1 L=10.22 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 420 2050 0 1 {name=l156 lab=y2b}
 C {lab_pin.sym} 420 2110 0 1 {name=l157 lab=s2n}
 C {lab_pin.sym} 400 2080 0 0 {name=l158 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 840 2080 0 0 {name=RS3A W=1 L=60.37 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 840 2080 0 0 {name=RS3A W=1 L=44.99 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 840 2050 0 1 {name=l159 lab=s3p}
 C {lab_pin.sym} 840 2110 0 1 {name=l160 lab=y3}
 C {lab_pin.sym} 820 2080 0 0 {name=l161 lab=vss}
 T {DC path, keeps the stage 3 DC gain at 1} 880 2120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1260 2080 0 0 {name=RS3B W=1 L=60.37 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1260 2080 0 0 {name=RS3B W=1 L=44.99 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1260 2050 0 1 {name=l162 lab=y3}
 C {lab_pin.sym} 1260 2110 0 1 {name=l163 lab=s3n}
 C {lab_pin.sym} 1240 2080 0 0 {name=l164 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1680 2080 0 0 {name=R3A W=1 L=13.6 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1680 2080 0 0 {name=R3A W=1 L=14.22 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1680 2050 0 1 {name=l165 lab=s3p}
 C {lab_pin.sym} 1680 2110 0 1 {name=l166 lab=y3a}
 C {lab_pin.sym} 1660 2080 0 0 {name=l167 lab=vss}
 T {mid-band leg, 17 ns} 1720 2120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 2080 0 0 {name=CS3 model=cap_mim_m3_1 W=29.85 L=29.85 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 2080 0 0 {name=CS3 model=cap_mim_m3_1 W=29.0 L=29.0 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2100 2050 0 1 {name=l168 lab=y3a}
 C {lab_pin.sym} 2100 2110 0 1 {name=l169 lab=y3b}
-T {1.8 pF} 2140 2120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 2340 0 0 {name=R3B W=1 L=13.6 model=res_high_po spiceprefix=X mult=1}
+T {1.7 pF} 2140 2120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 2340 0 0 {name=R3B W=1 L=14.22 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 2310 0 1 {name=l170 lab=y3b}
 C {lab_pin.sym} 0 2370 0 1 {name=l171 lab=s3n}
 C {lab_pin.sym} -20 2340 0 0 {name=l172 lab=vss}
@@ -371,7 +371,7 @@ C {lab_pin.sym} 1240 2340 0 0 {name=l182 lab=vb_sh}
 C {lab_pin.sym} 1280 2370 0 1 {name=l183 lab=tr}
 C {lab_pin.sym} 1280 2340 0 1 {name=l184 lab=vss}
 T {replica sink, a quarter of M2} 1300 2380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 2340 0 0 {name=M1R L=0.25 W=12.0 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1680 2340 0 0 {name=M1R L=0.55 W=14.0 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0

@@ -1,0 +1,33 @@
+.. ---------------------------------------------------------------------
+.. enc.rst  recorded attempts on the ENC row
+.. ---------------------------------------------------------------------
+
+==================
+Attempts on ENC
+==================
+
+The ENC row asks for less than 7000 electrons rms at every corner, from
+``.noise`` with the tube model. Each attempt below gives the change, the
+figures of the noise bench before and after it, and what remains. The
+figures come from ``signoff sim signoff/channel.toml noise`` at the four
+corners.
+
+1. Stage-1 source resistance and preamplifier input device
+===========================================================
+
+The first cut gave 10983 e at tt, 9618 e at ss_cold, 12532 e at ss_hot and
+9846 e at ff_cold. At tt the largest contributions were the flicker noise of
+the preamplifier input device and the two stage-1 sinks of the shaper,
+whose current noise reaches the input as the noise current times half the
+stage-1 source resistance.
+
+The stage-1 source resistance was lowered from 4.9 kOhm to 2.1 kOhm, and the
+gain this adds was taken out of stages 2 and 3 (drain resistors 40 kOhm to
+30 kOhm). The input device went from W=400, L=0.15 to W=1200, L=0.25. The
+triode pairs were enlarged to 56/0.55 to hold the peaking time.
+
+The result is 7281 e at tt, 6656 e at ss_cold, 8476 e at ss_hot and
+6155 e at ff_cold. At ss_hot the remaining output noise is led by the input
+device (thermal noise larger than its flicker noise there) and the tube
+termination, followed by the preamplifier load and the stage-1 sinks. The
+row stays unmet at tt and ss_hot.

@@ -42,19 +42,19 @@ commit f935480 on a clean clone.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| gain (mV/fC) | 6 to 10 | 7.13 | 9.21 | 8.34 | 7.23 | met |
-| peaking (ns) | 12 to 20 | 15.1 | 17.8 | 18.1 | 12.7 | met |
-| ENC, .noise estimate (e) | below 7000 | 10983 | 9618 | 12532 | 9846 | unmet |
-| time slew 20 to 80 fC (ns) | below 5 | 3.62 | 3.71 | 3.89 | 2.98 | met |
-| bipolar tail (%) | below 5 | 0.002 | 0.045 | 0.13 | 0.002 | met |
-| overload probe error (%) | below 5 | 0.20 | 0.21 | 0.36 | 0.15 | met |
-| supply power (mW) | below 23 | 13.1 | | | | met |
+| gain (mV/fC) | 6 to 10 | 7.73 | 9.24 | 8.55 | 8.15 | met |
+| peaking (ns) | 12 to 20 | 15.4 | 18.2 | 18.7 | 12.7 | met |
+| ENC, .noise estimate (e) | below 7000 | 7281 | 6656 | 8476 | 6155 | unmet |
+| time slew 20 to 80 fC (ns) | below 5 | 3.48 | 3.72 | 3.89 | 2.76 | met |
+| bipolar tail (%) | below 5 | 0.15 | 0.21 | 0.15 | 0.09 | met |
+| overload probe error (%) | below 5 | 0.10 | 0.13 | 0.31 | 0.10 | met |
+| supply power (mW) | below 23 | 12.5 | | | | met |
 | function, output pulses | 1 | 1 | | | | met |
-| function, width (cycles) | 12 to 13 | 12.38 | 12.34 | 12.35 | 12.43 | met |
-| preamplifier phase margin (deg) | above 45 | 82.9 | 81.2 | 83.5 | 83.4 | met |
-| common-mode phase margin (deg) | above 45 | 82.8 | 77.2 | 76.0 | 86.4 | met |
+| function, width (cycles) | 12 to 13 | 12.38 | 12.33 | 12.33 | 12.44 | met |
+| preamplifier phase margin (deg) | above 45 | 79.7 | 77.8 | 81.9 | 79.1 | met |
+| common-mode phase margin (deg) | above 45 | 80.4 | 78.0 | 76.2 | 83.2 | met |
 | bias start-up (us) | below 10 | 2.9 | 5.8 | 4.8 | 1.6 | met |
-| ENC at typical, stretch (e) | below 6000 | 10983 | | | | unmet |
+| ENC at typical, stretch (e) | below 6000 | 7281 | | | | unmet |
 | discriminator offset sigma, stretch (mV) | below 4 | 1.47 | | | | met |
 | control logic directed test, failed checks | 0 | 0 | | | | met |
 | second hits after re-arming, failed checks | 0 | 0 | | | | met |
@@ -67,9 +67,9 @@ levels that no row judges are listed in the next table, from the same run.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| preamplifier output level (V) | 0.887 | 0.852 | 0.878 | 0.909 |
-| stage-1 sink VDS (mV) | 491 | 479 | 478 | 521 |
-| leading-edge delay, 20 fC (ns) | 10.4 | 11.9 | 11.7 | 8.9 |
+| preamplifier output level (V) | 0.836 | 0.799 | 0.771 | 0.913 |
+| stage-1 sink VDS (mV) | 459 | 438 | 406 | 530 |
+| leading-edge delay, 20 fC (ns) | 10.4 | 12.1 | 12.0 | 8.5 |
 
 ## 3. Use
 

@@ -38,7 +38,7 @@ over the corners tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C, passives high),
 ss_hot (1.62 V, 105 C, passives high) and ff_cold (1.98 V, -40 C, passives
 low). Every figure comes from the schematic netlists, because no block is
 drawn yet, and from `signoff run signoff/channel.toml` in the CI run of
-commit f935480 on a clean clone.
+commit d94887d on a clean clone.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|
@@ -114,10 +114,10 @@ is signed off. SIGNOFF OPEN means that everything that failed stands in
 
 ## 5. Run times
 
-The channel bench at ss_cold took 56 s of CPU time in one ngspice thread
+The channel bench at ss_cold took 48 s of CPU time in one ngspice thread
 (`signoff sim signoff/channel.toml channel --corner ss_cold`, kit loading
-included). The whole of `.ci/run` took 2 min 23 s of wall time on a clean clone on
-this 8-core machine (commit f935480).
+included). The whole of `.ci/run` took 2 min 10 s of wall time on a clean clone on
+this 8-core machine (commit d94887d).
 
 ## 6. Files
 

@@ -31,3 +31,17 @@ The result is 7281 e at tt, 6656 e at ss_cold, 8476 e at ss_hot and
 device (thermal noise larger than its flicker noise there) and the tube
 termination, followed by the preamplifier load and the stage-1 sinks. The
 row stays unmet at tt and ss_hot.
+
+2. Preamplifier current
+=======================
+
+The preamplifier load went from 30 to 50 vb_p units (1.5 mA to 2.5 mA at
+tt in each copy), which raises the input device's gm in weak inversion and
+lowers its thermal noise. The cascode was widened with it. The channel's
+supply power at tt rises to about 16 mW against the 23 mW limit.
+
+The result is 6904 e at tt, 6236 e at ss_cold, 8035 e at ss_hot and
+5859 e at ff_cold, so the row is met at three corners and still missed at
+ss_hot. There the peaking time is longest (18.1 ns), which raises the
+share of the tube termination's parallel noise, and the input device's
+thermal noise is highest.

@@ -47,8 +47,9 @@ where the covering run is not built yet.
      - Preamplifier output at its V_GS (0.56 to 0.71 V) is below the
        stage-1 input range.
      - serious
-     - About 30 uA through the feedback resistor lifts the output to vcm.
-       Stage 1 uses a native pair.
+     - A degenerated source with its gate on vcm draws about 17 uA
+       through the feedback resistor, so the output follows vcm within
+       100 mV. Stage 1 uses a native pair.
      - pulse bench figures ``pre_level_v`` and ``stage1_sink_vds_mv`` at
        every corner
    * - R5

@@ -70,9 +70,10 @@ peaking and gain inside their rows.
 
 The first noise bench gave 9600 to 12500 e. The input device's flicker
 noise and the shaper's stage-1 sinks dominated, with the tube termination
-next. A lower stage-1 source resistance and a larger input device brought
-the figures to 6155 to 8476 e, which still misses the row at tt and
-ss_hot. The attempts are recorded in ``doc/attempts/enc.rst``.
+next. A lower stage-1 source resistance, a larger input device and more
+preamplifier current brought the figures to 5859 to 8035 e, which still
+misses the row at ss_hot. The attempts are recorded in
+``doc/attempts/enc.rst``.
 
 8. Measurement faults found by the deck tests
 =============================================

@@ -6,7 +6,10 @@
 Design failure notes
 =====================
 
-Each note gives the failure as it was seen, its cause and the fix.
+Each note gives the failure as it was seen, its cause and the fix. The
+figures of notes 1, 2, 5 and 10 come from runs of the single block in
+plain ngspice, with a stand-in preamplifier or bias where the real one did
+not exist yet. Those scratch decks are not kept.
 
 1. Shaper sinks in triode at ss_cold
 ====================================
@@ -56,8 +59,8 @@ preamplifier's supply current as one of its bias currents.
 6. Shaper common-mode loops with 9 degrees at ss_hot
 ====================================================
 
-The first loop bench gave 9 to 18 degrees of common-mode phase margin at
-ss_hot and 38 to 47 degrees at ss_cold, with crossings near 170 MHz. The
+The first loop bench (a signoff run of the working tree after commit
+d87ea24) gave 9 to 18 degrees of common-mode phase margin at ss_hot and 38 to 47 degrees at ss_cold, with crossings near 170 MHz. The
 sinks were W=240, L=2, and their gate capacitance of about 3 pF a stage
 sat on the triode node inside the loop. Larger triode pairs at shorter L
 brought the margin to 26 degrees, and capacitance at the drain resistor
@@ -68,10 +71,11 @@ peaking and gain inside their rows.
 7. ENC above 9000 e at every corner
 ===================================
 
-The first noise bench gave 9600 to 12500 e. The input device's flicker
+The first noise bench gave 9600 to 12500 e (CI run of commit f935480). The input device's flicker
 noise and the shaper's stage-1 sinks dominated, with the tube termination
 next. A lower stage-1 source resistance, a larger input device and more
-preamplifier current brought the figures to 5859 to 8035 e, which still
+preamplifier current brought the figures to 5859 to 8035 e (CI run of
+commit c637cfa), which still
 misses the row at ss_hot. The attempts are recorded in
 ``doc/attempts/enc.rst``.
 

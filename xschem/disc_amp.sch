@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {disc_amp.sch  gain-5 discriminator amplifier with trim} -400 -700 0 0 0.3 0.3 {}
 C {ipin.sym} -400 0 0 0 {name=p1 lab=inp}
 C {ipin.sym} -400 40 0 0 {name=p2 lab=inn}
 C {ipin.sym} -400 80 0 0 {name=p3 lab=thr_p}

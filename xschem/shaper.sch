@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {shaper.sch  three-stage bipolar differential shaper} -400 -700 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M4_1 L=1.0 W=80.0 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -9,13 +9,13 @@ Attempts on ENC
 The ENC row asks for less than 7000 electrons rms at every corner, from
 ``.noise`` with the tube model. Each attempt below gives the change, the
 figures of the noise bench before and after it, and what remains. The
-figures come from ``signoff sim signoff/channel.toml noise`` at the four
-corners.
+figures come from ``signoff run signoff/channel.toml`` in the CI runs of
+the commits named with each attempt.
 
 1. Stage-1 source resistance and preamplifier input device
 ===========================================================
 
-The first cut gave 10983 e at tt, 9618 e at ss_cold, 12532 e at ss_hot and
+The first cut (commit f935480) gave 10983 e at tt, 9618 e at ss_cold, 12532 e at ss_hot and
 9846 e at ff_cold. At tt the largest contributions were the flicker noise of
 the preamplifier input device and the two stage-1 sinks of the shaper,
 whose current noise reaches the input as the noise current times half the
@@ -26,8 +26,8 @@ gain this adds was taken out of stages 2 and 3 (drain resistors 40 kOhm to
 30 kOhm). The input device went from W=400, L=0.15 to W=1200, L=0.25. The
 triode pairs were enlarged to 56/0.55 to hold the peaking time.
 
-The result is 7281 e at tt, 6656 e at ss_cold, 8476 e at ss_hot and
-6155 e at ff_cold. At ss_hot the remaining output noise is led by the input
+The result (commit d94887d) is 7281 e at tt, 6656 e at ss_cold, 8476 e at
+ss_hot and 6155 e at ff_cold. At ss_hot the remaining output noise is led by the input
 device (thermal noise larger than its flicker noise there) and the tube
 termination, followed by the preamplifier load and the stage-1 sinks. The
 row stays unmet at tt and ss_hot.
@@ -40,8 +40,8 @@ tt in each copy), which raises the input device's gm in weak inversion and
 lowers its thermal noise. The cascode was widened with it. The channel's
 supply power at tt rises to about 16 mW against the 23 mW limit.
 
-The result is 6904 e at tt, 6236 e at ss_cold, 8035 e at ss_hot and
-5859 e at ff_cold, so the row is met at three corners and still missed at
+The result (commit c637cfa) is 6904 e at tt, 6236 e at ss_cold, 8035 e at
+ss_hot and 5859 e at ff_cold, so the row is met at three corners and still missed at
 ss_hot. There the peaking time is longest (18.1 ns), which raises the
 share of the tube termination's parallel noise, and the input device's
 thermal noise is highest.

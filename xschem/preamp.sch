@@ -22,7 +22,7 @@ C {lab_pin.sym} -20 0 0 0 {name=l6 lab=vb_ncf}
 C {lab_pin.sym} 20 30 0 1 {name=l7 lab=casc}
 C {lab_pin.sym} 20 0 0 1 {name=l8 lab=vss}
 T {cascode at the vb_nc unit density} 50 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M1 L=0.25 W=1200 nf=120 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M1 L=0.35 W=1600 nf=160 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -30,7 +30,7 @@ C {lab_pin.sym} 20 270 0 1 {name=l9 lab=casc}
 C {lab_pin.sym} -20 300 0 0 {name=l10 lab=in}
 C {lab_pin.sym} 20 330 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 20 300 0 1 {name=l12 lab=vss}
-T {1200/0.25 in weak inversion, gate area keeps its flicker noise down} 50 280 0 0 0.2 0.2 {}
+T {1600/0.35 in weak inversion, gate area keeps its flicker noise down} 50 280 0 0 0.2 0.2 {}
 C {vsource.sym} 500 -150 0 0 {name=Vloop value=0 savecurrent=false}
 C {lab_pin.sym} 500 -180 0 0 {name=l13 lab=out}
 C {lab_pin.sym} 500 -120 0 0 {name=l14 lab=fb}

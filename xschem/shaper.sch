@@ -298,25 +298,25 @@ C {lab_pin.sym} 420 1850 0 1 {name=l142 lab=vss}
 C {capa.sym} 840 1820 0 0 {name=CWSN_3 m=1 value=8f}
 C {lab_pin.sym} 840 1790 0 1 {name=l143 lab=s3n}
 C {lab_pin.sym} 840 1850 0 1 {name=l144 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1260 1820 0 0 {name=RS1A W=1 L=2.06 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1260 1820 0 0 {name=RS1A W=1 L=1.29 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1260 1790 0 1 {name=l145 lab=s1p}
 C {lab_pin.sym} 1260 1850 0 1 {name=l146 lab=y1}
 C {lab_pin.sym} 1240 1820 0 0 {name=l147 lab=vss}
 T {source resistor half, low so that the stage-1 current sources add little noise} 1300 1860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1680 1820 0 0 {name=RS1B W=1 L=2.06 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1680 1820 0 0 {name=RS1B W=1 L=1.29 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1680 1790 0 1 {name=l148 lab=y1}
 C {lab_pin.sym} 1680 1850 0 1 {name=l149 lab=s1n}
 C {lab_pin.sym} 1660 1820 0 0 {name=l150 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2100 1820 0 0 {name=RS2A W=1 L=10.22 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2100 1820 0 0 {name=RS2A W=1 L=11.45 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2100 1790 0 1 {name=l151 lab=s2p}
 C {lab_pin.sym} 2100 1850 0 1 {name=l152 lab=y2a}
 C {lab_pin.sym} 2080 1820 0 0 {name=l153 lab=vss}
 T {source R-C, 44 ns differentiator for the bipolar shape} 2140 1860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2080 0 0 {name=CS2 model=cap_mim_m3_1 W=54.62 L=54.62 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2080 0 0 {name=CS2 model=cap_mim_m3_1 W=51.81 L=51.81 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 2050 0 1 {name=l154 lab=y2a}
 C {lab_pin.sym} 0 2110 0 1 {name=l155 lab=y2b}
-T {6 pF} 40 2120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 420 2080 0 0 {name=RS2B W=1 L=10.22 model=res_high_po spiceprefix=X mult=1}
+T {5.4 pF} 40 2120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 420 2080 0 0 {name=RS2B W=1 L=11.45 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 420 2050 0 1 {name=l156 lab=y2b}
 C {lab_pin.sym} 420 2110 0 1 {name=l157 lab=s2n}
 C {lab_pin.sym} 400 2080 0 0 {name=l158 lab=vss}
@@ -329,16 +329,16 @@ C {sky130_fd_pr/res_high_po.sym} 1260 2080 0 0 {name=RS3B W=1 L=44.99 model=res_
 C {lab_pin.sym} 1260 2050 0 1 {name=l162 lab=y3}
 C {lab_pin.sym} 1260 2110 0 1 {name=l163 lab=s3n}
 C {lab_pin.sym} 1240 2080 0 0 {name=l164 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1680 2080 0 0 {name=R3A W=1 L=14.22 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1680 2080 0 0 {name=R3A W=1 L=16.99 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1680 2050 0 1 {name=l165 lab=s3p}
 C {lab_pin.sym} 1680 2110 0 1 {name=l166 lab=y3a}
 C {lab_pin.sym} 1660 2080 0 0 {name=l167 lab=vss}
 T {mid-band leg, 17 ns} 1720 2120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 2080 0 0 {name=CS3 model=cap_mim_m3_1 W=29.0 L=29.0 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 2080 0 0 {name=CS3 model=cap_mim_m3_1 W=26.78 L=26.78 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2100 2050 0 1 {name=l168 lab=y3a}
 C {lab_pin.sym} 2100 2110 0 1 {name=l169 lab=y3b}
-T {1.7 pF} 2140 2120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 2340 0 0 {name=R3B W=1 L=14.22 model=res_high_po spiceprefix=X mult=1}
+T {1.45 pF} 2140 2120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 2340 0 0 {name=R3B W=1 L=16.99 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 2310 0 1 {name=l170 lab=y3b}
 C {lab_pin.sym} 0 2370 0 1 {name=l171 lab=s3n}
 C {lab_pin.sym} -20 2340 0 0 {name=l172 lab=vss}

@@ -45,3 +45,20 @@ ss_hot and 5859 e at ff_cold, so the row is met at three corners and still misse
 ss_hot. There the peaking time is longest (18.1 ns), which raises the
 share of the tube termination's parallel noise, and the input device's
 thermal noise is highest.
+
+3. Input device area and stage-1 source resistance again
+=========================================================
+
+At ss_hot after attempt 2 the output noise was led by the tube termination
+(31% of the power), the input device (30%, of which 13% flicker noise) and
+the stage-1 sinks (11%). Raising the preamplifier current further to 3 mA
+gained only 1%, so it was not kept. The input device went to W=1600, L=0.35 and the
+stage-1 source resistance to 1.6 kOhm, with the stage-3 leg raised to hold
+the gain.
+
+The result (commit named in the README's results) is 6504 e at tt, 5855 e
+at ss_cold, 7543 e at ss_hot and 5496 e at ff_cold. The row is missed at
+ss_hot by 8%. The termination's share grows with the peaking time, which is
+longest at ss_hot, so the next attempt is to narrow the peaking spread over
+the corners rather than to lower it everywhere. The row is not shown out of
+reach.

@@ -74,8 +74,8 @@ peaking and gain inside their rows.
 The first noise bench gave 9600 to 12500 e (CI run of commit f935480).
 The input device's flicker noise and the shaper's stage-1 sinks dominated,
 with the tube termination next. A lower stage-1 source resistance, a larger input device and more
-preamplifier current brought the figures to 5496 to 7543 e (CI run named
-in the README), which still misses the row at ss_hot. The attempts are
+preamplifier current brought the figures to 5496 to 7543 e (CI run of
+commit 3f61b59), which still misses the row at ss_hot. The attempts are
 recorded in ``doc/attempts/enc.rst``.
 
 8. Measurement faults found by the deck tests

@@ -56,7 +56,7 @@ gained only 1%, so it was not kept. The input device went to W=1600, L=0.35 and 
 stage-1 source resistance to 1.6 kOhm, with the stage-3 leg raised to hold
 the gain.
 
-The result (commit named in the README's results) is 6504 e at tt, 5855 e
+The result (commit 3f61b59) is 6504 e at tt, 5855 e
 at ss_cold, 7543 e at ss_hot and 5496 e at ff_cold. The row is missed at
 ss_hot by 8%. The termination's share grows with the peaking time, which is
 longest at ss_hot, so the next attempt is to narrow the peaking spread over

@@ -38,23 +38,23 @@ over the corners tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C, passives high),
 ss_hot (1.62 V, 105 C, passives high) and ff_cold (1.98 V, -40 C, passives
 low). Every figure comes from the schematic netlists, because no block is
 drawn yet, and from `signoff run signoff/channel.toml` in the CI run of
-commit c637cfa on a clean clone.
+commit 3f61b59 on a clean clone.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| gain (mV/fC) | 6 to 10 | 7.66 | 9.40 | 8.37 | 8.11 | met |
-| peaking (ns) | 12 to 20 | 15.0 | 17.6 | 18.1 | 12.4 | met |
-| ENC, .noise estimate (e) | below 7000 | 6904 | 6236 | 8035 | 5859 | unmet at ss_hot |
-| time slew 20 to 80 fC (ns) | below 5 | 3.42 | 3.56 | 3.93 | 2.63 | met |
-| bipolar tail (%) | below 5 | 0.14 | 0.21 | 0.15 | 0.08 | met |
-| overload probe error (%) | below 5 | 0.10 | 0.18 | 0.28 | 0.07 | met |
+| gain (mV/fC) | 6 to 10 | 7.71 | 9.49 | 8.67 | 8.12 | met |
+| peaking (ns) | 12 to 20 | 15.0 | 17.5 | 18.1 | 12.4 | met |
+| ENC, .noise estimate (e) | below 7000 | 6504 | 5855 | 7543 | 5496 | unmet at ss_hot |
+| time slew 20 to 80 fC (ns) | below 5 | 3.43 | 3.63 | 3.90 | 2.59 | met |
+| bipolar tail (%) | below 5 | 0.14 | 0.21 | 0.13 | 0.08 | met |
+| overload probe error (%) | below 5 | 0.12 | 0.27 | 0.39 | 0.06 | met |
 | supply power (mW) | below 23 | 16.0 | | | | met |
 | function, output pulses | 1 | 1 | | | | met |
 | function, width (cycles) | 12 to 13 | 12.40 | 12.35 | 12.35 | 12.45 | met |
-| preamplifier phase margin (deg) | above 45 | 82.3 | 80.2 | 83.8 | 82.2 | met |
+| preamplifier phase margin (deg) | above 45 | 83.5 | 80.7 | 85.9 | 83.0 | met |
 | common-mode phase margin (deg) | above 45 | 80.4 | 78.0 | 76.2 | 83.2 | met |
 | bias start-up (us) | below 10 | 3.3 | 6.2 | 5.2 | 1.9 | met |
-| ENC at typical, stretch (e) | below 6000 | 6904 | | | | unmet |
+| ENC at typical, stretch (e) | below 6000 | 6504 | | | | unmet |
 | discriminator offset sigma, stretch (mV) | below 4 | 1.47 | | | | met |
 | control logic directed test, failed checks | 0 | 0 | | | | met |
 | second hits after re-arming, failed checks | 0 | 0 | | | | met |
@@ -67,9 +67,9 @@ levels that no row judges are listed in the next table, from the same run.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| preamplifier output level (V) | 0.863 | 0.820 | 0.810 | 0.935 |
-| stage-1 sink VDS (mV) | 480 | 455 | 437 | 548 |
-| leading-edge delay, 20 fC (ns) | 10.1 | 11.6 | 11.7 | 8.3 |
+| preamplifier output level (V) | 0.830 | 0.789 | 0.777 | 0.898 |
+| stage-1 sink VDS (mV) | 454 | 430 | 411 | 518 |
+| leading-edge delay, 20 fC (ns) | 10.1 | 11.6 | 11.6 | 8.3 |
 
 ## 3. Use
 
@@ -114,10 +114,11 @@ is signed off. SIGNOFF OPEN means that everything that failed stands in
 
 ## 5. Run times
 
-The channel bench at ss_cold took 72 s and 95 s of CPU time in two runs of
-one ngspice thread (`signoff sim signoff/channel.toml channel --corner
-ss_cold` at commit c637cfa, kit loading included). The whole of `.ci/run` took 2 min 55 s of wall time on a clean clone on
-this 8-core machine (commit c637cfa).
+The channel bench at ss_cold took 101 s of CPU time in one ngspice thread
+(`signoff sim signoff/channel.toml channel --corner ss_cold` at commit
+3f61b59, kit loading included). Earlier runs of the same bench took 72 to
+95 s. The whole of `.ci/run` took 3 min 22 s of wall time on a clean clone on
+this 8-core machine (commit 3f61b59).
 
 ## 6. Files
 

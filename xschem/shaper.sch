@@ -24,6 +24,7 @@ C {lab_pin.sym} 440 30 0 1 {name=l5 lab=o1p}
 C {lab_pin.sym} 400 0 0 0 {name=l6 lab=vb_sp}
 C {lab_pin.sym} 440 -30 0 1 {name=l7 lab=vdd}
 C {lab_pin.sym} 440 0 0 1 {name=l8 lab=vdd}
+T {matched to M4_1} 460 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_03v3_nvt.sym} 840 0 0 0 {name=M3_1 L=0.9 W=40.0 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -43,6 +44,7 @@ C {lab_pin.sym} 1280 -30 0 1 {name=l13 lab=o1p}
 C {lab_pin.sym} 1240 0 0 0 {name=l14 lab=inn}
 C {lab_pin.sym} 1280 30 0 1 {name=l15 lab=s1n}
 C {lab_pin.sym} 1280 0 0 1 {name=l16 lab=vss}
+T {matched to M3_1} 1300 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1680 0 0 0 {name=M2_1 L=1.0 W=120.0 nf=12 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -62,6 +64,7 @@ C {lab_pin.sym} 2120 -30 0 1 {name=l21 lab=s1n}
 C {lab_pin.sym} 2080 0 0 0 {name=l22 lab=vb_sh}
 C {lab_pin.sym} 2120 30 0 1 {name=l23 lab=t1}
 C {lab_pin.sym} 2120 0 0 1 {name=l24 lab=vss}
+T {matched to M2_1} 2140 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 260 0 0 {name=M1_1 L=0.55 W=56.0 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -81,6 +84,7 @@ C {lab_pin.sym} 440 230 0 1 {name=l29 lab=tri1}
 C {lab_pin.sym} 400 260 0 0 {name=l30 lab=o1n}
 C {lab_pin.sym} 440 290 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 440 260 0 1 {name=l32 lab=vss}
+T {matched to M1_1} 460 300 0 0 0.2 0.2 {}
 C {vsource.sym} 840 260 0 0 {name=VLOOP1 value=0}
 C {lab_pin.sym} 840 230 0 1 {name=l33 lab=tri1}
 C {lab_pin.sym} 840 290 0 1 {name=l34 lab=t1}
@@ -94,6 +98,7 @@ C {sky130_fd_pr/res_high_po.sym} 1680 260 0 0 {name=RZB_1 W=1 L=44.99 model=res_
 C {lab_pin.sym} 1680 230 0 1 {name=l38 lab=z1}
 C {lab_pin.sym} 1680 290 0 1 {name=l39 lab=o1n}
 C {lab_pin.sym} 1660 260 0 0 {name=l40 lab=vss}
+T {other half of the drain resistor} 1720 300 0 0 0.2 0.2 {}
 C {capa.sym} 2100 260 0 0 {name=CWP_1 m=1 value=15f}
 C {lab_pin.sym} 2100 230 0 1 {name=l41 lab=o1p}
 C {lab_pin.sym} 2100 290 0 1 {name=l42 lab=vss}
@@ -101,12 +106,15 @@ T {wire estimate} 2140 300 0 0 0.2 0.2 {}
 C {capa.sym} 0 520 0 0 {name=CWN_1 m=1 value=15f}
 C {lab_pin.sym} 0 490 0 1 {name=l43 lab=o1n}
 C {lab_pin.sym} 0 550 0 1 {name=l44 lab=vss}
+T {wire estimate} 40 560 0 0 0.2 0.2 {}
 C {capa.sym} 420 520 0 0 {name=CWSP_1 m=1 value=8f}
 C {lab_pin.sym} 420 490 0 1 {name=l45 lab=s1p}
 C {lab_pin.sym} 420 550 0 1 {name=l46 lab=vss}
+T {wire estimate} 460 560 0 0 0.2 0.2 {}
 C {capa.sym} 840 520 0 0 {name=CWSN_1 m=1 value=8f}
 C {lab_pin.sym} 840 490 0 1 {name=l47 lab=s1n}
 C {lab_pin.sym} 840 550 0 1 {name=l48 lab=vss}
+T {wire estimate} 880 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1260 520 0 0 {name=M4_2 L=1.0 W=80.0 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -116,6 +124,7 @@ C {lab_pin.sym} 1280 550 0 1 {name=l49 lab=o2n}
 C {lab_pin.sym} 1240 520 0 0 {name=l50 lab=vb_sp}
 C {lab_pin.sym} 1280 490 0 1 {name=l51 lab=vdd}
 C {lab_pin.sym} 1280 520 0 1 {name=l52 lab=vdd}
+T {as M4_1} 1300 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1680 520 0 0 {name=M4A_2 L=1.0 W=80.0 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -125,6 +134,7 @@ C {lab_pin.sym} 1700 550 0 1 {name=l53 lab=o2p}
 C {lab_pin.sym} 1660 520 0 0 {name=l54 lab=vb_sp}
 C {lab_pin.sym} 1700 490 0 1 {name=l55 lab=vdd}
 C {lab_pin.sym} 1700 520 0 1 {name=l56 lab=vdd}
+T {matched to M4_2} 1720 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 520 0 0 {name=M3_2 L=0.5 W=160.0 nf=16 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -144,6 +154,7 @@ C {lab_pin.sym} 20 750 0 1 {name=l61 lab=o2p}
 C {lab_pin.sym} -20 780 0 0 {name=l62 lab=o1n}
 C {lab_pin.sym} 20 810 0 1 {name=l63 lab=s2n}
 C {lab_pin.sym} 20 780 0 1 {name=l64 lab=vss}
+T {matched to M3_2} 40 820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 780 0 0 {name=M2_2 L=1.0 W=120.0 nf=12 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -153,6 +164,7 @@ C {lab_pin.sym} 440 750 0 1 {name=l65 lab=s2p}
 C {lab_pin.sym} 400 780 0 0 {name=l66 lab=vb_sh}
 C {lab_pin.sym} 440 810 0 1 {name=l67 lab=t2}
 C {lab_pin.sym} 440 780 0 1 {name=l68 lab=vss}
+T {as M2_1} 460 820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 780 0 0 {name=M2A_2 L=1.0 W=120.0 nf=12 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -162,6 +174,7 @@ C {lab_pin.sym} 860 750 0 1 {name=l69 lab=s2n}
 C {lab_pin.sym} 820 780 0 0 {name=l70 lab=vb_sh}
 C {lab_pin.sym} 860 810 0 1 {name=l71 lab=t2}
 C {lab_pin.sym} 860 780 0 1 {name=l72 lab=vss}
+T {matched to M2_2} 880 820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 780 0 0 {name=M1_2 L=0.55 W=56.0 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -171,6 +184,7 @@ C {lab_pin.sym} 1280 750 0 1 {name=l73 lab=tri2}
 C {lab_pin.sym} 1240 780 0 0 {name=l74 lab=o2p}
 C {lab_pin.sym} 1280 810 0 1 {name=l75 lab=vss}
 C {lab_pin.sym} 1280 780 0 1 {name=l76 lab=vss}
+T {as M1_1} 1300 820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1680 780 0 0 {name=M1A_2 L=0.55 W=56.0 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -180,29 +194,37 @@ C {lab_pin.sym} 1700 750 0 1 {name=l77 lab=tri2}
 C {lab_pin.sym} 1660 780 0 0 {name=l78 lab=o2n}
 C {lab_pin.sym} 1700 810 0 1 {name=l79 lab=vss}
 C {lab_pin.sym} 1700 780 0 1 {name=l80 lab=vss}
+T {matched to M1_2} 1720 820 0 0 0.2 0.2 {}
 C {vsource.sym} 2100 780 0 0 {name=VLOOP2 value=0}
 C {lab_pin.sym} 2100 750 0 1 {name=l81 lab=tri2}
 C {lab_pin.sym} 2100 810 0 1 {name=l82 lab=t2}
+T {as VLOOP1} 2140 820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 1040 0 0 {name=RZA_2 W=1 L=44.99 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 1010 0 1 {name=l83 lab=o2p}
 C {lab_pin.sym} 0 1070 0 1 {name=l84 lab=z2}
 C {lab_pin.sym} -20 1040 0 0 {name=l85 lab=vss}
+T {as RZA_1} 40 1080 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 420 1040 0 0 {name=RZB_2 W=1 L=44.99 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 420 1010 0 1 {name=l86 lab=z2}
 C {lab_pin.sym} 420 1070 0 1 {name=l87 lab=o2n}
 C {lab_pin.sym} 400 1040 0 0 {name=l88 lab=vss}
+T {other half of the drain resistor} 460 1080 0 0 0.2 0.2 {}
 C {capa.sym} 840 1040 0 0 {name=CWP_2 m=1 value=15f}
 C {lab_pin.sym} 840 1010 0 1 {name=l89 lab=o2p}
 C {lab_pin.sym} 840 1070 0 1 {name=l90 lab=vss}
+T {as CWP_1} 880 1080 0 0 0.2 0.2 {}
 C {capa.sym} 1260 1040 0 0 {name=CWN_2 m=1 value=15f}
 C {lab_pin.sym} 1260 1010 0 1 {name=l91 lab=o2n}
 C {lab_pin.sym} 1260 1070 0 1 {name=l92 lab=vss}
+T {wire estimate} 1300 1080 0 0 0.2 0.2 {}
 C {capa.sym} 1680 1040 0 0 {name=CWSP_2 m=1 value=8f}
 C {lab_pin.sym} 1680 1010 0 1 {name=l93 lab=s2p}
 C {lab_pin.sym} 1680 1070 0 1 {name=l94 lab=vss}
+T {wire estimate} 1720 1080 0 0 0.2 0.2 {}
 C {capa.sym} 2100 1040 0 0 {name=CWSN_2 m=1 value=8f}
 C {lab_pin.sym} 2100 1010 0 1 {name=l95 lab=s2n}
 C {lab_pin.sym} 2100 1070 0 1 {name=l96 lab=vss}
+T {wire estimate} 2140 1080 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1300 0 0 {name=M4_3 L=1.0 W=80.0 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -212,6 +234,7 @@ C {lab_pin.sym} 20 1330 0 1 {name=l97 lab=outn}
 C {lab_pin.sym} -20 1300 0 0 {name=l98 lab=vb_sp}
 C {lab_pin.sym} 20 1270 0 1 {name=l99 lab=vdd}
 C {lab_pin.sym} 20 1300 0 1 {name=l100 lab=vdd}
+T {as M4_1} 40 1340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 420 1300 0 0 {name=M4A_3 L=1.0 W=80.0 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -221,6 +244,7 @@ C {lab_pin.sym} 440 1330 0 1 {name=l101 lab=outp}
 C {lab_pin.sym} 400 1300 0 0 {name=l102 lab=vb_sp}
 C {lab_pin.sym} 440 1270 0 1 {name=l103 lab=vdd}
 C {lab_pin.sym} 440 1300 0 1 {name=l104 lab=vdd}
+T {matched to M4_3} 460 1340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 1300 0 0 {name=M3_3 L=0.5 W=160.0 nf=16 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -230,6 +254,7 @@ C {lab_pin.sym} 860 1270 0 1 {name=l105 lab=outn}
 C {lab_pin.sym} 820 1300 0 0 {name=l106 lab=o2p}
 C {lab_pin.sym} 860 1330 0 1 {name=l107 lab=s3p}
 C {lab_pin.sym} 860 1300 0 1 {name=l108 lab=vss}
+T {as M3_1} 880 1340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1260 1300 0 0 {name=M3A_3 L=0.5 W=160.0 nf=16 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -239,6 +264,7 @@ C {lab_pin.sym} 1280 1270 0 1 {name=l109 lab=outp}
 C {lab_pin.sym} 1240 1300 0 0 {name=l110 lab=o2n}
 C {lab_pin.sym} 1280 1330 0 1 {name=l111 lab=s3n}
 C {lab_pin.sym} 1280 1300 0 1 {name=l112 lab=vss}
+T {matched to M3_3} 1300 1340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1680 1300 0 0 {name=M2_3 L=1.0 W=120.0 nf=12 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -248,6 +274,7 @@ C {lab_pin.sym} 1700 1270 0 1 {name=l113 lab=s3p}
 C {lab_pin.sym} 1660 1300 0 0 {name=l114 lab=vb_sh}
 C {lab_pin.sym} 1700 1330 0 1 {name=l115 lab=t3}
 C {lab_pin.sym} 1700 1300 0 1 {name=l116 lab=vss}
+T {as M2_1} 1720 1340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 1300 0 0 {name=M2A_3 L=1.0 W=120.0 nf=12 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -257,6 +284,7 @@ C {lab_pin.sym} 2120 1270 0 1 {name=l117 lab=s3n}
 C {lab_pin.sym} 2080 1300 0 0 {name=l118 lab=vb_sh}
 C {lab_pin.sym} 2120 1330 0 1 {name=l119 lab=t3}
 C {lab_pin.sym} 2120 1300 0 1 {name=l120 lab=vss}
+T {matched to M2_3} 2140 1340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1560 0 0 {name=M1_3 L=0.55 W=56.0 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -266,6 +294,7 @@ C {lab_pin.sym} 20 1530 0 1 {name=l121 lab=tri3}
 C {lab_pin.sym} -20 1560 0 0 {name=l122 lab=outp}
 C {lab_pin.sym} 20 1590 0 1 {name=l123 lab=vss}
 C {lab_pin.sym} 20 1560 0 1 {name=l124 lab=vss}
+T {as M1_1} 40 1600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 1560 0 0 {name=M1A_3 L=0.55 W=56.0 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -275,29 +304,37 @@ C {lab_pin.sym} 440 1530 0 1 {name=l125 lab=tri3}
 C {lab_pin.sym} 400 1560 0 0 {name=l126 lab=outn}
 C {lab_pin.sym} 440 1590 0 1 {name=l127 lab=vss}
 C {lab_pin.sym} 440 1560 0 1 {name=l128 lab=vss}
+T {matched to M1_3} 460 1600 0 0 0.2 0.2 {}
 C {vsource.sym} 840 1560 0 0 {name=VLOOP3 value=0}
 C {lab_pin.sym} 840 1530 0 1 {name=l129 lab=tri3}
 C {lab_pin.sym} 840 1590 0 1 {name=l130 lab=t3}
+T {as VLOOP1} 880 1600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1260 1560 0 0 {name=RZA_3 W=1 L=44.99 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1260 1530 0 1 {name=l131 lab=outp}
 C {lab_pin.sym} 1260 1590 0 1 {name=l132 lab=z3}
 C {lab_pin.sym} 1240 1560 0 0 {name=l133 lab=vss}
+T {as RZA_1} 1300 1600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1680 1560 0 0 {name=RZB_3 W=1 L=44.99 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1680 1530 0 1 {name=l134 lab=z3}
 C {lab_pin.sym} 1680 1590 0 1 {name=l135 lab=outn}
 C {lab_pin.sym} 1660 1560 0 0 {name=l136 lab=vss}
+T {other half of the drain resistor} 1720 1600 0 0 0.2 0.2 {}
 C {capa.sym} 2100 1560 0 0 {name=CWP_3 m=1 value=15f}
 C {lab_pin.sym} 2100 1530 0 1 {name=l137 lab=outp}
 C {lab_pin.sym} 2100 1590 0 1 {name=l138 lab=vss}
+T {as CWP_1} 2140 1600 0 0 0.2 0.2 {}
 C {capa.sym} 0 1820 0 0 {name=CWN_3 m=1 value=15f}
 C {lab_pin.sym} 0 1790 0 1 {name=l139 lab=outn}
 C {lab_pin.sym} 0 1850 0 1 {name=l140 lab=vss}
+T {wire estimate} 40 1860 0 0 0.2 0.2 {}
 C {capa.sym} 420 1820 0 0 {name=CWSP_3 m=1 value=8f}
 C {lab_pin.sym} 420 1790 0 1 {name=l141 lab=s3p}
 C {lab_pin.sym} 420 1850 0 1 {name=l142 lab=vss}
+T {wire estimate} 460 1860 0 0 0.2 0.2 {}
 C {capa.sym} 840 1820 0 0 {name=CWSN_3 m=1 value=8f}
 C {lab_pin.sym} 840 1790 0 1 {name=l143 lab=s3n}
 C {lab_pin.sym} 840 1850 0 1 {name=l144 lab=vss}
+T {wire estimate} 880 1860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1260 1820 0 0 {name=RS1A W=1 L=1.29 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1260 1790 0 1 {name=l145 lab=s1p}
 C {lab_pin.sym} 1260 1850 0 1 {name=l146 lab=y1}
@@ -307,6 +344,7 @@ C {sky130_fd_pr/res_high_po.sym} 1680 1820 0 0 {name=RS1B W=1 L=1.29 model=res_h
 C {lab_pin.sym} 1680 1790 0 1 {name=l148 lab=y1}
 C {lab_pin.sym} 1680 1850 0 1 {name=l149 lab=s1n}
 C {lab_pin.sym} 1660 1820 0 0 {name=l150 lab=vss}
+T {other half} 1720 1860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2100 1820 0 0 {name=RS2A W=1 L=11.45 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2100 1790 0 1 {name=l151 lab=s2p}
 C {lab_pin.sym} 2100 1850 0 1 {name=l152 lab=y2a}
@@ -320,6 +358,7 @@ C {sky130_fd_pr/res_high_po.sym} 420 2080 0 0 {name=RS2B W=1 L=11.45 model=res_h
 C {lab_pin.sym} 420 2050 0 1 {name=l156 lab=y2b}
 C {lab_pin.sym} 420 2110 0 1 {name=l157 lab=s2n}
 C {lab_pin.sym} 400 2080 0 0 {name=l158 lab=vss}
+T {other half} 460 2120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 840 2080 0 0 {name=RS3A W=1 L=44.99 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 840 2050 0 1 {name=l159 lab=s3p}
 C {lab_pin.sym} 840 2110 0 1 {name=l160 lab=y3}
@@ -329,6 +368,7 @@ C {sky130_fd_pr/res_high_po.sym} 1260 2080 0 0 {name=RS3B W=1 L=44.99 model=res_
 C {lab_pin.sym} 1260 2050 0 1 {name=l162 lab=y3}
 C {lab_pin.sym} 1260 2110 0 1 {name=l163 lab=s3n}
 C {lab_pin.sym} 1240 2080 0 0 {name=l164 lab=vss}
+T {other half} 1300 2120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1680 2080 0 0 {name=R3A W=1 L=16.99 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1680 2050 0 1 {name=l165 lab=s3p}
 C {lab_pin.sym} 1680 2110 0 1 {name=l166 lab=y3a}
@@ -342,6 +382,7 @@ C {sky130_fd_pr/res_high_po.sym} 0 2340 0 0 {name=R3B W=1 L=16.99 model=res_high
 C {lab_pin.sym} 0 2310 0 1 {name=l170 lab=y3b}
 C {lab_pin.sym} 0 2370 0 1 {name=l171 lab=s3n}
 C {lab_pin.sym} -20 2340 0 0 {name=l172 lab=vss}
+T {other half} 40 2380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 420 2340 0 0 {name=M4R L=1.0 W=20.0 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -411,6 +452,7 @@ C {sky130_fd_pr/res_high_po.sym} 840 2600 0 0 {name=RB W=1 L=177.29 model=res_hi
 C {lab_pin.sym} 840 2570 0 1 {name=l200 lab=vref}
 C {lab_pin.sym} 840 2630 0 1 {name=l201 lab=vss}
 C {lab_pin.sym} 820 2600 0 0 {name=l202 lab=vss}
+T {lower leg of the divider} 880 2640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 2600 0 0 {name=CREF model=cap_mim_m3_1 W=44.57 L=44.57 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1260 2570 0 1 {name=l203 lab=vref}
 C {lab_pin.sym} 1260 2630 0 1 {name=l204 lab=vss}

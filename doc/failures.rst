@@ -106,3 +106,14 @@ small regenerative kick gated by the output stopped it. A first trim that
 only sank current moved the disc_amp output common mode by up to 95 mV and
 left the comparator 43 mV of headroom at ss_cold. The trim now steers a
 fixed set of units between the two loads.
+
+11. Start-up pull-up in an invalid model bin
+============================================
+
+The bias cell's weak start-up pull-up, a pfet of W=0.42 and L=20, falls in
+a kit bin whose channel-length modulation parameter is negative at ss and
+-40 C, so ngspice's parameter check stops the run. The sign-off runs switch
+that check off, which hid it. The device is now W=0.5, which lands in a
+valid bin with nearly the same current, and every cell of the front end
+passes the check at all four corners. ``make sim`` and ``make noise`` keep
+the check on.

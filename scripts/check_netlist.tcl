@@ -15,9 +15,8 @@ if {![file readable $path] || [file size $path] == 0} {
   puts stderr "$path: no netlist written"
   exit 1
 }
-set handle [open $path]
-set text [read $handle]
-close $handle
+source [file join [file dirname [info script]] textfile.tcl]
+set text [read_text $path]
 
 if {![regexp -line "^\\.subckt $cell\\s" $text]} {
   puts stderr "$path: no .subckt $cell line"

@@ -13,6 +13,8 @@
 # Options
 # ----------------------------------------------------------------------------
 
+source [file join [file dirname [info script]] textfile.tcl]
+
 set pdk_root [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
 
 array set option [list \
@@ -51,12 +53,6 @@ foreach key {-netlist -kit} {
   }
 }
 
-proc read_text {path} {
-  set channel [open $path r]
-  set text [read $channel]
-  close $channel
-  return $text
-}
 
 # ----------------------------------------------------------------------------
 # Kit cell pin order

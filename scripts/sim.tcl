@@ -9,6 +9,7 @@ if {[llength $argv] != 4} {
 lassign $argv deck corner temp vdd
 
 set root    [file normalize [file dirname [file dirname [info script]]]]
+source [file join $root scripts textfile.tcl]
 set pdk     [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
 set models  $pdk/sky130A/libs.tech/combined/sky130.lib.spice
 set cells   $pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -29,9 +30,7 @@ if {![file readable $deck]} {
 }
 
 # wrapper deck
-set handle [open $deck]
-set lines [split [read $handle] \n]
-close $handle
+set lines [split [read_text $deck] \n]
 set body {}
 foreach line [lrange $lines 1 end] {
   if {[regexp -nocase {^\.include\s+(\S+)} $line -> path] && [file pathtype $path] eq "relative"} {
@@ -54,15 +53,11 @@ set folder $root/build/sim
 file mkdir $folder
 set name [file rootname [file tail $deck]]_${corner}_${temp}
 set wrapper $folder/$name.sp
-set handle [open $wrapper w]
-puts $handle [join [concat $header $body] \n]
-close $handle
+write_text $wrapper [join [concat $header $body] \n]\n
 
-# Model checks are off because some kit bins fail them at -40 C, and the
-# behaviour is set to match the kit's own start-up file.
-set handle [open $folder/.spiceinit w]
-puts $handle "set ng_nomodcheck\nset ngbehavior=hsa\nset num_threads=1"
-close $handle
+# Model checks stay on here, so a device sized into a kit bin whose
+# parameters are invalid at the corner stops the run.
+write_text $folder/.spiceinit "set ngbehavior=hsa\nset num_threads=1\n"
 
 # run and report
 cd $folder
@@ -71,9 +66,7 @@ if {[catch {exec ngspice -b $wrapper 2>@1} output]} {
   puts stderr "sim.tcl: ngspice failed on $wrapper"
   exit 1
 }
-set log [open $folder/$name.log w]
-puts $log $output
-close $log
+write_text $folder/$name.log $output\n
 if {[regexp -line -nocase {^\s*error\b.*$} $output problem]} {
   puts stderr "sim.tcl: $problem (log in $folder/$name.log)"
   exit 1

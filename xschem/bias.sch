@@ -143,7 +143,7 @@ C {lab_pin.sym} 2000 -30 0 0 {name=l65 lab=vcm}
 C {lab_pin.sym} 2000 30 0 0 {name=l66 lab=vss}
 C {lab_pin.sym} 1980 0 0 0 {name=l67 lab=vss}
 T {matches R4} 2050 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 -300 0 0 {name=M11 L=20 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 2400 -300 0 0 {name=M11 L=20 W=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}

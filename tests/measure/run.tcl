@@ -3,6 +3,7 @@
 # run.tcl  tests of the bench decks' measurement code
 #-----------------------------------------------------------------------
 set root    [file normalize [file join [file dirname [info script]] .. ..]]
+source [file join $root scripts textfile.tcl]
 set stubs   [file join $root tests cases measure]
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] \
                        measure_test.[pid]]
@@ -442,18 +443,7 @@ case offset_no_trip offset.sp offset.spice {stub_offset=30m} {
 #-----------------------------------------------------------------------
 # Wrapper deck
 #-----------------------------------------------------------------------
-proc read_text {path} {
-  set handle [open $path r]
-  set text [read $handle]
-  close $handle
-  return $text
-}
 
-proc write_text {path text} {
-  set handle [open $path w]
-  puts -nonewline $handle $text
-  close $handle
-}
 
 # The deck's own lines, with the stub in place of its levels. Case
 # parameters follow the stub, so they override its defaults.

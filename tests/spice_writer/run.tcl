@@ -6,6 +6,7 @@
 # tclsh tests/spice_writer/run.tcl
 
 set root    [file normalize [file join [file dirname [info script]] .. ..]]
+source [file join $root scripts textfile.tcl]
 set writer  [file join $root scripts ctrl_spice.tcl]
 set small   [file join $root tests cases spice_writer_small.v]
 set pdk     [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
@@ -28,18 +29,7 @@ proc check {ok what} {
   }
 }
 
-proc read_text {path} {
-  set channel [open $path r]
-  set text [read $channel]
-  close $channel
-  return $text
-}
 
-proc write_text {path text} {
-  set channel [open $path w]
-  puts -nonewline $channel $text
-  close $channel
-}
 
 # Runs the writer and returns {exit_code output}
 proc run_writer {args} {

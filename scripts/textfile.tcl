@@ -1,0 +1,15 @@
+#-----------------------------------------------------------------------
+# textfile.tcl  whole-file read and write for the project's scripts
+#-----------------------------------------------------------------------
+proc read_text {path} {
+  set channel [open $path r]
+  set text [read $channel]
+  close $channel
+  return $text
+}
+
+proc write_text {path text} {
+  set channel [open $path w]
+  puts -nonewline $channel $text
+  close $channel
+}

@@ -38,7 +38,7 @@ over the corners tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C, passives high),
 ss_hot (1.62 V, 105 C, passives high) and ff_cold (1.98 V, -40 C, passives
 low). Every figure comes from the schematic netlists, because no block is
 drawn yet, and from `signoff run signoff/channel.toml` in the CI run of
-commit 3f61b59 on a clean clone.
+commit e07baca on a clean clone.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|
@@ -53,7 +53,7 @@ commit 3f61b59 on a clean clone.
 | function, width (cycles) | 12 to 13 | 12.40 | 12.35 | 12.35 | 12.45 | met |
 | preamplifier phase margin (deg) | above 45 | 83.5 | 80.7 | 85.9 | 83.0 | met |
 | common-mode phase margin (deg) | above 45 | 80.4 | 78.0 | 76.2 | 83.2 | met |
-| bias start-up (us) | below 10 | 3.3 | 6.2 | 5.2 | 1.9 | met |
+| bias start-up (us) | below 10 | 3.4 | 6.2 | 5.1 | 2.0 | met |
 | ENC at typical, stretch (e) | below 6000 | 6504 | | | | unmet |
 | discriminator offset sigma, stretch (mV) | below 4 | 1.47 | | | | met |
 | control logic directed test, failed checks | 0 | 0 | | | | met |
@@ -116,9 +116,9 @@ is signed off. SIGNOFF OPEN means that everything that failed stands in
 
 The channel bench at ss_cold took 101 s of CPU time in one ngspice thread
 (`signoff sim signoff/channel.toml channel --corner ss_cold` at commit
-3f61b59, kit loading included). Earlier runs of the same bench took 72 to
-95 s. The whole of `.ci/run` took 3 min 22 s of wall time on a clean clone on
-this 8-core machine (commit 3f61b59).
+3f61b59, kit loading included). Two runs at commit c637cfa took 72 and
+95 s. The whole of `.ci/run` took 3 min 42 s of wall time on a clean clone on
+this 8-core machine (commit e07baca).
 
 ## 6. Files
 

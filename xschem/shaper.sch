@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {shaper.sch  three-stage bipolar differential shaper} -400 -700 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M4_1 L=1.0 W=80.0 nf=4 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M4_1 L=3.0 W=360.0 nf=12 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -14,8 +14,8 @@ C {lab_pin.sym} 20 30 0 1 {name=l1 lab=o1n}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vb_sp}
 C {lab_pin.sym} 20 -30 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
-T {top source, L=1 keeps its output resistance well above Rz/2} 40 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 0 0 0 {name=M4A_1 L=1.0 W=80.0 nf=4 mult=1
+T {top source, L=3 keeps its output resistance over 10 Rz at 105 C} 40 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 0 0 0 {name=M4A_1 L=3.0 W=360.0 nf=12 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -25,27 +25,27 @@ C {lab_pin.sym} 400 0 0 0 {name=l6 lab=vb_sp}
 C {lab_pin.sym} 440 -30 0 1 {name=l7 lab=vdd}
 C {lab_pin.sym} 440 0 0 1 {name=l8 lab=vdd}
 T {matched to M4_1} 460 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 840 0 0 0 {name=M3_1 L=0.9 W=40.0 nf=8 mult=1
+C {sky130_fd_pr/nfet_05v0_nvt.sym} 840 0 0 0 {name=M3_1 L=2.0 W=200.0 nf=10 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_03v3_nvt spiceprefix=X}
+model=nfet_05v0_nvt spiceprefix=X}
 C {lab_pin.sym} 860 -30 0 1 {name=l9 lab=o1n}
 C {lab_pin.sym} 820 0 0 0 {name=l10 lab=inp}
 C {lab_pin.sym} 860 30 0 1 {name=l11 lab=s1p}
 C {lab_pin.sym} 860 0 0 1 {name=l12 lab=vss}
-T {native pair, input at vdd/2 from the preamplifiers} 880 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 1260 0 0 0 {name=M3A_1 L=0.9 W=40.0 nf=8 mult=1
+T {5 V native pair, L=2 for output resistance, low VGS leaves the sinks headroom} 880 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_05v0_nvt.sym} 1260 0 0 0 {name=M3A_1 L=2.0 W=200.0 nf=10 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_03v3_nvt spiceprefix=X}
+model=nfet_05v0_nvt spiceprefix=X}
 C {lab_pin.sym} 1280 -30 0 1 {name=l13 lab=o1p}
 C {lab_pin.sym} 1240 0 0 0 {name=l14 lab=inn}
 C {lab_pin.sym} 1280 30 0 1 {name=l15 lab=s1n}
 C {lab_pin.sym} 1280 0 0 1 {name=l16 lab=vss}
 T {matched to M3_1} 1300 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 0 0 0 {name=M2_1 L=1.0 W=120.0 nf=12 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1680 0 0 0 {name=M2_1 L=2.0 W=360.0 nf=12 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -54,8 +54,8 @@ C {lab_pin.sym} 1700 -30 0 1 {name=l17 lab=s1p}
 C {lab_pin.sym} 1660 0 0 0 {name=l18 lab=vb_sh}
 C {lab_pin.sym} 1700 30 0 1 {name=l19 lab=t1}
 C {lab_pin.sym} 1700 0 0 1 {name=l20 lab=vss}
-T {sink, L=1 keeps its gate capacitance out of the common-mode loop} 1720 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 0 0 0 {name=M2A_1 L=1.0 W=120.0 nf=12 mult=1
+T {sink, L=2 and W=360 keep it saturated and far above Rs at ss 105 C} 1720 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 0 0 0 {name=M2A_1 L=2.0 W=360.0 nf=12 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -89,12 +89,12 @@ C {vsource.sym} 840 260 0 0 {name=VLOOP1 value=0}
 C {lab_pin.sym} 840 230 0 1 {name=l33 lab=tri1}
 C {lab_pin.sym} 840 290 0 1 {name=l34 lab=t1}
 T {loop-break probe of the common-mode loop, 0 V, for the loops bench} 880 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1260 260 0 0 {name=RZA_1 W=1 L=44.99 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1260 260 0 0 {name=RZA_1 W=1 L=29.6 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1260 230 0 1 {name=l35 lab=o1p}
 C {lab_pin.sym} 1260 290 0 1 {name=l36 lab=z1}
 C {lab_pin.sym} 1240 260 0 0 {name=l37 lab=vss}
-T {drain resistor half, against gate and junction capacitance it sets the stage pole} 1300 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1680 260 0 0 {name=RZB_1 W=1 L=44.99 model=res_high_po spiceprefix=X mult=1}
+T {drain resistor half, gain is Rz/Rs, Rz against gate capacitance sets the pole} 1300 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1680 260 0 0 {name=RZB_1 W=1 L=29.6 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1680 230 0 1 {name=l38 lab=z1}
 C {lab_pin.sym} 1680 290 0 1 {name=l39 lab=o1n}
 C {lab_pin.sym} 1660 260 0 0 {name=l40 lab=vss}
@@ -115,7 +115,7 @@ C {capa.sym} 840 520 0 0 {name=CWSN_1 m=1 value=8f}
 C {lab_pin.sym} 840 490 0 1 {name=l47 lab=s1n}
 C {lab_pin.sym} 840 550 0 1 {name=l48 lab=vss}
 T {wire estimate} 880 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 520 0 0 {name=M4_2 L=1.0 W=80.0 nf=4 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1260 520 0 0 {name=M4_2 L=3.0 W=360.0 nf=12 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -125,7 +125,7 @@ C {lab_pin.sym} 1240 520 0 0 {name=l50 lab=vb_sp}
 C {lab_pin.sym} 1280 490 0 1 {name=l51 lab=vdd}
 C {lab_pin.sym} 1280 520 0 1 {name=l52 lab=vdd}
 T {as M4_1} 1300 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 520 0 0 {name=M4A_2 L=1.0 W=80.0 nf=4 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1680 520 0 0 {name=M4A_2 L=3.0 W=360.0 nf=12 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -155,7 +155,7 @@ C {lab_pin.sym} -20 780 0 0 {name=l62 lab=o1n}
 C {lab_pin.sym} 20 810 0 1 {name=l63 lab=s2n}
 C {lab_pin.sym} 20 780 0 1 {name=l64 lab=vss}
 T {matched to M3_2} 40 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 780 0 0 {name=M2_2 L=1.0 W=120.0 nf=12 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 420 780 0 0 {name=M2_2 L=2.0 W=360.0 nf=12 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -165,7 +165,7 @@ C {lab_pin.sym} 400 780 0 0 {name=l66 lab=vb_sh}
 C {lab_pin.sym} 440 810 0 1 {name=l67 lab=t2}
 C {lab_pin.sym} 440 780 0 1 {name=l68 lab=vss}
 T {as M2_1} 460 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 780 0 0 {name=M2A_2 L=1.0 W=120.0 nf=12 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 840 780 0 0 {name=M2A_2 L=2.0 W=360.0 nf=12 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -199,12 +199,12 @@ C {vsource.sym} 2100 780 0 0 {name=VLOOP2 value=0}
 C {lab_pin.sym} 2100 750 0 1 {name=l81 lab=tri2}
 C {lab_pin.sym} 2100 810 0 1 {name=l82 lab=t2}
 T {as VLOOP1} 2140 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1040 0 0 {name=RZA_2 W=1 L=44.99 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 1040 0 0 {name=RZA_2 W=1 L=29.6 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 1010 0 1 {name=l83 lab=o2p}
 C {lab_pin.sym} 0 1070 0 1 {name=l84 lab=z2}
 C {lab_pin.sym} -20 1040 0 0 {name=l85 lab=vss}
 T {as RZA_1} 40 1080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 420 1040 0 0 {name=RZB_2 W=1 L=44.99 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 420 1040 0 0 {name=RZB_2 W=1 L=29.6 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 420 1010 0 1 {name=l86 lab=z2}
 C {lab_pin.sym} 420 1070 0 1 {name=l87 lab=o2n}
 C {lab_pin.sym} 400 1040 0 0 {name=l88 lab=vss}
@@ -225,7 +225,7 @@ C {capa.sym} 2100 1040 0 0 {name=CWSN_2 m=1 value=8f}
 C {lab_pin.sym} 2100 1010 0 1 {name=l95 lab=s2n}
 C {lab_pin.sym} 2100 1070 0 1 {name=l96 lab=vss}
 T {wire estimate} 2140 1080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1300 0 0 {name=M4_3 L=1.0 W=80.0 nf=4 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 0 1300 0 0 {name=M4_3 L=3.0 W=360.0 nf=12 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -235,7 +235,7 @@ C {lab_pin.sym} -20 1300 0 0 {name=l98 lab=vb_sp}
 C {lab_pin.sym} 20 1270 0 1 {name=l99 lab=vdd}
 C {lab_pin.sym} 20 1300 0 1 {name=l100 lab=vdd}
 T {as M4_1} 40 1340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 1300 0 0 {name=M4A_3 L=1.0 W=80.0 nf=4 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 420 1300 0 0 {name=M4A_3 L=3.0 W=360.0 nf=12 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -265,7 +265,7 @@ C {lab_pin.sym} 1240 1300 0 0 {name=l110 lab=o2n}
 C {lab_pin.sym} 1280 1330 0 1 {name=l111 lab=s3n}
 C {lab_pin.sym} 1280 1300 0 1 {name=l112 lab=vss}
 T {matched to M3_3} 1300 1340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 1300 0 0 {name=M2_3 L=1.0 W=120.0 nf=12 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1680 1300 0 0 {name=M2_3 L=2.0 W=360.0 nf=12 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -275,7 +275,7 @@ C {lab_pin.sym} 1660 1300 0 0 {name=l114 lab=vb_sh}
 C {lab_pin.sym} 1700 1330 0 1 {name=l115 lab=t3}
 C {lab_pin.sym} 1700 1300 0 1 {name=l116 lab=vss}
 T {as M2_1} 1720 1340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 1300 0 0 {name=M2A_3 L=1.0 W=120.0 nf=12 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 2100 1300 0 0 {name=M2A_3 L=2.0 W=360.0 nf=12 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -309,12 +309,12 @@ C {vsource.sym} 840 1560 0 0 {name=VLOOP3 value=0}
 C {lab_pin.sym} 840 1530 0 1 {name=l129 lab=tri3}
 C {lab_pin.sym} 840 1590 0 1 {name=l130 lab=t3}
 T {as VLOOP1} 880 1600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1260 1560 0 0 {name=RZA_3 W=1 L=44.99 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1260 1560 0 0 {name=RZA_3 W=1 L=29.6 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1260 1530 0 1 {name=l131 lab=outp}
 C {lab_pin.sym} 1260 1590 0 1 {name=l132 lab=z3}
 C {lab_pin.sym} 1240 1560 0 0 {name=l133 lab=vss}
 T {as RZA_1} 1300 1600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1680 1560 0 0 {name=RZB_3 W=1 L=44.99 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1680 1560 0 0 {name=RZB_3 W=1 L=29.6 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1680 1530 0 1 {name=l134 lab=z3}
 C {lab_pin.sym} 1680 1590 0 1 {name=l135 lab=outn}
 C {lab_pin.sym} 1660 1560 0 0 {name=l136 lab=vss}
@@ -335,55 +335,55 @@ C {capa.sym} 840 1820 0 0 {name=CWSN_3 m=1 value=8f}
 C {lab_pin.sym} 840 1790 0 1 {name=l143 lab=s3n}
 C {lab_pin.sym} 840 1850 0 1 {name=l144 lab=vss}
 T {wire estimate} 880 1860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1260 1820 0 0 {name=RS1A W=1 L=1.29 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1260 1820 0 0 {name=RS1A W=1 L=4.78 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1260 1790 0 1 {name=l145 lab=s1p}
 C {lab_pin.sym} 1260 1850 0 1 {name=l146 lab=y1}
 C {lab_pin.sym} 1240 1820 0 0 {name=l147 lab=vss}
-T {source resistor half, low so that the stage-1 current sources add little noise} 1300 1860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1680 1820 0 0 {name=RS1B W=1 L=1.29 model=res_high_po spiceprefix=X mult=1}
+T {source resistor half, stage 1 gain 5} 1300 1860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1680 1820 0 0 {name=RS1B W=1 L=4.78 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1680 1790 0 1 {name=l148 lab=y1}
 C {lab_pin.sym} 1680 1850 0 1 {name=l149 lab=s1n}
 C {lab_pin.sym} 1660 1820 0 0 {name=l150 lab=vss}
 T {other half} 1720 1860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2100 1820 0 0 {name=RS2A W=1 L=11.45 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2100 1820 0 0 {name=RS2A W=1 L=4.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2100 1790 0 1 {name=l151 lab=s2p}
 C {lab_pin.sym} 2100 1850 0 1 {name=l152 lab=y2a}
 C {lab_pin.sym} 2080 1820 0 0 {name=l153 lab=vss}
-T {source R-C, 44 ns differentiator for the bipolar shape} 2140 1860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2080 0 0 {name=CS2 model=cap_mim_m3_1 W=51.81 L=51.81 MF=1 spiceprefix=X}
+T {source R-C, 32 ns differentiator for the bipolar shape} 2140 1860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2080 0 0 {name=CS2 model=cap_mim_m3_1 W=65.6 L=65.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 2050 0 1 {name=l154 lab=y2a}
 C {lab_pin.sym} 0 2110 0 1 {name=l155 lab=y2b}
-T {5.4 pF} 40 2120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 420 2080 0 0 {name=RS2B W=1 L=11.45 model=res_high_po spiceprefix=X mult=1}
+T {8.6 pF} 40 2120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 420 2080 0 0 {name=RS2B W=1 L=4.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 420 2050 0 1 {name=l156 lab=y2b}
 C {lab_pin.sym} 420 2110 0 1 {name=l157 lab=s2n}
 C {lab_pin.sym} 400 2080 0 0 {name=l158 lab=vss}
 T {other half} 460 2120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 840 2080 0 0 {name=RS3A W=1 L=44.99 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 840 2080 0 0 {name=RS3A W=1 L=29.6 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 840 2050 0 1 {name=l159 lab=s3p}
 C {lab_pin.sym} 840 2110 0 1 {name=l160 lab=y3}
 C {lab_pin.sym} 820 2080 0 0 {name=l161 lab=vss}
-T {DC path, keeps the stage 3 DC gain at 1} 880 2120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1260 2080 0 0 {name=RS3B W=1 L=44.99 model=res_high_po spiceprefix=X mult=1}
+T {DC path equal to Rz, keeps the stage 3 DC gain at 1} 880 2120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1260 2080 0 0 {name=RS3B W=1 L=29.6 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1260 2050 0 1 {name=l162 lab=y3}
 C {lab_pin.sym} 1260 2110 0 1 {name=l163 lab=s3n}
 C {lab_pin.sym} 1240 2080 0 0 {name=l164 lab=vss}
 T {other half} 1300 2120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1680 2080 0 0 {name=R3A W=1 L=16.99 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1680 2080 0 0 {name=R3A W=1 L=5.89 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1680 2050 0 1 {name=l165 lab=s3p}
 C {lab_pin.sym} 1680 2110 0 1 {name=l166 lab=y3a}
 C {lab_pin.sym} 1660 2080 0 0 {name=l167 lab=vss}
-T {mid-band leg, 17 ns} 1720 2120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 2080 0 0 {name=CS3 model=cap_mim_m3_1 W=26.78 L=26.78 MF=1 spiceprefix=X}
+T {mid-band leg, 8 ns} 1720 2120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 2080 0 0 {name=CS3 model=cap_mim_m3_1 W=35.4 L=35.4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2100 2050 0 1 {name=l168 lab=y3a}
 C {lab_pin.sym} 2100 2110 0 1 {name=l169 lab=y3b}
-T {1.45 pF} 2140 2120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 2340 0 0 {name=R3B W=1 L=16.99 model=res_high_po spiceprefix=X mult=1}
+T {2.5 pF} 2140 2120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 2340 0 0 {name=R3B W=1 L=5.89 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 2310 0 1 {name=l170 lab=y3b}
 C {lab_pin.sym} 0 2370 0 1 {name=l171 lab=s3n}
 C {lab_pin.sym} -20 2340 0 0 {name=l172 lab=vss}
 T {other half} 40 2380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 2340 0 0 {name=M4R L=1.0 W=20.0 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 420 2340 0 0 {name=M4R L=3.0 W=90.0 nf=3 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -403,7 +403,7 @@ C {lab_pin.sym} 820 2340 0 0 {name=l178 lab=vref}
 C {lab_pin.sym} 860 2370 0 1 {name=l179 lab=sr}
 C {lab_pin.sym} 860 2340 0 1 {name=l180 lab=vss}
 T {replica pair device, a quarter of M3 of stages 2 and 3} 880 2380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 2340 0 0 {name=M2R L=1.0 W=30.0 nf=3 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1260 2340 0 0 {name=M2R L=2.0 W=90.0 nf=3 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -433,22 +433,32 @@ C {lab_pin.sym} 2080 2340 0 0 {name=l190 lab=vb_p}
 C {lab_pin.sym} 2120 2310 0 1 {name=l191 lab=vdd}
 C {lab_pin.sym} 2120 2340 0 1 {name=l192 lab=vdd}
 T {one vb_p unit, 50 uA} 2140 2380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2600 0 0 {name=MBN L=1.0 W=10.0 nf=2 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 0 2600 0 0 {name=MBN L=2.0 W=76.0 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 2570 0 1 {name=l193 lab=vb_sh}
 C {lab_pin.sym} -20 2600 0 0 {name=l194 lab=vb_sh}
-C {lab_pin.sym} 20 2630 0 1 {name=l195 lab=vss}
+C {lab_pin.sym} 20 2630 0 1 {name=l195 lab=tb}
 C {lab_pin.sym} 20 2600 0 1 {name=l196 lab=vss}
-T {sink reference, 5 uA/um at L=1 as in the sinks} 40 2640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 420 2600 0 0 {name=RT W=1 L=128.06 model=res_high_po spiceprefix=X mult=1}
+T {sink reference, degenerated as the replica so stage current is 4.7 vb_p units at any vdd} 40 2640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 2600 0 0 {name=MBT L=0.55 W=11.82 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 2570 0 1 {name=l207 lab=tb}
+C {lab_pin.sym} 2080 2600 0 0 {name=l208 lab=vref}
+C {lab_pin.sym} 2120 2630 0 1 {name=l209 lab=vss}
+C {lab_pin.sym} 2120 2600 0 1 {name=l210 lab=vss}
+T {triode under MBN, MBN over MBT scales as M2R over M1R} 2140 2640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 420 2600 0 0 {name=RT W=1 L=116 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 420 2570 0 1 {name=l197 lab=vdd}
 C {lab_pin.sym} 420 2630 0 1 {name=l198 lab=vref}
 C {lab_pin.sym} 400 2600 0 0 {name=l199 lab=vss}
-T {divider to 0.58 vdd, the output level of every stage} 460 2640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 840 2600 0 0 {name=RB W=1 L=177.29 model=res_high_po spiceprefix=X mult=1}
+T {divider to 0.62 vdd, the output level of every stage} 460 2640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 840 2600 0 0 {name=RB W=1 L=189 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 840 2570 0 1 {name=l200 lab=vref}
 C {lab_pin.sym} 840 2630 0 1 {name=l201 lab=vss}
 C {lab_pin.sym} 820 2600 0 0 {name=l202 lab=vss}

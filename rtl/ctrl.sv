@@ -2,6 +2,23 @@
 // ctrl.sv : channel control logic, dead time and output modes
 // ============================================================================
 
+// The release of arm_n at the capture's RESET_B is the one asynchronous
+// crossing. arm_n is released on a clk edge while the capture is clocked by
+// hit, so a hit inside the capture's recovery-removal window can leave it
+// metastable and delay the leading edge of out. The capture's path into the
+// clk domain goes through the two-flop synchronisers, which have a full
+// period to settle.
+//
+// The window is the tt Liberty recovery plus removal of RESET_B against CLK
+// on sky130_fd_sc_hd__dfrtp_1. The Liberty gives no tau, so 50 ps is assumed.
+//
+//   window, 10 ps slews           0.07 ns
+//   window, 0.5 ns slews          0.31 ns (used below)
+//   hit and re-arming rates       400 kHz each
+//   hits inside the window        0.31 ns x 400 kHz x 400 kHz = 50 /s
+//   MTBF, out late by > 1 ns      exp(1 ns / 50 ps) / 50 /s = 1e7 s
+//   MTBF, out late by > 2 ns      exp(2 ns / 50 ps) / 50 /s = 5e15 s
+
 module ctrl (
   input  logic       hit,
   input  logic       clk,
@@ -17,10 +34,11 @@ module ctrl (
   logic       sync_rise_1, sync_rise_2;
   logic       sync_fall_1, sync_fall_2;
   logic [4:0] count_rise, count_fall;
-  logic       done_rise, done_fall;
+  logic       expired_rise, expired_fall;
+  logic       released_rise, released_fall;
+  logic       clearing;
   logic [4:0] terminal;
   logic       arm_n;
-  logic       done_clear_n;
   logic       window_clear_n;
 
   // --------------------------------------------------------------------------
@@ -31,23 +49,22 @@ module ctrl (
   // at time zero after the flops wait on their edges, so a reset held from
   // time zero still reaches them in simulation.
 
+  // Each term is high for half a period, from the edge that sees the terminal
+  // count to the next edge of the other polarity. Only one of its inputs
+  // changes on any edge, so the clear cannot glitch.
+  always_comb clearing = (expired_rise & ~released_rise)
+                       | (expired_fall & ~released_fall);
+
   // The capture and both synchronisers are cleared together, so no stale
   // sample of the previous hit survives re-arming.
-  always_comb arm_n = rst_n & enable & ~(done_rise | done_fall);
-
-  // The done flags hold the clear until the capture and all four
-  // synchroniser flops read low. That handshake sets the clear pulse width
-  // to a few gate delays, well under half a clock period. It closes a loop
-  // through the RESET_B arcs, which timing analysis must break.
-  always_comb done_clear_n = rst_n & (capture | sync_rise_1 | sync_rise_2
-                                              | sync_fall_1 | sync_fall_2);
+  always_comb arm_n = rst_n & enable & ~clearing;
 
   // Held clear while the capture is low, so a pulse that spans re-arming
   // cannot close the window of the next hit.
   always_comb window_clear_n = rst_n & capture;
 
-  // Last count before the clear, (24 + 6n) half periods after the first
-  // sampling edge.
+  // Count seen by the opposite edge, (23 + 6n) half periods after the first
+  // sampling edge. Re-arming follows half a period later.
   assign terminal = 5'd10 + 5'd3 * {2'b00, dead};
 
   // --------------------------------------------------------------------------
@@ -80,9 +97,13 @@ module ctrl (
     else if (sync_rise_2) count_rise <= count_rise + 5'd1;
     else                  count_rise <= '0;
 
-  always_ff @(posedge clk or negedge done_clear_n)
-    if (!done_clear_n) done_rise <= 1'b0;
-    else               done_rise <= sync_rise_2 & (count_rise == terminal);
+  always_ff @(negedge clk or negedge rst_n)
+    if (!rst_n) expired_rise <= 1'b0;
+    else        expired_rise <= sync_rise_2 & (count_rise == terminal);
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) released_rise <= 1'b0;
+    else        released_rise <= expired_rise;
 
   // --------------------------------------------------------------------------
   // Falling-edge synchroniser and counter
@@ -102,17 +123,24 @@ module ctrl (
     else if (sync_fall_2) count_fall <= count_fall + 5'd1;
     else                  count_fall <= '0;
 
-  always_ff @(negedge clk or negedge done_clear_n)
-    if (!done_clear_n) done_fall <= 1'b0;
-    else               done_fall <= sync_fall_2 & (count_fall == terminal);
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) expired_fall <= 1'b0;
+    else        expired_fall <= sync_fall_2 & (count_fall == terminal);
+
+  always_ff @(negedge clk or negedge rst_n)
+    if (!rst_n) released_fall <= 1'b0;
+    else        released_fall <= expired_fall;
 
   // --------------------------------------------------------------------------
   // Output multiplexer
   // --------------------------------------------------------------------------
 
+  // In mode 00 the clear holds out, so out falls on the edge that re-arms.
+  // Both follow clearing, and a hit just after re-arming still waits for the
+  // capture's clock-to-output delay, so out falls before it can rise again.
   always_comb
     case (mode)
-      2'b00:   out = enable & capture;
+      2'b00:   out = enable & (capture | clearing);
       2'b01:   out = enable & capture & ~window;
       2'b10:   out = enable;
       default: out = 1'b0;

@@ -15,7 +15,7 @@ VDD       ?= 1.8
 
 export TMPDIR := /tmp
 
-.PHONY: all build sim noise test unit ctrl-test writer-test measure-test signoff clean
+.PHONY: all build sim noise test unit ctrl-test loop-test writer-test measure-test signoff clean
 
 all: build
 
@@ -53,7 +53,7 @@ noise: build
 #-----------------------------------------------------------------------
 test: build unit signoff
 
-unit: ctrl-test writer-test measure-test
+unit: ctrl-test loop-test writer-test measure-test
 
 ctrl-test: build/ctrl/ctrl_synth.v
 	iverilog -g2012 -o build/ctrl/ctrl_tb.vvp tb/ctrl_tb.sv rtl/ctrl.sv
@@ -61,6 +61,9 @@ ctrl-test: build/ctrl/ctrl_synth.v
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#1 -o build/ctrl/ctrl_tb_gate.vvp \
 	  tb/ctrl_tb.sv build/ctrl/ctrl_synth.v $(CELL_MODELS)
 	vvp -n build/ctrl/ctrl_tb_gate.vvp
+
+loop-test:
+	tclsh tests/loops/run.tcl
 
 writer-test:
 	tclsh tests/spice_writer/run.tcl

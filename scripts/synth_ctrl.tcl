@@ -4,13 +4,21 @@
 #
 # Run from the repository root: yosys -c scripts/synth_ctrl.tcl
 # TMPDIR must be short (for example /tmp), or abc can hang.
+# SYNTH_SOURCE, SYNTH_TOP and SYNTH_FOLDER point it at another design.
 
 yosys -import
 
-set pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+proc setting {name default} {
+  expr {[info exists ::env($name)] && $::env($name) ne "" ? $::env($name) : $default}
+}
+
+set pdk_root [setting PDK_ROOT /opt/pdk]
 set liberty  $pdk_root/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
-set source   rtl/ctrl.sv
-set netlist  build/ctrl/ctrl_synth.v
+set source   [setting SYNTH_SOURCE rtl/ctrl.sv]
+set top      [setting SYNTH_TOP ctrl]
+set folder   [setting SYNTH_FOLDER build/ctrl]
+set netlist  $folder/${top}_synth.v
+set partial  $netlist.partial
 
 foreach path [list $liberty $source] {
   if {![file readable $path]} {
@@ -18,7 +26,8 @@ foreach path [list $liberty $source] {
     exit 1
   }
 }
-file mkdir [file dirname $netlist]
+file mkdir $folder
+file delete -force $netlist $partial
 
 # Cells kept out of mapping. Power-gating and probe cells carry extra supply
 # pins, and two-output flops would leave Q_N open in the SPICE netlist.
@@ -36,11 +45,8 @@ foreach pattern $dont_use {
 # ----------------------------------------------------------------------------
 
 read_slang $source
-hierarchy -check -top ctrl
-# synth's own check reports the clear handshake as a loop through the
-# reset-to-Q arcs of the coarse flops. Every such loop passes a flop, and the
-# checks below run on the mapped netlist.
-synth -top ctrl -flatten
+hierarchy -check -top $top
+synth -top $top -flatten
 opt_clean -purge
 
 select -assert-none t:\$dlatch t:\$adlatch t:\$dlatchsr t:\$_DLATCH_* t:\$_DLATCHSR_*
@@ -64,6 +70,67 @@ read_liberty -lib $liberty
 check -assert
 select -assert-none t:* t:sky130_fd_sc_hd__* %d
 select -assert-none t:sky130_fd_sc_hd__dl*
-tee -o build/ctrl/ctrl_synth_stat.txt stat -liberty $liberty
+tee -o $folder/${top}_synth_stat.txt stat -liberty $liberty
 
-write_verilog -noattr -noexpr -nohex -nodec $netlist
+write_verilog -noattr -noexpr -nohex -nodec $partial
+
+# ----------------------------------------------------------------------------
+# Loop check
+# ----------------------------------------------------------------------------
+
+# Yosys's check sees no arc through the reset pin of a mapped flop, so loops
+# are found by OpenSTA on the Liberty arcs. Its preset and clear arcs are off
+# by default and must be enabled, or a loop through RESET_B goes unseen.
+set loop_template {
+  set sta_preset_clear_arcs_enabled 1
+  read_liberty @LIBERTY@
+  read_verilog @NETLIST@
+  link_design @TOP@
+  puts "loop_check: cells = [llength [get_cells *]]"
+
+  sta::redirect_string_begin
+  sta::report_loops
+  set report [sta::redirect_string_end]
+
+  # One paragraph of pins a loop
+  set loops  0
+  set inside 0
+  foreach line [split $report "\n"] {
+    if {[string trim $line] eq ""} {
+      set inside 0
+    } elseif {!$inside} {
+      incr loops
+      set inside 1
+    }
+  }
+  puts $report
+  puts "loop_check: loops = $loops"
+}
+set loop_script $folder/${top}_loops.tcl
+set channel [open $loop_script w]
+puts $channel [string map [list @LIBERTY@ [list $liberty] @NETLIST@ [list $partial] \
+                                @TOP@ [list $top]] $loop_template]
+close $channel
+
+proc loop_failure {message} {
+  global partial
+  file delete -force $partial
+  puts stderr "synth_ctrl: loop check failed: $message"
+  exit 1
+}
+
+if {[catch {exec sta -no_init -exit $loop_script 2>@1} output]} {
+  loop_failure "sta did not finish: $output"
+}
+if {![regexp -line {^loop_check: cells = (\d+)$} $output -> cells] || $cells == 0} {
+  loop_failure "sta read no cells from $partial:\n$output"
+}
+if {![regexp -line {^loop_check: loops = (\d+)$} $output -> loops]} {
+  loop_failure "no loop count from sta:\n$output"
+}
+if {$loops != 0} {
+  loop_failure "$loops loops in $top, pins in order:\n$output"
+}
+puts "synth_ctrl: loop check passed, $cells cells and no loop in $top"
+
+file rename -force $partial $netlist

@@ -5,6 +5,7 @@ PDK_ROOT  ?= /opt/pdk
 XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS     := preamp shaper disc_amp comparator bias
 NETLISTS  := $(CELLS:%=build/spice/%.spice) build/spice/ctrl.spice
+LVS_CELLS := shaper
 CELL_MODELS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog/primitives.v \
              $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog/sky130_fd_sc_hd.v
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -15,14 +16,14 @@ VDD       ?= 1.8
 
 export TMPDIR := /tmp
 
-.PHONY: all build sim noise test unit ctrl-test writer-test measure-test signoff clean
+.PHONY: all build lvs layout sim noise test unit ctrl-test writer-test measure-test signoff clean
 
 all: build
 
 #-----------------------------------------------------------------------
 # Netlists
 #-----------------------------------------------------------------------
-build: $(NETLISTS)
+build: $(NETLISTS) lvs
 
 build/spice/%.spice: xschem/%.sch
 	@mkdir -p build/spice $(HOME)/.xschem
@@ -30,6 +31,16 @@ build/spice/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) -o build/spice \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' $<
 	tclsh scripts/check_netlist.tcl $@ $*
+
+# Probes shorted and wire estimates dropped: the reference for LVS.
+lvs: $(LVS_CELLS:%=build/lvs/%.spice)
+
+build/lvs/%.spice: xschem/%.sch build/spice/%.spice
+	@mkdir -p build/lvs $(HOME)/.xschem
+	@rm -f $@
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) -o build/lvs \
+	  --tcl 'set top_is_subckt 1; set undo_type memory; set lvs_ignore 1' $<
+	tclsh scripts/check_netlist.tcl $@ $* build/spice/$*.spice
 
 build/ctrl/ctrl_synth.v: rtl/ctrl.sv scripts/synth_ctrl.tcl
 	@mkdir -p build/ctrl

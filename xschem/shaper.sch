@@ -70,7 +70,6 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 230 0 1 {name=l25 lab=tri1}
 C {lab_pin.sym} -20 260 0 0 {name=l26 lab=o1p}
 C {lab_pin.sym} 20 290 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 20 260 0 1 {name=l28 lab=vss}
@@ -80,15 +79,15 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 440 230 0 1 {name=l29 lab=tri1}
 C {lab_pin.sym} 400 260 0 0 {name=l30 lab=o1n}
 C {lab_pin.sym} 440 290 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 440 260 0 1 {name=l32 lab=vss}
 T {matched to M1_1} 460 300 0 0 0.2 0.2 {}
-C {vsource.sym} 840 260 0 0 {name=VLOOP1 value=0}
-C {lab_pin.sym} 840 230 0 1 {name=l33 lab=tri1}
+C {vsource.sym} 840 260 0 0 {name=VLOOP1 value=0 lvs_ignore=short}
+C {lab_pin.sym} 840 230 0 1 {name=l33 lab=tri1 lvs_ignore=open}
 C {lab_pin.sym} 840 290 0 1 {name=l34 lab=t1}
 T {loop-break probe of the common-mode loop, 0 V, for the loops bench} 880 300 0 0 0.2 0.2 {}
+T {tri1 is wired to the triode pair and named for simulation only, so the LVS netlist shorts it into t1} 880 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1260 260 0 0 {name=RZA_1 W=1 L=44.99 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1260 230 0 1 {name=l35 lab=o1p}
 C {lab_pin.sym} 1260 290 0 1 {name=l36 lab=z1}
@@ -99,19 +98,19 @@ C {lab_pin.sym} 1680 230 0 1 {name=l38 lab=z1}
 C {lab_pin.sym} 1680 290 0 1 {name=l39 lab=o1n}
 C {lab_pin.sym} 1660 260 0 0 {name=l40 lab=vss}
 T {other half of the drain resistor} 1720 300 0 0 0.2 0.2 {}
-C {capa.sym} 2100 260 0 0 {name=CWP_1 m=1 value=15f}
+C {capa.sym} 2100 260 0 0 {name=CWP_1 m=1 value=15f lvs_ignore=open}
 C {lab_pin.sym} 2100 230 0 1 {name=l41 lab=o1p}
 C {lab_pin.sym} 2100 290 0 1 {name=l42 lab=vss}
 T {wire estimate} 2140 300 0 0 0.2 0.2 {}
-C {capa.sym} 0 520 0 0 {name=CWN_1 m=1 value=15f}
+C {capa.sym} 0 520 0 0 {name=CWN_1 m=1 value=15f lvs_ignore=open}
 C {lab_pin.sym} 0 490 0 1 {name=l43 lab=o1n}
 C {lab_pin.sym} 0 550 0 1 {name=l44 lab=vss}
 T {wire estimate} 40 560 0 0 0.2 0.2 {}
-C {capa.sym} 420 520 0 0 {name=CWSP_1 m=1 value=8f}
+C {capa.sym} 420 520 0 0 {name=CWSP_1 m=1 value=8f lvs_ignore=open}
 C {lab_pin.sym} 420 490 0 1 {name=l45 lab=s1p}
 C {lab_pin.sym} 420 550 0 1 {name=l46 lab=vss}
 T {wire estimate} 460 560 0 0 0.2 0.2 {}
-C {capa.sym} 840 520 0 0 {name=CWSN_1 m=1 value=8f}
+C {capa.sym} 840 520 0 0 {name=CWSN_1 m=1 value=8f lvs_ignore=open}
 C {lab_pin.sym} 840 490 0 1 {name=l47 lab=s1n}
 C {lab_pin.sym} 840 550 0 1 {name=l48 lab=vss}
 T {wire estimate} 880 560 0 0 0.2 0.2 {}
@@ -180,7 +179,6 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1280 750 0 1 {name=l73 lab=tri2}
 C {lab_pin.sym} 1240 780 0 0 {name=l74 lab=o2p}
 C {lab_pin.sym} 1280 810 0 1 {name=l75 lab=vss}
 C {lab_pin.sym} 1280 780 0 1 {name=l76 lab=vss}
@@ -190,13 +188,12 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1700 750 0 1 {name=l77 lab=tri2}
 C {lab_pin.sym} 1660 780 0 0 {name=l78 lab=o2n}
 C {lab_pin.sym} 1700 810 0 1 {name=l79 lab=vss}
 C {lab_pin.sym} 1700 780 0 1 {name=l80 lab=vss}
 T {matched to M1_2} 1720 820 0 0 0.2 0.2 {}
-C {vsource.sym} 2100 780 0 0 {name=VLOOP2 value=0}
-C {lab_pin.sym} 2100 750 0 1 {name=l81 lab=tri2}
+C {vsource.sym} 2100 780 0 0 {name=VLOOP2 value=0 lvs_ignore=short}
+C {lab_pin.sym} 2100 750 0 1 {name=l81 lab=tri2 lvs_ignore=open}
 C {lab_pin.sym} 2100 810 0 1 {name=l82 lab=t2}
 T {as VLOOP1} 2140 820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 1040 0 0 {name=RZA_2 W=1 L=44.99 model=res_high_po spiceprefix=X mult=1}
@@ -209,19 +206,19 @@ C {lab_pin.sym} 420 1010 0 1 {name=l86 lab=z2}
 C {lab_pin.sym} 420 1070 0 1 {name=l87 lab=o2n}
 C {lab_pin.sym} 400 1040 0 0 {name=l88 lab=vss}
 T {other half of the drain resistor} 460 1080 0 0 0.2 0.2 {}
-C {capa.sym} 840 1040 0 0 {name=CWP_2 m=1 value=15f}
+C {capa.sym} 840 1040 0 0 {name=CWP_2 m=1 value=15f lvs_ignore=open}
 C {lab_pin.sym} 840 1010 0 1 {name=l89 lab=o2p}
 C {lab_pin.sym} 840 1070 0 1 {name=l90 lab=vss}
 T {as CWP_1} 880 1080 0 0 0.2 0.2 {}
-C {capa.sym} 1260 1040 0 0 {name=CWN_2 m=1 value=15f}
+C {capa.sym} 1260 1040 0 0 {name=CWN_2 m=1 value=15f lvs_ignore=open}
 C {lab_pin.sym} 1260 1010 0 1 {name=l91 lab=o2n}
 C {lab_pin.sym} 1260 1070 0 1 {name=l92 lab=vss}
 T {wire estimate} 1300 1080 0 0 0.2 0.2 {}
-C {capa.sym} 1680 1040 0 0 {name=CWSP_2 m=1 value=8f}
+C {capa.sym} 1680 1040 0 0 {name=CWSP_2 m=1 value=8f lvs_ignore=open}
 C {lab_pin.sym} 1680 1010 0 1 {name=l93 lab=s2p}
 C {lab_pin.sym} 1680 1070 0 1 {name=l94 lab=vss}
 T {wire estimate} 1720 1080 0 0 0.2 0.2 {}
-C {capa.sym} 2100 1040 0 0 {name=CWSN_2 m=1 value=8f}
+C {capa.sym} 2100 1040 0 0 {name=CWSN_2 m=1 value=8f lvs_ignore=open}
 C {lab_pin.sym} 2100 1010 0 1 {name=l95 lab=s2n}
 C {lab_pin.sym} 2100 1070 0 1 {name=l96 lab=vss}
 T {wire estimate} 2140 1080 0 0 0.2 0.2 {}
@@ -290,7 +287,6 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1530 0 1 {name=l121 lab=tri3}
 C {lab_pin.sym} -20 1560 0 0 {name=l122 lab=outp}
 C {lab_pin.sym} 20 1590 0 1 {name=l123 lab=vss}
 C {lab_pin.sym} 20 1560 0 1 {name=l124 lab=vss}
@@ -300,13 +296,12 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 440 1530 0 1 {name=l125 lab=tri3}
 C {lab_pin.sym} 400 1560 0 0 {name=l126 lab=outn}
 C {lab_pin.sym} 440 1590 0 1 {name=l127 lab=vss}
 C {lab_pin.sym} 440 1560 0 1 {name=l128 lab=vss}
 T {matched to M1_3} 460 1600 0 0 0.2 0.2 {}
-C {vsource.sym} 840 1560 0 0 {name=VLOOP3 value=0}
-C {lab_pin.sym} 840 1530 0 1 {name=l129 lab=tri3}
+C {vsource.sym} 840 1560 0 0 {name=VLOOP3 value=0 lvs_ignore=short}
+C {lab_pin.sym} 840 1530 0 1 {name=l129 lab=tri3 lvs_ignore=open}
 C {lab_pin.sym} 840 1590 0 1 {name=l130 lab=t3}
 T {as VLOOP1} 880 1600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1260 1560 0 0 {name=RZA_3 W=1 L=44.99 model=res_high_po spiceprefix=X mult=1}
@@ -319,19 +314,19 @@ C {lab_pin.sym} 1680 1530 0 1 {name=l134 lab=z3}
 C {lab_pin.sym} 1680 1590 0 1 {name=l135 lab=outn}
 C {lab_pin.sym} 1660 1560 0 0 {name=l136 lab=vss}
 T {other half of the drain resistor} 1720 1600 0 0 0.2 0.2 {}
-C {capa.sym} 2100 1560 0 0 {name=CWP_3 m=1 value=15f}
+C {capa.sym} 2100 1560 0 0 {name=CWP_3 m=1 value=15f lvs_ignore=open}
 C {lab_pin.sym} 2100 1530 0 1 {name=l137 lab=outp}
 C {lab_pin.sym} 2100 1590 0 1 {name=l138 lab=vss}
 T {as CWP_1} 2140 1600 0 0 0.2 0.2 {}
-C {capa.sym} 0 1820 0 0 {name=CWN_3 m=1 value=15f}
+C {capa.sym} 0 1820 0 0 {name=CWN_3 m=1 value=15f lvs_ignore=open}
 C {lab_pin.sym} 0 1790 0 1 {name=l139 lab=outn}
 C {lab_pin.sym} 0 1850 0 1 {name=l140 lab=vss}
 T {wire estimate} 40 1860 0 0 0.2 0.2 {}
-C {capa.sym} 420 1820 0 0 {name=CWSP_3 m=1 value=8f}
+C {capa.sym} 420 1820 0 0 {name=CWSP_3 m=1 value=8f lvs_ignore=open}
 C {lab_pin.sym} 420 1790 0 1 {name=l141 lab=s3p}
 C {lab_pin.sym} 420 1850 0 1 {name=l142 lab=vss}
 T {wire estimate} 460 1860 0 0 0.2 0.2 {}
-C {capa.sym} 840 1820 0 0 {name=CWSN_3 m=1 value=8f}
+C {capa.sym} 840 1820 0 0 {name=CWSN_3 m=1 value=8f lvs_ignore=open}
 C {lab_pin.sym} 840 1790 0 1 {name=l143 lab=s3n}
 C {lab_pin.sym} 840 1850 0 1 {name=l144 lab=vss}
 T {wire estimate} 880 1860 0 0 0.2 0.2 {}
@@ -468,3 +463,9 @@ C {opin.sym} -300 120 0 0 {name=p4 lab=outn}
 C {ipin.sym} -300 160 0 0 {name=p5 lab=vb_p}
 C {iopin.sym} -300 200 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -300 240 0 0 {name=p7 lab=vss}
+N 20 230 440 230 {}
+N 440 230 840 230 {}
+N 1280 750 1700 750 {}
+N 1700 750 2100 750 {}
+N 20 1530 440 1530 {}
+N 440 1530 840 1530 {}

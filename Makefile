@@ -51,6 +51,43 @@ build/spice/ctrl.spice: build/ctrl/ctrl_synth.v scripts/ctrl_spice.tcl
 	tclsh scripts/ctrl_spice.tcl
 
 #-----------------------------------------------------------------------
+# Drawn shaper
+#-----------------------------------------------------------------------
+# The designer's quick loop. Shorted dummies are dropped from the
+# extracted netlist before netgen, as signoff's own LVS does.
+MAGIC     := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+KLAYOUT_DRC := $(PDK_ROOT)/sky130A/libs.tech/klayout/drc/sky130A.lydrc
+NETGEN_SETUP := $(PDK_ROOT)/sky130A/libs.tech/netgen/sky130A_setup.tcl
+
+layout: build/lvs/shaper.spice
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && $(MAGIC) ../../layout/shaper.tcl > draw.log 2>&1 \
+	  || { tail -20 draw.log; exit 1; }
+	@grep '^shaper:' build/layout/draw.log
+	cd build/layout && $(MAGIC) ../../layout/check.tcl > check.log 2>&1 \
+	  || { tail -20 check.log; exit 1; }
+	@grep -q '^magic drc: 0 errors' build/layout/check.log \
+	  || { grep '^magic drc' build/layout/check.log; cat build/layout/drc.txt; exit 1; }
+	@echo "magic drc: 0 errors"
+	sed -e 's/^threads(.*)/threads(1)/' \
+	  $(KLAYOUT_DRC) > build/layout/sky130A.lydrc
+	klayout -b -r build/layout/sky130A.lydrc -rd input=$(CURDIR)/build/layout/shaper.gds \
+	  -rd report=$(CURDIR)/build/layout/klayout_drc.xml > build/layout/klayout.log 2>&1
+	@count=$$(grep -c '<item>' build/layout/klayout_drc.xml) || true; \
+	  test -s build/layout/klayout_drc.xml || { echo "klayout drc: no report"; exit 1; }; \
+	  echo "klayout drc: $$count errors"; test "$$count" = 0
+	awk '!(/^X/ && $$2 == $$3 && $$3 == $$4 && $$4 == $$5)' build/layout/shaper.spice \
+	  > build/layout/shaper_lvs.spice
+	netgen -batch lvs "build/layout/shaper_lvs.spice shaper_flat" \
+	  "build/lvs/shaper.spice shaper" $(NETGEN_SETUP) build/layout/lvs.out \
+	  > build/layout/netgen.log 2>&1
+	@grep -q 'Circuits match uniquely' build/layout/lvs.out \
+	  && ! grep -q 'property errors' build/layout/lvs.out \
+	  || { grep -A12 'Netlists do not match\|property errors' build/layout/lvs.out; exit 1; }
+	@echo "netgen lvs: circuits match uniquely"
+	@grep -c '^C' build/layout/shaper_c.spice | sed 's/^/extraction: capacitors /'
+
+#-----------------------------------------------------------------------
 # Simulation at one corner
 #-----------------------------------------------------------------------
 sim: build

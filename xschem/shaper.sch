@@ -345,10 +345,10 @@ C {lab_pin.sym} 2100 1790 0 1 {name=l151 lab=s2p}
 C {lab_pin.sym} 2100 1850 0 1 {name=l152 lab=y2a}
 C {lab_pin.sym} 2080 1820 0 0 {name=l153 lab=vss}
 T {source R-C, 44 ns differentiator for the bipolar shape} 2140 1860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2080 0 0 {name=CS2 model=cap_mim_m3_1 W=51.81 L=51.81 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2080 0 0 {name=CS2A model=cap_mim_m3_1 W=51.81 L=25.905 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 2050 0 1 {name=l154 lab=y2a}
 C {lab_pin.sym} 0 2110 0 1 {name=l155 lab=y2b}
-T {5.4 pF} 40 2120 0 0 0.2 0.2 {}
+T {half of 5.4 pF} 40 2120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 420 2080 0 0 {name=RS2B W=1 L=11.45 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 420 2050 0 1 {name=l156 lab=y2b}
 C {lab_pin.sym} 420 2110 0 1 {name=l157 lab=s2n}
@@ -369,10 +369,10 @@ C {lab_pin.sym} 1680 2050 0 1 {name=l165 lab=s3p}
 C {lab_pin.sym} 1680 2110 0 1 {name=l166 lab=y3a}
 C {lab_pin.sym} 1660 2080 0 0 {name=l167 lab=vss}
 T {mid-band leg, 17 ns} 1720 2120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 2080 0 0 {name=CS3 model=cap_mim_m3_1 W=26.78 L=26.78 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 2080 0 0 {name=CS3A model=cap_mim_m3_1 W=26.78 L=13.39 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2100 2050 0 1 {name=l168 lab=y3a}
 C {lab_pin.sym} 2100 2110 0 1 {name=l169 lab=y3b}
-T {1.45 pF} 2140 2120 0 0 0.2 0.2 {}
+T {half of 1.45 pF} 2140 2120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 2340 0 0 {name=R3B W=1 L=16.99 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 2310 0 1 {name=l170 lab=y3b}
 C {lab_pin.sym} 0 2370 0 1 {name=l171 lab=s3n}
@@ -448,14 +448,14 @@ C {lab_pin.sym} 840 2570 0 1 {name=l200 lab=vref}
 C {lab_pin.sym} 840 2630 0 1 {name=l201 lab=vss}
 C {lab_pin.sym} 820 2600 0 0 {name=l202 lab=vss}
 T {lower leg of the divider} 880 2640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 2600 0 0 {name=CREF model=cap_mim_m3_1 W=44.57 L=44.57 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 2600 0 0 {name=CREFA model=cap_mim_m3_1 W=44.57 L=22.285 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1260 2570 0 1 {name=l203 lab=vref}
 C {lab_pin.sym} 1260 2630 0 1 {name=l204 lab=vss}
-T {common-mode reference decoupling} 1300 2640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 2600 0 0 {name=CSP model=cap_mim_m3_1 W=31.47 L=31.47 MF=1 spiceprefix=X}
+T {common-mode reference decoupling, one half} 1300 2640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 2600 0 0 {name=CSPA model=cap_mim_m3_1 W=31.47 L=15.735 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1680 2570 0 1 {name=l205 lab=vb_sp}
 C {lab_pin.sym} 1680 2630 0 1 {name=l206 lab=vdd}
-T {top gate decoupling} 1720 2640 0 0 0.2 0.2 {}
+T {top gate decoupling, one half} 1720 2640 0 0 0.2 0.2 {}
 C {ipin.sym} -300 0 0 0 {name=p1 lab=inp}
 C {ipin.sym} -300 40 0 0 {name=p2 lab=inn}
 C {opin.sym} -300 80 0 0 {name=p3 lab=outp}
@@ -469,3 +469,19 @@ N 1280 750 1700 750 {}
 N 1700 750 2100 750 {}
 N 20 1530 440 1530 {}
 N 440 1530 840 1530 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2860 0 0 {name=CS2B model=cap_mim_m3_1 W=51.81 L=25.905 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 2830 0 1 {name=l300 lab=y2a}
+C {lab_pin.sym} 0 2890 0 1 {name=l301 lab=y2b}
+T {matched half of CS2A, the layout draws the two side by side} 40 2900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 2860 0 0 {name=CS3B model=cap_mim_m3_1 W=26.78 L=13.39 MF=1 spiceprefix=X}
+C {lab_pin.sym} 420 2830 0 1 {name=l302 lab=y3a}
+C {lab_pin.sym} 420 2890 0 1 {name=l303 lab=y3b}
+T {matched half of CS3A, the layout draws the two side by side} 460 2900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 2860 0 0 {name=CREFB model=cap_mim_m3_1 W=44.57 L=22.285 MF=1 spiceprefix=X}
+C {lab_pin.sym} 840 2830 0 1 {name=l304 lab=vref}
+C {lab_pin.sym} 840 2890 0 1 {name=l305 lab=vss}
+T {matched half of CREFA, the layout draws the two side by side} 880 2900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 2860 0 0 {name=CSPB model=cap_mim_m3_1 W=31.47 L=15.735 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1260 2830 0 1 {name=l306 lab=vb_sp}
+C {lab_pin.sym} 1260 2890 0 1 {name=l307 lab=vdd}
+T {matched half of CSPA, the layout draws the two side by side} 1300 2900 0 0 0.2 0.2 {}

@@ -1,0 +1,440 @@
+#-----------------------------------------------------------------------
+# shaper.tcl  drawn shaper from the kit's device generators
+#-----------------------------------------------------------------------
+# Run from build/layout by make layout:
+#   magic -dnull -noconsole -rcfile sky130A.magicrc ../../layout/shaper.tcl
+
+#-----------------------------------------------------------------------
+# Device sizes, as in xschem/shaper.sch
+#-----------------------------------------------------------------------
+# MOS: W and L in um, nf fingers, split into two units for a pair.
+# Resistors: width, length in um (as netlisted) and series segments.
+# MIM capacitors: width and length in um, each half of a matched pair.
+set mos {
+  M4_1    pfet_01v8       80.0   1.0    4
+  M4A_1   pfet_01v8       80.0   1.0    4
+  M3_1    nfet_03v3_nvt   40.0   0.9    8
+  M3A_1   nfet_03v3_nvt   40.0   0.9    8
+  M2_1    nfet_01v8      120.0   1.0   12
+  M2A_1   nfet_01v8      120.0   1.0   12
+  M1_1    nfet_01v8       56.0   0.55   4
+  M1A_1   nfet_01v8       56.0   0.55   4
+  M4_2    pfet_01v8       80.0   1.0    4
+  M4A_2   pfet_01v8       80.0   1.0    4
+  M3_2    nfet_01v8_lvt  160.0   0.5   16
+  M3A_2   nfet_01v8_lvt  160.0   0.5   16
+  M2_2    nfet_01v8      120.0   1.0   12
+  M2A_2   nfet_01v8      120.0   1.0   12
+  M1_2    nfet_01v8       56.0   0.55   4
+  M1A_2   nfet_01v8       56.0   0.55   4
+  M4_3    pfet_01v8       80.0   1.0    4
+  M4A_3   pfet_01v8       80.0   1.0    4
+  M3_3    nfet_01v8_lvt  160.0   0.5   16
+  M3A_3   nfet_01v8_lvt  160.0   0.5   16
+  M2_3    nfet_01v8      120.0   1.0   12
+  M2A_3   nfet_01v8      120.0   1.0   12
+  M1_3    nfet_01v8       56.0   0.55   4
+  M1A_3   nfet_01v8       56.0   0.55   4
+  M4R     pfet_01v8       20.0   1.0    1
+  M3R     nfet_01v8_lvt   40.0   0.5    4
+  M2R     nfet_01v8       30.0   1.0    3
+  M1R     nfet_01v8       14.0   0.55   1
+  MBP     pfet_01v8       10.0   0.5    1
+  MBN     nfet_01v8       10.0   1.0    2
+}
+set res {
+  RZA_1   1.0    44.99   4
+  RZB_1   1.0    44.99   4
+  RZA_2   1.0    44.99   4
+  RZB_2   1.0    44.99   4
+  RZA_3   1.0    44.99   4
+  RZB_3   1.0    44.99   4
+  RS1A    1.0     1.29   1
+  RS1B    1.0     1.29   1
+  RS2A    1.0    11.45   1
+  RS2B    1.0    11.45   1
+  RS3A    1.0    44.99   4
+  RS3B    1.0    44.99   4
+  R3A     1.0    16.99   2
+  R3B     1.0    16.99   2
+  RT      1.0   128.06  10
+  RB      1.0   177.29  14
+}
+set mim {
+  CS2A    51.81  25.905
+  CS2B    51.81  25.905
+  CS3A    26.78  13.39
+  CS3B    26.78  13.39
+  CREFA   44.57  22.285
+  CREFB   44.57  22.285
+  CSPA    31.47  15.735
+  CSPB    31.47  15.735
+}
+
+#-----------------------------------------------------------------------
+# Connections, as in build/lvs/shaper.spice
+#-----------------------------------------------------------------------
+# MOS: drain gate source bulk. Resistors: end1 end2. MIM: top bottom.
+set nets {
+  M4_1  {o1n  vb_sp vdd vdd}   M4A_1 {o1p  vb_sp vdd vdd}
+  M3_1  {o1n  inp   s1p vss}   M3A_1 {o1p  inn   s1n vss}
+  M2_1  {s1p  vb_sh t1  vss}   M2A_1 {s1n  vb_sh t1  vss}
+  M1_1  {t1   o1p   vss vss}   M1A_1 {t1   o1n   vss vss}
+  M4_2  {o2n  vb_sp vdd vdd}   M4A_2 {o2p  vb_sp vdd vdd}
+  M3_2  {o2n  o1p   s2p vss}   M3A_2 {o2p  o1n   s2n vss}
+  M2_2  {s2p  vb_sh t2  vss}   M2A_2 {s2n  vb_sh t2  vss}
+  M1_2  {t2   o2p   vss vss}   M1A_2 {t2   o2n   vss vss}
+  M4_3  {outn vb_sp vdd vdd}   M4A_3 {outp vb_sp vdd vdd}
+  M3_3  {outn o2p   s3p vss}   M3A_3 {outp o2n   s3n vss}
+  M2_3  {s3p  vb_sh t3  vss}   M2A_3 {s3n  vb_sh t3  vss}
+  M1_3  {t3   outp  vss vss}   M1A_3 {t3   outn  vss vss}
+  M4R   {vb_sp vb_sp vdd vdd}  M3R   {vb_sp vref sr vss}
+  M2R   {sr   vb_sh tr  vss}   M1R   {tr   vref  vss vss}
+  MBP   {vb_sh vb_p vdd vdd}   MBN   {vb_sh vb_sh vss vss}
+  RZA_1 {z1 o1p}   RZB_1 {o1n z1}   RZA_2 {z2 o2p}   RZB_2 {o2n z2}
+  RZA_3 {z3 outp}  RZB_3 {outn z3}  RS1A  {y1 s1p}   RS1B  {s1n y1}
+  RS2A  {y2a s2p}  RS2B  {s2n y2b}  RS3A  {y3 s3p}   RS3B  {s3n y3}
+  R3A   {y3a s3p}  R3B   {y3b s3n}  RT    {vdd vref} RB    {vref vss}
+  CS2A  {y2a y2b}  CS2B  {y2a y2b}  CS3A  {y3a y3b}  CS3B  {y3a y3b}
+  CREFA {vref vss} CREFB {vref vss} CSPA  {vb_sp vdd} CSPB  {vb_sp vdd}
+}
+set ports {inp inn outp outn vb_p vdd vss}
+
+#-----------------------------------------------------------------------
+# Placement, left to right in one row
+#-----------------------------------------------------------------------
+# A and B are the two devices of a pair, d a dummy. Resistor pairs
+# alternate their segments, capacitor halves sit side by side.
+set groups {
+  {M3_1 M3A_1 dABBAd}  {M2_1 M2A_1 dABBAd}  {M1_1 M1A_1 dABBAd}
+  {M4_1 M4A_1 dABBAd}  {RZA_1 RZB_1 AB}     {RS1A RS1B AB}
+  {M3_2 M3A_2 dABBAd}  {M2_2 M2A_2 dABBAd}  {M1_2 M1A_2 dABBAd}
+  {M4_2 M4A_2 dABBAd}  {RZA_2 RZB_2 AB}     {RS2A RS2B AB}  {CS2A CS2B AB}
+  {M3_3 M3A_3 dABBAd}  {M2_3 M2A_3 dABBAd}  {M1_3 M1A_3 dABBAd}
+  {M4_3 M4A_3 dABBAd}  {RZA_3 RZB_3 AB}     {RS3A RS3B AB}
+  {R3A R3B AB}         {CS3A CS3B AB}
+  {M4R A} {MBP A} {M3R A} {M2R A} {M1R A} {MBN A}
+  {RT A} {RB A} {CREFA CREFB AB} {CSPA CSPB AB}
+}
+
+#-----------------------------------------------------------------------
+# Rules of the wiring, in um
+#-----------------------------------------------------------------------
+set gap       1.5   ;# between units, above the nwell spacing
+set column    0.8   ;# pitch of the metal3 drops
+set pitch     1.0   ;# pitch of the metal2 buses
+set margin    2.0   ;# tallest unit to the first bus
+
+#-----------------------------------------------------------------------
+# Helpers
+#-----------------------------------------------------------------------
+snap internal
+proc u {x} {return [expr {int(round($x * 200.0))}]}
+
+proc rect {layer x1 y1 x2 y2} {
+  box values [u $x1] [u $y1] [u $x2] [u $y2]
+  paint $layer
+}
+
+proc via {layer x y} {
+  set half [dict get {via1 0.13 via2 0.14 via3 0.16} $layer]
+  rect $layer [expr {$x - $half}] [expr {$y - $half}] \
+              [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# rectangles of one saved cell, in um, by layer
+proc shapes {cell} {
+  set channel [open $cell.mag]
+  set result {}
+  foreach line [split [read $channel] "\n"] {
+    if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+    if {[regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} {
+      dict lappend result $layer [list [expr {$x1 / 200.0}] [expr {$y1 / 200.0}] \
+                                       [expr {$x2 / 200.0}] [expr {$y2 / 200.0}]]
+    }
+  }
+  close $channel
+  return $result
+}
+
+proc centers {rectangles axis} {
+  set result {}
+  foreach r $rectangles {
+    lappend result [expr {([lindex $r $axis] + [lindex $r [expr {$axis + 2}]]) / 2.0}]
+  }
+  return [lsort -real -unique $result]
+}
+
+proc extent {rectangles index pick} {
+  set values {}
+  foreach r $rectangles {lappend values [lindex $r $index]}
+  return [tcl::mathfunc::$pick {*}$values]
+}
+
+# draw one unit cell with a kit generator, return its bounding box
+proc unit {cell generator parameters} {
+  load $cell
+  box values 0 0 0 0
+  sky130::${generator}_draw [dict merge [sky130::${generator}_defaults] $parameters]
+  select top cell
+  set bbox [box values]
+  save $cell
+  return [lmap v $bbox {expr {$v / 200.0}}]
+}
+
+#-----------------------------------------------------------------------
+# Unit cells
+#-----------------------------------------------------------------------
+# Each unit records its cell, bounding box and terminals. A terminal is
+# {net layer x1 y1 x2 y2}: a bar or pad in the cell's own coordinates
+# that its drop may land on anywhere.
+set units {}
+set count 0
+
+proc mos_unit {device fingers net_list} {
+  global mos count
+  set row [lsearch -exact $mos $device]
+  lassign [lrange $mos $row+1 $row+4] model width length nf
+  set cell u[incr count]
+  set bbox [unit $cell sky130_fd_pr__$model \
+    [list w [expr {$width / $nf}] l $length nf $fingers viagt 100]]
+  set s [shapes $cell]
+  set strips {}
+  foreach layer {ndiffc pdiffc mvndiffc} {
+    if {[dict exists $s $layer]} {set strips [dict get $s $layer]}
+  }
+  set xs [centers $strips 0]
+  set top [extent $strips 3 max]
+  set gate [extent [dict get $s polycont] 3 max]
+  set ring {}
+  foreach layer {psubdiffcont nsubdiffcont mvpsubdiffcont} {
+    if {[dict exists $s $layer]} {set ring [extent [dict get $s $layer] 3 max]}
+  }
+  set gate [expr {$gate - 0.085}]
+  set ring [expr {$ring - 0.085}]
+
+  # drain and source bars on metal2 over alternate strips
+  lassign $net_list drain gate_net source bulk
+  set xl [lindex $bbox 0]
+  set xr [lindex $bbox 2]
+  set yd [expr {$top / 2.0}]
+  set ys [expr {-$top / 2.0}]
+  load $cell
+  foreach x $xs index [lsearch -all $xs *] {
+    set y [expr {$index % 2 ? $ys : $yd}]
+    rect m1 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
+    via via1 $x $y
+  }
+  rect m2 $xl [expr {$yd - 0.25}] $xr [expr {$yd + 0.25}]
+  rect m2 $xl [expr {$ys - 0.25}] $xr [expr {$ys + 0.25}]
+
+  # gate bar on metal1 across the top contacts
+  rect m1 $xl [expr {$gate - 0.115}] $xr [expr {$gate + 0.115}]
+  save $cell
+  return [list $cell $bbox [list \
+    [list $drain    m2 $xl [expr {$yd - 0.25}] $xr [expr {$yd + 0.25}]] \
+    [list $source   m2 $xl [expr {$ys - 0.25}] $xr [expr {$ys + 0.25}]] \
+    [list $gate_net m1 $xl [expr {$gate - 0.115}] $xr [expr {$gate + 0.115}]] \
+    [list $bulk     m1 [expr {[lindex $bbox 0] + 0.5}] [expr {$ring - 0.115}] \
+                       [expr {[lindex $bbox 2] - 0.5}] [expr {$ring + 0.115}]]]]
+}
+
+proc res_unit {width length net_list} {
+  global count
+  set cell u[incr count]
+  set bbox [unit $cell sky130_fd_pr__res_high_po_0p69 \
+    [list w $width l $length viagt 100]]
+  set s [shapes $cell]
+  set pads [centers [dict get $s xpolycontact] 1]
+  set ring [expr {[extent [dict get $s psubdiffcont] 3 max] - 0.085}]
+  lassign $net_list low high
+  set left  [expr {[lindex $bbox 0] - 0.5}]
+  set right [expr {[lindex $bbox 2] + 0.5}]
+
+  # pads reach their drops on metal2 stubs
+  load $cell
+  set terminals {}
+  foreach y $pads net [list $low $high] {
+    via via1 0 $y
+    rect m2 $left [expr {$y - 0.25}] $right [expr {$y + 0.25}]
+    lappend terminals [list $net m2 $left [expr {$y - 0.25}] $right [expr {$y + 0.25}]]
+  }
+  save $cell
+  lappend terminals [list vss m1 -0.5 [expr {$ring - 0.115}] 0.5 [expr {$ring + 0.115}]]
+  return [list $cell $bbox $terminals]
+}
+
+proc mim_unit {width length net_list} {
+  global count
+  set cell u[incr count]
+  set bbox [unit $cell sky130_fd_pr__cap_mim_m3_1 [list w $width l $length]]
+  set s [shapes $cell]
+  set plate [lindex [dict get $s mimcapcontact] 0]
+  lassign $net_list top bottom
+  lassign $bbox xl yb xr yt
+  return [list $cell $bbox [list \
+    [list $top    m4 [lindex $plate 0] [lindex $plate 1] [lindex $plate 2] [lindex $plate 3]] \
+    [list $bottom m3 $xl [expr {$yt - 0.2}] [expr {$xl + 3.0}] $yt]]]
+}
+
+#-----------------------------------------------------------------------
+# Row
+#-----------------------------------------------------------------------
+# Units are placed left to right, their bottoms on y = 0. Each terminal
+# gets its own metal3 column (metal4 for a capacitor's top plate) inside
+# its unit's slot, which is widened where the unit is narrower than its
+# columns.
+set placed {}
+set x 0.0
+
+proc place {entry} {
+  global placed x gap column
+  lassign $entry cell bbox terminals
+  lassign $bbox xl yb xr yt
+  set columns [llength $terminals]
+  set slot [expr {max($xr - $xl, $columns * $column + 0.4)}]
+  set cx [expr {$x + $slot / 2.0 - ($xl + $xr) / 2.0}]
+  set cy [expr {-$yb}]
+  lappend placed [list $cell $cx $cy $terminals \
+    [expr {$x + $slot / 2.0 - ($columns - 1) * $column / 2.0}] [expr {$yt - $yb}]]
+  set x [expr {$x + $slot + $gap}]
+}
+
+foreach group $groups {
+  lassign $group first second
+  set pattern [lindex $group end]
+  if {[llength $group] == 2} {set second ""}
+  if {[dict exists $nets $first] && [lsearch -exact $mos $first] >= 0} {
+    set row [lsearch -exact $mos $first]
+    set nf [lindex $mos $row+4]
+    set parts [expr {[string length [string map {d ""} $pattern]] / ($second eq "" ? 1 : 2)}]
+    set rail [expr {[string match p* [lindex $mos $row+1]] ? "vdd" : "vss"}]
+    foreach letter [split $pattern ""] {
+      switch $letter {
+        d {place [mos_unit $first 1 [list $rail $rail $rail $rail]]}
+        A {place [mos_unit $first [expr {$nf / $parts}] [dict get $nets $first]]}
+        B {place [mos_unit $second [expr {$nf / $parts}] [dict get $nets $second]]}
+      }
+    }
+  } elseif {[lsearch -exact $res $first] >= 0} {
+    # series segments: the ends of segment k meet segment k+1 at DEVICE_k
+    set chains {}
+    foreach device [list $first $second] {
+      if {$device eq ""} continue
+      set row [lsearch -exact $res $device]
+      lassign [lrange $res $row+1 $row+3] width length segments
+      lassign [dict get $nets $device] end1 end2
+      set chain {}
+      for {set k 1} {$k <= $segments} {incr k} {
+        set low  [expr {$k == 1 ? $end1 : "${device}_[expr {$k - 1}]"}]
+        set high [expr {$k == $segments ? $end2 : "${device}_$k"}]
+        lappend chain [res_unit $width [expr {$length / $segments}] [list $low $high]]
+      }
+      lappend chains $chain
+    }
+    for {set k 0} {$k < [llength [lindex $chains 0]]} {incr k} {
+      foreach chain $chains {place [lindex $chain $k]}
+    }
+  } else {
+    foreach device [list $first $second] {
+      set row [lsearch -exact $mim $device]
+      lassign [lrange $mim $row+1 $row+2] width length
+      place [mim_unit $width $length [dict get $nets $device]]
+    }
+  }
+}
+
+#-----------------------------------------------------------------------
+# Top cell: instances, drops and buses
+#-----------------------------------------------------------------------
+load shaper
+set height 0.0
+foreach p $placed {set height [expr {max($height, [lindex $p 5])}]}
+set base [expr {$height + $margin}]
+
+# drops and the span of each net
+set span {}
+set drops {}
+foreach p $placed {
+  lassign $p cell cx cy terminals first
+  box values [u $cx] [u $cy] [u $cx] [u $cy]
+  getcell $cell child 0 0 parent [u $cx] [u $cy]
+  set index 0
+  foreach terminal $terminals {
+    lassign $terminal net layer x1 y1 x2 y2
+    set xc [expr {$first + $index * $column}]
+    set y [expr {$cy + ($y1 + $y2) / 2.0}]
+    incr index
+    # stretch a bar or pad to its column
+    if {$layer in {m1 m2}} {
+      rect $layer [expr {min($cx + $x1, $xc - 0.2)}] [expr {$cy + $y1}] \
+                  [expr {max($cx + $x2, $xc + 0.2)}] [expr {$cy + $y2}]
+    }
+    # Via2 is kept off via1, because Magic does not stack them here.
+    if {$layer eq "m1"} {
+      rect m1 [expr {$xc - 0.2}] [expr {$y - 0.13}] [expr {$xc + 0.2}] [expr {$y + 0.13}]
+      via via1 $xc $y
+      rect m2 [expr {$xc - 0.2}] [expr {$y - 0.2}] [expr {$xc + 0.2}] [expr {$y + 0.7}]
+      set y [expr {$y + 0.5}]
+    }
+    if {$layer in {m1 m2}} {via via2 $xc $y}
+    lappend drops [list $net $layer $xc $y]
+    if {[dict exists $span $net]} {
+      lassign [dict get $span $net] left right
+      dict set span $net [list [expr {min($left, $xc)}] [expr {max($right, $xc)}]]
+    } else {
+      dict set span $net [list $xc $xc]
+    }
+  }
+}
+
+# buses: left-edge packing of the net spans into tracks
+set tracks {}
+set track_of {}
+foreach net [lsort -command {apply {{a b} {
+    global span
+    expr {[lindex [dict get $span $a] 0] < [lindex [dict get $span $b] 0] ? -1 : 1}}}} \
+    [dict keys $span]] {
+  lassign [dict get $span $net] left right
+  set chosen -1
+  for {set t 0} {$t < [llength $tracks]} {incr t} {
+    if {[lindex $tracks $t] < $left - 1.5} {set chosen $t; break}
+  }
+  if {$chosen < 0} {
+    set chosen [llength $tracks]
+    lappend tracks 0
+  }
+  lset tracks $chosen $right
+  dict set track_of $net [expr {$base + $chosen * $pitch}]
+  rect m2 [expr {$left - 0.25}] [expr {$base + $chosen * $pitch - 0.25}] \
+          [expr {$right + 0.25}] [expr {$base + $chosen * $pitch + 0.25}]
+}
+
+foreach drop $drops {
+  lassign $drop net layer xc y
+  set yt [dict get $track_of $net]
+  if {$layer eq "m4"} {
+    rect m4 [expr {$xc - 0.3}] $y [expr {$xc + 0.3}] [expr {$yt + 0.3}]
+    via via3 $xc $yt
+    rect m3 [expr {$xc - 0.25}] [expr {$yt - 0.25}] [expr {$xc + 0.25}] [expr {$yt + 0.25}]
+  } else {
+    rect m3 [expr {$xc - 0.2}] [expr {$y - 0.2}] [expr {$xc + 0.2}] [expr {$yt + 0.2}]
+  }
+  via via2 $xc $yt
+}
+
+# ports on their buses
+set index 0
+foreach net $ports {
+  lassign [dict get $span $net] left right
+  set yt [dict get $track_of $net]
+  box values [u $left] [u [expr {$yt - 0.25}]] [u [expr {$left + 0.5}]] [u [expr {$yt + 0.25}]]
+  label $net c metal2
+  port make [incr index]
+}
+
+select top cell
+save shaper
+gds write shaper.gds
+puts "shaper: [llength $placed] units, [llength $tracks] bus tracks, [format %.1f [expr {$x - $gap}]] x [format %.1f [expr {$base + [llength $tracks] * $pitch}]] um"
+quit -noprompt

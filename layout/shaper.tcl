@@ -264,17 +264,23 @@ proc res_unit {width length net_list} {
   return [list $cell $bbox $terminals]
 }
 
+# The kit's deck flags any narrow metal that leaves a plate wider than
+# 3 um, so the top plate's drop is itself 3.2 um wide and the bottom
+# plate is reached through the generator's own metal4 strip.
 proc mim_unit {width length net_list} {
   global count
   set cell u[incr count]
   set bbox [unit $cell sky130_fd_pr__cap_mim_m3_1 [list w $width l $length]]
   set s [shapes $cell]
   set plate [lindex [dict get $s mimcapcontact] 0]
+  set strip [lindex [dict get $s via3] 0]
   lassign $net_list top bottom
-  lassign $bbox xl yb xr yt
+  set xt [expr {[lindex $plate 0] + 2.0}]
+  set xb [expr {([lindex $strip 0] + [lindex $strip 2]) / 2.0}]
+  set yb [lindex $strip 3]
   return [list $cell $bbox [list \
-    [list $top    m4 [lindex $plate 0] [lindex $plate 1] [lindex $plate 2] [lindex $plate 3]] \
-    [list $bottom m3 $xl [expr {$yt - 0.2}] [expr {$xl + 3.0}] $yt]]]
+    [list $top    m4 [lindex $plate 0] [lindex $plate 1] [lindex $plate 2] [lindex $plate 3] $xt 3.2] \
+    [list $bottom m4 [expr {$xb - 0.2}] [expr {$yb - 0.4}] [expr {$xb + 0.2}] $yb $xb 0.4]]]
 }
 
 #-----------------------------------------------------------------------
@@ -361,8 +367,8 @@ foreach p $placed {
   getcell $cell child 0 0 parent [u $cx] [u $cy]
   set index 0
   foreach terminal $terminals {
-    lassign $terminal net layer x1 y1 x2 y2
-    set xc [expr {$first + $index * $column}]
+    lassign $terminal net layer x1 y1 x2 y2 fixed width
+    set xc [expr {$fixed eq "" ? $first + $index * $column : $cx + $fixed}]
     set y [expr {$cy + ($y1 + $y2) / 2.0}]
     incr index
     # stretch a bar or pad to its column
@@ -378,7 +384,7 @@ foreach p $placed {
       set y [expr {$y + 0.5}]
     }
     if {$layer in {m1 m2}} {via via2 $xc $y}
-    lappend drops [list $net $layer $xc $y]
+    lappend drops [list $net $layer $xc $y $width]
     if {[dict exists $span $net]} {
       lassign [dict get $span $net] left right
       dict set span $net [list [expr {min($left, $xc)}] [expr {max($right, $xc)}]]
@@ -411,10 +417,10 @@ foreach net [lsort -command {apply {{a b} {
 }
 
 foreach drop $drops {
-  lassign $drop net layer xc y
+  lassign $drop net layer xc y width
   set yt [dict get $track_of $net]
   if {$layer eq "m4"} {
-    rect m4 [expr {$xc - 0.3}] $y [expr {$xc + 0.3}] [expr {$yt + 0.3}]
+    rect m4 [expr {$xc - $width / 2}] $y [expr {$xc + $width / 2}] [expr {$yt + 0.3}]
     via via3 $xc $yt
     rect m3 [expr {$xc - 0.25}] [expr {$yt - 0.25}] [expr {$xc + 0.25}] [expr {$yt + 0.25}]
   } else {

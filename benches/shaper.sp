@@ -1,0 +1,47 @@
+Shaper output offset, driven by the preamplifier pair's output impedance
+* ============================================================================
+* shaper.sp : output offset of the shaper alone at its operating point
+* ============================================================================
+
+
+* ----------------------------------------------------------------------------
+* Supply and stage bias
+* ----------------------------------------------------------------------------
+vdd      vdd   0     {vdd}
+
+* One vb_p unit of the bias cell, 50 uA into a copy of MBP.
+ibias    vbp   0     50u
+xmbp     vbp   vbp   vdd  vdd  sky130_fd_pr__pfet_01v8 L=0.5 W=10 nf=1
++ ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0
+
+* ----------------------------------------------------------------------------
+* Preamplifier pair as its output level and impedance
+* ----------------------------------------------------------------------------
+* 0.46 vdd is the preamplifier output level (0.83 V at tt); 24 Ohm is its
+* output impedance at 1 MHz, from an .ac run of the preamplifier at tt
+* with 2 pF at its input.
+rtop     vdd   pre   5.4k
+rbottom  pre   0     4.6k
+cpre     pre   0     100p
+rprep    pre   inp   24
+rpren    pre   inn   24
+
+* ----------------------------------------------------------------------------
+* Shaper, loaded by the discriminator's inputs
+* ----------------------------------------------------------------------------
+* disc_amp input, 0.24 pF for both inputs at tt
+xsh      inp   inn   outp  outn  vbp  vdd  0  shaper
+cloadp   outp  0     120f
+cloadn   outn  0     120f
+
+* ----------------------------------------------------------------------------
+* Offset
+* ----------------------------------------------------------------------------
+.control
+set num_threads=1
+op
+let offset_mv = 1000 * (v(outp) - v(outn))
+let level_v = (v(outp) + v(outn)) / 2
+print offset_mv level_v
+.endc
+.end

@@ -5,6 +5,7 @@ PDK_ROOT  ?= /opt/pdk
 XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS     := preamp shaper disc_amp comparator bias
 NETLISTS  := $(CELLS:%=build/spice/%.spice) build/spice/ctrl.spice
+LVS_CELLS := shaper
 CELL_MODELS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog/primitives.v \
              $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog/sky130_fd_sc_hd.v
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -15,14 +16,14 @@ VDD       ?= 1.8
 
 export TMPDIR := /tmp
 
-.PHONY: all build sim noise test unit ctrl-test loop-test writer-test measure-test signoff clean
+.PHONY: all build lvs layout sim noise test unit ctrl-test loop-test writer-test measure-test signoff clean
 
 all: build
 
 #-----------------------------------------------------------------------
 # Netlists
 #-----------------------------------------------------------------------
-build: $(NETLISTS)
+build: $(NETLISTS) lvs
 
 build/spice/%.spice: xschem/%.sch
 	@mkdir -p build/spice $(HOME)/.xschem
@@ -31,6 +32,16 @@ build/spice/%.spice: xschem/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' $<
 	tclsh scripts/check_netlist.tcl $@ $*
 
+# Probes shorted and wire estimates dropped: the reference for LVS.
+lvs: $(LVS_CELLS:%=build/lvs/%.spice)
+
+build/lvs/%.spice: xschem/%.sch build/spice/%.spice
+	@mkdir -p build/lvs $(HOME)/.xschem
+	@rm -f $@
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) -o build/lvs \
+	  --tcl 'set top_is_subckt 1; set undo_type memory; set lvs_ignore 1' $<
+	tclsh scripts/check_netlist.tcl $@ $* build/spice/$*.spice
+
 build/ctrl/ctrl_synth.v: rtl/ctrl.sv scripts/synth_ctrl.tcl
 	@mkdir -p build/ctrl
 	yosys -q -c scripts/synth_ctrl.tcl
@@ -38,6 +49,43 @@ build/ctrl/ctrl_synth.v: rtl/ctrl.sv scripts/synth_ctrl.tcl
 build/spice/ctrl.spice: build/ctrl/ctrl_synth.v scripts/ctrl_spice.tcl
 	@mkdir -p build/spice
 	tclsh scripts/ctrl_spice.tcl
+
+#-----------------------------------------------------------------------
+# Drawn shaper
+#-----------------------------------------------------------------------
+# The designer's quick loop. Shorted dummies are dropped from the
+# extracted netlist before netgen, as signoff's own LVS does.
+MAGIC     := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+KLAYOUT_DRC := $(PDK_ROOT)/sky130A/libs.tech/klayout/drc/sky130A.lydrc
+NETGEN_SETUP := $(PDK_ROOT)/sky130A/libs.tech/netgen/sky130A_setup.tcl
+
+layout: build/lvs/shaper.spice
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && $(MAGIC) ../../layout/shaper.tcl > draw.log 2>&1 \
+	  || { tail -20 draw.log; exit 1; }
+	@grep '^shaper:' build/layout/draw.log
+	cd build/layout && $(MAGIC) ../../layout/check.tcl > check.log 2>&1 \
+	  || { tail -20 check.log; exit 1; }
+	@grep -q '^magic drc: 0 errors' build/layout/check.log \
+	  || { grep '^magic drc' build/layout/check.log; cat build/layout/drc.txt; exit 1; }
+	@echo "magic drc: 0 errors"
+	sed -e 's/^threads(.*)/threads(1)/' \
+	  $(KLAYOUT_DRC) > build/layout/sky130A.lydrc
+	klayout -b -r build/layout/sky130A.lydrc -rd input=$(CURDIR)/build/layout/shaper.gds \
+	  -rd report=$(CURDIR)/build/layout/klayout_drc.xml > build/layout/klayout.log 2>&1
+	@count=$$(grep -c '<item>' build/layout/klayout_drc.xml) || true; \
+	  test -s build/layout/klayout_drc.xml || { echo "klayout drc: no report"; exit 1; }; \
+	  echo "klayout drc: $$count errors"; test "$$count" = 0
+	awk '!(/^X/ && $$2 == $$3 && $$3 == $$4 && $$4 == $$5)' build/layout/shaper.spice \
+	  > build/layout/shaper_lvs.spice
+	netgen -batch lvs "build/layout/shaper_lvs.spice shaper_flat" \
+	  "build/lvs/shaper.spice shaper" $(NETGEN_SETUP) build/layout/lvs.out \
+	  > build/layout/netgen.log 2>&1
+	@grep -q 'Circuits match uniquely' build/layout/lvs.out \
+	  && ! grep -q 'property errors' build/layout/lvs.out \
+	  || { grep -A12 'Netlists do not match\|property errors' build/layout/lvs.out; exit 1; }
+	@echo "netgen lvs: circuits match uniquely"
+	@grep -c '^C' build/layout/shaper_c.spice | sed 's/^/extraction: capacitors /'
 
 #-----------------------------------------------------------------------
 # Simulation at one corner

@@ -64,7 +64,7 @@ C {lab_pin.sym} -180 -30 0 1 {name=l25 lab=pref}
 C {lab_pin.sym} -220 0 0 0 {name=l26 lab=vb_n}
 C {lab_pin.sym} -180 30 0 1 {name=l27 lab=src}
 C {lab_pin.sym} -180 0 0 1 {name=l28 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} -400 250 0 0 {name=R1 W=1 L=4.4 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -400 250 0 0 {name=R1 W=1 L=4.12 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -400 220 0 0 {name=l29 lab=src}
 C {lab_pin.sym} -400 280 0 0 {name=l30 lab=vss}
 C {lab_pin.sym} -420 250 0 0 {name=l31 lab=vss}

@@ -25,7 +25,7 @@ C {lab_pin.sym} 400 0 0 0 {name=l6 lab=vb_sp}
 C {lab_pin.sym} 440 -30 0 1 {name=l7 lab=vdd}
 C {lab_pin.sym} 440 0 0 1 {name=l8 lab=vdd}
 T {matched to M4_1} 460 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_05v0_nvt.sym} 840 0 0 0 {name=M3_1 L=2.0 W=200.0 nf=10 mult=1
+C {sky130_fd_pr/nfet_05v0_nvt.sym} 840 0 0 0 {name=M3_1 L=2.0 W=400.0 nf=20 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -34,8 +34,8 @@ C {lab_pin.sym} 860 -30 0 1 {name=l9 lab=o1n}
 C {lab_pin.sym} 820 0 0 0 {name=l10 lab=inp}
 C {lab_pin.sym} 860 30 0 1 {name=l11 lab=s1p}
 C {lab_pin.sym} 860 0 0 1 {name=l12 lab=vss}
-T {5 V native pair, L=2 for output resistance, low VGS leaves the sinks headroom} 880 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_05v0_nvt.sym} 1260 0 0 0 {name=M3A_1 L=2.0 W=200.0 nf=10 mult=1
+T {5 V native pair, L=2 for output resistance, W=400 for gm well above 1/Rs} 880 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_05v0_nvt.sym} 1260 0 0 0 {name=M3A_1 L=2.0 W=400.0 nf=20 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -70,7 +70,6 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 230 0 1 {name=l25 lab=tri1}
 C {lab_pin.sym} -20 260 0 0 {name=l26 lab=o1p}
 C {lab_pin.sym} 20 290 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 20 260 0 1 {name=l28 lab=vss}
@@ -80,38 +79,38 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 440 230 0 1 {name=l29 lab=tri1}
 C {lab_pin.sym} 400 260 0 0 {name=l30 lab=o1n}
 C {lab_pin.sym} 440 290 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 440 260 0 1 {name=l32 lab=vss}
 T {matched to M1_1} 460 300 0 0 0.2 0.2 {}
-C {vsource.sym} 840 260 0 0 {name=VLOOP1 value=0}
-C {lab_pin.sym} 840 230 0 1 {name=l33 lab=tri1}
+C {vsource.sym} 840 260 0 0 {name=VLOOP1 value=0 lvs_ignore=short}
+C {lab_pin.sym} 840 230 0 1 {name=l33 lab=tri1 lvs_ignore=open}
 C {lab_pin.sym} 840 290 0 1 {name=l34 lab=t1}
 T {loop-break probe of the common-mode loop, 0 V, for the loops bench} 880 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1260 260 0 0 {name=RZA_1 W=1 L=29.6 model=res_high_po spiceprefix=X mult=1}
+T {tri1 is wired to the triode pair and named for simulation only, so the LVS netlist shorts it into t1} 880 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1260 260 0 0 {name=RZA_1 W=1 L=14.07 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1260 230 0 1 {name=l35 lab=o1p}
 C {lab_pin.sym} 1260 290 0 1 {name=l36 lab=z1}
 C {lab_pin.sym} 1240 260 0 0 {name=l37 lab=vss}
-T {drain resistor half, gain is Rz/Rs, Rz against gate capacitance sets the pole} 1300 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1680 260 0 0 {name=RZB_1 W=1 L=29.6 model=res_high_po spiceprefix=X mult=1}
+T {stage 1 drain resistor half, 5 kOhm for the noise of Rs1, MC1 restores the pole} 1300 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1680 260 0 0 {name=RZB_1 W=1 L=14.07 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1680 230 0 1 {name=l38 lab=z1}
 C {lab_pin.sym} 1680 290 0 1 {name=l39 lab=o1n}
 C {lab_pin.sym} 1660 260 0 0 {name=l40 lab=vss}
 T {other half of the drain resistor} 1720 300 0 0 0.2 0.2 {}
-C {capa.sym} 2100 260 0 0 {name=CWP_1 m=1 value=15f}
+C {capa.sym} 2100 260 0 0 {name=CWP_1 m=1 value=15f lvs_ignore=open}
 C {lab_pin.sym} 2100 230 0 1 {name=l41 lab=o1p}
 C {lab_pin.sym} 2100 290 0 1 {name=l42 lab=vss}
 T {wire estimate} 2140 300 0 0 0.2 0.2 {}
-C {capa.sym} 0 520 0 0 {name=CWN_1 m=1 value=15f}
+C {capa.sym} 0 520 0 0 {name=CWN_1 m=1 value=15f lvs_ignore=open}
 C {lab_pin.sym} 0 490 0 1 {name=l43 lab=o1n}
 C {lab_pin.sym} 0 550 0 1 {name=l44 lab=vss}
 T {wire estimate} 40 560 0 0 0.2 0.2 {}
-C {capa.sym} 420 520 0 0 {name=CWSP_1 m=1 value=8f}
+C {capa.sym} 420 520 0 0 {name=CWSP_1 m=1 value=8f lvs_ignore=open}
 C {lab_pin.sym} 420 490 0 1 {name=l45 lab=s1p}
 C {lab_pin.sym} 420 550 0 1 {name=l46 lab=vss}
 T {wire estimate} 460 560 0 0 0.2 0.2 {}
-C {capa.sym} 840 520 0 0 {name=CWSN_1 m=1 value=8f}
+C {capa.sym} 840 520 0 0 {name=CWSN_1 m=1 value=8f lvs_ignore=open}
 C {lab_pin.sym} 840 490 0 1 {name=l47 lab=s1n}
 C {lab_pin.sym} 840 550 0 1 {name=l48 lab=vss}
 T {wire estimate} 880 560 0 0 0.2 0.2 {}
@@ -180,7 +179,6 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1280 750 0 1 {name=l73 lab=tri2}
 C {lab_pin.sym} 1240 780 0 0 {name=l74 lab=o2p}
 C {lab_pin.sym} 1280 810 0 1 {name=l75 lab=vss}
 C {lab_pin.sym} 1280 780 0 1 {name=l76 lab=vss}
@@ -190,38 +188,37 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1700 750 0 1 {name=l77 lab=tri2}
 C {lab_pin.sym} 1660 780 0 0 {name=l78 lab=o2n}
 C {lab_pin.sym} 1700 810 0 1 {name=l79 lab=vss}
 C {lab_pin.sym} 1700 780 0 1 {name=l80 lab=vss}
 T {matched to M1_2} 1720 820 0 0 0.2 0.2 {}
-C {vsource.sym} 2100 780 0 0 {name=VLOOP2 value=0}
-C {lab_pin.sym} 2100 750 0 1 {name=l81 lab=tri2}
+C {vsource.sym} 2100 780 0 0 {name=VLOOP2 value=0 lvs_ignore=short}
+C {lab_pin.sym} 2100 750 0 1 {name=l81 lab=tri2 lvs_ignore=open}
 C {lab_pin.sym} 2100 810 0 1 {name=l82 lab=t2}
 T {as VLOOP1} 2140 820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 1040 0 0 {name=RZA_2 W=1 L=29.6 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 1010 0 1 {name=l83 lab=o2p}
 C {lab_pin.sym} 0 1070 0 1 {name=l84 lab=z2}
 C {lab_pin.sym} -20 1040 0 0 {name=l85 lab=vss}
-T {as RZA_1} 40 1080 0 0 0.2 0.2 {}
+T {drain resistor half, gain is Rz/Rs, Rz against gate capacitance sets the pole} 40 1080 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 420 1040 0 0 {name=RZB_2 W=1 L=29.6 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 420 1010 0 1 {name=l86 lab=z2}
 C {lab_pin.sym} 420 1070 0 1 {name=l87 lab=o2n}
 C {lab_pin.sym} 400 1040 0 0 {name=l88 lab=vss}
 T {other half of the drain resistor} 460 1080 0 0 0.2 0.2 {}
-C {capa.sym} 840 1040 0 0 {name=CWP_2 m=1 value=15f}
+C {capa.sym} 840 1040 0 0 {name=CWP_2 m=1 value=15f lvs_ignore=open}
 C {lab_pin.sym} 840 1010 0 1 {name=l89 lab=o2p}
 C {lab_pin.sym} 840 1070 0 1 {name=l90 lab=vss}
 T {as CWP_1} 880 1080 0 0 0.2 0.2 {}
-C {capa.sym} 1260 1040 0 0 {name=CWN_2 m=1 value=15f}
+C {capa.sym} 1260 1040 0 0 {name=CWN_2 m=1 value=15f lvs_ignore=open}
 C {lab_pin.sym} 1260 1010 0 1 {name=l91 lab=o2n}
 C {lab_pin.sym} 1260 1070 0 1 {name=l92 lab=vss}
 T {wire estimate} 1300 1080 0 0 0.2 0.2 {}
-C {capa.sym} 1680 1040 0 0 {name=CWSP_2 m=1 value=8f}
+C {capa.sym} 1680 1040 0 0 {name=CWSP_2 m=1 value=8f lvs_ignore=open}
 C {lab_pin.sym} 1680 1010 0 1 {name=l93 lab=s2p}
 C {lab_pin.sym} 1680 1070 0 1 {name=l94 lab=vss}
 T {wire estimate} 1720 1080 0 0 0.2 0.2 {}
-C {capa.sym} 2100 1040 0 0 {name=CWSN_2 m=1 value=8f}
+C {capa.sym} 2100 1040 0 0 {name=CWSN_2 m=1 value=8f lvs_ignore=open}
 C {lab_pin.sym} 2100 1010 0 1 {name=l95 lab=s2n}
 C {lab_pin.sym} 2100 1070 0 1 {name=l96 lab=vss}
 T {wire estimate} 2140 1080 0 0 0.2 0.2 {}
@@ -290,7 +287,6 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1530 0 1 {name=l121 lab=tri3}
 C {lab_pin.sym} -20 1560 0 0 {name=l122 lab=outp}
 C {lab_pin.sym} 20 1590 0 1 {name=l123 lab=vss}
 C {lab_pin.sym} 20 1560 0 1 {name=l124 lab=vss}
@@ -300,13 +296,12 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 440 1530 0 1 {name=l125 lab=tri3}
 C {lab_pin.sym} 400 1560 0 0 {name=l126 lab=outn}
 C {lab_pin.sym} 440 1590 0 1 {name=l127 lab=vss}
 C {lab_pin.sym} 440 1560 0 1 {name=l128 lab=vss}
 T {matched to M1_3} 460 1600 0 0 0.2 0.2 {}
-C {vsource.sym} 840 1560 0 0 {name=VLOOP3 value=0}
-C {lab_pin.sym} 840 1530 0 1 {name=l129 lab=tri3}
+C {vsource.sym} 840 1560 0 0 {name=VLOOP3 value=0 lvs_ignore=short}
+C {lab_pin.sym} 840 1530 0 1 {name=l129 lab=tri3 lvs_ignore=open}
 C {lab_pin.sym} 840 1590 0 1 {name=l130 lab=t3}
 T {as VLOOP1} 880 1600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1260 1560 0 0 {name=RZA_3 W=1 L=29.6 model=res_high_po spiceprefix=X mult=1}
@@ -319,42 +314,42 @@ C {lab_pin.sym} 1680 1530 0 1 {name=l134 lab=z3}
 C {lab_pin.sym} 1680 1590 0 1 {name=l135 lab=outn}
 C {lab_pin.sym} 1660 1560 0 0 {name=l136 lab=vss}
 T {other half of the drain resistor} 1720 1600 0 0 0.2 0.2 {}
-C {capa.sym} 2100 1560 0 0 {name=CWP_3 m=1 value=15f}
+C {capa.sym} 2100 1560 0 0 {name=CWP_3 m=1 value=15f lvs_ignore=open}
 C {lab_pin.sym} 2100 1530 0 1 {name=l137 lab=outp}
 C {lab_pin.sym} 2100 1590 0 1 {name=l138 lab=vss}
 T {as CWP_1} 2140 1600 0 0 0.2 0.2 {}
-C {capa.sym} 0 1820 0 0 {name=CWN_3 m=1 value=15f}
+C {capa.sym} 0 1820 0 0 {name=CWN_3 m=1 value=15f lvs_ignore=open}
 C {lab_pin.sym} 0 1790 0 1 {name=l139 lab=outn}
 C {lab_pin.sym} 0 1850 0 1 {name=l140 lab=vss}
 T {wire estimate} 40 1860 0 0 0.2 0.2 {}
-C {capa.sym} 420 1820 0 0 {name=CWSP_3 m=1 value=8f}
+C {capa.sym} 420 1820 0 0 {name=CWSP_3 m=1 value=8f lvs_ignore=open}
 C {lab_pin.sym} 420 1790 0 1 {name=l141 lab=s3p}
 C {lab_pin.sym} 420 1850 0 1 {name=l142 lab=vss}
 T {wire estimate} 460 1860 0 0 0.2 0.2 {}
-C {capa.sym} 840 1820 0 0 {name=CWSN_3 m=1 value=8f}
+C {capa.sym} 840 1820 0 0 {name=CWSN_3 m=1 value=8f lvs_ignore=open}
 C {lab_pin.sym} 840 1790 0 1 {name=l143 lab=s3n}
 C {lab_pin.sym} 840 1850 0 1 {name=l144 lab=vss}
 T {wire estimate} 880 1860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1260 1820 0 0 {name=RS1A W=1 L=4.78 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1260 1820 0 0 {name=RS1A W=1 L=1.78 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1260 1790 0 1 {name=l145 lab=s1p}
 C {lab_pin.sym} 1260 1850 0 1 {name=l146 lab=y1}
 C {lab_pin.sym} 1240 1820 0 0 {name=l147 lab=vss}
-T {source resistor half, stage 1 gain 5} 1300 1860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1680 1820 0 0 {name=RS1B W=1 L=4.78 model=res_high_po spiceprefix=X mult=1}
+T {source resistor half, stage 1 gain 5.2} 1300 1860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1680 1820 0 0 {name=RS1B W=1 L=1.78 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1680 1790 0 1 {name=l148 lab=y1}
 C {lab_pin.sym} 1680 1850 0 1 {name=l149 lab=s1n}
 C {lab_pin.sym} 1660 1820 0 0 {name=l150 lab=vss}
 T {other half} 1720 1860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2100 1820 0 0 {name=RS2A W=1 L=4.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2100 1820 0 0 {name=RS2A W=1 L=4.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2100 1790 0 1 {name=l151 lab=s2p}
 C {lab_pin.sym} 2100 1850 0 1 {name=l152 lab=y2a}
 C {lab_pin.sym} 2080 1820 0 0 {name=l153 lab=vss}
-T {source R-C, 32 ns differentiator for the bipolar shape} 2140 1860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2080 0 0 {name=CS2 model=cap_mim_m3_1 W=65.6 L=65.6 MF=1 spiceprefix=X}
+T {source R-C, 60 ns differentiator for the bipolar shape} 2140 1860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2080 0 0 {name=CS2A model=cap_mim_m3_1 W=92.5 L=46.25 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 2050 0 1 {name=l154 lab=y2a}
 C {lab_pin.sym} 0 2110 0 1 {name=l155 lab=y2b}
-T {8.6 pF} 40 2120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 420 2080 0 0 {name=RS2B W=1 L=4.5 model=res_high_po spiceprefix=X mult=1}
+T {half of 17 pF} 40 2120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 420 2080 0 0 {name=RS2B W=1 L=4.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 420 2050 0 1 {name=l156 lab=y2b}
 C {lab_pin.sym} 420 2110 0 1 {name=l157 lab=s2n}
 C {lab_pin.sym} 400 2080 0 0 {name=l158 lab=vss}
@@ -369,16 +364,16 @@ C {lab_pin.sym} 1260 2050 0 1 {name=l162 lab=y3}
 C {lab_pin.sym} 1260 2110 0 1 {name=l163 lab=s3n}
 C {lab_pin.sym} 1240 2080 0 0 {name=l164 lab=vss}
 T {other half} 1300 2120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1680 2080 0 0 {name=R3A W=1 L=5.89 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1680 2080 0 0 {name=R3A W=1 L=4.8 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1680 2050 0 1 {name=l165 lab=s3p}
 C {lab_pin.sym} 1680 2110 0 1 {name=l166 lab=y3a}
 C {lab_pin.sym} 1660 2080 0 0 {name=l167 lab=vss}
-T {mid-band leg, 8 ns} 1720 2120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 2080 0 0 {name=CS3 model=cap_mim_m3_1 W=35.4 L=35.4 MF=1 spiceprefix=X}
+T {mid-band leg, 5 ns} 1720 2120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 2080 0 0 {name=CS3A model=cap_mim_m3_1 W=26.1 L=13.05 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2100 2050 0 1 {name=l168 lab=y3a}
 C {lab_pin.sym} 2100 2110 0 1 {name=l169 lab=y3b}
-T {2.5 pF} 2140 2120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 2340 0 0 {name=R3B W=1 L=5.89 model=res_high_po spiceprefix=X mult=1}
+T {half of 1.4 pF} 2140 2120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 2340 0 0 {name=R3B W=1 L=4.8 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 2310 0 1 {name=l170 lab=y3b}
 C {lab_pin.sym} 0 2370 0 1 {name=l171 lab=s3n}
 C {lab_pin.sym} -20 2340 0 0 {name=l172 lab=vss}
@@ -463,14 +458,14 @@ C {lab_pin.sym} 840 2570 0 1 {name=l200 lab=vref}
 C {lab_pin.sym} 840 2630 0 1 {name=l201 lab=vss}
 C {lab_pin.sym} 820 2600 0 0 {name=l202 lab=vss}
 T {lower leg of the divider} 880 2640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 2600 0 0 {name=CREF model=cap_mim_m3_1 W=44.57 L=44.57 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 2600 0 0 {name=CREFA model=cap_mim_m3_1 W=44.57 L=22.285 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1260 2570 0 1 {name=l203 lab=vref}
 C {lab_pin.sym} 1260 2630 0 1 {name=l204 lab=vss}
-T {common-mode reference decoupling} 1300 2640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 2600 0 0 {name=CSP model=cap_mim_m3_1 W=31.47 L=31.47 MF=1 spiceprefix=X}
+T {common-mode reference decoupling, one half} 1300 2640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 2600 0 0 {name=CSPA model=cap_mim_m3_1 W=31.47 L=15.735 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1680 2570 0 1 {name=l205 lab=vb_sp}
 C {lab_pin.sym} 1680 2630 0 1 {name=l206 lab=vdd}
-T {top gate decoupling} 1720 2640 0 0 0.2 0.2 {}
+T {top gate decoupling, one half} 1720 2640 0 0 0.2 0.2 {}
 C {ipin.sym} -300 0 0 0 {name=p1 lab=inp}
 C {ipin.sym} -300 40 0 0 {name=p2 lab=inn}
 C {opin.sym} -300 80 0 0 {name=p3 lab=outp}
@@ -478,3 +473,45 @@ C {opin.sym} -300 120 0 0 {name=p4 lab=outn}
 C {ipin.sym} -300 160 0 0 {name=p5 lab=vb_p}
 C {iopin.sym} -300 200 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -300 240 0 0 {name=p7 lab=vss}
+N 20 230 440 230 {}
+N 440 230 840 230 {}
+N 1280 750 1700 750 {}
+N 1700 750 2100 750 {}
+N 20 1530 440 1530 {}
+N 440 1530 840 1530 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2860 0 0 {name=CS2B model=cap_mim_m3_1 W=92.5 L=46.25 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 2830 0 1 {name=l300 lab=y2a}
+C {lab_pin.sym} 0 2890 0 1 {name=l301 lab=y2b}
+T {matched half of CS2A, the layout draws the two side by side} 40 2900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 2860 0 0 {name=CS3B model=cap_mim_m3_1 W=26.1 L=13.05 MF=1 spiceprefix=X}
+C {lab_pin.sym} 420 2830 0 1 {name=l302 lab=y3a}
+C {lab_pin.sym} 420 2890 0 1 {name=l303 lab=y3b}
+T {matched half of CS3A, the layout draws the two side by side} 460 2900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 2860 0 0 {name=MC1P L=3 W=24 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1700 2830 0 1 {name=l211 lab=vss}
+C {lab_pin.sym} 1660 2860 0 0 {name=l212 lab=o1p}
+C {lab_pin.sym} 1700 2890 0 1 {name=l213 lab=vss}
+C {lab_pin.sym} 1700 2860 0 1 {name=l214 lab=vss}
+T {gate-oxide capacitor, 0.6 pF on the stage 1 output so its pole tracks the oxide} 1720 2900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 2860 0 0 {name=MC1N L=3 W=24 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 2830 0 1 {name=l215 lab=vss}
+C {lab_pin.sym} 2080 2860 0 0 {name=l216 lab=o1n}
+C {lab_pin.sym} 2120 2890 0 1 {name=l217 lab=vss}
+C {lab_pin.sym} 2120 2860 0 1 {name=l218 lab=vss}
+T {matched to MC1P} 2140 2900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 2860 0 0 {name=CREFB model=cap_mim_m3_1 W=44.57 L=22.285 MF=1 spiceprefix=X}
+C {lab_pin.sym} 840 2830 0 1 {name=l304 lab=vref}
+C {lab_pin.sym} 840 2890 0 1 {name=l305 lab=vss}
+T {matched half of CREFA, the layout draws the two side by side} 880 2900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 2860 0 0 {name=CSPB model=cap_mim_m3_1 W=31.47 L=15.735 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1260 2830 0 1 {name=l306 lab=vb_sp}
+C {lab_pin.sym} 1260 2890 0 1 {name=l307 lab=vdd}
+T {matched half of CSPA, the layout draws the two side by side} 1300 2900 0 0 0.2 0.2 {}

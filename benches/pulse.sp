@@ -28,6 +28,7 @@ xfe          in in_dummy thr_p thr_n code_low code_high code_low code_low
 
 .control
 save v(xfe.sh_outp) v(xfe.sh_outn) v(xfe.pre_out) v(xfe.dum_out) v(xfe.xsh.s1p) v(xfe.xsh.t1)
++    v(xfe.xsh.o1p) v(xfe.xsh.o1n)
 tran 0.05n 160n 0 0.2n
 
 let signal = v(xfe.sh_outp) - v(xfe.sh_outn)
@@ -42,11 +43,18 @@ meas tran dummy_level find v(xfe.dum_out) at=35n
 meas tran sink_vds find v(xfe.xsh.s1p) at=35n
 meas tran triode_vds find v(xfe.xsh.t1) at=35n
 
+* output offsets before the pulse, for the mismatch rows
+meas tran stage1_p find v(xfe.xsh.o1p) at=35n
+meas tran stage1_n find v(xfe.xsh.o1n) at=35n
+
 let gain_mv_fc = (top - baseline)*1e3/20
 let peaking_ns = (peak_at - 41n)*1e9
 let pre_level_v = pre_level
 let dummy_level_v = dummy_level
 let stage1_sink_vds_mv = (sink_vds - triode_vds)*1e3
+let out_offset_mv = baseline*1e3
+let stage1_offset_mv = (stage1_p - stage1_n)*1e3
 print gain_mv_fc peaking_ns pre_level_v dummy_level_v stage1_sink_vds_mv
+print out_offset_mv stage1_offset_mv
 .endc
 .end

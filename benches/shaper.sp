@@ -42,6 +42,13 @@ set num_threads=1
 op
 let offset_mv = 1000 * (v(outp) - v(outn))
 let level_v = (v(outp) + v(outn)) / 2
-print offset_mv level_v
+
+* An output level far from mid-rail means an unbiased or open stage, so no
+* offset is printed.
+let level_ratio = level_v / v(vdd)
+if level_ratio > 0.3 and level_ratio < 0.9
+  print offset_mv
+end
+print level_v
 .endc
 .end

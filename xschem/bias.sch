@@ -22,7 +22,7 @@ C {lab_pin.sym} 380 -300 0 0 {name=l6 lab=pref}
 C {lab_pin.sym} 420 -270 0 1 {name=l7 lab=vb_n}
 C {lab_pin.sym} 420 -300 0 1 {name=l8 lab=vdd}
 T {matches M3} 450 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M1 L=2 W=20 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M1 L=0.5 W=5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -30,8 +30,8 @@ C {lab_pin.sym} 420 -30 0 1 {name=l9 lab=vb_n}
 C {lab_pin.sym} 380 0 0 0 {name=l10 lab=vb_n}
 C {lab_pin.sym} 420 30 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 420 0 0 1 {name=l12 lab=vss}
-T {unit nfet 20/2, its gate is vb_n, L=2 against channel-length modulation} 450 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -800 0 0 0 {name=M2a L=2 W=20 nf=1 mult=1
+T {unit nfet, its gate is vb_n} 450 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -800 0 0 0 {name=M2a L=0.5 W=5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -40,7 +40,7 @@ C {lab_pin.sym} -820 0 0 0 {name=l14 lab=vb_n}
 C {lab_pin.sym} -780 30 0 1 {name=l15 lab=src}
 C {lab_pin.sym} -780 0 0 1 {name=l16 lab=vss}
 T {K = 4 unit devices} -750 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -600 0 0 0 {name=M2b L=2 W=20 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} -600 0 0 0 {name=M2b L=0.5 W=5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -48,7 +48,7 @@ C {lab_pin.sym} -580 -30 0 1 {name=l17 lab=pref}
 C {lab_pin.sym} -620 0 0 0 {name=l18 lab=vb_n}
 C {lab_pin.sym} -580 30 0 1 {name=l19 lab=src}
 C {lab_pin.sym} -580 0 0 1 {name=l20 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} -400 0 0 0 {name=M2c L=2 W=20 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} -400 0 0 0 {name=M2c L=0.5 W=5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -56,7 +56,7 @@ C {lab_pin.sym} -380 -30 0 1 {name=l21 lab=pref}
 C {lab_pin.sym} -420 0 0 0 {name=l22 lab=vb_n}
 C {lab_pin.sym} -380 30 0 1 {name=l23 lab=src}
 C {lab_pin.sym} -380 0 0 1 {name=l24 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} -200 0 0 0 {name=M2d L=2 W=20 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} -200 0 0 0 {name=M2d L=0.5 W=5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -64,7 +64,7 @@ C {lab_pin.sym} -180 -30 0 1 {name=l25 lab=pref}
 C {lab_pin.sym} -220 0 0 0 {name=l26 lab=vb_n}
 C {lab_pin.sym} -180 30 0 1 {name=l27 lab=src}
 C {lab_pin.sym} -180 0 0 1 {name=l28 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} -400 250 0 0 {name=R1 W=1 L=4.12 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -400 250 0 0 {name=R1 W=1 L=4.4 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -400 220 0 0 {name=l29 lab=src}
 C {lab_pin.sym} -400 280 0 0 {name=l30 lab=vss}
 C {lab_pin.sym} -420 250 0 0 {name=l31 lab=vss}
@@ -78,7 +78,7 @@ C {lab_pin.sym} 780 -300 0 0 {name=l33 lab=vb_p}
 C {lab_pin.sym} 820 -270 0 1 {name=l34 lab=vb_p}
 C {lab_pin.sym} 820 -300 0 1 {name=l35 lab=vdd}
 T {unit pfet, its gate is vb_p} 850 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=M6 L=2 W=20 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=M6 L=0.5 W=5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -86,7 +86,7 @@ C {lab_pin.sym} 820 -30 0 1 {name=l36 lab=vb_p}
 C {lab_pin.sym} 780 0 0 0 {name=l37 lab=vb_n}
 C {lab_pin.sym} 820 30 0 1 {name=l38 lab=vss}
 C {lab_pin.sym} 820 0 0 1 {name=l39 lab=vss}
-T {unit sink 20/2, 50 uA into the vb_p diode at any vdd} 850 -20 0 0 0.2 0.2 {}
+T {unit sink, 50 uA} 850 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -300 0 0 {name=M7 L=2 W=160 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -124,7 +124,7 @@ C {lab_pin.sym} 1580 -300 0 0 {name=l55 lab=vb_pc}
 C {lab_pin.sym} 1620 -270 0 1 {name=l56 lab=psrc}
 C {lab_pin.sym} 1620 -300 0 1 {name=l57 lab=vdd}
 T {unit pfet under R3} 1650 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=M9 L=2 W=20 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=M9 L=0.5 W=5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -132,7 +132,7 @@ C {lab_pin.sym} 1620 -30 0 1 {name=l58 lab=vb_pc}
 C {lab_pin.sym} 1580 0 0 0 {name=l59 lab=vb_n}
 C {lab_pin.sym} 1620 30 0 1 {name=l60 lab=vss}
 C {lab_pin.sym} 1620 0 0 1 {name=l61 lab=vss}
-T {unit sink 20/2, 50 uA} 1650 -20 0 0 0.2 0.2 {}
+T {unit sink, 50 uA} 1650 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2000 -300 0 0 {name=R4 W=0.35 L=58 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2000 -330 0 0 {name=l62 lab=vdd}
 C {lab_pin.sym} 2000 -270 0 0 {name=l63 lab=vcm}
@@ -152,7 +152,7 @@ C {lab_pin.sym} 2380 -300 0 0 {name=l69 lab=vss}
 C {lab_pin.sym} 2420 -270 0 1 {name=l70 lab=kick}
 C {lab_pin.sym} 2420 -300 0 1 {name=l71 lab=vdd}
 T {weak pull-up, about 1 uA} 2450 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 0 0 0 {name=M12 L=2 W=8 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 2400 0 0 0 {name=M12 L=0.5 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}

@@ -340,16 +340,16 @@ C {lab_pin.sym} 1680 1790 0 1 {name=l148 lab=y1}
 C {lab_pin.sym} 1680 1850 0 1 {name=l149 lab=s1n}
 C {lab_pin.sym} 1660 1820 0 0 {name=l150 lab=vss}
 T {other half} 1720 1860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2100 1820 0 0 {name=RS2A W=1 L=4.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2100 1820 0 0 {name=RS2A W=1 L=3.9 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2100 1790 0 1 {name=l151 lab=s2p}
 C {lab_pin.sym} 2100 1850 0 1 {name=l152 lab=y2a}
 C {lab_pin.sym} 2080 1820 0 0 {name=l153 lab=vss}
 T {source R-C, 60 ns differentiator for the bipolar shape} 2140 1860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2080 0 0 {name=CS2A model=cap_mim_m3_1 W=92.5 L=46.25 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2080 0 0 {name=CS2A model=cap_mim_m3_1 W=95.2 L=47.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 2050 0 1 {name=l154 lab=y2a}
 C {lab_pin.sym} 0 2110 0 1 {name=l155 lab=y2b}
-T {half of 17 pF} 40 2120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 420 2080 0 0 {name=RS2B W=1 L=4.2 model=res_high_po spiceprefix=X mult=1}
+T {half of 18 pF} 40 2120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 420 2080 0 0 {name=RS2B W=1 L=3.9 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 420 2050 0 1 {name=l156 lab=y2b}
 C {lab_pin.sym} 420 2110 0 1 {name=l157 lab=s2n}
 C {lab_pin.sym} 400 2080 0 0 {name=l158 lab=vss}
@@ -479,7 +479,7 @@ N 1280 750 1700 750 {}
 N 1700 750 2100 750 {}
 N 20 1530 440 1530 {}
 N 440 1530 840 1530 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2860 0 0 {name=CS2B model=cap_mim_m3_1 W=92.5 L=46.25 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2860 0 0 {name=CS2B model=cap_mim_m3_1 W=95.2 L=47.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 2830 0 1 {name=l300 lab=y2a}
 C {lab_pin.sym} 0 2890 0 1 {name=l301 lab=y2b}
 T {matched half of CS2A, the layout draws the two side by side} 40 2900 0 0 0.2 0.2 {}

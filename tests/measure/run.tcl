@@ -46,6 +46,14 @@ case pulse_known pulse.sp pulse.spice {} {
   near pre_level_v         0.89   0.5%
   near dummy_level_v       0.87   0.5%
   near stage1_sink_vds_mv  523    2%
+  near out_offset_mv       12.0   2%
+  near stage1_offset_mv    5.0    2%
+}
+
+case pulse_offsets_swapped pulse.sp pulse.spice {stub_offset=-7m stub_offset1=-3m} {
+  near out_offset_mv       -7.0   2%
+  near stage1_offset_mv    -3.0   2%
+  near gain_mv_fc          8.0    2%
 }
 
 case pulse_slow pulse.sp pulse.spice {stub_gain=5m stub_peaking=19n} {
@@ -65,6 +73,23 @@ case pulse_no_peak pulse.sp pulse.spice {stub_peaking=1u} {
 case pulse_bare pulse.sp pulse_bare.spice {} {
   absent pre_level_v
   absent stage1_sink_vds_mv
+  absent stage1_offset_mv
+}
+
+#-----------------------------------------------------------------------
+# shaper.sp
+#-----------------------------------------------------------------------
+case shaper_known shaper.sp shaper.spice {} {
+  near offset_mv           3.0    1%
+  near level_v             1.1    0.5%
+}
+
+case shaper_swapped shaper.sp shaper.spice {stub_offset=-6m} {
+  near offset_mv           -6.0   1%
+}
+
+case shaper_open shaper.sp shaper_open.spice {} {
+  absent offset_mv
 }
 
 #-----------------------------------------------------------------------

@@ -7,10 +7,14 @@
 .param stub_gain    = 8m
 .param stub_peaking = 15n
 .param stub_origin  = 41n
+.param stub_offset  = 12m
+.param stub_offset1 = 5m
 
 .subckt shaper inp inn outp outn vb_p vdd vss
 vsink        s1p      vss      0.573
 vtriode      t1       vss      0.05
+vstage1p     o1p      vss      {1.0 + 0.5*stub_offset1}
+vstage1n     o1n      vss      {1.0 - 0.5*stub_offset1}
 rp           outp     vss      1meg
 rn           outn     vss      1meg
 .ends shaper
@@ -27,11 +31,11 @@ rhit         hit      vss      1meg
 vpre         pre_out  vss      0.89
 vdum         dum_out  vss      0.87
 
-* shaper, 12 mV output offset
+* shaper, stub_offset at the output
 xsh          pre_out dum_out nc_p nc_n vss vdd vss shaper
 bshape       shape    vss      v = {stub_gain*charge/1f} * u(time - stub_origin)
 +                              * (time - stub_origin)/stub_peaking
 +                              * exp(1 - (time - stub_origin)/stub_peaking)
-bplus        sh_outp  vss      v = 0.906 + 0.5*v(shape)
-bminus       sh_outn  vss      v = 0.894 - 0.5*v(shape)
+bplus        sh_outp  vss      v = 0.9 + 0.5*stub_offset + 0.5*v(shape)
+bminus       sh_outn  vss      v = 0.9 - 0.5*stub_offset - 0.5*v(shape)
 .ends frontend

@@ -1,0 +1,151 @@
+==========================================================
+Gain and peaking over supply and temperature
+==========================================================
+
+1. Cause
+========
+
+The first cut's stage gains were set by transistor parasitics and not by
+its resistors. The nominal ratios were 18.7, 3.7 and 3.6, and the stages
+gave 4 to 6, 2.3 to 2.9 and 1.6 to 2.3 at 7 MHz, because four conductances
+stood in parallel with the resistors:
+
+- The stage sinks (L=1) sat 0.25 to 0.45 V above their triode node, so
+  their output resistance (5 to 26 kOhm) shunted the source resistors. It
+  fell at the low supply and at 105 C, where the sinks entered triode.
+- The stage-1 native pair (nfet_03v3_nvt, L=0.9, the longest length the
+  kit models) had 3 to 5 kOhm of output resistance and 1/gm of 500 Ohm
+  against 800 Ohm of source resistance.
+- The PMOS loads (L=1) had 50 kOhm against a 15 kOhm drain resistor.
+- The replica held its triode gate at 0.58 vdd, so the stage current rose
+  41% from 1.62 to 1.98 V at 105 C, and the constant-gm core (L=0.5) added
+  12% more.
+
+Each attempt below was run with benches/pulse.sp at the four supply and
+temperature ends of each corner (gain in mV/fC, peaking in ns). The
+attempts were scratch runs of the same deck in plain ngspice with the kit
+files that signoff loads. The final design was then run by
+`signoff sim signoff/channel.toml pulse` and gave the same figures.
+ss_cold and ss_hot share their supply and temperature ends, so they share
+a row.
+
+2. First cut
+============
+
+The table below gives the figures before any change.
+
+============== ============= ===============
+Corner         Gain          Peaking
+============== ============= ===============
+tt             6.29 to 8.82  14.66 to 15.85
+ss_cold/hot    6.91 to 9.49  16.81 to 18.12
+ff_cold        5.46 to 8.14  12.43 to 13.27
+ff_hot         5.38 to 8.72  17.28 to 18.03
+============== ============= ===============
+
+3. Attempt 1: ratios at a lower impedance
+=========================================
+
+Drain resistors of 10 kOhm and source resistors of 2.5 kOhm, loads and
+sinks at L=2, a triode device under the sink reference so that the replica
+current no longer follows vref, and the output level at 0.65 vdd. The
+spread fell to about 19%, but the gain fell to a third, because the
+stage-1 native pair still set its own gain and the stage poles moved.
+
+============== ============= ===============
+Corner         Gain          Peaking
+============== ============= ===============
+tt             2.94 to 3.67  16.79 to 17.64
+ss_cold/hot    3.13 to 3.79  19.26 to 20.18
+ff_cold        2.59 to 3.52  14.22 to 14.93
+ff_hot         2.78 to 3.67  19.97 to 20.97
+============== ============= ===============
+
+4. Attempt 2: 5 V native input and higher ratios
+================================================
+
+The stage-1 pair became nfet_05v0_nvt at L=2 (150 kOhm of output
+resistance), the triode pairs went back to 56/0.55, and the source
+resistors were halved. The gain reached the window, but fell 21% from
+-40 to 105 C at ff_cold: the PMOS loads at L=2 lost their output
+resistance at 105 C, where the stage current is highest.
+
+============== ============= ===============
+Corner         Gain          Peaking
+============== ============= ===============
+tt             7.08 to 9.21  13.84 to 14.78
+ss_cold/hot    7.60 to 9.53  15.87 to 16.90
+ff_cold        6.20 to 8.74  11.73 to 12.54
+ff_hot         6.89 to 9.26  16.41 to 17.58
+============== ============= ===============
+
+5. Attempt 3: L=3 loads at 0.62 vdd
+===================================
+
+Loads of 360/3 and the output level at 0.62 vdd, to share the headroom
+between loads and sinks. Every locked combination met the target, but the
+crossing ss, passives low, 105 C, 1.62 V gave 10.77 mV/fC: there the
+constant-gm current is 35% above ss_hot and the stage-2 sinks were pushed
+into triode.
+
+============== ============= ===============
+Corner         Gain          Peaking
+============== ============= ===============
+tt             7.59 to 8.95  14.41 to 15.65
+ss_cold/hot    8.03 to 9.23  16.54 to 17.85
+ff_cold        6.84 to 8.53  12.21 to 13.32
+ff_hot         7.09 to 9.02  17.06 to 18.54
+============== ============= ===============
+
+6. Attempt 4: lower stage current and an L=2 bias core
+======================================================
+
+The stage current became 4.7 vb_p units (about 200 uA a side), the
+replica's degeneration was scaled exactly with its sink ratio, and the
+bias core, its mirrors and the vb_p and vb_pc sinks went to L=2 at the same
+W/L. Every combination of the crossing sweep stayed within 6.66 to
+9.22 mV/fC. This design raised the ENC at every corner (7440 e at tt,
+9472 e at ff_hot), so it was not kept: the stage-1 source resistor had
+grown from 0.8 to 1.9 kOhm, which multiplied the sinks' noise, and the
+bias reference had fallen to 45 uA.
+
+============== ============= ===============
+Corner         Gain          Peaking
+============== ============= ===============
+tt             7.42 to 9.02  14.56 to 15.86
+ss_cold/hot    7.83 to 9.22  16.75 to 18.14
+ff_cold        6.66 to 8.71  12.28 to 13.45
+ff_hot         7.34 to 9.02  17.24 to 18.69
+============== ============= ===============
+
+7. Attempt 5: stage 1 at a lower impedance (kept)
+=================================================
+
+Stage 1 keeps its ratio of 5.2 at 5 kOhm and 0.96 kOhm, with a 400/2
+native pair, and a pair of gate-oxide capacitors (MC1P, MC1N) restores
+its pole. The bias resistor went back to 50 uA, the stage-2
+differentiator to 60 ns and the stage-3 lead to 5 ns. The ENC is below the
+first cut's at every corner (6214, 5746, 7530, 5182 and 7884 e at tt,
+ss_cold, ss_hot, ff_cold and ff_hot), and the time slew at ff_hot is
+4.42 ns.
+
+============== ============= ===============
+Corner         Gain          Peaking
+============== ============= ===============
+tt             7.07 to 8.58  14.46 to 15.74
+ss_cold/hot    7.51 to 8.81  16.60 to 17.96
+ff_cold        6.31 to 8.22  12.24 to 13.34
+ff_hot         7.03 to 8.62  17.06 to 18.41
+============== ============= ===============
+
+8. What is left
+===============
+
+Gain and peaking meet the specification's 6 to 10 mV/fC and 12 to 20 ns
+at every combination. Two figures miss the tighter target of 6.5 to 9.5
+mV/fC and 13 to 19 ns, both at ff_cold: 6.31 mV/fC at 105 C and 1.62 V,
+and 12.24 ns at -40 C and 1.98 V. The peaking spread (1.50 between
+ff_cold and ff_hot) follows the high_po sheet corner, which moves every
+stage pole together, so the 13 to 19 ns target (a ratio of 1.46) cannot
+hold with these resistors. About 10% of gain still follows the supply,
+through the preamplifier's current (its L=0.5 load mirrors vb_p).

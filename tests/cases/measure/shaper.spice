@@ -1,0 +1,18 @@
+*-----------------------------------------------------------------------
+* shaper.spice  shaper stub with a set output offset
+*-----------------------------------------------------------------------
+.param stub_offset = 3m
+
+.subckt shaper inp inn outp outn vb_p vdd vss
+rinp         inp      vss      1meg
+rinn         inn      vss      1meg
+rvb          vb_p     vss      1meg
+voutp        outp     vss      {1.1 + 0.5*stub_offset}
+voutn        outn     vss      {1.1 - 0.5*stub_offset}
+.ends shaper
+
+* the bench's vb_p diode, as a resistor
+.subckt sky130_fd_pr__pfet_01v8 d g s b l=1 w=1 nf=1 ad=0 as=0 pd=0 ps=0
++ nrd=0 nrs=0 sa=0 sb=0 sd=0
+rdiode       d        s        10k
+.ends sky130_fd_pr__pfet_01v8

@@ -1,4 +1,4 @@
-loops: preamplifier and common-mode loop gains
+loops: preamplifier, common-mode and bias loop gains
 *-----------------------------------------------------------------------
 * loops.sp  loop gain and phase margin of the feedback amplifiers
 *-----------------------------------------------------------------------
@@ -38,6 +38,11 @@ xfe        fe_in fe_in_dummy thr_p thr_n code_low code_high code_low code_low
 icm1       0          xfe.xsh.t1 dc 0 ac 0
 icm2       0          xfe.xsh.t2 dc 0 ac 0
 icm3       0          xfe.xsh.t3 dc 0 ac 0
+
+*-----------------------------------------------------------------------
+* constant-gm loop of the bias cell that feeds both preamplifiers
+*-----------------------------------------------------------------------
+ibl        0          vb_n       dc 0 ac 0
 
 .control
 set num_threads=1
@@ -182,9 +187,55 @@ meas ac ph_cm find loop_cm_deg at=fu_cm
 let pm_cm = 180 + ph_cm
 let low_cm = loop_cm_deg[0]
 
-* Worst of the three, printed only when every crossing was found and
-* every loop starts as negative feedback.
-if (ac6.fu_cm gt 0) & (ac8.fu_cm gt 0) & (ac10.fu_cm gt 0) & (abs(ac6.low_cm) lt 90) & (abs(ac8.low_cm) lt 90) & (abs(ac10.low_cm) lt 90)
+*-----------------------------------------------------------------------
+* bias loop
+*-----------------------------------------------------------------------
+* The constant-gm loop is broken at VLOOP, between the mirror output and
+* the diode at vb_n, with the same method. These are ac11 and ac12.
+alter @v.xbias.vloop[acmag]=1
+ac dec 50 1k 10g
+alter @v.xbias.vloop[acmag]=0
+alter ibl acmag=1
+ac dec 50 1k 10g
+alter ibl acmag=0
+let i1 = ac11.i(v.xbias.vloop)
+let v1 = ac11.v(vb_n)
+let i2 = i(v.xbias.vloop)
+let v2 = v(vb_n)
+let loop_bias = -1/(1 - 1/(2*(i1*v2 - v1*i2) - v1 - i2))
+let loop_bias_db = db(loop_bias)
+let loop_bias_deg = 180/pi*cph(loop_bias)
+let peak_bias = vecmax(loop_bias_db)
+let low_bias = loop_bias_deg[0]
+let fu_bias = -1
+let ph_bias = 0
+if (peak_bias ge 0)
+  meas ac fu_bias when loop_bias_db=0 cross=last
+  meas ac ph_bias find loop_bias_deg at=fu_bias
+end
+
+* A constant-gm loop is positive feedback below unity gain, so it has no
+* crossing and no phase margin. Its gain margin is printed instead, and
+* it is accepted only while its gain stays below 0 dB at every frequency,
+* or, if it crosses, while it starts as negative feedback. A crossing
+* bias loop then joins the common-mode loops in the least margin.
+let gm_bias_db = -peak_bias
+let bias_crosses = (peak_bias ge 0) & (fu_bias gt 0) & (abs(low_bias) lt 90)
+let bias_ok = (peak_bias lt 0) | bias_crosses
+echo "gm_bias_db = $&gm_bias_db"
+if (bias_crosses)
+  let pm_bias_deg = 180 + ph_bias
+  let fu_bias_mhz = fu_bias/1e6
+  echo "pm_bias_deg = $&pm_bias_deg"
+  echo "fu_bias_mhz = $&fu_bias_mhz"
+end
+
+*-----------------------------------------------------------------------
+* least margin
+*-----------------------------------------------------------------------
+* Printed only when every shaper crossing was found, every shaper loop
+* starts as negative feedback and the bias loop is accepted as above.
+if (ac6.fu_cm gt 0) & (ac8.fu_cm gt 0) & (ac10.fu_cm gt 0) & (abs(ac6.low_cm) lt 90) & (abs(ac8.low_cm) lt 90) & (abs(ac10.low_cm) lt 90) & (bias_ok)
   let pm_stage1_deg = ac6.pm_cm
   let pm_stage2_deg = ac8.pm_cm
   let pm_stage3_deg = ac10.pm_cm
@@ -194,6 +245,11 @@ if (ac6.fu_cm gt 0) & (ac8.fu_cm gt 0) & (ac10.fu_cm gt 0) & (abs(ac6.low_cm) lt
   end
   if (pm_stage3_deg lt cm_pm_deg)
     let cm_pm_deg = pm_stage3_deg
+  end
+  if (bias_crosses)
+    if (pm_bias_deg lt cm_pm_deg)
+      let cm_pm_deg = pm_bias_deg
+    end
   end
   let fu_stage1_mhz = ac6.fu_cm/1e6
   let fu_stage2_mhz = ac8.fu_cm/1e6

@@ -19,7 +19,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -330 0 1 {name=l5 lab=vdd}
 C {lab_pin.sym} 380 -300 0 0 {name=l6 lab=pref}
-C {lab_pin.sym} 420 -270 0 1 {name=l7 lab=vb_n}
+N 420 -270 420 -240 {}
+C {lab_pin.sym} 420 -255 0 1 {name=l112 lab=loop_n lvs_ignore=open}
+T {simulation name only, dropped from the LVS netlist
+so that the probe's short merges loop_n into vb_n} 450 -270 0 0 0.2 0.2 {}
+C {vsource.sym} 420 -210 0 0 {name=VLOOP value=0 lvs_ignore=short}
+T {loop-break probe of the constant-gm loop, 0 V,
+for the loops bench. A wire in the LVS netlist} 450 -220 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 -180 0 1 {name=l7 lab=vb_n}
 C {lab_pin.sym} 420 -300 0 1 {name=l8 lab=vdd}
 T {matches M3} 450 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M1 L=0.5 W=5 nf=1 mult=1

@@ -289,6 +289,37 @@ case loops_known loops.sp loops.spice {} "
   near cm_pm_deg      $margin                  2%
 "
 
+# gain margin of a loop gain below 0 dB, read at the deck's first point
+proc margin_below {gain pole1} {
+  return [expr {20*log10(sqrt(1 + (1e3/$pole1)**2)/$gain)}]
+}
+
+lassign [two_pole 500 10e3 5e6] unity_5 margin_5
+lassign [two_pole 500 10e3 80e6] unity_80 margin_80
+
+case loops_bias_below_unity loops.sp loops.spice {} "
+  near gm_bias_db     [margin_below 0.6 10e3]  2%
+  absent pm_bias_deg
+  near cm_pm_deg      $margin                  2%
+"
+
+case loops_bias_worst loops.sp loops.spice {stub_bias_gain=1000 stub_bias_pole2=5meg} "
+  near pm_bias_deg    $margin_5                2%
+  near fu_bias_mhz    [expr {$unity_5/1e6}]    2%
+  near cm_pm_deg      $margin_5                2%
+"
+
+case loops_bias_better loops.sp loops.spice {stub_bias_gain=1000 stub_bias_pole2=80meg} "
+  near pm_bias_deg    $margin_80               2%
+  less pm_stage1_deg  pm_bias_deg
+  near cm_pm_deg      $margin                  2%
+"
+
+case loops_bias_regenerative loops.sp loops.spice {stub_bias_gain=-4} {
+  near gm_bias_db     -6.02                    2%
+  absent cm_pm_deg
+}
+
 case loops_wide loops.sp loops.spice {stub_pole2=40meg} "
   near fu_signal_mhz  [expr {$unity_40/1e6}]   2%
   near preamp_pm_deg  $margin_40               2%

@@ -7,7 +7,8 @@
 * v(fb) and v(in). Because cfeed divides fb by the source capacitance, a
 * weight on v(in) sets the signal and dummy copies apart. stub_ring and
 * stub_stage_ring1 add a resonance that brings the loop gain back above
-* 0 dB after its first crossing.
+* 0 dB after its first crossing. The bias loop is positive feedback of
+* 0.6 by default, as a constant-gm loop is.
 
 .param stub_gain        = 1000
 .param stub_pole1       = 10k
@@ -24,6 +25,8 @@
 .param stub_stage_pole2 = 20meg
 .param stub_stage_pole3 = 40meg
 .param stub_stage_ring1 = 0
+.param stub_bias_gain   = -1.2
+.param stub_bias_pole2  = 10meg
 
 .subckt stub_loop sense drive vss gain=1000 pole1=10k pole2=10meg
 + ring=0 ring_f=15meg ring_q=10
@@ -45,7 +48,10 @@ rout         inner    drive    10
 .ends stub_loop
 
 .subckt bias vb_n vb_p vb_nc vb_pc vcm vdd vss
-vn           vb_n     vss      0.7
+vloop        loop_n   vb_n     0
+rload        vb_n     vss      10
+xloop        vb_n     loop_n   vss      stub_loop
++            gain={stub_bias_gain} pole1={stub_pole1} pole2={stub_bias_pole2}
 vp           vb_p     vss      1.0
 vnc          vb_nc    vss      0.9
 vpc          vb_pc    vss      0.8

@@ -472,6 +472,58 @@ case offset_no_trip offset.sp offset.spice {stub_offset=30m} {
 }
 
 #-----------------------------------------------------------------------
+# trip.sp
+#-----------------------------------------------------------------------
+# The stub fires at 61.5 mV and releases 0.3 mV plus 1 mV per code step
+# below that.
+case trip_known trip.sp trip.spice {} {
+  near fire_code0_mv      61.5   0.2
+  near release_code0_mv   61.2   0.2
+  near hyst_code0_mv      0.3    0.1
+  near fire_code4_mv      61.5   0.2
+  near release_code4_mv   57.2   0.2
+  near hyst_code4_mv      4.3    0.1
+  near fire_code15_mv     61.5   0.2
+  near release_code15_mv  46.2   0.2
+  near hyst_code15_mv     15.3   0.1
+  near hyst_rising        1      0.01
+}
+
+case trip_wide trip.sp trip.spice {stub_hyst_unit=2m stub_offset=-3m} {
+  near fire_code15_mv     57.0   0.2
+  near release_code15_mv  26.7   0.2
+  near hyst_code15_mv     30.3   0.1
+  near hyst_code4_mv      8.3    0.1
+}
+
+case trip_code15_below_code4 trip.sp trip.spice {stub_weight_3=-4} {
+  less hyst_code15_mv     hyst_code4_mv
+  near hyst_rising        0      0.01
+}
+
+case trip_code4_below_code0 trip.sp trip.spice {stub_hyst_base=5m stub_weight_2=-2} {
+  less hyst_code4_mv      hyst_code0_mv
+  near hyst_rising        0      0.01
+}
+
+case trip_inverted trip.sp trip.spice {stub_polarity=-1} {
+  absent hyst_code0_mv
+  absent hyst_code15_mv
+  absent hyst_rising
+}
+
+case trip_never_fires trip.sp trip.spice {stub_offset=50m} {
+  absent fire_code0_mv
+  absent hyst_code15_mv
+}
+
+# Code 15 holds the output high from the start and never releases.
+case trip_code15_latched trip.sp trip.spice {stub_hyst_unit=5m} {
+  absent hyst_code15_mv
+  absent hyst_rising
+}
+
+#-----------------------------------------------------------------------
 # Wrapper deck
 #-----------------------------------------------------------------------
 

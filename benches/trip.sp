@@ -51,6 +51,10 @@ xload15    out15 0 0 vdd vdd load15 sky130_fd_sc_hd__inv_2
 
 .save v(ramp) v(out0) v(out4) v(out15) v(vdd)
 
+* Gear integration, because trapezoidal ringing on a comparator edge can
+* cross half the supply twice and read as a bounce.
+.options method=gear
+
 .control
 set num_threads=1
 tran 5n 41u

@@ -185,7 +185,7 @@ C {lab_pin.sym} 1660 640 0 0 {name=l61 lab=hyst_0}
 C {lab_pin.sym} 1700 670 0 1 {name=l62 lab=h0}
 C {lab_pin.sym} 1700 640 0 1 {name=l63 lab=vss}
 T {DAC switch} 1740 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2240 640 0 0 {name=M13 L=3.2 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 2240 640 0 0 {name=M13 L=3.2 W=1.26 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -194,9 +194,10 @@ C {lab_pin.sym} 2260 610 0 1 {name=l64 lab=h0}
 C {lab_pin.sym} 2220 640 0 0 {name=l65 lab=vb_n}
 C {lab_pin.sym} 2260 670 0 1 {name=l66 lab=vss}
 C {lab_pin.sym} 2260 640 0 1 {name=l67 lab=vss}
-T {DAC unit, 5.2 uA for 1.3 mV of hysteresis at
-the shaper output. Long and wide so that it
-tracks vb_n within 5% over corners} 2300 680 0 0 0.2 0.2 {}
+T {DAC unit, 1.26/3.2 for 3.3 uA, about 1 mV of
+hysteresis at the shaper output, so code 15
+stays below 20 mV at every corner. Long so that
+it tracks vb_n over corners} 2300 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 640 0 0 {name=M14 L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -207,7 +208,7 @@ C {lab_pin.sym} 2780 640 0 0 {name=l69 lab=hyst_1}
 C {lab_pin.sym} 2820 670 0 1 {name=l70 lab=h1}
 C {lab_pin.sym} 2820 640 0 1 {name=l71 lab=vss}
 T {DAC switch} 2860 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 960 0 0 {name=M15 L=3.2 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 0 960 0 0 {name=M15 L=3.2 W=1.26 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -217,7 +218,7 @@ C {lab_pin.sym} -20 960 0 0 {name=l73 lab=vb_n}
 C {lab_pin.sym} 20 990 0 1 {name=l74 lab=vss}
 C {lab_pin.sym} 20 960 0 1 {name=l75 lab=vss}
 T {DAC unit, repeated for exact weights} 60 1000 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 560 960 0 0 {name=M16 L=3.2 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 560 960 0 0 {name=M16 L=3.2 W=1.26 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -237,7 +238,7 @@ C {lab_pin.sym} 1100 960 0 0 {name=l81 lab=hyst_2}
 C {lab_pin.sym} 1140 990 0 1 {name=l82 lab=h2}
 C {lab_pin.sym} 1140 960 0 1 {name=l83 lab=vss}
 T {DAC switch} 1180 1000 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 960 0 0 {name=M18 L=3.2 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1680 960 0 0 {name=M18 L=3.2 W=1.26 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -247,7 +248,7 @@ C {lab_pin.sym} 1660 960 0 0 {name=l85 lab=vb_n}
 C {lab_pin.sym} 1700 990 0 1 {name=l86 lab=vss}
 C {lab_pin.sym} 1700 960 0 1 {name=l87 lab=vss}
 T {DAC unit, repeated for exact weights} 1740 1000 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2240 960 0 0 {name=M19 L=3.2 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 2240 960 0 0 {name=M19 L=3.2 W=1.26 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -257,7 +258,7 @@ C {lab_pin.sym} 2220 960 0 0 {name=l89 lab=vb_n}
 C {lab_pin.sym} 2260 990 0 1 {name=l90 lab=vss}
 C {lab_pin.sym} 2260 960 0 1 {name=l91 lab=vss}
 T {DAC unit, repeated for exact weights} 2300 1000 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 960 0 0 {name=M20 L=3.2 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 2800 960 0 0 {name=M20 L=3.2 W=1.26 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -267,7 +268,7 @@ C {lab_pin.sym} 2780 960 0 0 {name=l93 lab=vb_n}
 C {lab_pin.sym} 2820 990 0 1 {name=l94 lab=vss}
 C {lab_pin.sym} 2820 960 0 1 {name=l95 lab=vss}
 T {DAC unit, repeated for exact weights} 2860 1000 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1280 0 0 {name=M21 L=3.2 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 0 1280 0 0 {name=M21 L=3.2 W=1.26 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -287,7 +288,7 @@ C {lab_pin.sym} 540 1280 0 0 {name=l101 lab=hyst_3}
 C {lab_pin.sym} 580 1310 0 1 {name=l102 lab=h3}
 C {lab_pin.sym} 580 1280 0 1 {name=l103 lab=vss}
 T {DAC switch} 620 1320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1120 1280 0 0 {name=M23 L=3.2 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1120 1280 0 0 {name=M23 L=3.2 W=1.26 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -297,7 +298,7 @@ C {lab_pin.sym} 1100 1280 0 0 {name=l105 lab=vb_n}
 C {lab_pin.sym} 1140 1310 0 1 {name=l106 lab=vss}
 C {lab_pin.sym} 1140 1280 0 1 {name=l107 lab=vss}
 T {DAC unit, repeated for exact weights} 1180 1320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 1280 0 0 {name=M24 L=3.2 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1680 1280 0 0 {name=M24 L=3.2 W=1.26 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -307,7 +308,7 @@ C {lab_pin.sym} 1660 1280 0 0 {name=l109 lab=vb_n}
 C {lab_pin.sym} 1700 1310 0 1 {name=l110 lab=vss}
 C {lab_pin.sym} 1700 1280 0 1 {name=l111 lab=vss}
 T {DAC unit, repeated for exact weights} 1740 1320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2240 1280 0 0 {name=M25 L=3.2 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 2240 1280 0 0 {name=M25 L=3.2 W=1.26 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -317,7 +318,7 @@ C {lab_pin.sym} 2220 1280 0 0 {name=l113 lab=vb_n}
 C {lab_pin.sym} 2260 1310 0 1 {name=l114 lab=vss}
 C {lab_pin.sym} 2260 1280 0 1 {name=l115 lab=vss}
 T {DAC unit, repeated for exact weights} 2300 1320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 1280 0 0 {name=M26 L=3.2 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 2800 1280 0 0 {name=M26 L=3.2 W=1.26 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -327,7 +328,7 @@ C {lab_pin.sym} 2780 1280 0 0 {name=l117 lab=vb_n}
 C {lab_pin.sym} 2820 1310 0 1 {name=l118 lab=vss}
 C {lab_pin.sym} 2820 1280 0 1 {name=l119 lab=vss}
 T {DAC unit, repeated for exact weights} 2860 1320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1600 0 0 {name=M27 L=3.2 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 0 1600 0 0 {name=M27 L=3.2 W=1.26 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -337,7 +338,7 @@ C {lab_pin.sym} -20 1600 0 0 {name=l121 lab=vb_n}
 C {lab_pin.sym} 20 1630 0 1 {name=l122 lab=vss}
 C {lab_pin.sym} 20 1600 0 1 {name=l123 lab=vss}
 T {DAC unit, repeated for exact weights} 60 1640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 560 1600 0 0 {name=M28 L=3.2 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 560 1600 0 0 {name=M28 L=3.2 W=1.26 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -347,7 +348,7 @@ C {lab_pin.sym} 540 1600 0 0 {name=l125 lab=vb_n}
 C {lab_pin.sym} 580 1630 0 1 {name=l126 lab=vss}
 C {lab_pin.sym} 580 1600 0 1 {name=l127 lab=vss}
 T {DAC unit, repeated for exact weights} 620 1640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1120 1600 0 0 {name=M29 L=3.2 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1120 1600 0 0 {name=M29 L=3.2 W=1.26 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -357,7 +358,7 @@ C {lab_pin.sym} 1100 1600 0 0 {name=l129 lab=vb_n}
 C {lab_pin.sym} 1140 1630 0 1 {name=l130 lab=vss}
 C {lab_pin.sym} 1140 1600 0 1 {name=l131 lab=vss}
 T {DAC unit, repeated for exact weights} 1180 1640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 1600 0 0 {name=M30 L=3.2 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1680 1600 0 0 {name=M30 L=3.2 W=1.26 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0

@@ -1,4 +1,4 @@
-overload: 20 fC probe 2 us after a 100 pC pulse
+overload: 20 fC probe 2 us after a 100 pC pulse of either polarity
 *-----------------------------------------------------------------------
 * overload.sp  gain error of a probe pulse after overload
 *-----------------------------------------------------------------------
@@ -15,10 +15,11 @@ rlow         code_low  0         1k
 rhigh        code_high vdd       1k
 
 * tube, dummy and charges: 20 fC reference, 100 pC at 1 us, 20 fC probe 2 us later
+.param overload_current = 5m
 xtube        anode in tube
 xdummy       in_dummy dummy
 iref         anode 0 pwl(0 0 100n 0 101n 20u 102n 0)
-ioverload    anode 0 pwl(0 0 1u 0 1.001u 5m 1.02u 5m 1.021u 0)
+ioverload    anode 0 pwl(0 0 1u 0 1.001u {overload_current} 1.02u {overload_current} 1.021u 0)
 iprobe       anode 0 pwl(0 0 3u 0 3.001u 20u 3.002u 0)
 
 * front end, hysteresis 0100, trim 0
@@ -26,9 +27,12 @@ xfe          in in_dummy thr_p thr_n code_low code_high code_low code_low
 +            code_low code_low code_low code_low code_low hit vdd 0 frontend
 
 .control
-save v(xfe.sh_outp) v(xfe.sh_outn) v(xfe.pre_out)
-tran 0.1n 3.15u 0 0.5n
+save v(xfe.sh_outp) v(xfe.sh_outn) v(xfe.pre_out) i(vsupply)
 
+*-----------------------------------------------------------------------
+* signal polarity
+*-----------------------------------------------------------------------
+tran 0.1n 3.15u 0 0.5n
 let signal = v(xfe.sh_outp) - v(xfe.sh_outn)
 meas tran ref_base find signal at=95n
 meas tran ref_top max signal from=100n to=200n
@@ -36,9 +40,31 @@ meas tran probe_base find signal at=2.995u
 meas tran probe_top max signal from=3u to=3.1u
 meas tran preamp_low min v(xfe.pre_out) from=1u to=1.2u
 meas tran preamp_high max v(xfe.pre_out) from=1u to=1.2u
+meas tran supply find i(vsupply) at=95n
 let reference_mv = (ref_top - ref_base)*1e3
 let probe_mv = (probe_top - probe_base)*1e3
 let error_pct = 100*abs(probe_mv - reference_mv)/reference_mv
-print reference_mv probe_mv error_pct preamp_low preamp_high
+let supply_ma = -supply*1e3
+print reference_mv probe_mv error_pct preamp_low preamp_high supply_ma
+
+*-----------------------------------------------------------------------
+* other polarity
+*-----------------------------------------------------------------------
+* The same 100 pC into the anode the other way, judged against this
+* run's own reference pulse. Printed for the record, no row reads it.
+alterparam overload_current = -5m
+reset
+tran 0.1n 3.15u 0 0.5n
+let signal = v(xfe.sh_outp) - v(xfe.sh_outn)
+meas tran ref_base_other find signal at=95n
+meas tran ref_top_other max signal from=100n to=200n
+meas tran probe_base_other find signal at=2.995u
+meas tran probe_top_other max signal from=3u to=3.1u
+meas tran preamp_low_other min v(xfe.pre_out) from=1u to=1.2u
+meas tran preamp_high_other max v(xfe.pre_out) from=1u to=1.2u
+let reference_other_mv = (ref_top_other - ref_base_other)*1e3
+let probe_other_mv = (probe_top_other - probe_base_other)*1e3
+let error_other_pct = 100*abs(probe_other_mv - reference_other_mv)/reference_other_mv
+print reference_other_mv probe_other_mv error_other_pct preamp_low_other preamp_high_other
 .endc
 .end

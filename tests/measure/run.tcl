@@ -169,11 +169,23 @@ case balance_no_crossing balance.sp balance.spice {stub_floor=2m} {
 # overload.sp
 #-----------------------------------------------------------------------
 case overload_low overload.sp overload.spice {} {
-  near reference_mv  160    1%
-  near probe_mv      144    1%
-  near error_pct     10     2%
-  near preamp_low    0.25   1%
-  near preamp_high   1.55   1%
+  near reference_mv        160    1%
+  near probe_mv            144    1%
+  near error_pct           10     2%
+  near preamp_low          0.25   1%
+  near preamp_high         1.55   1%
+  near supply_ma           12     1%
+  near reference_other_mv  160    1%
+  near probe_other_mv      152    1%
+  near error_other_pct     5      2%
+  near preamp_low_other    0.05   1%
+  near preamp_high_other   0.9    1%
+}
+
+case overload_other_high overload.sp overload.spice {stub_probe_other=0.192} {
+  near probe_other_mv      192    1%
+  near error_other_pct     20     2%
+  near error_pct           10     2%
 }
 
 case overload_high overload.sp overload.spice {stub_probe=0.176} {

@@ -3,12 +3,17 @@
 *-----------------------------------------------------------------------
 * CR-RC pulses of stub_reference at 101 ns and stub_probe at 3.001 us,
 * the probe on a baseline raised by stub_shift. The 100 pC pulse clips
-* the shaper at 0.7 V and swings pre_out between 0.25 V and 1.55 V.
+* the shaper at 0.7 V and swings pre_out between 0.25 V and 1.55 V. With
+* the overload reversed (overload_current below 0, the deck's own
+* parameter), the probe is stub_probe_other and pre_out swings the other
+* way, between 0.05 V and 0.9 V. The supply draws stub_supply.
 
 .param stub_reference = 0.16
 .param stub_probe     = 0.144
 .param stub_shift     = 30m
 .param stub_peaking   = 15n
+.param stub_probe_other = 0.152
+.param stub_supply    = 12m
 
 .subckt frontend in in_dummy thr_p thr_n hyst_3 hyst_2 hyst_1 hyst_0
 + trim_4 trim_3 trim_2 trim_1 trim_0 hit vdd vss
@@ -22,7 +27,8 @@ rdum         dum_out  vss      1meg
 * pulses
 bref         ref      vss      v = stub_reference*u(time - 101n)*(time - 101n)/stub_peaking
 +                              * exp(1 - (time - 101n)/stub_peaking)
-bprobe       probe    vss      v = stub_probe*u(time - 3.001u)*(time - 3.001u)/stub_peaking
+bprobe       probe    vss      v = (overload_current > 0 ? stub_probe : stub_probe_other)
++                              * u(time - 3.001u)*(time - 3.001u)/stub_peaking
 +                              * exp(1 - (time - 3.001u)/stub_peaking)
 vclip        clip     vss      pwl(0 0 1.001u 0 1.02u 0.7 1.5u 0.7 1.6u 0)
 vshift       shift    vss      pwl(0 0 1.6u 0 2u {stub_shift})
@@ -33,5 +39,10 @@ bplus        sh_outp  vss      v = 0.906 + 0.5*v(shape)
 bminus       sh_outn  vss      v = 0.894 - 0.5*v(shape)
 
 * preamplifier swing
-vpre         pre_out  vss      pwl(0 0.9 1.001u 0.9 1.02u 0.25 1.08u 0.25 1.1u 1.55 1.15u 1.55 1.4u 0.9)
+vswing       swing    vss      pwl(0 0.9 1.001u 0.9 1.02u 0.25 1.08u 0.25 1.1u 1.55 1.15u 1.55 1.4u 0.9)
+vswing_other swing_other vss   pwl(0 0.9 1.001u 0.9 1.02u 0.05 1.08u 0.05 1.4u 0.9)
+bpre         pre_out  vss      v = overload_current > 0 ? v(swing) : v(swing_other)
+
+* supply
+isupply      vdd      vss      {stub_supply}
 .ends frontend

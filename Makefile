@@ -15,7 +15,7 @@ VDD       ?= 1.8
 
 export TMPDIR := /tmp
 
-.PHONY: all build sim noise test unit ctrl-test writer-test measure-test signoff clean
+.PHONY: all build sim noise test unit ctrl-test writer-test measure-test signoff corners clean
 
 all: build
 
@@ -75,6 +75,25 @@ signoff: build
 	done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; \
 	exit $$status
+
+#-----------------------------------------------------------------------
+# Crossing sweep, outside CI
+#-----------------------------------------------------------------------
+# Each corner runs at its own supply and temperature, which --at pins
+# against the rows that sweep the supply and temperature ends.
+SWEEP         := corners/sweep.toml
+SWEEP_BENCHES := pulse noise slew balance overload loops startup
+
+corners: build
+	rm -rf build/corners
+	mkdir -p build/corners
+	@start=$$(date +%s); \
+	tclsh scripts/corners.tcl list $(SWEEP) | xargs -P 2 -L 1 sh -c \
+	  'signoff sim $(SWEEP) $(SWEEP_BENCHES) -j 1 --corner $$0 --at vdd=$$1 \
+	     --at temp=$$2 --out build/corners/$$0 > build/corners/$$0.log 2>&1; \
+	   echo "$$0: signoff sim exit $$?"'; \
+	echo $$(( $$(date +%s) - start )) > build/corners/wall_s
+	tclsh scripts/corners.tcl $(SWEEP) build/corners doc/corners.rst
 
 clean:
 	rm -rf build

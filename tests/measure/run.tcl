@@ -825,6 +825,158 @@ proc coverage_result {} {
 }
 
 #-----------------------------------------------------------------------
+# corners.tcl
+#-----------------------------------------------------------------------
+# Each case writes a results folder as 'make corners' leaves it, runs
+# the generator on tests/cases/measure/corners/sweep.toml and checks its
+# exit and the page. FIGURES maps corner to "bench name value" triples;
+# a gain or cm_pm_deg figure also goes into that corner's values.csv.
+set corner_cases {}
+
+proc corner_case {name figures checks {damage {}}} {
+  lappend ::corner_cases [list $name $figures $checks $damage]
+}
+
+proc corner_results {folder figures} {
+  set rows {gain_mv_fc gain cm_pm_deg cm_stability}
+  write_text [file join $folder wall_s] "412\n"
+  dict for {corner triples} $figures {
+    set values "row,where,value,unit,netlist\n"
+    foreach bench {pulse loops} {
+      set log "Circuit: stub\n"
+      foreach {owner name value} $triples {
+        if {$owner ne $bench} continue
+        append log "$name = $value\n"
+        if {[dict exists $rows $name]} {
+          append values "[dict get $rows $name],$corner,$value,unit,schematic\n"
+        }
+      }
+      set run [file join $folder $corner spec $bench $corner]
+      file mkdir $run
+      write_text [file join $run run.log] $log
+    }
+    write_text [file join $folder $corner spec values.csv] $values
+  }
+}
+
+proc corner_verdict {entry} {
+  global root scratch
+  lassign $entry name figures checks damage
+  set folder [file join $scratch $name]
+  file mkdir $folder
+  corner_results $folder $figures
+  if {$damage ne ""} {
+    apply [list folder $damage] $folder
+  }
+  set page [file join $folder corners.rst]
+  set status [catch {exec tclsh [file join $root scripts corners.tcl] \
+    [file join $root tests cases measure corners sweep.toml] $folder $page 2>@1} output]
+  set problems {}
+  foreach check [split [string trim $checks] \n] {
+    set check [string trim $check]
+    if {$check eq ""} continue
+    lassign $check kind pattern
+    switch -- $kind {
+      fails {
+        if {!$status} {lappend problems "ran clean, must fail"}
+      }
+      says {
+        if {$status} {
+          lappend problems "failed: [lindex [split $output \n] end]"
+        } elseif {![regexp -- $pattern [read_text $page]]} {
+          lappend problems "page lacks /$pattern/"
+        }
+      }
+      lacks {
+        if {!$status && [regexp -- $pattern [read_text $page]]} {
+          lappend problems "page holds /$pattern/"
+        }
+      }
+    }
+  }
+  return [join $problems "; "]
+}
+
+# worst of each row, as its line in the first table
+proc worst_line {row limit value corner} {
+  return "\\* - $row\\n     - $limit\\n     - $value\\n     - $corner\\n"
+}
+set gain_limit {at least 6 mV/fC, at most 10 mV/fC}
+
+corner_case corners_known {
+  slow {pulse gain_mv_fc 8.0 loops cm_pm_deg 60 loops gm_bias_db 4.5}
+  fast {pulse gain_mv_fc 7.5 loops cm_pm_deg 70 loops gm_bias_db 4.7}
+} "
+  says {[worst_line gain $gain_limit 7.5 fast]}
+  says {[worst_line cm_stability {at least 45 deg} 60 slow]}
+  says {412 s of wall time}
+  says {Every row is met at every corner}
+  says {\\* - fast\\n     - ff\\n     - 1.98\\n     - -40\\n     - low}
+  says {Bias loop gain margin\\n     - 4.5\\n     - 4.7}
+  lacks {power|enc_typical}
+"
+
+corner_case corners_miss {
+  slow {pulse gain_mv_fc 8.0 loops cm_pm_deg 60 loops gm_bias_db 4.5}
+  fast {pulse gain_mv_fc 10.5 loops cm_pm_deg 44 loops gm_bias_db 4.7}
+} "
+  says {[worst_line gain $gain_limit 10.5 fast]}
+  says {gain is 10.5 mV/fC at fast, above the most of 10 mV/fC}
+  says {cm_stability is 44 deg at fast, below the least of 45 deg}
+  says {2 figures miss}
+  says {10.5\\*}
+"
+
+corner_case corners_worst_first {
+  slow {pulse gain_mv_fc 9.5 loops cm_pm_deg 50}
+  fast {pulse gain_mv_fc 7.0 loops cm_pm_deg 80}
+} "
+  says {[worst_line gain $gain_limit 9.5 slow]}
+  says {[worst_line cm_stability {at least 45 deg} 50 slow]}
+"
+
+corner_case corners_worst_second {
+  slow {pulse gain_mv_fc 7.0 loops cm_pm_deg 80}
+  fast {pulse gain_mv_fc 9.5 loops cm_pm_deg 50}
+} "
+  says {[worst_line gain $gain_limit 9.5 fast]}
+  says {[worst_line cm_stability {at least 45 deg} 50 fast]}
+"
+
+corner_case corners_not_printed {
+  slow {pulse gain_mv_fc 8.0 loops cm_pm_deg 60}
+  fast {pulse gain_mv_fc 8.0 loops pm_stage1_deg 60}
+} "
+  says {cm_stability has no figure at fast}
+  says {loops.gm_bias_db has no figure at slow}
+  says {[worst_line cm_stability {at least 45 deg} -- fast]}
+"
+
+set two_corners {
+  slow {pulse gain_mv_fc 8.0 loops cm_pm_deg 60}
+  fast {pulse gain_mv_fc 8.0 loops cm_pm_deg 60}
+}
+
+corner_case corners_no_values $two_corners {fails} {
+  file delete [file join $folder fast spec values.csv]
+}
+
+corner_case corners_garbled_value $two_corners {fails} {
+  set path [file join $folder slow spec values.csv]
+  write_text $path [string map {8.0 eight} [read_text $path]]
+}
+
+corner_case corners_no_log $two_corners {fails} {
+  file delete -force [file join $folder slow spec loops]
+}
+
+corner_case corners_no_wall_time $two_corners {fails} {
+  file delete [file join $folder wall_s]
+}
+
+corner_case corners_missing_corner {slow {pulse gain_mv_fc 8.0 loops cm_pm_deg 60}} {fails}
+
+#-----------------------------------------------------------------------
 # Run and report
 #-----------------------------------------------------------------------
 file mkdir $scratch
@@ -840,6 +992,9 @@ if {!$finished} {
 set results [concat [port_results] [list [coverage_result]]]
 for {set index 0} {$index < [llength $cases]} {incr index} {
   lappend results [list [dict get [lindex $cases $index] name] $verdict($index)]
+}
+foreach entry $corner_cases {
+  lappend results [list [lindex $entry 0] [corner_verdict $entry]]
 }
 
 set passed 0

@@ -194,11 +194,23 @@ case balance_no_crossing balance.sp balance.spice {stub_floor=2m} {
 # overload.sp
 #-----------------------------------------------------------------------
 case overload_low overload.sp overload.spice {} {
-  near reference_mv  160    1%
-  near probe_mv      144    1%
-  near error_pct     10     2%
-  near preamp_low    0.25   1%
-  near preamp_high   1.55   1%
+  near reference_mv        160    1%
+  near probe_mv            144    1%
+  near error_pct           10     2%
+  near preamp_low          0.25   1%
+  near preamp_high         1.55   1%
+  near supply_ma           12     1%
+  near reference_other_mv  160    1%
+  near probe_other_mv      152    1%
+  near error_other_pct     5      2%
+  near preamp_low_other    0.05   1%
+  near preamp_high_other   0.9    1%
+}
+
+case overload_other_high overload.sp overload.spice {stub_probe_other=0.192} {
+  near probe_other_mv      192    1%
+  near error_other_pct     20     2%
+  near error_pct           10     2%
 }
 
 case overload_high overload.sp overload.spice {stub_probe=0.176} {
@@ -313,6 +325,37 @@ case loops_known loops.sp loops.spice {} "
   near fu_stage3_mhz  [expr {$unity_40/1e6}]   2%
   near cm_pm_deg      $margin                  2%
 "
+
+# gain margin of a loop gain below 0 dB, read at the deck's first point
+proc margin_below {gain pole1} {
+  return [expr {20*log10(sqrt(1 + (1e3/$pole1)**2)/$gain)}]
+}
+
+lassign [two_pole 500 10e3 5e6] unity_5 margin_5
+lassign [two_pole 500 10e3 80e6] unity_80 margin_80
+
+case loops_bias_below_unity loops.sp loops.spice {} "
+  near gm_bias_db     [margin_below 0.6 10e3]  2%
+  absent pm_bias_deg
+  near cm_pm_deg      $margin                  2%
+"
+
+case loops_bias_worst loops.sp loops.spice {stub_bias_gain=1000 stub_bias_pole2=5meg} "
+  near pm_bias_deg    $margin_5                2%
+  near fu_bias_mhz    [expr {$unity_5/1e6}]    2%
+  near cm_pm_deg      $margin_5                2%
+"
+
+case loops_bias_better loops.sp loops.spice {stub_bias_gain=1000 stub_bias_pole2=80meg} "
+  near pm_bias_deg    $margin_80               2%
+  less pm_stage1_deg  pm_bias_deg
+  near cm_pm_deg      $margin                  2%
+"
+
+case loops_bias_regenerative loops.sp loops.spice {stub_bias_gain=-4} {
+  near gm_bias_db     -6.02                    2%
+  absent cm_pm_deg
+}
 
 case loops_wide loops.sp loops.spice {stub_pole2=40meg} "
   near fu_signal_mhz  [expr {$unity_40/1e6}]   2%
@@ -442,6 +485,21 @@ case startup_live_low startup.sp startup.spice {stub_overdrive=0.2} {
   absent settle_us
 }
 
+# 160 uA of bias and 7 mA of preamplifier supply lie above the window.
+case startup_live_high startup.sp startup.spice {stub_overdrive=0.8} {
+  absent settle_us
+}
+
+case startup_pre_high startup.sp startup.spice {stub_pre=7m} {
+  absent settle_us
+}
+
+# 90 uA and 4.3 mA, the spread's high end, lie inside it.
+case startup_spread_high startup.sp startup.spice {stub_overdrive=0.6 stub_pre=4.3m} "
+  near ref_live_ua      90                              1%
+  near settle_us        [settle 1e-6 -1]                2%
+"
+
 #-----------------------------------------------------------------------
 # offset.sp
 #-----------------------------------------------------------------------
@@ -463,6 +521,58 @@ case offset_latched offset.sp offset.spice {stub_offset=-10m stub_hysteresis=15m
 
 case offset_no_trip offset.sp offset.spice {stub_offset=30m} {
   absent offset_mv
+}
+
+#-----------------------------------------------------------------------
+# trip.sp
+#-----------------------------------------------------------------------
+# The stub fires at 61.5 mV and releases 0.3 mV plus 1 mV per code step
+# below that.
+case trip_known trip.sp trip.spice {} {
+  near fire_code0_mv      61.5   0.2
+  near release_code0_mv   61.2   0.2
+  near hyst_code0_mv      0.3    0.1
+  near fire_code4_mv      61.5   0.2
+  near release_code4_mv   57.2   0.2
+  near hyst_code4_mv      4.3    0.1
+  near fire_code15_mv     61.5   0.2
+  near release_code15_mv  46.2   0.2
+  near hyst_code15_mv     15.3   0.1
+  near hyst_rising        1      0.01
+}
+
+case trip_wide trip.sp trip.spice {stub_hyst_unit=2m stub_offset=-3m} {
+  near fire_code15_mv     57.0   0.2
+  near release_code15_mv  26.7   0.2
+  near hyst_code15_mv     30.3   0.1
+  near hyst_code4_mv      8.3    0.1
+}
+
+case trip_code15_below_code4 trip.sp trip.spice {stub_weight_3=-4} {
+  less hyst_code15_mv     hyst_code4_mv
+  near hyst_rising        0      0.01
+}
+
+case trip_code4_below_code0 trip.sp trip.spice {stub_hyst_base=5m stub_weight_2=-2} {
+  less hyst_code4_mv      hyst_code0_mv
+  near hyst_rising        0      0.01
+}
+
+case trip_inverted trip.sp trip.spice {stub_polarity=-1} {
+  absent hyst_code0_mv
+  absent hyst_code15_mv
+  absent hyst_rising
+}
+
+case trip_never_fires trip.sp trip.spice {stub_offset=50m} {
+  absent fire_code0_mv
+  absent hyst_code15_mv
+}
+
+# Code 15 holds the output high from the start and never releases.
+case trip_code15_latched trip.sp trip.spice {stub_hyst_unit=5m} {
+  absent hyst_code15_mv
+  absent hyst_rising
 }
 
 #-----------------------------------------------------------------------
@@ -740,6 +850,158 @@ proc coverage_result {} {
 }
 
 #-----------------------------------------------------------------------
+# corners.tcl
+#-----------------------------------------------------------------------
+# Each case writes a results folder as 'make corners' leaves it, runs
+# the generator on tests/cases/measure/corners/sweep.toml and checks its
+# exit and the page. FIGURES maps corner to "bench name value" triples;
+# a gain or cm_pm_deg figure also goes into that corner's values.csv.
+set corner_cases {}
+
+proc corner_case {name figures checks {damage {}}} {
+  lappend ::corner_cases [list $name $figures $checks $damage]
+}
+
+proc corner_results {folder figures} {
+  set rows {gain_mv_fc gain cm_pm_deg cm_stability}
+  write_text [file join $folder wall_s] "412\n"
+  dict for {corner triples} $figures {
+    set values "row,where,value,unit,netlist\n"
+    foreach bench {pulse loops} {
+      set log "Circuit: stub\n"
+      foreach {owner name value} $triples {
+        if {$owner ne $bench} continue
+        append log "$name = $value\n"
+        if {[dict exists $rows $name]} {
+          append values "[dict get $rows $name],$corner,$value,unit,schematic\n"
+        }
+      }
+      set run [file join $folder $corner spec $bench $corner]
+      file mkdir $run
+      write_text [file join $run run.log] $log
+    }
+    write_text [file join $folder $corner spec values.csv] $values
+  }
+}
+
+proc corner_verdict {entry} {
+  global root scratch
+  lassign $entry name figures checks damage
+  set folder [file join $scratch $name]
+  file mkdir $folder
+  corner_results $folder $figures
+  if {$damage ne ""} {
+    apply [list folder $damage] $folder
+  }
+  set page [file join $folder corners.rst]
+  set status [catch {exec tclsh [file join $root scripts corners.tcl] \
+    [file join $root tests cases measure corners sweep.toml] $folder $page 2>@1} output]
+  set problems {}
+  foreach check [split [string trim $checks] \n] {
+    set check [string trim $check]
+    if {$check eq ""} continue
+    lassign $check kind pattern
+    switch -- $kind {
+      fails {
+        if {!$status} {lappend problems "ran clean, must fail"}
+      }
+      says {
+        if {$status} {
+          lappend problems "failed: [lindex [split $output \n] end]"
+        } elseif {![regexp -- $pattern [read_text $page]]} {
+          lappend problems "page lacks /$pattern/"
+        }
+      }
+      lacks {
+        if {!$status && [regexp -- $pattern [read_text $page]]} {
+          lappend problems "page holds /$pattern/"
+        }
+      }
+    }
+  }
+  return [join $problems "; "]
+}
+
+# worst of each row, as its line in the first table
+proc worst_line {row limit value corner} {
+  return "\\* - $row\\n     - $limit\\n     - $value\\n     - $corner\\n"
+}
+set gain_limit {at least 6 mV/fC, at most 10 mV/fC}
+
+corner_case corners_known {
+  slow {pulse gain_mv_fc 8.0 loops cm_pm_deg 60 loops gm_bias_db 4.5}
+  fast {pulse gain_mv_fc 7.5 loops cm_pm_deg 70 loops gm_bias_db 4.7}
+} "
+  says {[worst_line gain $gain_limit 7.5 fast]}
+  says {[worst_line cm_stability {at least 45 deg} 60 slow]}
+  says {412 s of wall time}
+  says {Every row is met at every corner}
+  says {\\* - fast\\n     - ff\\n     - 1.98\\n     - -40\\n     - low}
+  says {Bias loop gain margin\\n     - 4.5\\n     - 4.7}
+  lacks {power|enc_typical}
+"
+
+corner_case corners_miss {
+  slow {pulse gain_mv_fc 8.0 loops cm_pm_deg 60 loops gm_bias_db 4.5}
+  fast {pulse gain_mv_fc 10.5 loops cm_pm_deg 44 loops gm_bias_db 4.7}
+} "
+  says {[worst_line gain $gain_limit 10.5 fast]}
+  says {gain is 10.5 mV/fC at fast, above the most of 10 mV/fC}
+  says {cm_stability is 44 deg at fast, below the least of 45 deg}
+  says {2 figures miss}
+  says {10.5\\*}
+"
+
+corner_case corners_worst_first {
+  slow {pulse gain_mv_fc 9.5 loops cm_pm_deg 50}
+  fast {pulse gain_mv_fc 7.0 loops cm_pm_deg 80}
+} "
+  says {[worst_line gain $gain_limit 9.5 slow]}
+  says {[worst_line cm_stability {at least 45 deg} 50 slow]}
+"
+
+corner_case corners_worst_second {
+  slow {pulse gain_mv_fc 7.0 loops cm_pm_deg 80}
+  fast {pulse gain_mv_fc 9.5 loops cm_pm_deg 50}
+} "
+  says {[worst_line gain $gain_limit 9.5 fast]}
+  says {[worst_line cm_stability {at least 45 deg} 50 fast]}
+"
+
+corner_case corners_not_printed {
+  slow {pulse gain_mv_fc 8.0 loops cm_pm_deg 60}
+  fast {pulse gain_mv_fc 8.0 loops pm_stage1_deg 60}
+} "
+  says {cm_stability has no figure at fast}
+  says {loops.gm_bias_db has no figure at slow}
+  says {[worst_line cm_stability {at least 45 deg} -- fast]}
+"
+
+set two_corners {
+  slow {pulse gain_mv_fc 8.0 loops cm_pm_deg 60}
+  fast {pulse gain_mv_fc 8.0 loops cm_pm_deg 60}
+}
+
+corner_case corners_no_values $two_corners {fails} {
+  file delete [file join $folder fast spec values.csv]
+}
+
+corner_case corners_garbled_value $two_corners {fails} {
+  set path [file join $folder slow spec values.csv]
+  write_text $path [string map {8.0 eight} [read_text $path]]
+}
+
+corner_case corners_no_log $two_corners {fails} {
+  file delete -force [file join $folder slow spec loops]
+}
+
+corner_case corners_no_wall_time $two_corners {fails} {
+  file delete [file join $folder wall_s]
+}
+
+corner_case corners_missing_corner {slow {pulse gain_mv_fc 8.0 loops cm_pm_deg 60}} {fails}
+
+#-----------------------------------------------------------------------
 # Run and report
 #-----------------------------------------------------------------------
 file mkdir $scratch
@@ -755,6 +1017,9 @@ if {!$finished} {
 set results [concat [port_results] [list [coverage_result]]]
 for {set index 0} {$index < [llength $cases]} {incr index} {
   lappend results [list [dict get [lindex $cases $index] name] $verdict($index)]
+}
+foreach entry $corner_cases {
+  lappend results [list [lindex $entry 0] [corner_verdict $entry]]
 }
 
 set passed 0

@@ -11,60 +11,63 @@
 # Resistors: width, length in um (as netlisted) and series segments.
 # MIM capacitors: width and length in um, each half of a matched pair.
 set mos {
-  M4_1    pfet_01v8       80.0   1.0    4
-  M4A_1   pfet_01v8       80.0   1.0    4
-  M3_1    nfet_03v3_nvt   40.0   0.9    8
-  M3A_1   nfet_03v3_nvt   40.0   0.9    8
-  M2_1    nfet_01v8      120.0   1.0   12
-  M2A_1   nfet_01v8      120.0   1.0   12
+  M4_1    pfet_01v8      360.0   3.0   12
+  M4A_1   pfet_01v8      360.0   3.0   12
+  M3_1    nfet_05v0_nvt  400.0   2.0   20
+  M3A_1   nfet_05v0_nvt  400.0   2.0   20
+  M2_1    nfet_01v8      360.0   2.0   12
+  M2A_1   nfet_01v8      360.0   2.0   12
   M1_1    nfet_01v8       56.0   0.55   4
   M1A_1   nfet_01v8       56.0   0.55   4
-  M4_2    pfet_01v8       80.0   1.0    4
-  M4A_2   pfet_01v8       80.0   1.0    4
+  MC1P    nfet_01v8       24.0   3.0    2
+  MC1N    nfet_01v8       24.0   3.0    2
+  M4_2    pfet_01v8      360.0   3.0   12
+  M4A_2   pfet_01v8      360.0   3.0   12
   M3_2    nfet_01v8_lvt  160.0   0.5   16
   M3A_2   nfet_01v8_lvt  160.0   0.5   16
-  M2_2    nfet_01v8      120.0   1.0   12
-  M2A_2   nfet_01v8      120.0   1.0   12
+  M2_2    nfet_01v8      360.0   2.0   12
+  M2A_2   nfet_01v8      360.0   2.0   12
   M1_2    nfet_01v8       56.0   0.55   4
   M1A_2   nfet_01v8       56.0   0.55   4
-  M4_3    pfet_01v8       80.0   1.0    4
-  M4A_3   pfet_01v8       80.0   1.0    4
+  M4_3    pfet_01v8      360.0   3.0   12
+  M4A_3   pfet_01v8      360.0   3.0   12
   M3_3    nfet_01v8_lvt  160.0   0.5   16
   M3A_3   nfet_01v8_lvt  160.0   0.5   16
-  M2_3    nfet_01v8      120.0   1.0   12
-  M2A_3   nfet_01v8      120.0   1.0   12
+  M2_3    nfet_01v8      360.0   2.0   12
+  M2A_3   nfet_01v8      360.0   2.0   12
   M1_3    nfet_01v8       56.0   0.55   4
   M1A_3   nfet_01v8       56.0   0.55   4
-  M4R     pfet_01v8       20.0   1.0    1
+  M4R     pfet_01v8       90.0   3.0    3
   M3R     nfet_01v8_lvt   40.0   0.5    4
-  M2R     nfet_01v8       30.0   1.0    3
+  M2R     nfet_01v8       90.0   2.0    3
   M1R     nfet_01v8       14.0   0.55   1
   MBP     pfet_01v8       10.0   0.5    1
-  MBN     nfet_01v8       10.0   1.0    2
+  MBN     nfet_01v8       76.0   2.0    2
+  MBT     nfet_01v8       11.82  0.55   1
 }
 set res {
-  RZA_1   1.0    44.99   4
-  RZB_1   1.0    44.99   4
-  RZA_2   1.0    44.99   4
-  RZB_2   1.0    44.99   4
-  RZA_3   1.0    44.99   4
-  RZB_3   1.0    44.99   4
-  RS1A    1.0     1.29   1
-  RS1B    1.0     1.29   1
-  RS2A    1.0    11.45   1
-  RS2B    1.0    11.45   1
-  RS3A    1.0    44.99   4
-  RS3B    1.0    44.99   4
-  R3A     1.0    16.99   2
-  R3B     1.0    16.99   2
-  RT      1.0   128.06  10
-  RB      1.0   177.29  14
+  RZA_1   1.0    14.07   2
+  RZB_1   1.0    14.07   2
+  RZA_2   1.0    29.6    2
+  RZB_2   1.0    29.6    2
+  RZA_3   1.0    29.6    2
+  RZB_3   1.0    29.6    2
+  RS1A    1.0     1.78   1
+  RS1B    1.0     1.78   1
+  RS2A    1.0     4.2    1
+  RS2B    1.0     4.2    1
+  RS3A    1.0    29.6    2
+  RS3B    1.0    29.6    2
+  R3A     1.0     4.8    1
+  R3B     1.0     4.8    1
+  RT      1.0   116.0    4
+  RB      1.0   189.0    7
 }
 set mim {
-  CS2A    51.81  25.905
-  CS2B    51.81  25.905
-  CS3A    26.78  13.39
-  CS3B    26.78  13.39
+  CS2A    92.5   46.25
+  CS2B    92.5   46.25
+  CS3A    26.1   13.05
+  CS3B    26.1   13.05
   CREFA   44.57  22.285
   CREFB   44.57  22.285
   CSPA    31.47  15.735
@@ -80,6 +83,7 @@ set nets {
   M3_1  {o1n  inp   s1p vss}   M3A_1 {o1p  inn   s1n vss}
   M2_1  {s1p  vb_sh t1  vss}   M2A_1 {s1n  vb_sh t1  vss}
   M1_1  {t1   o1p   vss vss}   M1A_1 {t1   o1n   vss vss}
+  MC1P  {vss  o1p   vss vss}   MC1N  {vss  o1n   vss vss}
   M4_2  {o2n  vb_sp vdd vdd}   M4A_2 {o2p  vb_sp vdd vdd}
   M3_2  {o2n  o1p   s2p vss}   M3A_2 {o2p  o1n   s2n vss}
   M2_2  {s2p  vb_sh t2  vss}   M2A_2 {s2n  vb_sh t2  vss}
@@ -90,31 +94,34 @@ set nets {
   M1_3  {t3   outp  vss vss}   M1A_3 {t3   outn  vss vss}
   M4R   {vb_sp vb_sp vdd vdd}  M3R   {vb_sp vref sr vss}
   M2R   {sr   vb_sh tr  vss}   M1R   {tr   vref  vss vss}
-  MBP   {vb_sh vb_p vdd vdd}   MBN   {vb_sh vb_sh vss vss}
+  MBP   {vb_sh vb_p vdd vdd}   MBN   {vb_sh vb_sh tb vss}
+  MBT   {tb   vref  vss vss}
   RZA_1 {z1 o1p}   RZB_1 {o1n z1}   RZA_2 {z2 o2p}   RZB_2 {o2n z2}
   RZA_3 {z3 outp}  RZB_3 {outn z3}  RS1A  {y1 s1p}   RS1B  {s1n y1}
   RS2A  {y2a s2p}  RS2B  {s2n y2b}  RS3A  {y3 s3p}   RS3B  {s3n y3}
-  R3A   {y3a s3p}  R3B   {y3b s3n}  RT    {vdd vref} RB    {vref vss}
+  R3A   {y3a s3p}  R3B   {y3b s3n}  RT    {vref vdd} RB    {vss vref}
   CS2A  {y2a y2b}  CS2B  {y2a y2b}  CS3A  {y3a y3b}  CS3B  {y3a y3b}
   CREFA {vref vss} CREFB {vref vss} CSPA  {vb_sp vdd} CSPB  {vb_sp vdd}
 }
 set ports {inp inn outp outn vb_p vdd vss}
 
 #-----------------------------------------------------------------------
-# Placement, left to right in one row
+# Placement, one row per stage, then bias and capacitors in two rows
 #-----------------------------------------------------------------------
 # A and B are the two devices of a pair, d a dummy. Resistor pairs
-# alternate their segments, capacitor halves sit side by side.
-set groups {
-  {M3_1 M3A_1 dABBAd}  {M2_1 M2A_1 dABBAd}  {M1_1 M1A_1 dABBAd}
-  {M4_1 M4A_1 dABBAd}  {RZA_1 RZB_1 AB}     {RS1A RS1B AB}
-  {M3_2 M3A_2 dABBAd}  {M2_2 M2A_2 dABBAd}  {M1_2 M1A_2 dABBAd}
-  {M4_2 M4A_2 dABBAd}  {RZA_2 RZB_2 AB}     {RS2A RS2B AB}  {CS2A CS2B AB}
-  {M3_3 M3A_3 dABBAd}  {M2_3 M2A_3 dABBAd}  {M1_3 M1A_3 dABBAd}
-  {M4_3 M4A_3 dABBAd}  {RZA_3 RZB_3 AB}     {RS3A RS3B AB}
-  {R3A R3B AB}         {CS3A CS3B AB}
-  {M4R A} {MBP A} {M3R A} {M2R A} {M1R A} {MBN A}
-  {RT A} {RB A} {CREFA CREFB AB} {CSPA CSPB AB}
+# alternate their segments, capacitor halves sit side by side. Rows are
+# stacked from the bottom, each left to right.
+set rows {
+  { {M3_1 M3A_1 dABBAd}  {M2_1 M2A_1 dABBAd}  {M1_1 M1A_1 dABBAd}
+    {M4_1 M4A_1 dABBAd}  {RZA_1 RZB_1 AB}     {RS1A RS1B AB} }
+  { {M3_2 M3A_2 dABBAd}  {M2_2 M2A_2 dABBAd}  {M1_2 M1A_2 dABBAd}
+    {M4_2 M4A_2 dABBAd}  {RZA_2 RZB_2 AB}     {RS2A RS2B AB} }
+  { {M3_3 M3A_3 dABBAd}  {M2_3 M2A_3 dABBAd}  {M1_3 M1A_3 dABBAd}
+    {M4_3 M4A_3 dABBAd}  {RZA_3 RZB_3 AB}     {RS3A RS3B AB}
+    {R3A R3B AB} }
+  { {M4R A} {MBP A} {M3R A} {M2R A} {M1R A} {MBN A} {MBT A}
+    {RT A} {RB A} {CS3A CS3B AB} {CREFA CREFB AB} }
+  { {MC1P MC1N dABBAd}   {CS2A CS2B AB}       {CSPA CSPB AB} }
 }
 
 #-----------------------------------------------------------------------
@@ -124,6 +131,7 @@ set gap       1.5   ;# between units, above the nwell spacing
 set column    0.8   ;# pitch of the metal3 drops
 set pitch     1.0   ;# pitch of the metal2 buses
 set margin    2.0   ;# tallest unit to the first bus
+set aisle     3.0   ;# last bus to the next row
 
 #-----------------------------------------------------------------------
 # Helpers
@@ -284,14 +292,12 @@ proc mim_unit {width length net_list} {
 }
 
 #-----------------------------------------------------------------------
-# Row
+# Units
 #-----------------------------------------------------------------------
-# Units are placed left to right, their bottoms on y = 0. Each terminal
-# gets its own metal3 column (metal4 for a capacitor's top plate) inside
-# its unit's slot, which is widened where the unit is narrower than its
-# columns.
+# Each unit's slot is widened where the unit is narrower than its
+# metal3 columns. Entries of a row are {cell cx cy terminals first height}
+# with cy relative to the row's bottom.
 set placed {}
-set x 0.0
 
 proc place {entry} {
   global placed x gap column
@@ -300,52 +306,57 @@ proc place {entry} {
   set columns [llength $terminals]
   set slot [expr {max($xr - $xl, $columns * $column + 0.4)}]
   set cx [expr {$x + $slot / 2.0 - ($xl + $xr) / 2.0}]
-  set cy [expr {-$yb}]
-  lappend placed [list $cell $cx $cy $terminals \
+  set row [lindex $placed end]
+  lappend row [list $cell $cx [expr {-$yb}] $terminals \
     [expr {$x + $slot / 2.0 - ($columns - 1) * $column / 2.0}] [expr {$yt - $yb}]]
+  lset placed end $row
   set x [expr {$x + $slot + $gap}]
 }
 
-foreach group $groups {
-  lassign $group first second
-  set pattern [lindex $group end]
-  if {[llength $group] == 2} {set second ""}
-  if {[dict exists $nets $first] && [lsearch -exact $mos $first] >= 0} {
-    set row [lsearch -exact $mos $first]
-    set nf [lindex $mos $row+4]
-    set parts [expr {[string length [string map {d ""} $pattern]] / ($second eq "" ? 1 : 2)}]
-    set rail [expr {[string match p* [lindex $mos $row+1]] ? "vdd" : "vss"}]
-    foreach letter [split $pattern ""] {
-      switch $letter {
-        d {place [mos_unit $first 1 [list $rail $rail $rail $rail]]}
-        A {place [mos_unit $first [expr {$nf / $parts}] [dict get $nets $first]]}
-        B {place [mos_unit $second [expr {$nf / $parts}] [dict get $nets $second]]}
+foreach groups $rows {
+  lappend placed {}
+  set x 0.0
+  foreach group $groups {
+    lassign $group first second
+    set pattern [lindex $group end]
+    if {[llength $group] == 2} {set second ""}
+    if {[lsearch -exact $mos $first] >= 0} {
+      set row [lsearch -exact $mos $first]
+      set nf [lindex $mos $row+4]
+      set parts [expr {[string length [string map {d ""} $pattern]] / ($second eq "" ? 1 : 2)}]
+      set rail [expr {[string match p* [lindex $mos $row+1]] ? "vdd" : "vss"}]
+      foreach letter [split $pattern ""] {
+        switch $letter {
+          d {place [mos_unit $first 1 [list $rail $rail $rail $rail]]}
+          A {place [mos_unit $first [expr {$nf / $parts}] [dict get $nets $first]]}
+          B {place [mos_unit $second [expr {$nf / $parts}] [dict get $nets $second]]}
+        }
       }
-    }
-  } elseif {[lsearch -exact $res $first] >= 0} {
-    # series segments: the ends of segment k meet segment k+1 at DEVICE_k
-    set chains {}
-    foreach device [list $first $second] {
-      if {$device eq ""} continue
-      set row [lsearch -exact $res $device]
-      lassign [lrange $res $row+1 $row+3] width length segments
-      lassign [dict get $nets $device] end1 end2
-      set chain {}
-      for {set k 1} {$k <= $segments} {incr k} {
-        set low  [expr {$k == 1 ? $end1 : "${device}_[expr {$k - 1}]"}]
-        set high [expr {$k == $segments ? $end2 : "${device}_$k"}]
-        lappend chain [res_unit $width [expr {$length / $segments}] [list $low $high]]
+    } elseif {[lsearch -exact $res $first] >= 0} {
+      # series segments: the ends of segment k meet segment k+1 at DEVICE_k
+      set chains {}
+      foreach device [list $first $second] {
+        if {$device eq ""} continue
+        set row [lsearch -exact $res $device]
+        lassign [lrange $res $row+1 $row+3] width length segments
+        lassign [dict get $nets $device] end1 end2
+        set chain {}
+        for {set k 1} {$k <= $segments} {incr k} {
+          set low  [expr {$k == 1 ? $end1 : "${device}_[expr {$k - 1}]"}]
+          set high [expr {$k == $segments ? $end2 : "${device}_$k"}]
+          lappend chain [res_unit $width [expr {$length / $segments}] [list $low $high]]
+        }
+        lappend chains $chain
       }
-      lappend chains $chain
-    }
-    for {set k 0} {$k < [llength [lindex $chains 0]]} {incr k} {
-      foreach chain $chains {place [lindex $chain $k]}
-    }
-  } else {
-    foreach device [list $first $second] {
-      set row [lsearch -exact $mim $device]
-      lassign [lrange $mim $row+1 $row+2] width length
-      place [mim_unit $width $length [dict get $nets $device]]
+      for {set k 0} {$k < [llength [lindex $chains 0]]} {incr k} {
+        foreach chain $chains {place [lindex $chain $k]}
+      }
+    } else {
+      foreach device [list $first $second] {
+        set row [lsearch -exact $mim $device]
+        lassign [lrange $mim $row+1 $row+2] width length
+        place [mim_unit $width $length [dict get $nets $device]]
+      }
     }
   }
 }
@@ -353,94 +364,135 @@ foreach group $groups {
 #-----------------------------------------------------------------------
 # Top cell: instances, drops and buses
 #-----------------------------------------------------------------------
+# Nets shared by several rows get a metal3 trunk left of the rows, and
+# their buses in each row run out to it.
 load shaper
-set height 0.0
-foreach p $placed {set height [expr {max($height, [lindex $p 5])}]}
-set base [expr {$height + $margin}]
+set rows_of {}
+foreach row $placed index [lsearch -all $placed *] {
+  foreach p $row {
+    foreach terminal [lindex $p 3] {
+      set net [lindex $terminal 0]
+      if {![dict exists $rows_of $net] || $index ni [dict get $rows_of $net]} {
+        dict lappend rows_of $net $index
+      }
+    }
+  }
+}
+set trunks {}
+foreach net [dict keys $rows_of] {
+  if {[llength [dict get $rows_of $net]] > 1} {
+    dict set trunks $net [expr {-2.0 - [dict size $trunks] * $column}]
+  }
+}
 
-# drops and the span of each net
-set span {}
-set drops {}
-foreach p $placed {
-  lassign $p cell cx cy terminals first
-  box values [u $cx] [u $cy] [u $cx] [u $cy]
-  getcell $cell child 0 0 parent [u $cx] [u $cy]
-  set index 0
-  foreach terminal $terminals {
-    lassign $terminal net layer x1 y1 x2 y2 fixed width
-    set xc [expr {$fixed eq "" ? $first + $index * $column : $cx + $fixed}]
-    set y [expr {$cy + ($y1 + $y2) / 2.0}]
-    incr index
-    # stretch a bar or pad to its column
-    if {$layer in {m1 m2}} {
-      rect $layer [expr {min($cx + $x1, $xc - 0.2)}] [expr {$cy + $y1}] \
-                  [expr {max($cx + $x2, $xc + 0.2)}] [expr {$cy + $y2}]
-    }
-    # Via2 is kept off via1, because Magic does not stack them here.
-    if {$layer eq "m1"} {
-      rect m1 [expr {$xc - 0.2}] [expr {$y - 0.13}] [expr {$xc + 0.2}] [expr {$y + 0.13}]
-      via via1 $xc $y
-      rect m2 [expr {$xc - 0.2}] [expr {$y - 0.2}] [expr {$xc + 0.2}] [expr {$y + 0.7}]
-      set y [expr {$y + 0.5}]
-    }
-    if {$layer in {m1 m2}} {via via2 $xc $y}
-    lappend drops [list $net $layer $xc $y $width]
-    if {[dict exists $span $net]} {
+set y0 0.0
+set width 0.0
+set taps {}
+set ports_done {}
+foreach row $placed {
+  set height 0.0
+  foreach p $row {set height [expr {max($height, [lindex $p 5])}]}
+  set base [expr {$y0 + $height + $margin}]
+
+  # drops and the span of each net
+  set span {}
+  set drops {}
+  foreach p $row {
+    lassign $p cell cx cy terminals first
+    set cy [expr {$y0 + $cy}]
+    box values [u $cx] [u $cy] [u $cx] [u $cy]
+    getcell $cell child 0 0 parent [u $cx] [u $cy]
+    set index 0
+    foreach terminal $terminals {
+      lassign $terminal net layer x1 y1 x2 y2 fixed wide
+      set xc [expr {$fixed eq "" ? $first + $index * $column : $cx + $fixed}]
+      set y [expr {$cy + ($y1 + $y2) / 2.0}]
+      incr index
+      set width [expr {max($width, $cx + $x2, $xc + 0.2)}]
+      # stretch a bar or pad to its column
+      if {$layer in {m1 m2}} {
+        rect $layer [expr {min($cx + $x1, $xc - 0.2)}] [expr {$cy + $y1}] \
+                    [expr {max($cx + $x2, $xc + 0.2)}] [expr {$cy + $y2}]
+      }
+      # Via2 is kept off via1, because Magic does not stack them here.
+      if {$layer eq "m1"} {
+        rect m1 [expr {$xc - 0.2}] [expr {$y - 0.13}] [expr {$xc + 0.2}] [expr {$y + 0.13}]
+        via via1 $xc $y
+        rect m2 [expr {$xc - 0.2}] [expr {$y - 0.2}] [expr {$xc + 0.2}] [expr {$y + 0.7}]
+        set y [expr {$y + 0.5}]
+      }
+      if {$layer in {m1 m2}} {via via2 $xc $y}
+      lappend drops [list $net $layer $xc $y $wide]
+      if {![dict exists $span $net]} {
+        dict set span $net [list $xc $xc]
+        if {[dict exists $trunks $net]} {dict set span $net [list [dict get $trunks $net] $xc]}
+      }
       lassign [dict get $span $net] left right
       dict set span $net [list [expr {min($left, $xc)}] [expr {max($right, $xc)}]]
-    } else {
-      dict set span $net [list $xc $xc]
     }
   }
+
+  # buses: left-edge packing of the net spans into tracks
+  set tracks {}
+  set track_of {}
+  foreach net [lsort -command {apply {{a b} {
+      global span
+      expr {[lindex [dict get $span $a] 0] < [lindex [dict get $span $b] 0] ? -1 : 1}}}} \
+      [dict keys $span]] {
+    lassign [dict get $span $net] left right
+    set chosen -1
+    for {set t 0} {$t < [llength $tracks]} {incr t} {
+      if {[lindex $tracks $t] < $left - 1.5} {set chosen $t; break}
+    }
+    if {$chosen < 0} {
+      set chosen [llength $tracks]
+      lappend tracks 0
+    }
+    lset tracks $chosen $right
+    set yt [expr {$base + $chosen * $pitch}]
+    dict set track_of $net $yt
+    rect m2 [expr {$left - 0.25}] [expr {$yt - 0.25}] [expr {$right + 0.25}] [expr {$yt + 0.25}]
+    if {[dict exists $trunks $net]} {dict lappend taps $net $yt}
+  }
+
+  foreach drop $drops {
+    lassign $drop net layer xc y wide
+    set yt [dict get $track_of $net]
+    if {$layer eq "m4"} {
+      rect m4 [expr {$xc - $wide / 2}] $y [expr {$xc + $wide / 2}] [expr {$yt + 0.3}]
+      via via3 $xc $yt
+      rect m3 [expr {$xc - 0.25}] [expr {$yt - 0.25}] [expr {$xc + 0.25}] [expr {$yt + 0.25}]
+    } else {
+      rect m3 [expr {$xc - 0.2}] [expr {$y - 0.2}] [expr {$xc + 0.2}] [expr {$yt + 0.2}]
+    }
+    via via2 $xc $yt
+  }
+
+  # ports on their first bus
+  foreach net $ports {
+    if {$net in $ports_done || ![dict exists $span $net]} continue
+    lappend ports_done $net
+    set left [lindex [dict get $span $net] 0]
+    set yt [dict get $track_of $net]
+    box values [u $left] [u [expr {$yt - 0.25}]] [u [expr {$left + 0.5}]] [u [expr {$yt + 0.25}]]
+    label $net c metal2
+    port make [expr {[lsearch -exact $ports $net] + 1}]
+  }
+  set y0 [expr {$base + [llength $tracks] * $pitch + $aisle}]
 }
 
-# buses: left-edge packing of the net spans into tracks
-set tracks {}
-set track_of {}
-foreach net [lsort -command {apply {{a b} {
-    global span
-    expr {[lindex [dict get $span $a] 0] < [lindex [dict get $span $b] 0] ? -1 : 1}}}} \
-    [dict keys $span]] {
-  lassign [dict get $span $net] left right
-  set chosen -1
-  for {set t 0} {$t < [llength $tracks]} {incr t} {
-    if {[lindex $tracks $t] < $left - 1.5} {set chosen $t; break}
-  }
-  if {$chosen < 0} {
-    set chosen [llength $tracks]
-    lappend tracks 0
-  }
-  lset tracks $chosen $right
-  dict set track_of $net [expr {$base + $chosen * $pitch}]
-  rect m2 [expr {$left - 0.25}] [expr {$base + $chosen * $pitch - 0.25}] \
-          [expr {$right + 0.25}] [expr {$base + $chosen * $pitch + 0.25}]
-}
-
-foreach drop $drops {
-  lassign $drop net layer xc y width
-  set yt [dict get $track_of $net]
-  if {$layer eq "m4"} {
-    rect m4 [expr {$xc - $width / 2}] $y [expr {$xc + $width / 2}] [expr {$yt + 0.3}]
-    via via3 $xc $yt
-    rect m3 [expr {$xc - 0.25}] [expr {$yt - 0.25}] [expr {$xc + 0.25}] [expr {$yt + 0.25}]
-  } else {
-    rect m3 [expr {$xc - 0.2}] [expr {$y - 0.2}] [expr {$xc + 0.2}] [expr {$yt + 0.2}]
-  }
-  via via2 $xc $yt
-}
-
-# ports on their buses
-set index 0
-foreach net $ports {
-  lassign [dict get $span $net] left right
-  set yt [dict get $track_of $net]
-  box values [u $left] [u [expr {$yt - 0.25}]] [u [expr {$left + 0.5}]] [u [expr {$yt + 0.25}]]
-  label $net c metal2
-  port make [incr index]
+# trunks
+dict for {net xt} $trunks {
+  set ys [dict get $taps $net]
+  rect m3 [expr {$xt - 0.2}] [expr {[tcl::mathfunc::min {*}$ys] - 0.25}] \
+          [expr {$xt + 0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.25}]
+  foreach y $ys {via via2 $xt $y}
 }
 
 select top cell
 save shaper
 gds write shaper.gds
-puts "shaper: [llength $placed] units, [llength $tracks] bus tracks, [format %.1f [expr {$x - $gap}]] x [format %.1f [expr {$base + [llength $tracks] * $pitch}]] um"
+set left [expr {-2.0 - [dict size $trunks] * $column}]
+puts "shaper: [llength [concat {*}$placed]] units in [llength $placed] rows,\
+  [dict size $trunks] trunks, [format %.1f [expr {$width - $left}]] x [format %.1f [expr {$y0 - $aisle}]] um"
 quit -noprompt

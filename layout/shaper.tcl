@@ -386,7 +386,6 @@ foreach net [dict keys $rows_of] {
 }
 
 set y0 0.0
-set width 0.0
 set taps {}
 set ports_done {}
 foreach row $placed {
@@ -408,7 +407,6 @@ foreach row $placed {
       set xc [expr {$fixed eq "" ? $first + $index * $column : $cx + $fixed}]
       set y [expr {$cy + ($y1 + $y2) / 2.0}]
       incr index
-      set width [expr {max($width, $cx + $x2, $xc + 0.2)}]
       # stretch a bar or pad to its column
       if {$layer in {m1 m2}} {
         rect $layer [expr {min($cx + $x1, $xc - 0.2)}] [expr {$cy + $y1}] \
@@ -490,9 +488,9 @@ dict for {net xt} $trunks {
 }
 
 select top cell
+lassign [lmap v [box values] {expr {$v / 200.0}}] left bottom right top
 save shaper
 gds write shaper.gds
-set left [expr {-2.0 - [dict size $trunks] * $column}]
 puts "shaper: [llength [concat {*}$placed]] units in [llength $placed] rows,\
-  [dict size $trunks] trunks, [format %.1f [expr {$width - $left}]] x [format %.1f [expr {$y0 - $aisle}]] um"
+  [dict size $trunks] trunks, [format %.1f [expr {$right - $left}]] x [format %.1f [expr {$top - $bottom}]] um"
 quit -noprompt

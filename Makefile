@@ -16,7 +16,7 @@ VDD       ?= 1.8
 
 export TMPDIR := /tmp
 
-.PHONY: all build lvs layout sim noise test unit ctrl-test loop-test writer-test measure-test signoff corners clean
+.PHONY: all build lvs gds layout sim noise test unit ctrl-test loop-test writer-test measure-test signoff corners clean
 
 all: build
 
@@ -59,11 +59,13 @@ MAGIC     := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic
 KLAYOUT_DRC := $(PDK_ROOT)/sky130A/libs.tech/klayout/drc/sky130A.lydrc
 NETGEN_SETUP := $(PDK_ROOT)/sky130A/libs.tech/netgen/sky130A_setup.tcl
 
-layout: build/lvs/shaper.spice
+gds: build/lvs/shaper.spice
 	rm -rf build/layout && mkdir -p build/layout
 	cd build/layout && $(MAGIC) ../../layout/shaper.tcl > draw.log 2>&1 \
 	  || { tail -20 draw.log; exit 1; }
 	@grep '^shaper:' build/layout/draw.log
+
+layout: gds
 	cd build/layout && $(MAGIC) ../../layout/check.tcl > check.log 2>&1 \
 	  || { tail -20 check.log; exit 1; }
 	@grep -q '^magic drc: 0 errors' build/layout/check.log \
@@ -119,7 +121,7 @@ writer-test:
 measure-test: build
 	tclsh tests/measure/run.tcl
 
-signoff: build
+signoff: build layout
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \

@@ -16,7 +16,7 @@ VDD       ?= 1.8
 
 export TMPDIR := /tmp
 
-.PHONY: all build lvs gds layout sim noise test unit ctrl-test loop-test writer-test measure-test signoff corners clean
+.PHONY: all build lvs gds layout probe sim noise test unit ctrl-test loop-test probe-test writer-test measure-test signoff corners clean
 
 all: build
 
@@ -89,6 +89,17 @@ layout: gds
 	@echo "netgen lvs: circuits match uniquely"
 	@grep -c '^C' build/layout/shaper_c.spice | sed 's/^/extraction: capacitors /'
 
+# Probe copy of the shaper for the loops bench: the schematic with its
+# loop probes and the wiring capacitance of the drawn shaper.
+probe: build/spice/shaper.spice gds
+	signoff extract signoff/channel.toml shaper
+	tclsh scripts/probe_copy.tcl build/spice/shaper.spice build/extracted/shaper.spice \
+	  build/spice/shaper_probe.spice
+	sed -e 's/^\(xsh .*\)shaper$$/\1shaper_probe/' -e 's/^\.subckt frontend /.subckt frontend_probe /' \
+	  -e 's/^\.ends frontend$$/.ends frontend_probe/' spice/frontend.spice > build/spice/frontend_probe.spice
+	@grep -q 'shaper_probe$$' build/spice/frontend_probe.spice \
+	  || { echo "probe: no shaper instance in spice/frontend.spice"; exit 1; }
+
 #-----------------------------------------------------------------------
 # Simulation at one corner
 #-----------------------------------------------------------------------
@@ -103,7 +114,7 @@ noise: build
 #-----------------------------------------------------------------------
 test: build unit signoff
 
-unit: ctrl-test loop-test writer-test measure-test
+unit: ctrl-test loop-test writer-test measure-test probe-test
 
 ctrl-test: build/ctrl/ctrl_synth.v
 	iverilog -g2012 -o build/ctrl/ctrl_tb.vvp tb/ctrl_tb.sv rtl/ctrl.sv
@@ -115,13 +126,16 @@ ctrl-test: build/ctrl/ctrl_synth.v
 loop-test:
 	tclsh tests/loops/run.tcl
 
+probe-test:
+	tclsh tests/probe/run.tcl
+
 writer-test:
 	tclsh tests/spice_writer/run.tcl
 
 measure-test: build
 	tclsh tests/measure/run.tcl
 
-signoff: build layout
+signoff: build layout probe
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
@@ -137,7 +151,7 @@ signoff: build layout
 SWEEP         := corners/sweep.toml
 SWEEP_BENCHES := pulse noise slew balance overload loops startup
 
-corners: build
+corners: build layout probe
 	rm -rf build/corners
 	mkdir -p build/corners
 	@start=$$(date +%s); \

@@ -4,7 +4,11 @@ loops: preamplifier, common-mode and bias loop gains
 *-----------------------------------------------------------------------
 
 .include $ROOT/tests/cases/tube.spice
-.include $ROOT/spice/frontend.spice
+* The shaper's loops are broken at its probes, which the drawn shaper does
+* not have. A probe copy of the schematic carries the extracted wiring
+* capacitance instead (scripts/probe_copy.tcl).
+.include $ROOT/build/spice/shaper_probe.spice
+.include $ROOT/build/spice/frontend_probe.spice
 
 vdd        vdd        0          {vdd}
 xbias      vb_n vb_p vb_nc vb_pc vcm vdd 0 bias
@@ -34,7 +38,7 @@ rhigh      code_high  vdd        1k
 xfe_tube   fe_anode   fe_in      tube
 xfe_board  fe_in_dummy           dummy
 xfe        fe_in fe_in_dummy thr_p thr_n code_low code_high code_low code_low
-+          code_low code_low code_low code_low code_low hit vdd 0 frontend
++          code_low code_low code_low code_low code_low hit vdd 0 frontend_probe
 icm1       0          xfe.xsh.t1 dc 0 ac 0
 icm2       0          xfe.xsh.t2 dc 0 ac 0
 icm3       0          xfe.xsh.t3 dc 0 ac 0

@@ -29,8 +29,8 @@ where the covering run is not built yet.
      - serious
      - Stage poles set by drain resistors against gate and junction
        capacitance. MIM only for the bipolar R-C and decoupling.
-     - peaking row at every corner (schematic until the shaper is drawn,
-       ``shaper_layout`` in pending)
+     - peaking row at every corner and supply and temperature end, on the
+       extracted shaper
    * - R2
      - Time slew budgeted at typical only reaches 5.2 to 6 ns at ss_hot.
      - serious
@@ -122,7 +122,75 @@ table below with their outcome.
      - Once the shaper is drawn, rows other than gain and peaking would
        simulate it with no wire capacitance.
      - moderate
-     - The extracted shaper is to replace the schematic in every row that
-       contains it, and ENC and broken loops are to keep the estimated
-       wire capacitors in a wrapper outside the LVS netlist.
-     - ``shaper_layout`` in pending (not built yet)
+     - The extracted shaper replaces the schematic in every row that
+       contains it. The loops bench, which needs the probes, uses a probe
+       copy of the schematic carrying the extracted wiring capacitance.
+     - every shaper row of ``signoff/channel.toml`` through the shaper's
+       layout key, ``make probe`` for the loops bench
+
+3. Findings on the first cut
+============================
+
+The first cut was run beyond its four corners and read for faults between
+its parts. The findings are listed in the table below, with the runs that
+cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R9
+     - Gain of 5.38 mV/fC at ff, 1.62 V, 105 C, passives high, and 10.31 at
+       ss, 1.62 V, -40 C, passives low. Stage gains follow gm and the
+       supply.
+     - serious
+     - Stage gains set by resistor ratios (failure note 12), stage current
+       from vb_p and not from vref, doc/attempts/gain.rst.
+     - ff_hot corner and the supply and temperature ends of the gain and
+       peaking rows, ``make corners``
+   * - R10
+     - The control logic's clear runs in a loop through reset pins, which
+       timing cannot analyse.
+     - serious
+     - End of the clear clocked on the opposite edge, release of the
+       capture's reset documented as the one asynchronous crossing.
+     - loop check in synthesis and ``make loop-test``, directed test with
+       its rearm and window rows
+   * - R11
+     - Loop probes and wire capacitors inside the shaper that LVS compares.
+     - serious
+     - lvs_ignore on the probes and wire capacitors, one label a probe,
+       LVS netlist checked for ideal elements and split nets.
+     - LVS of the drawn shaper in ``make layout`` and in
+       ``signoff/shaper.toml``, netlist check in ``make build``
+   * - R12
+     - The loops row names the bias loop but never breaks it.
+     - moderate
+     - Probe in the constant-gm loop, broken in the loops bench. The loop
+       is regenerative below unity gain, so its gain margin is printed.
+     - cm_stability row, loops bench figure ``gm_bias_db``
+   * - R13
+     - The tube model's resistors run at the die's temperature.
+     - moderate
+     - Noise of the termination and feed resistors held at 27 C.
+     - enc row, failure note 18
+   * - R14
+     - Hysteresis reaches 27 mV at code 15.
+     - minor
+     - Smaller DAC unit, 17.6 mV at most over the corners and their ends.
+     - rows ``hysteresis_code15``, ``hysteresis_code0`` and
+       ``hysteresis_steps`` on the trip bench
+   * - R15
+     - The start-up bench's live window rejects a corner of the design.
+     - moderate
+     - Window taken from the crossing sweep's spread, widened by 30%.
+     - startup row, ``make corners``
+
+Both polarities of the 100 pC overload pulse are printed by the overload
+bench. The supply rejection of the dummy preamplifier is left for the
+datasheet.

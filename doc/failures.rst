@@ -117,3 +117,88 @@ that check off, which hid it. The device is now W=0.5, which lands in a
 valid bin with nearly the same current, and every cell of the front end
 passes the check at all four corners. ``make sim`` and ``make noise`` keep
 the check on.
+
+12. Stage gains set by parasitics
+=================================
+
+Off the first four corners the gain ran from 5.38 to 10.31 mV/fC. The
+stages' nominal resistor ratios were 18.7, 3.7 and 3.6, but the sinks'
+output resistance shunted the source resistors, the stage-1 native pair's
+own output resistance shunted the drain resistors, and the replica raised
+the stage current with vdd, so the stage gains followed gm and the supply.
+Each stage gain is now a resistor ratio, with loads at L=3, sinks at L=2, a
+5 V native pair at L=2 in stage 1 and a replica whose current follows vb_p
+and not vref. The attempts are in doc/attempts/gain.rst.
+
+13. ENC raised by the first gain fix
+====================================
+
+The first design that held the gain gave 7440 e at tt and 9472 e at
+ff_hot. Its stage-1 source resistor had grown from 0.8 to 1.9 kOhm, which
+multiplied the noise current of the stage-1 sinks by the same factor, and
+its bias reference had fallen to 45 uA. Stage 1 now runs at a fifth of the
+impedance of the later stages, with gate-oxide capacitors to hold its
+pole, and the reference is back at 50 uA.
+
+14. Bias core at L=2 halved the discriminator currents
+======================================================
+
+Lengthening the whole constant-gm core to L=2 for supply rejection changed
+the vb_n unit device, and every vb_n mirror outside the bias cell (disc_amp
+tails, comparator tails, DAC units) dropped to about half its current.
+The slew row still passed, which hid it. The vb_n unit and its mirrors
+inside the bias cell stay at L=0.5, and only the pfet mirror of the core is
+at L=2.
+
+15. Wiring of the drawn shaper
+==============================
+
+With its extracted netlist, the first drawn shaper gave 5.62 to
+7.79 mV/fC and a peaking time up to 21.7 ns at ff_hot. The buses add about
+6 pF in all and 0.3 pF on each stage-1 output, against 15 fF estimated.
+Every resistor of the shaper was scaled to 0.75 of its value at the same
+ratios, with the MIM capacitors scaled up to keep their time constants, so
+that the wiring now forms part of each stage pole.
+
+16. Shaper output offset
+========================
+
+The shaper's output offset sigma is 12.7 mV against a 5 mV budget. The
+current mismatch of the stage-2 and stage-3 loads flows into the drain
+resistors, and stage 2 has no DC path to correct it, because its source
+network is a series R-C. A resistor across that capacitor did not help,
+and loads at L=6 reached only 9.5 mV at the cost of 17% of the gain. The
+row stays open.
+
+17. Control logic clear through reset pins
+==========================================
+
+The control logic cleared itself through a loop of reset pins (done flags
+to arm_n to the capture and synchronisers and back). Yosys's check cannot
+see such a loop on mapped flops, and OpenSTA ignores it unless its preset
+and clear arcs are enabled. The end of the clear is now clocked by a flop
+on the opposite edge, and the clear holds out in mode 00, so the dead time
+stays 12 + 3n to 12.5 + 3n periods. Synthesis rejects any loop that
+OpenSTA finds with those arcs enabled.
+
+18. Board resistor noise at the wrong temperature
+=================================================
+
+In ngspice 45 a resistor's noise with an instance temp comes out at that
+temp plus 27 C, whatever the corner, so temp=27 computes it at 54 C. The
+tube model's termination and feed resistors are noiseless, and a shorted
+copy of each, scaled to 27 C through temper, supplies their noise.
+
+19. Probe side without a name
+=============================
+
+A loop probe with one side unlabelled gives that side a generated net name,
+which the netlist check rejects. Each probe side that must vanish from the
+LVS netlist carries a label marked lvs_ignore=open.
+
+20. Comparator edge read as a bounce
+====================================
+
+With trapezoidal integration, the trip bench read a one-sample glitch on
+the comparator edge as a bounce at code 0. The trip bench uses gear
+integration.

@@ -46,28 +46,28 @@ set mos {
   MBT     nfet_01v8       11.82  0.55   1
 }
 set res {
-  RZA_1   1.0    14.07   2
-  RZB_1   1.0    14.07   2
-  RZA_2   1.0    29.6    2
-  RZB_2   1.0    29.6    2
-  RZA_3   1.0    29.6    2
-  RZB_3   1.0    29.6    2
-  RS1A    1.0     1.78   1
-  RS1B    1.0     1.78   1
-  RS2A    1.0     3.9    1
-  RS2B    1.0     3.9    1
-  RS3A    1.0    29.6    2
-  RS3B    1.0    29.6    2
-  R3A     1.0     4.8    1
-  R3B     1.0     4.8    1
+  RZA_1   1.0    10.26   2
+  RZB_1   1.0    10.26   2
+  RZA_2   1.0    21.91   2
+  RZB_2   1.0    21.91   2
+  RZA_3   1.0    21.91   2
+  RZB_3   1.0    21.91   2
+  RS1A    1.0     1.04   1
+  RS1B    1.0     1.04   1
+  RS2A    1.0     2.8    1
+  RS2B    1.0     2.8    1
+  RS3A    1.0    21.91    2
+  RS3B    1.0    21.91    2
+  R3A     1.0     3.31    1
+  R3B     1.0     3.31    1
   RT      1.0   116.0    4
   RB      1.0   189.0    7
 }
 set mim {
-  CS2A    95.2   47.6
-  CS2B    95.2   47.6
-  CS3A    26.1   13.05
-  CS3B    26.1   13.05
+  CS2A    107.5  53.75
+  CS2B    107.5  53.75
+  CS3A    30.1   15.05
+  CS3B    30.1   15.05
   CREFA   44.57  22.285
   CREFB   44.57  22.285
   CSPA    31.47  15.735
@@ -104,6 +104,9 @@ set nets {
   CREFA {vref vss} CREFB {vref vss} CSPA  {vb_sp vdd} CSPB  {vb_sp vdd}
 }
 set ports {inp inn outp outn vb_p vdd vss}
+
+# inner nets that the benches probe, labelled but not ports
+set probes {s1p t1 o1p o1n}
 
 #-----------------------------------------------------------------------
 # Placement, one row per stage, then bias and capacitors in two rows
@@ -466,15 +469,15 @@ foreach row $placed {
     via via2 $xc $yt
   }
 
-  # ports on their first bus
-  foreach net $ports {
+  # ports and probed nets on their first bus
+  foreach net [concat $ports $probes] {
     if {$net in $ports_done || ![dict exists $span $net]} continue
     lappend ports_done $net
     set left [lindex [dict get $span $net] 0]
     set yt [dict get $track_of $net]
     box values [u $left] [u [expr {$yt - 0.25}]] [u [expr {$left + 0.5}]] [u [expr {$yt + 0.25}]]
     label $net c metal2
-    port make [expr {[lsearch -exact $ports $net] + 1}]
+    if {$net in $ports} {port make [expr {[lsearch -exact $ports $net] + 1}]}
   }
   set y0 [expr {$base + [llength $tracks] * $pitch + $aisle}]
 }

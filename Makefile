@@ -132,7 +132,7 @@ probe-test:
 writer-test:
 	tclsh tests/spice_writer/run.tcl
 
-measure-test: build
+measure-test: build probe
 	tclsh tests/measure/run.tcl
 
 signoff: build layout probe

@@ -20,7 +20,7 @@ set init {
 }
 
 # includes replaced by the stub
-set levels {frontend.spice channel.spice}
+set levels {frontend.spice channel.spice frontend_probe.spice shaper_probe.spice}
 
 # A case runs DECK with STUB and extra .param lines, then applies its
 # checks, one a line:

@@ -89,10 +89,10 @@ xstage3      t3       tri3     vss      stub_loop
 +            gain={stub_stage_gain3} pole1={stub_pole1} pole2={stub_stage_pole3}
 .ends shaper
 
-.subckt frontend in in_dummy thr_p thr_n hyst_3 hyst_2 hyst_1 hyst_0
+.subckt frontend_probe in in_dummy thr_p thr_n hyst_3 hyst_2 hyst_1 hyst_0
 + trim_4 trim_3 trim_2 trim_1 trim_0 hit vdd vss
 rin          in       vss      1meg
 rdummy       in_dummy vss      1meg
 rhit         hit      vss      1meg
 xsh          vss vss sh_outp sh_outn vss vdd vss shaper
-.ends frontend
+.ends frontend_probe

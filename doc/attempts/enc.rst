@@ -62,3 +62,49 @@ ss_hot by 8%. The termination's share grows with the peaking time, which is
 longest at ss_hot, so the next attempt is to narrow the peaking spread over
 the corners rather than to lower it everywhere. The row is not shown out of
 reach.
+
+4. The fifth corner and the detector's temperature
+===================================================
+
+The lock added ff_hot (ff, 1.62 V, 105 C, passives high), where the first
+cut gave 8571 e. Holding the tube model's resistors at 27 C changes the
+bench and not the design. On the first cut it moved the figures from 6504,
+5855, 7543, 5496 and 8571 e to 6504, 6121, 7280, 5706 and 8316 e at tt,
+ss_cold, ss_hot, ff_cold and ff_hot (``signoff sim`` runs of the noise
+bench on the first cut's netlists, before and after the bench change).
+
+5. ENC through the gain fix
+===========================
+
+The figures in this section are ``signoff sim`` runs of the noise bench on
+the shaper schematic, and scratch runs of the same deck in plain ngspice
+with the kit files that signoff loads, all before the bench change of
+section 4.
+
+The first design that held the gain over supply and temperature raised the
+ENC at every corner, to 7440, 6740, 9061, 6165 and 9472 e, so it was not
+kept (failure note 13). Three changes were then tried at ff_hot, where
+the row is missed most:
+
+- Stage 1 at a fifth of the later stages' impedance (0.96 kOhm source and
+  5 kOhm drain resistors) with gate-oxide capacitors on its outputs, and
+  the bias reference back at 50 uA: 6522, 6022, 7906, 5435 and 8291 e.
+- A shorter stage-3 lead (1.4 pF in place of 2.5 pF): 6376, 5889, 7714,
+  5322 and 8078 e, with the gain down 10%.
+- A 60 ns stage-2 differentiator in place of 44 ns, with the stage-3 lead
+  at 1.1 pF: 6180, 5705, 7476, 5161 and 7826 e, with the gain down to 5.8
+  mV/fC at ff_cold, which the stage ratios then restored.
+
+The kept schematic gave 6115, 5633, 7476, 5082 and 7823 e, every figure
+below the first cut's. With the tube resistors at 27 C it gave 6115, 5888,
+7216, 5281 and 7569 e.
+
+6. The drawn shaper
+===================
+
+The drawn shaper's wiring slowed every stage pole, and the shaper's
+resistors were scaled to 0.75 of their values to restore the pulse
+(failure note 15). The ENC on the extracted shaper is given in the README
+from the CI run. The row stays missed at ss_hot and ff_hot, where the
+preamplifier input device and the tube termination lead, as in
+attempt 3. It is not shown out of reach.

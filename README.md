@@ -11,10 +11,12 @@ differential shaper output over 1.62 to 1.98 V and -40 to 105 C.
 
 The shaper stages hold their common mode with triode transistor pairs at a
 few tens of millivolts VDS, whose summed conductance follows the output
-common mode and not the difference. Each stage's gain is its drain
-resistance times its source admittance, and its pole is that drain
-resistance against gate and junction capacitance, so peaking time tracks
-the oxide and resistor corners together.
+common mode and not the difference. Each stage's gain is the ratio of its
+drain resistor to its source resistor, with long loads and sinks so that no
+transistor conductance shunts either, and its pole is the drain resistor
+against gate, junction and wiring capacitance. The stage current is a fixed
+multiple of the bias reference at any supply. The shaper is drawn, and every
+row that contains it simulates its extracted netlist.
 
 ## 1. Block diagram
 
@@ -33,43 +35,60 @@ bias: constant-gm reference with start-up, vcm, distribution voltages
 
 ## 2. Results
 
-The table below gives each row of the specification with its worst value
-over the corners tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C, passives high),
-ss_hot (1.62 V, 105 C, passives high) and ff_cold (1.98 V, -40 C, passives
-low). Every figure comes from the schematic netlists, because no block is
-drawn yet, and from `signoff run signoff/channel.toml` in the CI run of
-commit e07baca on a clean clone.
+The table below gives each row of the specification and the project's own
+rows at the five corners: tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C,
+passives high), ss_hot (1.62 V, 105 C, passives high), ff_cold (1.98 V,
+-40 C, passives low) and ff_hot (1.62 V, 105 C, passives high). The gain,
+peaking and hysteresis rows also run at 1.62 and 1.98 V and at -40 and
+105 C at each corner, and a range gives their spread there. Every figure
+comes from `signoff run signoff/channel.toml` in the CI run of commit
+880aac1 on a clean clone. The shaper is its extracted layout in every row
+that contains it, the loop row takes it as a probe copy of its schematic
+with the extracted wiring capacitance, and every other block is its
+schematic.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_cold | Status |
-|---|---|---|---|---|---|---|
-| gain (mV/fC) | 6 to 10 | 7.71 | 9.49 | 8.67 | 8.12 | met |
-| peaking (ns) | 12 to 20 | 15.0 | 17.5 | 18.1 | 12.4 | met |
-| ENC, .noise estimate (e) | below 7000 | 6504 | 5855 | 7543 | 5496 | unmet at ss_hot |
-| time slew 20 to 80 fC (ns) | below 5 | 3.43 | 3.63 | 3.90 | 2.59 | met |
-| bipolar tail (%) | below 5 | 0.14 | 0.21 | 0.13 | 0.08 | met |
-| overload probe error (%) | below 5 | 0.12 | 0.27 | 0.39 | 0.06 | met |
-| supply power (mW) | below 23 | 16.0 | | | | met |
-| function, output pulses | 1 | 1 | | | | met |
-| function, width (cycles) | 12 to 13 | 12.40 | 12.35 | 12.35 | 12.45 | met |
-| preamplifier phase margin (deg) | above 45 | 83.5 | 80.7 | 85.9 | 83.0 | met |
-| common-mode phase margin (deg) | above 45 | 80.4 | 78.0 | 76.2 | 83.2 | met |
-| bias start-up (us) | below 10 | 3.4 | 6.2 | 5.1 | 2.0 | met |
-| ENC at typical, stretch (e) | below 6000 | 6504 | | | | unmet |
-| discriminator offset sigma, stretch (mV) | below 4 | 1.47 | | | | met |
-| control logic directed test, failed checks | 0 | 0 | | | | met |
-| second hits after re-arming, failed checks | 0 | 0 | | | | met |
-| hits after a pulse across re-arming, failed checks | 0 | 0 | | | | met |
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
+|---|---|---|---|---|---|---|---|
+| gain (mV/fC) | 6 to 10 | 7.50 to 9.31 | 7.91 to 9.52 | 7.91 to 9.52 | 6.81 to 8.97 | 7.50 to 9.34 | met |
+| peaking (ns) | 12 to 20 | 15.1 to 16.5 | 17.3 to 18.9 | 17.3 to 18.9 | 12.8 to 14.0 | 17.7 to 19.3 | met |
+| ENC, .noise estimate (e) | below 7000 | 6074 | 5915 | 7120 | 5275 | 7464 | unmet at ss_hot, ff_hot |
+| time slew 20 to 80 fC (ns) | below 5 | 3.24 | 3.72 | 4.07 | 2.72 | 4.28 | met |
+| bipolar tail (%) | below 5 | 0.57 | 0.65 | 0.65 | 0.37 | 0.65 | met |
+| overload probe error (%) | below 5 | 0.010 | 0.043 | 0.013 | 0.005 | 0.002 | met |
+| supply power (mW) | below 23 | 14.6 | | | | | met |
+| function, output pulses | 1 | 1 | | | | | met |
+| function, width (cycles) | 12 to 13 | 12.38 | 12.31 | 12.29 | 12.44 | 12.27 | met |
+| preamplifier phase margin (deg) | above 45 | 83.7 | 81.1 | 87.4 | 83.0 | 87.7 | met |
+| common-mode phase margin (deg) | above 45 | 83.5 | 82.3 | 77.9 | 86.9 | 80.8 | met |
+| bias start-up (us) | below 10 | 3.3 | 6.2 | 5.0 | 1.9 | 5.3 | met |
+| gain, 30 mismatch samples (mV/fC) | 6 to 10 | 8.00 to 9.51 | | 7.41 to 8.51 | | 7.04 to 8.09 | met |
+| peaking, 30 mismatch samples (ns) | 12 to 20 | 15.3 to 15.9 | | 18.6 to 19.2 | | 19.0 to 19.6 | met |
+| shaper output offset sigma (mV) | below 5 | 11.1 | | 10.9 | | 11.1 | unmet |
+| hysteresis at code 15 (mV) | below 20 | 14.1 to 16.7 | 13.9 to 16.1 | 13.9 to 16.1 | 14.2 to 17.6 | 15.4 to 17.4 | met |
+| hysteresis at code 0 (mV) | below 1 | 0.23 to 0.41 | 0.30 to 0.48 | 0.30 to 0.48 | 0.22 to 0.30 | 0.21 to 0.38 | met |
+| ENC at typical, stretch (e) | below 6000 | 6074 | | | | | unmet |
+| discriminator offset sigma, stretch (mV) | below 4 | 1.47 | | | | | met |
+| stage-1 offset sigma, stretch (mV) | below 5 | 6.0 | | 5.6 | | 12.7 | unmet |
+| control logic directed test, failed checks | 0 | 0 | | | | | met |
+| second hits after re-arming, failed checks | 0 | 0 | | | | | met |
+| hits after a pulse across re-arming, failed checks | 0 | 0 | | | | | met |
 
-The last three rows are the project's own, from the directed test of the
-control logic in Icarus. The rows of the model, the logic bench, the reset test and the flow are not
-built yet and stand in `signoff/pending` with the ENC row. The operating
-levels that no row judges are listed in the next table, from the same run.
+The drawn shaper is judged alone by `signoff run signoff/shaper.toml` in the
+same CI run. It has no DRC error in Magic's rules or the kit's KLayout deck,
+it matches its LVS netlist, and it measures 366.6 by 261.1 um (95,715 um2)
+with 6.4 pF of extracted wiring. Its one row, the output offset sigma
+driven through the preamplifier's output impedance and loaded by the
+discriminator's input, is 9.5 mV at tt against the 5 mV budget of the
+architecture. The planted faults (a dead start-up device in the bias cell,
+and a triode gate drawn on the wrong output) were both caught.
 
-| Figure | tt | ss_cold | ss_hot | ff_cold |
-|---|---|---|---|---|
-| preamplifier output level (V) | 0.830 | 0.789 | 0.777 | 0.898 |
-| stage-1 sink VDS (mV) | 454 | 430 | 411 | 518 |
-| leading-edge delay, 20 fC (ns) | 10.1 | 11.6 | 11.6 | 8.3 |
+![Drawn shaper](doc/shaper_layout.png)
+
+The rows of the model, the logic bench, the reset test and the flow are not
+built yet and stand in `signoff/pending` with the ENC and offset rows. The
+crossing sweep over every combination of process, supply, temperature and
+passives is recorded in `doc/corners.rst`, misses included. The attempts on
+gain and ENC are recorded in `doc/attempts/`.
 
 ## 3. Use
 
@@ -83,15 +102,27 @@ corner is printed, as an estimate from `.noise`, by
 
     make noise CORNER=ss TEMP=105
 
+The shaper is drawn, checked with Magic's DRC and the kit's KLayout deck,
+compared with its LVS netlist by netgen and extracted for capacitance by
+
+    make layout
+
+The crossing sweep, which is not part of CI, runs the pulse, noise, slew,
+balance, overload, loops and start-up benches at 23 corners and writes
+`doc/corners.rst` with
+
+    make corners
+
 The whole test, as CI runs it, is
 
     make test
 
-It netlists the schematics, synthesises the control logic and writes it as
-SPICE of kit cells, runs the project's own tests (the directed test of the
-control logic on RTL and gates, the tests of the SPICE writer and of the
-benches' measurement code), then runs `signoff run` on each configuration
-in `signoff/` and prints `signoff/pending`.
+It netlists the schematics, synthesises the control logic (failing on any
+logic loop) and writes it as SPICE of kit cells, draws the shaper, runs
+the project's own tests (the directed test of the control logic on RTL and
+gates, the loop check, the tests of the SPICE writer, of the probe copy and
+of the benches' measurement code), then runs `signoff run` on each
+configuration in `signoff/` and prints `signoff/pending`.
 
 ## 4. Tools
 
@@ -99,11 +130,13 @@ The project needs the tools below, which the machine image provides.
 
 | Tool | Use |
 |---|---|
-| signoff | sign-off of every row at every corner |
+| signoff | sign-off of every row at every corner, and extraction of the drawn shaper |
 | ngspice 45 | all analog simulation |
-| xschem | netlists of the leaf cells |
+| xschem | netlists of the leaf cells, and the LVS netlist of the shaper |
 | Yosys with read_slang | synthesis of the control logic |
+| OpenSTA (sta) | the loop check of the synthesised control logic |
 | Icarus Verilog 13 | directed test of the control logic |
+| Magic, netgen, KLayout | drawing, DRC, LVS and extraction of the shaper |
 | tclsh 8.6 | build scripts and tests |
 | SKY130 (sky130A) | device models and sky130_fd_sc_hd cells |
 
@@ -114,11 +147,11 @@ is signed off. SIGNOFF OPEN means that everything that failed stands in
 
 ## 5. Run times
 
-The channel bench at ss_cold took 101 s of CPU time in one ngspice thread
-(`signoff sim signoff/channel.toml channel --corner ss_cold` at commit
-3f61b59, kit loading included). Two runs at commit c637cfa took 72 and
-95 s. The whole of `.ci/run` took 3 min 42 s of wall time on a clean clone on
-this 8-core machine (commit e07baca).
+The whole of `.ci/run` took 6 min 12 s of wall time on a clean clone on
+this 8-core machine (commit 880aac1), while the crossing sweep ran beside
+it on two cores. In that run the channel's rows took 291 s and the shaper's
+configuration 60 s. `make layout` takes about 30 s. The crossing sweep's run
+time is given in `doc/corners.rst`.
 
 ## 6. Files
 
@@ -129,8 +162,10 @@ The folders hold the following.
 | xschem/ | leaf schematics (preamp, shaper, disc_amp, comparator, bias) |
 | spice/ | frontend.spice and channel.spice, the levels above the cells |
 | rtl/, tb/ | ctrl.sv and its directed test |
-| scripts/ | synthesis, SPICE writer, netlist check, single-corner runs |
+| layout/ | the Magic script that draws the shaper, and its checks |
+| scripts/ | synthesis, SPICE writer, netlist check, probe copy, sweep page, single-corner runs |
 | benches/ | one ngspice deck a row group |
-| signoff/ | channel.limits.toml (locked copy), channel.toml, pending |
-| tests/ | cases, and the tests of the SPICE writer and of the decks' measurements |
-| doc/ | design review and design failure notes |
+| signoff/ | channel.limits.toml (locked copy), channel.toml, shaper.toml, pending |
+| corners/ | the crossing sweep's configuration |
+| tests/ | cases, planted faults, and the tests of the loop check, the SPICE writer, the probe copy and the decks' measurements |
+| doc/ | design review, design failure notes, attempts, corner sweep, layout picture |

@@ -17,8 +17,8 @@ set mos {
   M3A_1   nfet_05v0_nvt  400.0   2.0   20
   M2_1    nfet_01v8      360.0   2.0   12
   M2A_1   nfet_01v8      360.0   2.0   12
-  M1_1    nfet_01v8       56.0   0.55   4
-  M1A_1   nfet_01v8       56.0   0.55   4
+  M1_1    nfet_01v8       34.0   0.91   4
+  M1A_1   nfet_01v8       34.0   0.91   4
   MC1P    nfet_01v8       24.0   3.0    2
   MC1N    nfet_01v8       24.0   3.0    2
   M4_2    pfet_01v8      360.0   3.0   12
@@ -27,23 +27,23 @@ set mos {
   M3A_2   nfet_01v8_lvt  160.0   0.5   16
   M2_2    nfet_01v8      360.0   2.0   12
   M2A_2   nfet_01v8      360.0   2.0   12
-  M1_2    nfet_01v8       56.0   0.55   4
-  M1A_2   nfet_01v8       56.0   0.55   4
+  M1_2    nfet_01v8       34.0   0.91   4
+  M1A_2   nfet_01v8       34.0   0.91   4
   M4_3    pfet_01v8      360.0   3.0   12
   M4A_3   pfet_01v8      360.0   3.0   12
   M3_3    nfet_01v8_lvt  160.0   0.5   16
   M3A_3   nfet_01v8_lvt  160.0   0.5   16
   M2_3    nfet_01v8      360.0   2.0   12
   M2A_3   nfet_01v8      360.0   2.0   12
-  M1_3    nfet_01v8       56.0   0.55   4
-  M1A_3   nfet_01v8       56.0   0.55   4
+  M1_3    nfet_01v8       34.0   0.91   4
+  M1A_3   nfet_01v8       34.0   0.91   4
   M4R     pfet_01v8       90.0   3.0    3
   M3R     nfet_01v8_lvt   40.0   0.5    4
   M2R     nfet_01v8       90.0   2.0    3
-  M1R     nfet_01v8       14.0   0.55   1
+  M1R     nfet_01v8        8.5   0.91   1
   MBP     pfet_01v8       10.0   0.5    1
   MBN     nfet_01v8       76.0   2.0    2
-  MBT     nfet_01v8       11.82  0.55   1
+  MBT     nfet_01v8        7.16  0.91   1
 }
 set res {
   RZA_1   1.0    10.26   2

@@ -65,7 +65,7 @@ C {lab_pin.sym} 2080 0 0 0 {name=l22 lab=vb_sh}
 C {lab_pin.sym} 2120 30 0 1 {name=l23 lab=t1}
 C {lab_pin.sym} 2120 0 0 1 {name=l24 lab=vss}
 T {matched to M2_1} 2140 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 260 0 0 {name=M1_1 L=0.55 W=56.0 nf=4 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 0 260 0 0 {name=M1_1 L=0.91 W=34.0 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -73,8 +73,8 @@ model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 260 0 0 {name=l26 lab=o1p}
 C {lab_pin.sym} 20 290 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 20 260 0 1 {name=l28 lab=vss}
-T {triode pair at tens of mV VDS senses the output common mode, its gate area is part of the stage pole} 40 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 260 0 0 {name=M1A_1 L=0.55 W=56.0 nf=4 mult=1
+T {triode pair at about 50 mV VDS senses the output common mode, its gate area is part of the stage pole} 40 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 260 0 0 {name=M1A_1 L=0.91 W=34.0 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -174,7 +174,7 @@ C {lab_pin.sym} 820 780 0 0 {name=l70 lab=vb_sh}
 C {lab_pin.sym} 860 810 0 1 {name=l71 lab=t2}
 C {lab_pin.sym} 860 780 0 1 {name=l72 lab=vss}
 T {matched to M2_2} 880 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 780 0 0 {name=M1_2 L=0.55 W=56.0 nf=4 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1260 780 0 0 {name=M1_2 L=0.91 W=34.0 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -183,7 +183,7 @@ C {lab_pin.sym} 1240 780 0 0 {name=l74 lab=o2p}
 C {lab_pin.sym} 1280 810 0 1 {name=l75 lab=vss}
 C {lab_pin.sym} 1280 780 0 1 {name=l76 lab=vss}
 T {as M1_1} 1300 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 780 0 0 {name=M1A_2 L=0.55 W=56.0 nf=4 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1680 780 0 0 {name=M1A_2 L=0.91 W=34.0 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -282,7 +282,7 @@ C {lab_pin.sym} 2080 1300 0 0 {name=l118 lab=vb_sh}
 C {lab_pin.sym} 2120 1330 0 1 {name=l119 lab=t3}
 C {lab_pin.sym} 2120 1300 0 1 {name=l120 lab=vss}
 T {matched to M2_3} 2140 1340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1560 0 0 {name=M1_3 L=0.55 W=56.0 nf=4 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 0 1560 0 0 {name=M1_3 L=0.91 W=34.0 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -291,7 +291,7 @@ C {lab_pin.sym} -20 1560 0 0 {name=l122 lab=outp}
 C {lab_pin.sym} 20 1590 0 1 {name=l123 lab=vss}
 C {lab_pin.sym} 20 1560 0 1 {name=l124 lab=vss}
 T {as M1_1} 40 1600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 1560 0 0 {name=M1A_3 L=0.55 W=56.0 nf=4 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 420 1560 0 0 {name=M1A_3 L=0.91 W=34.0 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -408,7 +408,7 @@ C {lab_pin.sym} 1240 2340 0 0 {name=l182 lab=vb_sh}
 C {lab_pin.sym} 1280 2370 0 1 {name=l183 lab=tr}
 C {lab_pin.sym} 1280 2340 0 1 {name=l184 lab=vss}
 T {replica sink, a quarter of M2} 1300 2380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 2340 0 0 {name=M1R L=0.55 W=14.0 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1680 2340 0 0 {name=M1R L=0.91 W=8.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -438,7 +438,7 @@ C {lab_pin.sym} -20 2600 0 0 {name=l194 lab=vb_sh}
 C {lab_pin.sym} 20 2630 0 1 {name=l195 lab=tb}
 C {lab_pin.sym} 20 2600 0 1 {name=l196 lab=vss}
 T {sink reference, degenerated as the replica so stage current is 4.7 vb_p units at any vdd} 40 2640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 2600 0 0 {name=MBT L=0.55 W=11.82 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 2100 2600 0 0 {name=MBT L=0.91 W=7.16 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0

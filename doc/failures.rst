@@ -163,12 +163,15 @@ that the wiring now forms part of each stage pole.
 16. Shaper output offset
 ========================
 
-The shaper's output offset sigma is 12.7 mV against a 5 mV budget. The
-current mismatch of the stage-2 and stage-3 loads flows into the drain
-resistors, and stage 2 has no DC path to correct it, because its source
-network is a series R-C. A resistor across that capacitor did not help,
-and loads at L=6 reached only 9.5 mV at the cost of 17% of the gain. The
-row stays open.
+The shaper's output offset sigma was 12.7 mV against a 5 mV budget, and is
+9.0 mV on the extracted shaper with the final triode pairs. The current
+mismatch of the stage-2 and stage-3 loads and sinks flows into the drain
+resistors whatever the source network, and stage 2 has no DC path to
+correct it, because its source network is a series R-C. A resistor across
+that capacitor did not help, loads at L=6 reached only 9.5 mV at the cost
+of 17% of the gain, and half the stage current gave 5.7 mV at the cost of
+27% of the gain (scratch runs of 30 mismatch samples at tt, with the
+extracted wiring added to the schematic). The row stays open.
 
 17. Control logic clear through reset pins
 ==========================================
@@ -202,3 +205,13 @@ LVS netlist carries a label marked lvs_ignore=open.
 With trapezoidal integration, the trip bench read a one-sample glitch on
 the comparator edge as a bounce at code 0. The trip bench uses gear
 integration.
+
+21. Triode pairs far below their working VDS
+============================================
+
+After the gain fix the stage current had fallen from 370 to 230 uA at
+tt, and the triode pairs, still 56/0.55, sat at 18 mV VDS against the 50 mV
+they are meant to hold. Their W/L is now 37 with the same gate area
+(34/0.91), which brings them to 48 mV at tt (28 mV at -40 C and 79 mV at
+105 C) without moving the stage poles. The common-mode margin fell from 78
+to 63 degrees at ss_hot.

@@ -24,8 +24,9 @@ stood in parallel with the resistors:
 Each attempt below was run with benches/pulse.sp at the four supply and
 temperature ends of each corner (gain in mV/fC, peaking in ns). The
 attempts were scratch runs of the same deck in plain ngspice with the kit
-files that signoff loads. The final design was then run by
-`signoff sim signoff/channel.toml pulse` and gave the same figures.
+files that signoff loads. Attempt 5 was then run by
+``signoff sim signoff/channel.toml pulse`` and gave the same figures, and
+section 8 comes from CI on the extracted shaper.
 ss_cold and ss_hot share their supply and temperature ends, so they share
 a row.
 
@@ -138,14 +139,36 @@ ff_cold        6.31 to 8.22  12.24 to 13.34
 ff_hot         7.03 to 8.62  17.06 to 18.41
 ============== ============= ===============
 
-8. What is left
+8. The drawn shaper (kept)
+==========================
+
+On its extracted netlist the attempt-5 shaper gave 5.62 to 7.79 mV/fC and
+up to 21.7 ns, because the drawn wiring slowed every stage pole (failure
+note 15). Every shaper resistor went to 0.75 of its value at the same
+ratios, with the MIM capacitors scaled to keep their time constants, and
+the stage-2 source resistor was then trimmed for the gain. The triode
+pairs went to 34/0.91 with the same gate area (failure note 21). The table
+below is the CI run of commit 5441f37, on the extracted shaper.
+
+============== ============= ===============
+Corner         Gain          Peaking
+============== ============= ===============
+tt             7.75 to 9.36  15.0 to 16.4
+ss_cold/hot    8.13 to 9.57  17.3 to 18.8
+ff_cold        7.18 to 9.02  12.7 to 13.9
+ff_hot         7.59 to 9.38  17.7 to 19.2
+============== ============= ===============
+
+9. What is left
 ===============
 
 Gain and peaking meet the specification's 6 to 10 mV/fC and 12 to 20 ns
-at every combination. Two figures miss the tighter target of 6.5 to 9.5
-mV/fC and 13 to 19 ns, both at ff_cold: 6.31 mV/fC at 105 C and 1.62 V,
-and 12.24 ns at -40 C and 1.98 V. The peaking spread (1.50 between
-ff_cold and ff_hot) follows the high_po sheet corner, which moves every
-stage pole together, so the 13 to 19 ns target (a ratio of 1.46) cannot
-hold with these resistors. About 10% of gain still follows the supply,
-through the preamplifier's current (its L=0.5 load mirrors vb_p).
+at every corner and every supply and temperature end, on the extracted
+shaper, and in 30 mismatch samples at tt, ss_hot and ff_hot. Three figures
+miss the tighter target of 6.5 to 9.5 mV/fC and 13 to 19 ns: 9.57 mV/fC at
+ss, -40 C and 1.98 V, 12.7 ns at ff_cold, -40 C and 1.98 V, and 19.2 ns at
+ff_hot, 105 C and 1.62 V. The peaking spread (1.51 between ff_cold and
+ff_hot) follows the high_po sheet corner, which moves every stage pole
+together, so the 13 to 19 ns target (a ratio of 1.46) cannot hold with
+these resistors. About 10% of gain still follows the supply, through the
+preamplifier's current (its L=0.5 load mirrors vb_p).

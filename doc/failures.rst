@@ -215,3 +215,15 @@ they are meant to hold. Their W/L is now 37 with the same gate area
 (34/0.91), which brings them to 48 mV at tt (28 mV at -40 C and 79 mV at
 105 C) without moving the stage poles. The common-mode margin fell from 78
 to 63 degrees at ss_hot.
+
+22. Common-mode loop at a crossing corner
+=========================================
+
+The crossing sweep found 36 degrees of common-mode margin in stage 2 at ss,
+1.62 V, 105 C, passives low, where the stage current is highest (346 uA).
+The triode pairs of note 21 had raised the impedance of the sinks' source
+node, which lowered that loop's second pole. A 1 pF MIM capacitor (two
+halves) from each stage's drain-resistor midpoint to vss now slows the
+common-mode response alone, because that midpoint carries no differential
+signal. The margin there is 57 degrees, and at least 86 degrees at the
+five locked corners (loops bench, ``signoff sim``).

@@ -72,6 +72,12 @@ set mim {
   CREFB   44.57  22.285
   CSPA    31.47  15.735
   CSPB    31.47  15.735
+  CZA_1   15.8   15.8
+  CZB_1   15.8   15.8
+  CZA_2   15.8   15.8
+  CZB_2   15.8   15.8
+  CZA_3   15.8   15.8
+  CZB_3   15.8   15.8
 }
 
 #-----------------------------------------------------------------------
@@ -102,6 +108,8 @@ set nets {
   R3A   {y3a s3p}  R3B   {y3b s3n}  RT    {vref vdd} RB    {vss vref}
   CS2A  {y2a y2b}  CS2B  {y2a y2b}  CS3A  {y3a y3b}  CS3B  {y3a y3b}
   CREFA {vref vss} CREFB {vref vss} CSPA  {vb_sp vdd} CSPB  {vb_sp vdd}
+  CZA_1 {z1 vss}   CZB_1 {z1 vss}   CZA_2 {z2 vss}   CZB_2 {z2 vss}
+  CZA_3 {z3 vss}   CZB_3 {z3 vss}
 }
 set ports {inp inn outp outn vb_p vdd vss}
 
@@ -116,12 +124,14 @@ set probes {s1p t1 o1p o1n}
 # stacked from the bottom, each left to right.
 set rows {
   { {M3_1 M3A_1 dABBAd}  {M2_1 M2A_1 dABBAd}  {M1_1 M1A_1 dABBAd}
-    {M4_1 M4A_1 dABBAd}  {RZA_1 RZB_1 AB}     {RS1A RS1B AB} }
+    {M4_1 M4A_1 dABBAd}  {RZA_1 RZB_1 AB}     {RS1A RS1B AB}
+    {CZA_1 CZB_1 AB} }
   { {M3_2 M3A_2 dABBAd}  {M2_2 M2A_2 dABBAd}  {M1_2 M1A_2 dABBAd}
-    {M4_2 M4A_2 dABBAd}  {RZA_2 RZB_2 AB}     {RS2A RS2B AB} }
+    {M4_2 M4A_2 dABBAd}  {RZA_2 RZB_2 AB}     {RS2A RS2B AB}
+    {CZA_2 CZB_2 AB} }
   { {M3_3 M3A_3 dABBAd}  {M2_3 M2A_3 dABBAd}  {M1_3 M1A_3 dABBAd}
     {M4_3 M4A_3 dABBAd}  {RZA_3 RZB_3 AB}     {RS3A RS3B AB}
-    {R3A R3B AB} }
+    {R3A R3B AB}         {CZA_3 CZB_3 AB} }
   { {M4R A} {MBP A} {M3R A} {M2R A} {M1R A} {MBN A} {MBT A}
     {RT A} {RB A} {CS3A CS3B AB} {CREFA CREFB AB} }
   { {MC1P MC1N dABBAd}   {CS2A CS2B AB}       {CSPA CSPB AB} }

@@ -515,3 +515,27 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 2860 0 0 {name=CSPB model=cap_mim_m3_1 W=
 C {lab_pin.sym} 1260 2830 0 1 {name=l306 lab=vb_sp}
 C {lab_pin.sym} 1260 2890 0 1 {name=l307 lab=vdd}
 T {matched half of CSPA, the layout draws the two side by side} 1300 2900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 3120 0 0 {name=CZA_1 model=cap_mim_m3_1 W=15.8 L=15.8 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 3090 0 1 {name=l308 lab=z1}
+C {lab_pin.sym} 0 3150 0 1 {name=l309 lab=vss}
+T {common-mode lag for loop 1, 0.5 pF: z1 carries no differential signal} 40 3160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 3120 0 0 {name=CZB_1 model=cap_mim_m3_1 W=15.8 L=15.8 MF=1 spiceprefix=X}
+C {lab_pin.sym} 420 3090 0 1 {name=l310 lab=z1}
+C {lab_pin.sym} 420 3150 0 1 {name=l311 lab=vss}
+T {other half} 460 3160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 3120 0 0 {name=CZA_2 model=cap_mim_m3_1 W=15.8 L=15.8 MF=1 spiceprefix=X}
+C {lab_pin.sym} 840 3090 0 1 {name=l312 lab=z2}
+C {lab_pin.sym} 840 3150 0 1 {name=l313 lab=vss}
+T {common-mode lag for loop 2, 0.5 pF: z2 carries no differential signal} 880 3160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 3120 0 0 {name=CZB_2 model=cap_mim_m3_1 W=15.8 L=15.8 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1260 3090 0 1 {name=l314 lab=z2}
+C {lab_pin.sym} 1260 3150 0 1 {name=l315 lab=vss}
+T {other half} 1300 3160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 3120 0 0 {name=CZA_3 model=cap_mim_m3_1 W=15.8 L=15.8 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1680 3090 0 1 {name=l316 lab=z3}
+C {lab_pin.sym} 1680 3150 0 1 {name=l317 lab=vss}
+T {common-mode lag for loop 3, 0.5 pF: z3 carries no differential signal} 1720 3160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 3120 0 0 {name=CZB_3 model=cap_mim_m3_1 W=15.8 L=15.8 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2100 3090 0 1 {name=l318 lab=z3}
+C {lab_pin.sym} 2100 3150 0 1 {name=l319 lab=vss}
+T {other half} 2140 3160 0 0 0.2 0.2 {}

@@ -164,7 +164,7 @@ that the wiring now forms part of each stage pole.
 ========================
 
 The shaper's output offset sigma was 12.7 mV against a 5 mV budget, and is
-9.0 mV on the extracted shaper with the final triode pairs. The current
+8.2 mV on the extracted shaper of the final design. The current
 mismatch of the stage-2 and stage-3 loads and sinks flows into the drain
 resistors whatever the source network, and stage 2 has no DC path to
 correct it, because its source network is a series R-C. A resistor across
@@ -225,5 +225,5 @@ The triode pairs of note 21 had raised the impedance of the sinks' source
 node, which lowered that loop's second pole. A 1 pF MIM capacitor (two
 halves) from each stage's drain-resistor midpoint to vss now slows the
 common-mode response alone, because that midpoint carries no differential
-signal. The margin there is 57 degrees, and at least 86 degrees at the
-five locked corners (loops bench, ``signoff sim``).
+signal. The margin there is 57 degrees (loops bench, ``signoff sim``), and
+at least 87 degrees at the five locked corners in the CI run of f2ab2bf.

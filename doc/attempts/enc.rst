@@ -104,8 +104,8 @@ below the first cut's. With the tube resistors at 27 C it gave 6115, 5888,
 
 The drawn shaper's wiring slowed every stage pole, and the shaper's
 resistors were scaled to 0.75 of their values to restore the pulse
-(failure note 15). On the extracted shaper the CI run of commit 5441f37
-gives 6064, 5906, 7089, 5268 and 7447 e at tt, ss_cold, ss_hot, ff_cold
+(failure note 15). On the extracted shaper the CI run of commit f2ab2bf
+gives 6065, 5907, 7090, 5267 and 7448 e at tt, ss_cold, ss_hot, ff_cold
 and ff_hot, every figure below the first cut's with the tube resistors at
 27 C (section 4). The row stays missed at ss_hot and ff_hot, where the
 preamplifier input device and the tube termination lead, as in attempt 3.

@@ -147,16 +147,18 @@ up to 21.7 ns, because the drawn wiring slowed every stage pole (failure
 note 15). Every shaper resistor went to 0.75 of its value at the same
 ratios, with the MIM capacitors scaled to keep their time constants, and
 the stage-2 source resistor was then trimmed for the gain. The triode
-pairs went to 34/0.91 with the same gate area (failure note 21). The table
-below is the CI run of commit 5441f37, on the extracted shaper.
+pairs went to 34/0.91 with the same gate area (failure note 21), and a
+common-mode lag capacitor went on each drain-resistor midpoint (failure
+note 22). The table below is the CI run of commit f2ab2bf, on the
+extracted shaper.
 
 ============== ============= ===============
 Corner         Gain          Peaking
 ============== ============= ===============
 tt             7.75 to 9.36  15.0 to 16.4
-ss_cold/hot    8.13 to 9.57  17.3 to 18.8
+ss_cold/hot    8.13 to 9.58  17.2 to 18.8
 ff_cold        7.18 to 9.02  12.7 to 13.9
-ff_hot         7.59 to 9.38  17.7 to 19.2
+ff_hot         7.59 to 9.39  17.7 to 19.2
 ============== ============= ===============
 
 9. What is left
@@ -165,7 +167,7 @@ ff_hot         7.59 to 9.38  17.7 to 19.2
 Gain and peaking meet the specification's 6 to 10 mV/fC and 12 to 20 ns
 at every corner and every supply and temperature end, on the extracted
 shaper, and in 30 mismatch samples at tt, ss_hot and ff_hot. Three figures
-miss the tighter target of 6.5 to 9.5 mV/fC and 13 to 19 ns: 9.57 mV/fC at
+miss the tighter target of 6.5 to 9.5 mV/fC and 13 to 19 ns: 9.58 mV/fC at
 ss, -40 C and 1.98 V, 12.7 ns at ff_cold, -40 C and 1.98 V, and 19.2 ns at
 ff_hot, 105 C and 1.62 V. The peaking spread (1.51 between ff_cold and
 ff_hot) follows the high_po sheet corner, which moves every stage pole

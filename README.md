@@ -42,43 +42,43 @@ passives high), ss_hot (1.62 V, 105 C, passives high), ff_cold (1.98 V,
 peaking and hysteresis rows also run at 1.62 and 1.98 V and at -40 and
 105 C at each corner, and a range gives their spread there. Every figure
 comes from `signoff run signoff/channel.toml` in the CI run of commit
-5441f37 on a clean clone. The shaper is its extracted layout in every row
+f2ab2bf on a clean clone. The shaper is its extracted layout in every row
 that contains it, the loop row takes it as a probe copy of its schematic
 with the extracted wiring capacitance, and every other block is its
 schematic.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
-| gain (mV/fC) | 6 to 10 | 7.75 to 9.36 | 8.13 to 9.57 | 8.13 to 9.57 | 7.18 to 9.02 | 7.59 to 9.38 | met |
-| peaking (ns) | 12 to 20 | 15.0 to 16.4 | 17.3 to 18.8 | 17.3 to 18.8 | 12.7 to 13.9 | 17.7 to 19.2 | met |
-| ENC, .noise estimate (e) | below 7000 | 6064 | 5906 | 7089 | 5268 | 7447 | unmet at ss_hot, ff_hot |
-| time slew 20 to 80 fC (ns) | below 5 | 3.24 | 3.76 | 4.01 | 2.55 | 4.21 | met |
+| gain (mV/fC) | 6 to 10 | 7.75 to 9.36 | 8.13 to 9.58 | 8.13 to 9.58 | 7.18 to 9.02 | 7.59 to 9.39 | met |
+| peaking (ns) | 12 to 20 | 15.0 to 16.4 | 17.2 to 18.8 | 17.2 to 18.8 | 12.7 to 13.9 | 17.7 to 19.2 | met |
+| ENC, .noise estimate (e) | below 7000 | 6065 | 5907 | 7090 | 5267 | 7448 | unmet at ss_hot, ff_hot |
+| time slew 20 to 80 fC (ns) | below 5 | 3.23 | 3.76 | 4.01 | 2.54 | 4.21 | met |
 | bipolar tail (%) | below 5 | 0.57 | 0.65 | 0.65 | 0.37 | 0.65 | met |
-| overload probe error (%) | below 5 | 0.008 | 0.036 | 0.003 | 0.005 | 0.001 | met |
+| overload probe error (%) | below 5 | 0.008 | 0.035 | 0.002 | 0.005 | 0.004 | met |
 | supply power (mW) | below 23 | 14.6 |  |  |  |  | met |
 | function, output pulses | 1 | 1 |  |  |  |  | met |
 | function, width (cycles) | 12 to 13 | 12.38 | 12.31 | 12.30 | 12.45 | 12.28 | met |
 | preamplifier phase margin (deg) | above 45 | 83.7 | 81.1 | 87.4 | 83.0 | 87.7 | met |
-| common-mode phase margin (deg) | above 45 | 75.0 | 73.6 | 62.5 | 81.0 | 68.7 | met |
+| common-mode phase margin (deg) | above 45 | 94.4 | 94.7 | 86.9 | 91.6 | 93.4 | met |
 | bias start-up (us) | below 10 | 3.3 | 6.2 | 5.0 | 1.9 | 5.3 | met |
-| gain, 30 mismatch samples (mV/fC) | 6 to 10 | 8.08 to 9.40 |  | 7.60 to 8.83 |  | 7.12 to 8.09 | met |
-| peaking, 30 mismatch samples (ns) | 12 to 20 | 15.1 to 15.8 |  | 18.4 to 19.1 |  | 18.8 to 19.6 | met |
-| shaper output offset sigma (mV) | below 5 | 9.0 |  | 8.9 |  | 8.7 | unmet |
+| gain, 30 mismatch samples (mV/fC) | 6 to 10 | 8.19 to 9.16 |  | 7.68 to 8.55 |  | 7.23 to 7.98 | met |
+| peaking, 30 mismatch samples (ns) | 12 to 20 | 15.2 to 15.9 |  | 18.4 to 19.1 |  | 18.8 to 19.6 | met |
+| shaper output offset sigma (mV) | below 5 | 8.2 |  | 8.1 |  | 8.1 | unmet |
 | hysteresis at code 15 (mV) | below 20 | 14.1 to 16.7 | 13.9 to 16.1 | 13.9 to 16.1 | 14.2 to 17.6 | 15.4 to 17.4 | met |
 | hysteresis at code 0 (mV) | below 1 | 0.23 to 0.41 | 0.30 to 0.48 | 0.30 to 0.48 | 0.22 to 0.30 | 0.21 to 0.38 | met |
-| ENC at typical, stretch (e) | below 6000 | 6064 |  |  |  |  | unmet |
+| ENC at typical, stretch (e) | below 6000 | 6065 |  |  |  |  | unmet |
 | discriminator offset sigma, stretch (mV) | below 4 | 1.47 |  |  |  |  | met |
-| stage-1 offset sigma, stretch (mV) | below 5 | 6.7 |  | 5.9 |  | 12.3 | unmet |
+| stage-1 offset sigma, stretch (mV) | below 5 | 6.7 |  | 5.6 |  | 12.1 | unmet |
 | control logic directed test, failed checks | 0 | 0 |  |  |  |  | met |
 | second hits after re-arming, failed checks | 0 | 0 |  |  |  |  | met |
 | hits after a pulse across re-arming, failed checks | 0 | 0 |  |  |  |  | met |
 
 The drawn shaper is judged alone by `signoff run signoff/shaper.toml` in the
 same CI run. It has no DRC error in Magic's rules or the kit's KLayout deck,
-it matches its LVS netlist, and it measures 368.5 by 261.1 um (96,206 um2)
-with 6.4 pF of extracted wiring. Its one row, the output offset sigma
+it matches its LVS netlist, and it measures 406.4 by 261.1 um (106,098 um2)
+with 6.5 pF of extracted wiring. Its one row, the output offset sigma
 driven through the preamplifier's output impedance and loaded by the
-discriminator's input, is 7.2 mV at tt against the 5 mV budget of the
+discriminator's input, is 9.0 mV at tt against the 5 mV budget of the
 architecture. The planted faults (a dead start-up device in the bias cell,
 and a triode gate drawn on the wrong output) were both caught.
 
@@ -147,11 +147,11 @@ is signed off. SIGNOFF OPEN means that everything that failed stands in
 
 ## 5. Run times
 
-The whole of `.ci/run` took 6 min 2 s of wall time and 31 min of CPU time
-(1806 s user, 56 s system) on a clean clone on this 8-core machine
-(commit 5441f37), while the crossing sweep ran beside it on two cores. In
-that run the channel's rows took 284 s and the shaper's configuration
-59 s. The channel bench at ss_cold, the longest single run, took 93 s of
+The whole of `.ci/run` took 5 min 51 s of wall time and 31 min of CPU time
+(1815 s user, 55 s system) on a clean clone on this 8-core machine
+(commit f2ab2bf), while the crossing sweep ran beside it on two cores. In
+that run the channel's rows took 273 s and the shaper's configuration
+62 s. The channel bench at ss_cold, the longest single run, took 76 s of
 CPU time in one ngspice thread (`signoff sim signoff/channel.toml channel
 --corner ss_cold` at the same commit, on the extracted shaper). `make
 layout` takes about 30 s. The crossing sweep's run time is given in

@@ -87,8 +87,10 @@ and a triode gate drawn on the wrong output) were both caught.
 The rows of the model, the logic bench, the reset test and the flow are not
 built yet and stand in `signoff/pending` with the ENC and offset rows. The
 crossing sweep over every combination of process, supply, temperature and
-passives is recorded in `doc/corners.rst`, misses included. The attempts on
-gain and ENC are recorded in `doc/attempts/`.
+passives is recorded in `doc/corners.rst`, misses included. Over its 23
+corners the only misses are the ENC at ss_hot, ff_hot and ff at 1.98 V,
+105 C, passives high (7017 e). The attempts on gain and ENC are recorded in
+`doc/attempts/`.
 
 ## 3. Use
 
@@ -154,8 +156,8 @@ that run the channel's rows took 273 s and the shaper's configuration
 62 s. The channel bench at ss_cold, the longest single run, took 76 s of
 CPU time in one ngspice thread (`signoff sim signoff/channel.toml channel
 --corner ss_cold` at the same commit, on the extracted shaper). `make
-layout` takes about 30 s. The crossing sweep's run time is given in
-`doc/corners.rst`.
+layout` takes about 30 s. `make corners` took 1262 s (21 min) of wall time
+with two runs at a time at commit f2ab2bf, 23 corners of seven benches.
 
 ## 6. Files
 

@@ -11,6 +11,11 @@ figures of notes 1, 2, 5 and 10 come from runs of the single block in
 plain ngspice, with a stand-in preamplifier or bias where the real one did
 not exist yet. Those scratch decks are not kept.
 
+Notes 12 to 22 give figures from ``signoff sim`` runs of the bench that
+each names, or from scratch operating-point, .ac and mismatch runs of the
+front end in plain ngspice with the kit files that signoff loads, which
+are not kept either. Figures from a CI run name its commit.
+
 1. Shaper sinks in triode at ss_cold
 ====================================
 

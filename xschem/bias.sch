@@ -12,7 +12,7 @@ C {lab_pin.sym} 20 -330 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 -300 0 0 {name=l2 lab=pref}
 C {lab_pin.sym} 20 -270 0 1 {name=l3 lab=pref}
 C {lab_pin.sym} 20 -300 0 1 {name=l4 lab=vdd}
-T {160/2, low V_SG for headroom at ss_cold, L=2 so the current holds over vdd} 50 -320 0 0 0.2 0.2 {}
+T {160/2, low V_SG for headroom at ss_cold, L=2 against channel-length modulation of the mirror} 50 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -300 0 0 {name=M4 L=2 W=160 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -14,7 +14,7 @@ C {lab_pin.sym} 20 30 0 1 {name=l1 lab=o1n}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vb_sp}
 C {lab_pin.sym} 20 -30 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
-T {top source, L=3 keeps its output resistance over 10 Rz at 105 C} 40 40 0 0 0.2 0.2 {}
+T {top source, L=3 keeps its output resistance over 140 kOhm, 19 Rz, at 105 C} 40 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 420 0 0 0 {name=M4A_1 L=3.0 W=360.0 nf=12 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -34,7 +34,7 @@ C {lab_pin.sym} 860 -30 0 1 {name=l9 lab=o1n}
 C {lab_pin.sym} 820 0 0 0 {name=l10 lab=inp}
 C {lab_pin.sym} 860 30 0 1 {name=l11 lab=s1p}
 C {lab_pin.sym} 860 0 0 1 {name=l12 lab=vss}
-T {5 V native pair, L=2 for output resistance, W=400 for gm well above 1/Rs} 880 40 0 0 0.2 0.2 {}
+T {5 V native pair, L=2 for output resistance, W=400 puts 1/gm at 240 to 300 Ohm against 720 Ohm of Rs1} 880 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_05v0_nvt.sym} 1260 0 0 0 {name=M3A_1 L=2.0 W=400.0 nf=20 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -54,7 +54,7 @@ C {lab_pin.sym} 1700 -30 0 1 {name=l17 lab=s1p}
 C {lab_pin.sym} 1660 0 0 0 {name=l18 lab=vb_sh}
 C {lab_pin.sym} 1700 30 0 1 {name=l19 lab=t1}
 C {lab_pin.sym} 1700 0 0 1 {name=l20 lab=vss}
-T {sink, L=2 and W=360 keep it saturated and far above Rs at ss 105 C} 1720 40 0 0 0.2 0.2 {}
+T {sink, L=2 and W=360 keep it saturated, 32 kOhm at ss_hot against 1.3 kOhm of stage-2 Rs} 1720 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 0 0 0 {name=M2A_1 L=2.0 W=360.0 nf=12 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

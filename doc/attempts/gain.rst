@@ -173,4 +173,7 @@ ff_hot, 105 C and 1.62 V. The peaking spread (1.51 between ff_cold and
 ff_hot) follows the high_po sheet corner, which moves every stage pole
 together, so the 13 to 19 ns target (a ratio of 1.46) cannot hold with
 these resistors. About 10% of gain still follows the supply, through the
-preamplifier's current (its L=0.5 load mirrors vb_p).
+preamplifier's current (its L=0.5 load mirrors vb_p). Stage 1 is not yet a
+pure ratio: its pair's 1/gm is 240 Ohm at tt and 300 Ohm at ss_hot against
+720 Ohm of source resistance (scratch operating points), so its gain moves
+by about 7% with gm over temperature.

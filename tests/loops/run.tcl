@@ -11,18 +11,7 @@ set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}
                        loop_test.[pid]]
 file mkdir $scratch
 
-set passed 0
-set failed 0
-
-proc check {ok what} {
-  global passed failed
-  if {$ok} {
-    incr passed
-  } else {
-    incr failed
-    puts "FAIL: $what"
-  }
-}
+source [file join [file dirname [info script]] .. check.tcl]
 
 # Synthesises SOURCE as TOP into its own folder and returns
 # {exit_code output folder}. PATH can be replaced to take a tool away.
@@ -111,5 +100,4 @@ check [regexp {cannot read} $output] "missing source: no message:\n$output"
 # ----------------------------------------------------------------------------
 
 file delete -force $scratch
-puts "$passed passed, $failed failed"
-exit [expr {$failed != 0}]
+report

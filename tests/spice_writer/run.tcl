@@ -16,18 +16,7 @@ set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}
 file mkdir $scratch
 
 set small_ports {clk rst_n data_1 data_0 q}
-set passed 0
-set failed 0
-
-proc check {ok what} {
-  global passed failed
-  if {$ok} {
-    incr passed
-  } else {
-    incr failed
-    puts "FAIL: $what"
-  }
-}
+source [file join [file dirname [info script]] .. check.tcl]
 
 
 
@@ -204,5 +193,4 @@ expect_failure "port list mismatch" {do not match} \
 # ----------------------------------------------------------------------------
 
 file delete -force $scratch
-puts "$passed passed, $failed failed"
-exit [expr {$failed != 0}]
+report

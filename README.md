@@ -13,7 +13,8 @@ The shaper stages hold their common mode with triode transistor pairs at a
 few tens of millivolts VDS, whose summed conductance follows the output
 common mode and not the difference. Each stage's gain is the ratio of its
 drain resistor to its source resistor, with long loads and sinks so that no
-transistor conductance shunts either, and its pole is the drain resistor
+transistor conductance shunts either (in stage 1 the input pair's 1/gm is
+still a third of the source resistor), and its pole is the drain resistor
 against gate, junction and wiring capacitance. The stage current is a fixed
 multiple of the bias reference at any supply. The shaper is drawn, and every
 row that contains it simulates its extracted netlist.

@@ -1,0 +1,349 @@
+#-----------------------------------------------------------------------
+# fit_math.tcl  least-squares fits for the channel model
+#-----------------------------------------------------------------------
+set pi [expr {acos(-1.0)}]
+
+#-----------------------------------------------------------------------
+# Complex numbers, as {re im}
+#-----------------------------------------------------------------------
+proc c_add {a b} {
+  lassign $a ar ai; lassign $b br bi
+  list [expr {$ar + $br}] [expr {$ai + $bi}]
+}
+
+proc c_sub {a b} {
+  lassign $a ar ai; lassign $b br bi
+  list [expr {$ar - $br}] [expr {$ai - $bi}]
+}
+
+proc c_mul {a b} {
+  lassign $a ar ai; lassign $b br bi
+  list [expr {$ar*$br - $ai*$bi}] [expr {$ar*$bi + $ai*$br}]
+}
+
+proc c_div {a b} {
+  lassign $a ar ai; lassign $b br bi
+  set d [expr {$br*$br + $bi*$bi}]
+  if {$d == 0.0} {
+    error "complex division by zero"
+  }
+  list [expr {($ar*$br + $ai*$bi)/$d}] [expr {($ai*$br - $ar*$bi)/$d}]
+}
+
+proc c_abs {a} {
+  lassign $a ar ai
+  expr {hypot($ar, $ai)}
+}
+
+# (j w)^n
+proc c_jw_power {w n} {
+  set result {1.0 0.0}
+  for {set i 0} {$i < $n} {incr i} {
+    set result [c_mul $result [list 0.0 $w]]
+  }
+  return $result
+}
+
+#-----------------------------------------------------------------------
+# Linear least squares
+#-----------------------------------------------------------------------
+# Columns are scaled to unit norm before the normal equations are formed
+# and solved by Gaussian elimination with partial pivoting.
+proc least_squares {rows rhs} {
+  set columns [llength [lindex $rows 0]]
+  if {[llength $rows] < $columns} {
+    error "least_squares: [llength $rows] equations for $columns unknowns"
+  }
+  set scale {}
+  for {set j 0} {$j < $columns} {incr j} {
+    set sum 0.0
+    foreach row $rows {
+      set sum [expr {$sum + [lindex $row $j]**2}]
+    }
+    if {$sum == 0.0} {
+      error "least_squares: column $j is zero"
+    }
+    lappend scale [expr {sqrt($sum)}]
+  }
+
+  # normal equations, augmented
+  set matrix {}
+  for {set i 0} {$i < $columns} {incr i} {
+    set line {}
+    for {set j 0} {$j < $columns} {incr j} {
+      set sum 0.0
+      foreach row $rows {
+        set sum [expr {$sum + [lindex $row $i]*[lindex $row $j]}]
+      }
+      lappend line [expr {$sum / ([lindex $scale $i]*[lindex $scale $j])}]
+    }
+    set sum 0.0
+    foreach row $rows value $rhs {
+      set sum [expr {$sum + [lindex $row $i]*$value}]
+    }
+    lappend line [expr {$sum / [lindex $scale $i]}]
+    lappend matrix $line
+  }
+
+  # elimination
+  for {set k 0} {$k < $columns} {incr k} {
+    set pivot $k
+    for {set i [expr {$k + 1}]} {$i < $columns} {incr i} {
+      if {abs([lindex $matrix $i $k]) > abs([lindex $matrix $pivot $k])} {
+        set pivot $i
+      }
+    }
+    if {abs([lindex $matrix $pivot $k]) < 1e-14} {
+      error "least_squares: singular system"
+    }
+    set swap [lindex $matrix $k]
+    lset matrix $k [lindex $matrix $pivot]
+    lset matrix $pivot $swap
+    for {set i [expr {$k + 1}]} {$i < $columns} {incr i} {
+      set factor [expr {[lindex $matrix $i $k] / [lindex $matrix $k $k]}]
+      for {set j $k} {$j <= $columns} {incr j} {
+        lset matrix $i $j [expr {[lindex $matrix $i $j] - $factor*[lindex $matrix $k $j]}]
+      }
+    }
+  }
+
+  # back substitution
+  set solution [lrepeat $columns 0.0]
+  for {set i [expr {$columns - 1}]} {$i >= 0} {incr i -1} {
+    set sum [lindex $matrix $i $columns]
+    for {set j [expr {$i + 1}]} {$j < $columns} {incr j} {
+      set sum [expr {$sum - [lindex $matrix $i $j]*[lindex $solution $j]}]
+    }
+    lset solution $i [expr {$sum / [lindex $matrix $i $i]}]
+  }
+  set result {}
+  foreach value $solution s $scale {
+    lappend result [expr {$value / $s}]
+  }
+  return $result
+}
+
+#-----------------------------------------------------------------------
+# Rational transfer function
+#-----------------------------------------------------------------------
+# H(s) = sum b_i s^i / (1 + sum a_j s^j), over the powers listed in
+# NUMERATOR and DENOMINATOR. Levy's linearised equations are reweighted by
+# the last denominator (Sanathanan and Koerner), with s scaled by 2 pi
+# 10 MHz to keep the columns in range. EMPHASIS weights each frequency on
+# top of that. Returns a dict of b0, b1, a1, a2 (absent powers are 0), in
+# seconds.
+proc fit_rational {freqs values numerator denominator emphasis {iterations 8}} {
+  set w0 [expr {2.0*$::pi*1e7}]
+  set weights [lrepeat [llength $freqs] 1.0]
+  for {set pass 0} {$pass < $iterations} {incr pass} {
+    set rows {}
+    set rhs {}
+    foreach f $freqs h $values last $weights extra $emphasis {
+      set weight [expr {$last*$extra}]
+      set w [expr {2.0*$::pi*$f/$w0}]
+      set real_row {}
+      set imag_row {}
+      foreach n $numerator {
+        lassign [c_jw_power $w $n] re im
+        lappend real_row [expr {$re*$weight}]
+        lappend imag_row [expr {$im*$weight}]
+      }
+      foreach n $denominator {
+        lassign [c_mul $h [c_jw_power $w $n]] re im
+        lappend real_row [expr {-$re*$weight}]
+        lappend imag_row [expr {-$im*$weight}]
+      }
+      lassign $h re im
+      lappend rows $real_row $imag_row
+      lappend rhs [expr {$re*$weight}] [expr {$im*$weight}]
+    }
+    set solution [least_squares $rows $rhs]
+
+    # next weights from this denominator
+    set weights {}
+    foreach f $freqs {
+      set w [expr {2.0*$::pi*$f/$w0}]
+      set d {1.0 0.0}
+      foreach n $denominator value [lrange $solution [llength $numerator] end] {
+        set d [c_add $d [c_mul [list $value 0.0] [c_jw_power $w $n]]]
+      }
+      lappend weights [expr {1.0 / [c_abs $d]}]
+    }
+  }
+
+  set result [dict create b0 0.0 b1 0.0 a1 0.0 a2 0.0]
+  foreach n $numerator value [lrange $solution 0 [llength $numerator]-1] {
+    dict set result b$n [expr {$value / $w0**$n}]
+  }
+  foreach n $denominator value [lrange $solution [llength $numerator] end] {
+    dict set result a$n [expr {$value / $w0**$n}]
+  }
+  return $result
+}
+
+# H(jw) of a fitted dict
+proc rational_value {fit f} {
+  set w [expr {2.0*$::pi*$f}]
+  set s [list 0.0 $w]
+  set num [c_add [list [dict get $fit b0] 0.0] [c_mul [list [dict get $fit b1] 0.0] $s]]
+  set den [c_add {1.0 0.0} [c_mul [list [dict get $fit a1] 0.0] $s]]
+  set den [c_add $den [c_mul [list [dict get $fit a2] 0.0] [c_mul $s $s]]]
+  c_div $num $den
+}
+
+# Gain, zero and two real poles of a fitted dict:
+# gain (1 + s zero) / ((1 + s pole_1) (1 + s pole_2)), pole_1 the longer.
+proc stage_form {fit} {
+  dict with fit {}
+  if {$b0 == 0.0} {
+    error "stage_form: no DC gain"
+  }
+  set zero [expr {$b1 / $b0}]
+  set discriminant [expr {$a1*$a1 - 4.0*$a2}]
+  if {$discriminant < 0.0} {
+    error "stage_form: complex poles (a1 $a1, a2 $a2)"
+  }
+  set pole_1 [expr {($a1 + sqrt($discriminant)) / 2.0}]
+  set pole_2 [expr {($a1 - sqrt($discriminant)) / 2.0}]
+  if {$pole_2 < 0.0} {
+    error "stage_form: pole in the right half plane (a1 $a1, a2 $a2)"
+  }
+  dict create gain $b0 zero $zero pole_1 $pole_1 pole_2 $pole_2
+}
+
+# Largest relative misfit of a fitted dict over the data
+proc rational_misfit {fit freqs values} {
+  set worst 0.0
+  foreach f $freqs h $values {
+    set error [expr {[c_abs [c_sub [rational_value $fit $f] $h]] / [c_abs $h]}]
+    if {$error > $worst} {
+      set worst $error
+    }
+  }
+  return $worst
+}
+
+#-----------------------------------------------------------------------
+# Comparator delay
+#-----------------------------------------------------------------------
+# delay = base + area / overdrive^power, with power searched from 0.2 to
+# 1.0 and base and area fitted for each. Returns {base area power rms}.
+proc fit_delay {overdrives delays} {
+  if {[llength $overdrives] < 3 || [llength $overdrives] != [llength $delays]} {
+    error "fit_delay: needs three or more overdrive and delay pairs"
+  }
+  set best {}
+  for {set step 20} {$step <= 100} {incr step} {
+    set power [expr {$step / 100.0}]
+    set rows {}
+    foreach v $overdrives {
+      if {$v <= 0.0} {
+        error "fit_delay: overdrive $v is not positive"
+      }
+      lappend rows [list 1.0 [expr {$v**(-$power)}]]
+    }
+    lassign [least_squares $rows $delays] base area
+    set sum 0.0
+    foreach v $overdrives d $delays {
+      set sum [expr {$sum + ($base + $area*$v**(-$power) - $d)**2}]
+    }
+    set rms [expr {sqrt($sum / [llength $delays])}]
+    if {$base >= 0.0 && $area > 0.0 && ($best eq "" || $rms < [lindex $best 3])} {
+      set best [list $base $area $power $rms]
+    }
+  }
+  if {$best eq ""} {
+    error "fit_delay: no fit with a positive base and area"
+  }
+  return $best
+}
+
+#-----------------------------------------------------------------------
+# Waveform helpers
+#-----------------------------------------------------------------------
+# Times at which VALUES crosses LEVEL in DIRECTION (rise or fall), by
+# linear interpolation.
+proc crossings {times values level direction} {
+  set result {}
+  set last_t {}
+  set last_v {}
+  foreach t $times v $values {
+    if {$last_v ne ""} {
+      set up   [expr {$last_v < $level && $v >= $level}]
+      set down [expr {$last_v >= $level && $v < $level}]
+      if {($direction eq "rise" && $up) || ($direction eq "fall" && $down)} {
+        lappend result [expr {$last_t + ($level - $last_v)*($t - $last_t)/($v - $last_v)}]
+      }
+    }
+    set last_t $t
+    set last_v $v
+  }
+  return $result
+}
+
+# VALUES at time T, by linear interpolation
+proc value_at {times values t} {
+  set last_t {}
+  set last_v {}
+  foreach time $times v $values {
+    if {$last_t ne "" && $last_t <= $t && $time >= $t} {
+      if {$time == $last_t} {
+        return $v
+      }
+      return [expr {$last_v + ($v - $last_v)*($t - $last_t)/($time - $last_t)}]
+    }
+    set last_t $time
+    set last_v $v
+  }
+  error "value_at: $t is outside the waveform"
+}
+
+# Columns of an ngspice wrdata file, checked for COUNT of them
+proc read_columns {path count} {
+  set columns [lrepeat $count {}]
+  set number 0
+  foreach line [split [read_text $path] \n] {
+    incr number
+    if {[string trim $line] eq ""} {
+      continue
+    }
+    set fields [regexp -all -inline {\S+} $line]
+    if {[llength $fields] != $count} {
+      error "$path line $number: [llength $fields] columns, not $count"
+    }
+    for {set i 0} {$i < $count} {incr i} {
+      set value [lindex $fields $i]
+      if {![string is double -strict $value]} {
+        error "$path line $number: '$value' is not a number"
+      }
+      lset columns $i end+1 $value
+    }
+  }
+  if {[llength [lindex $columns 0]] < 2} {
+    error "$path: no data"
+  }
+  return $columns
+}
+
+#-----------------------------------------------------------------------
+# Agreement
+#-----------------------------------------------------------------------
+# Model gain against the transistors', in percent of the latter
+proc gain_error {model transistors} {
+  if {![string is double -strict $model] || ![string is double -strict $transistors]} {
+    error "gain_error: '$model' or '$transistors' is not a number"
+  }
+  if {$transistors <= 0.0} {
+    error "gain_error: transistor gain $transistors is not positive"
+  }
+  expr {abs($model - $transistors) / $transistors * 100.0}
+}
+
+# Model sources, in compile order
+proc model_sources {root} {
+  set sources {}
+  foreach name {channel_model.sv section.sv tube_network.sv discriminator.sv} {
+    lappend sources [file join $root model $name]
+  }
+  lappend sources [file join $root rtl ctrl.sv]
+}

@@ -232,3 +232,35 @@ halves) from each stage's drain-resistor midpoint to vss now slows the
 common-mode response alone, because that midpoint carries no differential
 signal. The margin there is 57 degrees (loops bench, ``signoff sim``), and
 at least 87 degrees at the five locked corners in the CI run of f2ab2bf.
+
+23. Model discriminator three times too slow
+============================================
+
+The first fit of the model's discriminator timed the delay of each step
+from the crossing at the ideal source, 3 kOhm ahead of the amplifier's
+input. That delay held the input's own RC lag, which the fitted third
+stage already carries because its output node is loaded by the same
+input. The model then put the leading edge of a 20 fC pulse 15.7 ns after
+the charge against 10.8 ns in the transistors (``model bench`` at tt). The
+delay is now timed at the amplifier's input pins, and the fit replays the
+model's own rule on each measured pin waveform, with steps of 1 ns and
+15 ns edges. The model's 20 to 80 fC slew is 3.1 ns against 3.2 ns in the
+transistors at tt.
+
+24. Model edge scheduled in the past
+====================================
+
+With a fitted base delay of 44 ps, shorter than the 200 ps step of the
+rate record, the sub-step correction of the firing instant gave a negative
+wait, and no edge at all came out for most charges. The wait is now never
+negative, so an edge can be late by at most the base delay.
+
+25. Model fit refused an underdamped preamplifier
+=================================================
+
+The planted fault that halves the preamplifier's feedback resistor gives a
+preamplifier with a complex pole pair (187 MHz, Q of 0.52 at tt), which
+the first fit, written for two real time constants, refused. Each section
+is now written with the sum and product of its pole time constants, which
+cover both cases, and the bench prints a complex pair as its natural
+frequency and quality factor.

@@ -20,9 +20,10 @@ module channel_model (
 
   parameter real STEP = 50e-12;
 
-  // The step clock stops once the chain has been quiet for QUIET_TICKS,
+  // The step clock stops once the chain has been quiet for QUIET_TIME,
   // and an injected hit starts it again, so idle time costs nothing.
-  localparam int  QUIET_TICKS = 20000;
+  localparam real QUIET_TIME  = 1e-6;
+  localparam int  QUIET_TICKS = int'(QUIET_TIME / STEP);
   localparam real QUIET_V     = 1e-4;
 
   logic tick    = 1'b0;
@@ -40,8 +41,8 @@ module channel_model (
   // --------------------------------------------------------------------------
 
   real r_in, r_lag, tau_lag;
-  real pre_gain, pre_pole_1, pre_pole_2, pre_high, pre_low;
-  real gain [1:3], zero [1:3], pole_1 [1:3], pole_2 [1:3], high [1:3], low [1:3];
+  real pre_gain, pre_pole_sum, pre_pole_product, pre_high, pre_low;
+  real gain [1:3], zero [1:3], pole_sum [1:3], pole_product [1:3], high [1:3], low [1:3];
   real fire_point [0:15], release_point [0:15];
   real delay_rise, area_rise, delay_power, delay_fall;
 
@@ -92,15 +93,15 @@ module channel_model (
     r_lag      = value_of("r_lag");
     tau_lag    = value_of("tau_lag");
     pre_gain   = value_of("pre_gain");
-    pre_pole_1 = value_of("pre_pole_1");
-    pre_pole_2 = value_of("pre_pole_2");
+    pre_pole_sum     = value_of("pre_pole_sum");
+    pre_pole_product = value_of("pre_pole_product");
     pre_high   = value_of("pre_high");
     pre_low    = value_of("pre_low");
     for (int stage = 1; stage <= 3; stage++) begin
       gain[stage]   = value_of($sformatf("stage%0d_gain", stage));
       zero[stage]   = value_of($sformatf("stage%0d_zero", stage));
-      pole_1[stage] = value_of($sformatf("stage%0d_pole_1", stage));
-      pole_2[stage] = value_of($sformatf("stage%0d_pole_2", stage));
+      pole_sum[stage]     = value_of($sformatf("stage%0d_pole_sum", stage));
+      pole_product[stage] = value_of($sformatf("stage%0d_pole_product", stage));
       high[stage]   = value_of($sformatf("stage%0d_high", stage));
       low[stage]    = value_of($sformatf("stage%0d_low", stage));
     end
@@ -122,18 +123,26 @@ module channel_model (
   // Hits may overlap and add.
   real i_charge = 0.0;
 
+  // The current returns to exactly zero once no hit is in flight, so
+  // rounding cannot keep the step clock running.
+  localparam int EDGE_STEPS = int'(1e-9 / STEP);
+  int in_flight = 0;
+
   task automatic inject(input real charge_fc);
     real peak;
     peak    = charge_fc * 1e-15 / 1e-9;
     running = 1'b1;
-    for (int i = 1; i <= 20; i++) begin
-      i_charge += peak / 20.0;
+    in_flight++;
+    repeat (EDGE_STEPS) begin
+      i_charge += peak / EDGE_STEPS;
       #(STEP * 1e9);
     end
-    for (int i = 1; i <= 20; i++) begin
-      i_charge -= peak / 20.0;
+    repeat (EDGE_STEPS) begin
+      i_charge -= peak / EDGE_STEPS;
       #(STEP * 1e9);
     end
+    in_flight--;
+    if (in_flight == 0) i_charge = 0.0;
   endtask
 
   // --------------------------------------------------------------------------
@@ -150,25 +159,25 @@ module channel_model (
 
   section u_preamp (
     .tick (tick), .step (STEP), .gain (pre_gain), .tau_zero (no_zero),
-    .tau_pole_1 (pre_pole_1), .tau_pole_2 (pre_pole_2),
+    .pole_sum (pre_pole_sum), .pole_product (pre_pole_product),
     .swing_high (pre_high), .swing_low (pre_low), .x (i_in), .y (v_pre)
   );
 
   section u_stage_1 (
     .tick (tick), .step (STEP), .gain (gain[1]), .tau_zero (zero[1]),
-    .tau_pole_1 (pole_1[1]), .tau_pole_2 (pole_2[1]),
+    .pole_sum (pole_sum[1]), .pole_product (pole_product[1]),
     .swing_high (high[1]), .swing_low (low[1]), .x (v_pre), .y (v_stage[1])
   );
 
   section u_stage_2 (
     .tick (tick), .step (STEP), .gain (gain[2]), .tau_zero (zero[2]),
-    .tau_pole_1 (pole_1[2]), .tau_pole_2 (pole_2[2]),
+    .pole_sum (pole_sum[2]), .pole_product (pole_product[2]),
     .swing_high (high[2]), .swing_low (low[2]), .x (v_stage[1]), .y (v_stage[2])
   );
 
   section u_stage_3 (
     .tick (tick), .step (STEP), .gain (gain[3]), .tau_zero (zero[3]),
-    .tau_pole_1 (pole_1[3]), .tau_pole_2 (pole_2[3]),
+    .pole_sum (pole_sum[3]), .pole_product (pole_product[3]),
     .swing_high (high[3]), .swing_low (low[3]), .x (v_stage[2]), .y (v_stage[3])
   );
 

@@ -29,7 +29,12 @@ module discriminator (
   initial hit = 1'b0;
 
   // The edge is placed inside the step by interpolation, so its time does
-  // not snap to the step grid.
+  // not snap to the step grid. A fitted base delay shorter than the step
+  // would put the edge in the past, so the wait is never negative.
+  function automatic real wait_ns(input real delay, input real early);
+    return delay > early ? (delay - early) * 1e9 : 0.0;
+  endfunction
+
   always @(posedge tick) begin
     if (!fired) begin
       if (v > v_fire) begin
@@ -39,7 +44,7 @@ module discriminator (
           fraction = (area - area_rise) / increment;
           fired    = 1'b1;
           area     = 0.0;
-          hit     <= #((delay_rise - fraction * step) * 1e9) 1'b1;
+          hit     <= #(wait_ns(delay_rise, fraction * step)) 1'b1;
         end
       end else begin
         area = 0.0;
@@ -47,7 +52,7 @@ module discriminator (
     end else if (v < v_release) begin
       fraction = (v_release - v) / (v_last - v);
       fired    = 1'b0;
-      hit     <= #((delay_fall - fraction * step) * 1e9) 1'b0;
+      hit     <= #(wait_ns(delay_fall, fraction * step)) 1'b0;
     end
     v_last = v;
   end

@@ -188,51 +188,63 @@ foreach name {pre stage1 stage2 stage3} index {1 3 5 7} {
 #-----------------------------------------------------------------------
 # Discriminator: trip points and delay against overdrive
 #-----------------------------------------------------------------------
+# Times are taken at the discriminator's input pins, whose loading by the
+# amplifier is already in the fitted third stage.
 run_deck [file join $root model disc.sp] disc
 set columns [read_columns [file join $folder disc.txt] 8]
-set times  [lindex $columns 0]
-set signal [lindex $columns 1]
-set half   [expr {$env(SIGNOFF_VDD) / 2.0}]
-set trips  [dict create]
+set times [lindex $columns 0]
+set pins  [lindex $columns 1]
+set half  [expr {$env(SIGNOFF_VDD) / 2.0}]
+set ramp_start 9e-6
+set trips [dict create]
 foreach code {0 4 15} index {3 5 7} {
   set out [lindex $columns $index]
   set rises [crossings $times $out $half rise]
   set falls [crossings $times $out $half fall]
-  set ramp_rises [lmap t $rises {expr {$t > 5e-6 ? $t : [continue]}}]
-  set ramp_falls [lmap t $falls {expr {$t > 25e-6 ? $t : [continue]}}]
+  set ramp_rises [lmap t $rises {expr {$t > $ramp_start ? $t : [continue]}}]
+  set ramp_falls [lmap t $falls {expr {$t > $ramp_start ? $t : [continue]}}]
   if {[llength $ramp_rises] != 1 || [llength $ramp_falls] != 1} {
     fail "code $code: [llength $ramp_rises] rises and [llength $ramp_falls] falls on the ramp"
   }
-  dict set trips $code fire    [value_at $times $signal [lindex $ramp_rises 0]]
-  dict set trips $code release [value_at $times $signal [lindex $ramp_falls 0]]
-  dict set trips $code rises   [lmap t $rises {expr {$t < 5e-6 ? $t : [continue]}}]
-  dict set trips $code falls   [lmap t $falls {expr {$t < 5e-6 ? $t : [continue]}}]
+  dict set trips $code fire    [value_at $times $pins [lindex $ramp_rises 0]]
+  dict set trips $code release [value_at $times $pins [lindex $ramp_falls 0]]
+  dict set trips $code rises   [lmap t $rises {expr {$t < $ramp_start ? $t : [continue]}}]
+  dict set trips $code falls   [lmap t $falls {expr {$t < $ramp_start ? $t : [continue]}}]
 }
 
-# Step levels and starts, as in disc.sp
-set levels {0.070 0.075 0.085 0.100 0.130 0.200 0.300}
-set starts {1.0e-6 1.4e-6 1.8e-6 2.2e-6 2.6e-6 3.0e-6 3.4e-6}
+# Steps at code 4, each from its crossing of the firing point to 40 ns on
 set fire    [dict get $trips 4 fire]
 set release [dict get $trips 4 release]
 set rises   [dict get $trips 4 rises]
 set falls   [dict get $trips 4 falls]
-if {[llength $rises] != [llength $levels] || [llength $falls] != [llength $levels]} {
-  fail "code 4: [llength $rises] rises and [llength $falls] falls for [llength $levels] steps"
+set steps   14
+if {[llength $rises] != $steps || [llength $falls] != $steps} {
+  fail "code 4: [llength $rises] rises and [llength $falls] falls for $steps steps"
 }
-set overdrives {}
+set up_crossings   [crossings $times $pins $fire rise]
+set down_crossings [crossings $times $pins $release fall]
+set segments {}
 set rise_delays {}
 set fall_delays {}
-foreach level $levels start $starts rise $rises fall $falls {
-  if {$level <= $fire} {
-    fail "step of [expr {$level*1e3}] mV is below the firing point"
+foreach rise $rises fall $falls {
+  set start [lindex [lmap t $up_crossings {expr {$t < $rise ? $t : [continue]}}] end]
+  set end   [lindex [lmap t $down_crossings {expr {$t < $fall ? $t : [continue]}}] end]
+  if {$start eq "" || $end eq "" || $rise - $start > 40e-9 || $fall - $end > 40e-9} {
+    fail "a step edge at [expr {$rise*1e6}] us has no input crossing within 40 ns"
   }
-  set crossing_up   [expr {$start + 1e-9*$fire/$level}]
-  set crossing_down [expr {$start + 150e-9 + 1e-9*($level - $release)/$level}]
-  lappend overdrives  [expr {$level - $fire}]
-  lappend rise_delays [expr {$rise - $crossing_up}]
-  lappend fall_delays [expr {$fall - $crossing_down}]
+  set segment_times {}
+  set segment_overdrive {}
+  foreach t $times v $pins {
+    if {$t >= $start && $t <= $start + 40e-9} {
+      lappend segment_times $t
+      lappend segment_overdrive [expr {$v - $fire}]
+    }
+  }
+  lappend segments [list [concat $start $segment_times] [concat 0.0 $segment_overdrive]]
+  lappend rise_delays [expr {$rise - $start}]
+  lappend fall_delays [expr {$fall - $end}]
 }
-if {[catch {fit_delay $overdrives $rise_delays} delay_fit]} {
+if {[catch {fit_discriminator $segments $rise_delays} delay_fit]} {
   fail "delay fit: $delay_fit"
 }
 lassign $delay_fit delay_rise area_rise delay_power delay_rms
@@ -253,7 +265,7 @@ foreach name {pre stage1 stage2 stage3} prefix {pre_ stage1_ stage2_ stage3_} {
   } elseif {$zero != 0.0} {
     fail "preamplifier fit has a zero"
   }
-  lappend parameters ${prefix}pole_1 $pole_1 ${prefix}pole_2 $pole_2 \
+  lappend parameters ${prefix}pole_sum $pole_sum ${prefix}pole_product $pole_product \
     ${prefix}high [dict get $swing $name high] ${prefix}low [dict get $swing $name low]
 }
 foreach code {0 4 15} {
@@ -310,8 +322,13 @@ foreach name {pre stage1 stage2 stage3} prefix {pre_ stage1_ stage2_ stage3_} {
     figure ${prefix}gain $gain
     figure ${prefix}zero_ns [expr {$zero*1e9}]
   }
-  figure ${prefix}pole_1_ns [expr {$pole_1*1e9}]
-  figure ${prefix}pole_2_ns [expr {$pole_2*1e9}]
+  if {[dict exists $forms $name pole_1]} {
+    figure ${prefix}pole_1_ns [expr {$pole_1*1e9}]
+    figure ${prefix}pole_2_ns [expr {$pole_2*1e9}]
+  } else {
+    figure ${prefix}f0_mhz [expr {$f0*1e-6}]
+    figure ${prefix}q      $q
+  }
   figure ${prefix}high_mv [expr {[dict get $swing $name high]*1e3}]
   figure ${prefix}low_mv  [expr {[dict get $swing $name low]*1e3}]
   figure ${prefix}misfit_pct [expr {[dict get $misfit $name]*100}]

@@ -191,24 +191,28 @@ proc rational_value {fit f} {
   c_div $num $den
 }
 
-# Gain, zero and two real poles of a fitted dict:
-# gain (1 + s zero) / ((1 + s pole_1) (1 + s pole_2)), pole_1 the longer.
+# Gain, zero and poles of a fitted dict, as
+# gain (1 + s zero) / (1 + s pole_sum + s^2 pole_product). A real pair is
+# also given as its time constants pole_1 (the longer) and pole_2, and a
+# complex pair as its natural frequency f0 and quality factor q.
 proc stage_form {fit} {
   dict with fit {}
   if {$b0 == 0.0} {
     error "stage_form: no DC gain"
   }
-  set zero [expr {$b1 / $b0}]
-  set discriminant [expr {$a1*$a1 - 4.0*$a2}]
-  if {$discriminant < 0.0} {
-    error "stage_form: complex poles (a1 $a1, a2 $a2)"
-  }
-  set pole_1 [expr {($a1 + sqrt($discriminant)) / 2.0}]
-  set pole_2 [expr {($a1 - sqrt($discriminant)) / 2.0}]
-  if {$pole_2 < 0.0} {
+  if {$a1 <= 0.0 || $a2 < 0.0} {
     error "stage_form: pole in the right half plane (a1 $a1, a2 $a2)"
   }
-  dict create gain $b0 zero $zero pole_1 $pole_1 pole_2 $pole_2
+  set form [dict create gain $b0 zero [expr {$b1 / $b0}] pole_sum $a1 pole_product $a2]
+  set discriminant [expr {$a1*$a1 - 4.0*$a2}]
+  if {$discriminant >= 0.0} {
+    dict set form pole_1 [expr {($a1 + sqrt($discriminant)) / 2.0}]
+    dict set form pole_2 [expr {($a1 - sqrt($discriminant)) / 2.0}]
+  } else {
+    dict set form f0 [expr {1.0 / (2.0*$::pi*sqrt($a2))}]
+    dict set form q  [expr {sqrt($a2) / $a1}]
+  }
+  return $form
 }
 
 # Largest relative misfit of a fitted dict over the data
@@ -226,34 +230,96 @@ proc rational_misfit {fit freqs values} {
 #-----------------------------------------------------------------------
 # Comparator delay
 #-----------------------------------------------------------------------
-# delay = base + area / overdrive^power, with power searched from 0.2 to
-# 1.0 and base and area fitted for each. Returns {base area power rms}.
-proc fit_delay {overdrives delays} {
-  if {[llength $overdrives] < 3 || [llength $overdrives] != [llength $delays]} {
-    error "fit_delay: needs three or more overdrive and delay pairs"
+# The model fires base + t after its input passes the firing point, where
+# t is the time that the integral of overdrive^power takes to reach area.
+
+# t for one overdrive waveform that starts at the crossing, or -1 when
+# the integral never reaches AREA
+proc integral_time {times overdrive power area} {
+  set sum 0.0
+  set last_t [lindex $times 0]
+  set last_v [expr {max([lindex $overdrive 0], 0.0)**$power}]
+  foreach t [lrange $times 1 end] v [lrange $overdrive 1 end] {
+    set value [expr {max($v, 0.0)**$power}]
+    set next [expr {$sum + 0.5*($value + $last_v)*($t - $last_t)}]
+    if {$next >= $area} {
+      set fraction [expr {$next > $sum ? ($area - $sum)/($next - $sum) : 0.0}]
+      return [expr {$last_t + $fraction*($t - $last_t) - [lindex $times 0]}]
+    }
+    set sum $next
+    set last_t $t
+    set last_v $value
+  }
+  return -1
+}
+
+# Integral of overdrive^power up to time T after the start
+proc integral_until {times overdrive power t} {
+  set sum 0.0
+  set start [lindex $times 0]
+  set last_t $start
+  set last_v [expr {max([lindex $overdrive 0], 0.0)**$power}]
+  foreach time [lrange $times 1 end] v [lrange $overdrive 1 end] {
+    set value [expr {max($v, 0.0)**$power}]
+    if {$time - $start >= $t} {
+      set fraction [expr {($start + $t - $last_t)/($time - $last_t)}]
+      return [expr {$sum + 0.5*($last_v + $last_v + $fraction*($value - $last_v))*$fraction*($time - $last_t)}]
+    }
+    set sum [expr {$sum + 0.5*($value + $last_v)*($time - $last_t)}]
+    set last_t $time
+    set last_v $value
+  }
+  return $sum
+}
+
+# Fit of base, area and power to measured DELAYS, one for each overdrive
+# waveform in SEGMENTS (pairs of time and overdrive lists, starting at the
+# crossing). Power is searched from 0.2 to 2, and area on a log grid up to
+# the largest that keeps base positive. Returns {base area power rms}.
+proc fit_discriminator {segments delays} {
+  if {[llength $segments] < 3 || [llength $segments] != [llength $delays]} {
+    error "fit_discriminator: needs three or more waveforms, one delay each"
   }
   set best {}
-  for {set step 20} {$step <= 100} {incr step} {
-    set power [expr {$step / 100.0}]
-    set rows {}
-    foreach v $overdrives {
-      if {$v <= 0.0} {
-        error "fit_delay: overdrive $v is not positive"
+  for {set step 4} {$step <= 40} {incr step} {
+    set power [expr {$step / 20.0}]
+    set largest {}
+    foreach segment $segments delay $delays {
+      lassign $segment times overdrive
+      set reach [integral_until $times $overdrive $power $delay]
+      if {$largest eq "" || $reach < $largest} {
+        set largest $reach
       }
-      lappend rows [list 1.0 [expr {$v**(-$power)}]]
     }
-    lassign [least_squares $rows $delays] base area
-    set sum 0.0
-    foreach v $overdrives d $delays {
-      set sum [expr {$sum + ($base + $area*$v**(-$power) - $d)**2}]
+    if {$largest <= 0.0} {
+      continue
     }
-    set rms [expr {sqrt($sum / [llength $delays])}]
-    if {$base >= 0.0 && $area > 0.0 && ($best eq "" || $rms < [lindex $best 3])} {
-      set best [list $base $area $power $rms]
+    for {set k 0} {$k <= 60} {incr k} {
+      set area [expr {$largest * 10.0**(-4.0 + 4.0*$k/60.0)}]
+      set lags {}
+      foreach segment $segments {
+        lassign $segment times overdrive
+        lappend lags [integral_time $times $overdrive $power $area]
+      }
+      if {-1 in $lags} {
+        continue
+      }
+      set base [expr {([tcl::mathop::+ {*}$delays] - [tcl::mathop::+ {*}$lags]) / [llength $lags]}]
+      if {$base < 0.0} {
+        continue
+      }
+      set sum 0.0
+      foreach lag $lags delay $delays {
+        set sum [expr {$sum + ($base + $lag - $delay)**2}]
+      }
+      set rms [expr {sqrt($sum / [llength $delays])}]
+      if {$best eq "" || $rms < [lindex $best 3]} {
+        set best [list $base $area $power $rms]
+      }
     }
   }
   if {$best eq ""} {
-    error "fit_delay: no fit with a positive base and area"
+    error "fit_discriminator: no fit with a positive base delay"
   }
   return $best
 }
@@ -272,7 +338,7 @@ proc crossings {times values level direction} {
       set up   [expr {$last_v < $level && $v >= $level}]
       set down [expr {$last_v >= $level && $v < $level}]
       if {($direction eq "rise" && $up) || ($direction eq "fall" && $down)} {
-        lappend result [expr {$last_t + ($level - $last_v)*($t - $last_t)/($v - $last_v)}]
+        lappend result [expr {$last_t + double($level - $last_v)*($t - $last_t)/($v - $last_v)}]
       }
     }
     set last_t $t
@@ -290,7 +356,7 @@ proc value_at {times values t} {
       if {$time == $last_t} {
         return $v
       }
-      return [expr {$last_v + ($v - $last_v)*($t - $last_t)/($time - $last_t)}]
+      return [expr {$last_v + double($v - $last_v)*($t - $last_t)/($time - $last_t)}]
     }
     set last_t $time
     set last_v $v

@@ -4,18 +4,19 @@
 
 `timescale 1ns / 1ps
 
-// H(s) = gain (1 + s tau_zero) / ((1 + s tau_pole_1) (1 + s tau_pole_2))
+// H(s) = gain (1 + s tau_zero) / (1 + s pole_sum + s^2 pole_product)
 //
-// Times are in seconds. A zero of 0 s or a pole of 0 s drops out. The
-// output is limited to the swing between swing_low and swing_high with a
-// fourth-order knee, so a signal at a quarter of the swing loses 0.1%.
+// For two real poles, pole_sum and pole_product are the sum and product of
+// their time constants. Times are in seconds. The output is limited to
+// the swing between swing_low and swing_high with a fourth-order knee, so
+// a signal at a quarter of the swing loses 0.1%.
 module section (
   input  logic tick,
   input  real  step,
   input  real  gain,
   input  real  tau_zero,
-  input  real  tau_pole_1,
-  input  real  tau_pole_2,
+  input  real  pole_sum,
+  input  real  pole_product,
   input  real  swing_high,
   input  real  swing_low,
   input  real  x,
@@ -41,8 +42,8 @@ module section (
     b0 = gain;
     b1 = gain * tau_zero;
     a0 = 1.0;
-    a1 = tau_pole_1 + tau_pole_2;
-    a2 = tau_pole_1 * tau_pole_2;
+    a1 = pole_sum;
+    a2 = pole_product;
     n0 = b0 + b1 * k;
     n1 = 2.0 * b0;
     n2 = b0 - b1 * k;

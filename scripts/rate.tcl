@@ -1,0 +1,196 @@
+#!/usr/bin/env tclsh
+#-----------------------------------------------------------------------
+# rate.tcl  time slew and hit efficiency records on the model
+#-----------------------------------------------------------------------
+if {[llength $argv] != 3} {
+  puts stderr "usage: rate.tcl PARAMETERS FOLDER DOC"
+  exit 2
+}
+lassign $argv parameters folder doc
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root scripts textfile.tcl]
+source [file join $root model fit_math.tcl]
+source [file join $root model rate_math.tcl]
+
+set rate_khz 400
+set hits     1000
+set charge   20
+set window   100
+set jobs     4
+
+proc fail {message} {
+  puts stderr "rate.tcl: $message"
+  exit 1
+}
+
+if {![file readable $parameters]} {
+  fail "cannot read $parameters"
+}
+file mkdir $folder
+set image [file join $folder rate_tb.vvp]
+if {[catch {exec iverilog -g2012 -o $image [file join $root model rate_tb.sv] \
+              {*}[model_sources $root] 2>@1} message]} {
+  fail "iverilog failed: $message"
+}
+
+#-----------------------------------------------------------------------
+# Runs, four at a time
+#-----------------------------------------------------------------------
+set commands [list slew [list vvp -n $image +model=$parameters +record=slew]]
+for {set n 0} {$n < 8} {incr n} {
+  lappend commands dead$n [list vvp -n $image +model=$parameters +record=rate \
+    +rate_khz=$rate_khz +hits=$hits +charge=$charge +seed=[expr {$n + 1}] +dead=$n]
+}
+
+set start [clock seconds]
+set running {}
+set outputs [dict create]
+foreach {name command} $commands {
+  lappend running $name [open "|$command 2>@1" r]
+  if {[llength $running] >= 2*$jobs} {
+    set running [lassign $running done channel]
+    dict set outputs $done [read $channel]
+    if {[catch {close $channel} message]} {
+      fail "$done: $message"
+    }
+  }
+}
+foreach {done channel} $running {
+  dict set outputs $done [read $channel]
+  if {[catch {close $channel} message]} {
+    fail "$done: $message"
+  }
+}
+set seconds [expr {[clock seconds] - $start}]
+
+#-----------------------------------------------------------------------
+# Time slew
+#-----------------------------------------------------------------------
+if {[catch {slew_records [dict get $outputs slew]} delays]} {
+  fail $delays
+}
+set slew_all   [time_slew $delays 10 400]
+set slew_lower [time_slew $delays 20 80]
+set lines {}
+dict for {q delay} $delays {
+  lappend lines [format "%8.1f %10.4f" $q [expr {$delay - [dict get $delays 400.0]}]]
+}
+write_text [file join $folder slew.dat] [join $lines \n]\n
+
+#-----------------------------------------------------------------------
+# Hit efficiency
+#-----------------------------------------------------------------------
+set rows {}
+set lines {}
+for {set n 0} {$n < 8} {incr n} {
+  if {[catch {
+    set records [rate_records [dict get $outputs dead$n]]
+    set width   [mean_width [dict get $records rise] [dict get $records fall]]
+    set model   [hit_efficiency [dict get $records hit] [dict get $records rise] $window]
+    set alone   [dead_time_efficiency [dict get $records hit] $width]
+  } message]} {
+    fail "dead-time setting $n: $message"
+  }
+  set count [llength [dict get $records hit]]
+  set periods [expr {$width / 25.0}]
+  lappend rows [list $n $count $periods $model $alone]
+  lappend lines [format "%d %8.3f %8.4f %8.4f" $n $periods $model $alone]
+}
+write_text [file join $folder efficiency.dat] [join $lines \n]\n
+
+#-----------------------------------------------------------------------
+# Record
+#-----------------------------------------------------------------------
+puts [format "time slew 10 to 400 fC = %.3f ns" $slew_all]
+puts [format "time slew 20 to 80 fC  = %.3f ns" $slew_lower]
+foreach row $rows {
+  lassign $row n count periods model alone
+  puts [format "setting %d: dead time %.2f periods, efficiency %.4f, dead time alone %.4f" \
+          $n $periods $model $alone]
+}
+puts "rate.tcl: $seconds s of wall time"
+
+#-----------------------------------------------------------------------
+# Document and curves
+#-----------------------------------------------------------------------
+foreach name {rate_slew rate_efficiency} {
+  if {[catch {exec gnuplot [file join $root doc plots $name.gp] 2>@1} message]} {
+    fail "gnuplot $name.gp: $message"
+  }
+}
+
+if {[catch {exec git -C $root rev-parse --short HEAD} commit]} {
+  set commit "an uncommitted tree"
+} elseif {[catch {exec git -C $root status --porcelain --untracked-files=no} changes] || $changes ne ""} {
+  set commit "$commit with local changes"
+}
+set slew_rows {}
+dict for {q delay} $delays {
+  lappend slew_rows [format "   %-9s %-14.2f %.2f" [format %.0f $q] $delay \
+                       [expr {$delay - [dict get $delays 400.0]}]]
+}
+set efficiency_rows {}
+foreach row $rows {
+  lassign $row n count periods model alone
+  lappend efficiency_rows [format "   %-5d %-10.2f %-10.3f %-10.3f %.3f" $n $periods $model $alone \
+                             [expr {1.0 / (1.0 + $rate_khz*1e3*$periods*25e-9)}]]
+}
+
+set text [string map [list @COMMIT@ $commit @SECONDS@ $seconds @HITS@ $hits \
+  @RATE@ $rate_khz @CHARGE@ $charge @WINDOW@ $window \
+  @SLEW_ALL@ [format %.2f $slew_all] @SLEW_LOWER@ [format %.2f $slew_lower] \
+  @SLEW_ROWS@ [join $slew_rows \n] @EFFICIENCY_ROWS@ [join $efficiency_rows \n]] {
+.. Generated by make rate (scripts/rate.tcl) at @COMMIT@. Do not edit.
+
+=====================================
+Rate record of the channel model
+=====================================
+
+The records below come from the real-number model of the channel at tt,
+1.80 V and 27 C, with the parameters that the model bench fitted at that
+corner (make model CORNER=tt TEMP=27). The model steps at 200 ps, the
+threshold is 60 mV at the shaper output and the hysteresis code is 4.
+They were made by make rate at @COMMIT@, in @SECONDS@ s of wall time.
+
+1. Time slew
+============
+
+The leading edge of hit is timed from the start of each charge, one
+charge at a time. The slew is @SLEW_ALL@ ns from 10 to 400 fC, saturation
+included, and @SLEW_LOWER@ ns from 20 to 80 fC. The delays are listed
+below.
+
+   ========= ============== ==============
+   Charge    Delay          After 400 fC
+   (fC)      (ns)           (ns)
+   ========= ============== ==============
+@SLEW_ROWS@
+   ========= ============== ==============
+
+.. figure:: rate_slew.png
+
+   Leading-edge delay against charge (doc/plots/rate_slew.gp).
+
+2. Hit efficiency
+=================
+
+@HITS@ hits of @CHARGE@ fC arrive at a Poisson rate of @RATE@ kHz with a fixed
+seed for each dead-time setting, in mode 00. A hit counts when out rises
+within @WINDOW@ ns after it. The efficiency of the dead time alone is that of
+a counter with the measured mean dead time, over the same hits, and
+1/(1 + rate x dead time) is its expectation. The table below gives both.
+
+   ===== ========== ========== ========== ==========
+   n     Dead time  Channel    Dead time  1/(1+r T)
+         (periods)             alone
+   ===== ========== ========== ========== ==========
+@EFFICIENCY_ROWS@
+   ===== ========== ========== ========== ==========
+
+.. figure:: rate_efficiency.png
+
+   Hit efficiency against dead-time setting (doc/plots/rate_efficiency.gp).
+}]
+write_text [file join $doc rate.rst] [string trimleft $text \n]
+puts "rate.tcl: wrote [file join $doc rate.rst]"

@@ -16,7 +16,7 @@ VDD       ?= 1.8
 
 export TMPDIR := /tmp
 
-.PHONY: all build lvs gds layout probe sim noise test unit ctrl-test loop-test probe-test writer-test measure-test signoff corners clean
+.PHONY: all build lvs gds layout probe sim noise test unit ctrl-test loop-test probe-test writer-test measure-test logic-test signoff corners clean
 
 all: build
 
@@ -114,7 +114,7 @@ noise: build
 #-----------------------------------------------------------------------
 test: build unit signoff
 
-unit: ctrl-test loop-test writer-test measure-test probe-test
+unit: ctrl-test loop-test writer-test measure-test probe-test logic-test
 
 ctrl-test: build/ctrl/ctrl_synth.v
 	iverilog -g2012 -o build/ctrl/ctrl_tb.vvp tb/ctrl_tb.sv rtl/ctrl.sv
@@ -128,6 +128,9 @@ loop-test:
 
 probe-test:
 	tclsh tests/probe/run.tcl
+
+logic-test:
+	tclsh tests/logic/run.tcl
 
 writer-test:
 	tclsh tests/spice_writer/run.tcl

@@ -16,7 +16,8 @@ VDD       ?= 1.8
 
 export TMPDIR := /tmp
 
-.PHONY: all build lvs gds layout probe sim noise model model-typical rate test unit ctrl-test loop-test probe-test writer-test measure-test model-test signoff corners clean
+.PHONY: all build lvs gds layout probe sim noise model model-typical rate test unit ctrl-test \
+        loop-test probe-test writer-test measure-test model-test logic-test signoff corners clean
 
 all: build
 
@@ -143,7 +144,7 @@ rate:
 #-----------------------------------------------------------------------
 test: build unit signoff
 
-unit: ctrl-test loop-test writer-test measure-test probe-test model-test
+unit: ctrl-test loop-test writer-test measure-test probe-test model-test logic-test
 
 ctrl-test: build/ctrl/ctrl_synth.v
 	iverilog -g2012 -o build/ctrl/ctrl_tb.vvp tb/ctrl_tb.sv rtl/ctrl.sv
@@ -160,6 +161,9 @@ probe-test:
 
 model-test:
 	tclsh tests/model/run.tcl
+
+logic-test:
+	tclsh tests/logic/run.tcl
 
 writer-test:
 	tclsh tests/spice_writer/run.tcl

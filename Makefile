@@ -16,7 +16,7 @@ VDD       ?= 1.8
 
 export TMPDIR := /tmp
 
-.PHONY: all build lvs gds layout probe sim noise test unit ctrl-test loop-test probe-test writer-test measure-test signoff corners clean
+.PHONY: all build lvs gds layout probe sim noise flow test unit ctrl-test loop-test probe-test writer-test measure-test command-test signoff corners clean
 
 all: build
 
@@ -110,11 +110,24 @@ noise: build
 	tclsh scripts/sim.tcl benches/noise.sp $(CORNER) $(TEMP) $(VDD)
 
 #-----------------------------------------------------------------------
+# OpenROAD flow of the control logic
+#-----------------------------------------------------------------------
+# The stock flow in build/flow on FLOW_CORES cores, with the figures
+# that the flow bench reads from its reports.
+FLOW_CORES ?= 2
+
+flow:
+	@start=$$(date +%s); \
+	NUM_CORES=$(FLOW_CORES) tclsh benches/flow.tcl; status=$$?; \
+	echo "make flow: $$(( $$(date +%s) - start )) s"; \
+	exit $$status
+
+#-----------------------------------------------------------------------
 # Tests and sign-off
 #-----------------------------------------------------------------------
 test: build unit signoff
 
-unit: ctrl-test loop-test writer-test measure-test probe-test
+unit: ctrl-test loop-test writer-test measure-test probe-test command-test
 
 ctrl-test: build/ctrl/ctrl_synth.v
 	iverilog -g2012 -o build/ctrl/ctrl_tb.vvp tb/ctrl_tb.sv rtl/ctrl.sv
@@ -134,6 +147,10 @@ writer-test:
 
 measure-test: build probe
 	tclsh tests/measure/run.tcl
+
+command-test: build/ctrl/ctrl_synth.v
+	tclsh tests/flow/run.tcl
+	tclsh tests/reset/run.tcl
 
 signoff: build layout probe
 	@status=0; \

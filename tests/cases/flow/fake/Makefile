@@ -1,5 +1,5 @@
 #-----------------------------------------------------------------------
-# Makefile  stand-in for the stock flow in the flow bench's tests
+# Makefile  stand-in for the stock flow in bench tests
 #-----------------------------------------------------------------------
 # finish copies the report set in FAKE_REPORTS into WORK_HOME, and
 # fails when FAKE_FAIL is set.

@@ -16,8 +16,9 @@ VDD       ?= 1.8
 
 export TMPDIR := /tmp
 
-.PHONY: all build lvs gds layout probe sim noise model model-typical rate test unit ctrl-test \
-        loop-test probe-test writer-test measure-test model-test logic-test signoff corners clean
+.PHONY: all build lvs gds layout probe sim noise model model-typical rate flow test unit \
+        ctrl-test loop-test probe-test writer-test measure-test model-test logic-test \
+        command-test signoff corners clean
 
 all: build
 
@@ -140,11 +141,24 @@ rate:
 	tclsh scripts/rate.tcl build/model/tt_27.params build/rate doc
 
 #-----------------------------------------------------------------------
+# OpenROAD flow of the control logic
+#-----------------------------------------------------------------------
+# The stock flow in build/flow on FLOW_CORES cores, with the figures
+# that the flow bench reads from its reports.
+FLOW_CORES ?= 2
+
+flow:
+	@start=$$(date +%s); \
+	NUM_CORES=$(FLOW_CORES) tclsh benches/flow.tcl; status=$$?; \
+	echo "make flow: $$(( $$(date +%s) - start )) s"; \
+	exit $$status
+
+#-----------------------------------------------------------------------
 # Tests and sign-off
 #-----------------------------------------------------------------------
 test: build unit signoff
 
-unit: ctrl-test loop-test writer-test measure-test probe-test model-test logic-test
+unit: ctrl-test loop-test writer-test measure-test probe-test model-test logic-test command-test
 
 ctrl-test: build/ctrl/ctrl_synth.v
 	iverilog -g2012 -o build/ctrl/ctrl_tb.vvp tb/ctrl_tb.sv rtl/ctrl.sv
@@ -170,6 +184,10 @@ writer-test:
 
 measure-test: build probe
 	tclsh tests/measure/run.tcl
+
+command-test: build/ctrl/ctrl_synth.v
+	tclsh tests/flow/run.tcl
+	tclsh tests/reset/run.tcl
 
 signoff: build layout probe
 	@status=0; \

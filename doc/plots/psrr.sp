@@ -1,0 +1,45 @@
+psrr: supply ripple at the shaper output with the dummy preamplifier
+*-----------------------------------------------------------------------
+* psrr.sp  shaper output per volt of supply ripple
+*-----------------------------------------------------------------------
+.include ../../spice/frontend.spice
+.include ../../tests/cases/tube.spice
+
+* supply, ripple in series
+vsupply      vdd_dc    0         {vdd}
+vripple      vdd       vdd_dc    dc 0 ac 1
+
+* sources
+vthr_p       thr_p_src 0         {0.58*vdd + 0.03}
+vthr_n       thr_n_src 0         {0.58*vdd - 0.03}
+rthr_p       thr_p_src thr_p     1k
+rthr_n       thr_n_src thr_n     1k
+rlow         code_low  0         1k
+rhigh        code_high vdd       1k
+
+* tube and dummy, no charge
+xtube        anode in tube
+xdummy       in_dummy dummy
+
+* front end, hysteresis 0100, trim 0
+xfe          in in_dummy thr_p thr_n code_low code_high code_low code_low
++            code_low code_low code_low code_low code_low hit vdd 0 frontend
+
+.control
+save v(xfe.sh_outp) v(xfe.sh_outn)
+ac dec 50 1k 1g
+
+let frequency_hz = real(frequency)
+let diff_db = db(v(xfe.sh_outp) - v(xfe.sh_outn))
+let common_db = db((v(xfe.sh_outp) + v(xfe.sh_outn))/2)
+
+* worst differential ripple in the shaper's band
+meas ac diff_band_db max diff_db from=1meg to=30meg
+meas ac common_band_db max common_db from=1meg to=30meg
+print diff_band_db common_band_db
+
+set wr_singlescale
+set wr_vecnames
+wrdata psrr.dat frequency_hz diff_db common_db
+.endc
+.end

@@ -16,7 +16,7 @@ VDD       ?= 1.8
 
 export TMPDIR := /tmp
 
-.PHONY: all build lvs gds layout probe sim noise test unit ctrl-test loop-test probe-test writer-test measure-test signoff corners clean
+.PHONY: all build lvs gds layout probe sim noise test unit ctrl-test loop-test probe-test writer-test measure-test signoff corners plots clean
 
 all: build
 
@@ -161,6 +161,34 @@ corners: build layout probe
 	   echo "$$0: signoff sim exit $$?"'; \
 	echo $$(( $$(date +%s) - start )) > build/corners/wall_s
 	tclsh scripts/corners.tcl $(SWEEP) build/corners doc/corners.rst
+
+#-----------------------------------------------------------------------
+# Datasheet curves, outside CI
+#-----------------------------------------------------------------------
+PLOTS         := doc/plots/plots.toml
+PLOT_CORNERS  := tt,ss_cold,ss_hot,ff_cold,ff_hot
+PLOT_CHARGES  := 1,2,5,10,20,30,40,50,60,70,80,90,100,110,120,150,200,300,400
+PLOT_NAMES    := shaper_pulse charge_gain enc hysteresis trim psrr
+
+# signoff sim exits 1 both when a row of the included limits misses (the
+# ENC at the hot corners) and when a run fails, so only a higher status
+# stops here. scripts/plots.tcl then stops on any run whose log holds an
+# error or lacks a figure.
+plots: build gds
+	rm -rf build/plots
+	mkdir -p build/plots
+	@start=$$(date +%s); \
+	run() { log=build/plots/$$1.log; shift; \
+	  signoff sim $(PLOTS) "$$@" -j 3 > $$log 2>&1; status=$$?; \
+	  echo "$$log: signoff sim exit $$status"; test $$status -le 1; }; \
+	run corners wave noise psrr --corner $(PLOT_CORNERS) --out build/plots/corners && \
+	run charge wave --corner tt --at charge_fc=$(PLOT_CHARGES) --out build/plots/charge && \
+	run hysteresis codes --corner tt --at hyst=$$(seq -s, 0 15) --out build/plots/hysteresis && \
+	run trim codes --corner tt --at trim=$$(seq -s, 0 31) --out build/plots/trim && \
+	echo $$(( $$(date +%s) - start )) > build/plots/wall_s
+	tclsh scripts/plots.tcl build/plots $(PLOT_CORNERS)
+	for name in $(PLOT_NAMES); do gnuplot doc/plots/$$name.gp || exit 1; done
+	@echo "simulation wall time: $$(cat build/plots/wall_s) s"
 
 clean:
 	rm -rf build

@@ -16,7 +16,7 @@ VDD       ?= 1.8
 
 export TMPDIR := /tmp
 
-.PHONY: all build lvs gds layout probe sim noise test unit ctrl-test loop-test probe-test writer-test measure-test signoff corners plots clean
+.PHONY: all build lvs gds layout probe sim noise test unit ctrl-test loop-test probe-test writer-test measure-test plots-test signoff corners plots clean
 
 all: build
 
@@ -114,7 +114,7 @@ noise: build
 #-----------------------------------------------------------------------
 test: build unit signoff
 
-unit: ctrl-test loop-test writer-test measure-test probe-test
+unit: ctrl-test loop-test writer-test measure-test probe-test plots-test
 
 ctrl-test: build/ctrl/ctrl_synth.v
 	iverilog -g2012 -o build/ctrl/ctrl_tb.vvp tb/ctrl_tb.sv rtl/ctrl.sv
@@ -134,6 +134,9 @@ writer-test:
 
 measure-test: build probe
 	tclsh tests/measure/run.tcl
+
+plots-test:
+	tclsh tests/plots/run.tcl
 
 signoff: build layout probe
 	@status=0; \

@@ -116,6 +116,16 @@ balance, overload, loops and start-up benches at 23 corners and writes
 
     make corners
 
+The datasheet's curves (the shaped pulse at the five corners, peak and
+gain against charge, ENC, hysteresis, trim and supply rejection) are
+simulated on the extracted shaper through `doc/plots/plots.toml` and drawn
+by the gnuplot scripts in `doc/plots/`, each writing one PNG in `doc/`, with
+
+    make plots
+
+CI does not run it. The figures read off the curves are printed and kept
+in `build/plots/figures.txt`.
+
 The whole test, as CI runs it, is
 
     make test
@@ -123,9 +133,10 @@ The whole test, as CI runs it, is
 It netlists the schematics, synthesises the control logic (failing on any
 logic loop) and writes it as SPICE of kit cells, draws the shaper, runs
 the project's own tests (the directed test of the control logic on RTL and
-gates, the loop check, the tests of the SPICE writer, of the probe copy and
-of the benches' measurement code), then runs `signoff run` on each
-configuration in `signoff/` and prints `signoff/pending`.
+gates, the loop check, the tests of the SPICE writer, of the probe copy,
+of the benches' measurement code and of the curve generator), then runs
+`signoff run` on each configuration in `signoff/` and prints
+`signoff/pending`.
 
 ## 4. Tools
 
@@ -142,9 +153,11 @@ The project needs the tools below, which the machine image provides.
 | Magic, netgen, KLayout | drawing, DRC, LVS and extraction of the shaper |
 | tclsh 8.6 | build scripts and tests |
 | SKY130 (sky130A) | device models and sky130_fd_sc_hd cells |
+| gnuplot 6 | the datasheet's curves (make plots only) |
 
-`make` and `tcl` come from Debian packages, which `.ci/run`
-installs. The last line of a `signoff run` is its verdict. Only SIGNOFF PASS
+`make` and `tcl` come from Debian packages, which `.ci/run` installs.
+gnuplot comes from the Debian package gnuplot-nox, which CI does not
+need. The last line of a `signoff run` is its verdict. Only SIGNOFF PASS
 is signed off. SIGNOFF OPEN means that everything that failed stands in
 `signoff/pending`, and SIGNOFF FAIL fails CI.
 
@@ -159,6 +172,8 @@ CPU time in one ngspice thread (`signoff sim signoff/channel.toml channel
 --corner ss_cold` at the same commit, on the extracted shaper). `make
 layout` takes about 30 s. `make corners` took 1262 s (21 min) of wall time
 with two runs at a time at commit f2ab2bf, 23 corners of seven benches.
+`make plots` took 2 min 37 s of wall time with three runs at a time
+at commit 695ffe2 (153 s of it in its 82 `signoff sim` runs).
 
 ## 6. Files
 
@@ -170,9 +185,10 @@ The folders hold the following.
 | spice/ | frontend.spice and channel.spice, the levels above the cells |
 | rtl/, tb/ | ctrl.sv and its directed test |
 | layout/ | the Magic script that draws the shaper, and its checks |
-| scripts/ | synthesis, SPICE writer, netlist check, probe copy, sweep page, single-corner runs |
+| scripts/ | synthesis, SPICE writer, netlist check, probe copy, sweep page, curve data, single-corner runs |
 | benches/ | one ngspice deck a row group |
 | signoff/ | channel.limits.toml (locked copy), channel.toml, shaper.toml, pending |
 | corners/ | the crossing sweep's configuration |
-| tests/ | cases, planted faults, and the tests of the loop check, the SPICE writer, the probe copy and the decks' measurements |
-| doc/ | design review, design failure notes, attempts, corner sweep, layout picture |
+| tests/ | cases, planted faults, and the tests of the loop check, the SPICE writer, the probe copy, the decks' measurements and the curve generator |
+| doc/ | design review, design failure notes, attempts, corner sweep, layout picture, datasheet curves |
+| doc/plots/ | configuration, decks and gnuplot scripts of the datasheet curves |

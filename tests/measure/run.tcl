@@ -576,18 +576,119 @@ case trip_code15_latched trip.sp trip.spice {stub_hyst_unit=5m} {
 }
 
 #-----------------------------------------------------------------------
+# wave.sp
+#-----------------------------------------------------------------------
+case wave_known wave.sp pulse.spice {charge=20f} {
+  near peak_mv            160    2%
+}
+
+case wave_scaled wave.sp pulse.spice {charge=80f stub_gain=5m} {
+  near peak_mv            400    2%
+}
+
+case wave_offset wave.sp pulse.spice {charge=20f stub_offset=-30m} {
+  near peak_mv            160    2%
+}
+
+#-----------------------------------------------------------------------
+# codes.sp
+#-----------------------------------------------------------------------
+# The stub fires at 61.5 mV less 1 mV per signed trim step, and releases
+# 0.3 mV plus 1 mV per hysteresis step below that.
+case codes_known codes.sp trip.spice {} {
+  near fire_mv            61.5   0.2
+  near release_mv         61.2   0.2
+  near hyst_mv            0.3    0.1
+}
+
+case codes_hyst5 codes.sp trip.spice {hyst=5} {
+  near fire_mv            61.5   0.2
+  near hyst_mv            5.3    0.1
+}
+
+case codes_hyst10 codes.sp trip.spice {hyst=10} {
+  near hyst_mv            10.3   0.1
+}
+
+case codes_trim3 codes.sp trip.spice {trim=3} {
+  near fire_mv            58.5   0.2
+  near hyst_mv            0.3    0.1
+}
+
+case codes_trim29 codes.sp trip.spice {trim=29} {
+  near fire_mv            64.5   0.2
+}
+
+case codes_trim16 codes.sp trip.spice {trim=16 hyst=15} {
+  near fire_mv            77.5   0.2
+  near hyst_mv            15.3   0.1
+}
+
+case codes_inverted codes.sp trip.spice {stub_polarity=-1} {
+  absent fire_mv
+  absent hyst_mv
+}
+
+case codes_never_fires codes.sp trip.spice {stub_offset=50m} {
+  absent fire_mv
+  absent hyst_mv
+}
+
+#-----------------------------------------------------------------------
+# psrr.sp
+#-----------------------------------------------------------------------
+# A pole below the band puts the worst point at 1 MHz, and a zero above
+# it at 30 MHz, where the deck's grid falls 0.4 dB short.
+case psrr_flat psrr.sp psrr.spice {} {
+  near diff_band_db       6.02   0.05
+  near common_band_db     -6.02  0.05
+}
+
+case psrr_low_pole psrr.sp psrr.spice {stub_pole=100k} {
+  near diff_band_db       -14.02 0.1
+}
+
+case psrr_high_zero psrr.sp psrr.spice {stub_zero=1g} {
+  near diff_band_db       -24.44 0.5
+}
+
+case psrr_common psrr.sp psrr.spice {stub_common=0.1 stub_ripple=0.5} {
+  near diff_band_db       -6.02  0.05
+  near common_band_db     -20.0  0.05
+}
+
+#-----------------------------------------------------------------------
 # Wrapper deck
 #-----------------------------------------------------------------------
+# sign-off benches first, then the datasheet's plot decks
+set deck_folders [list [file join $root benches] [file join $root doc plots]]
+
+proc deck_path {deck} {
+  foreach folder $::deck_folders {
+    set path [file join $folder $deck]
+    if {[file exists $path]} {
+      return $path
+    }
+  }
+  error "no deck $deck in [join $::deck_folders {, }]"
+}
 
 
 # The deck's own lines, with the stub in place of its levels. Case
-# parameters follow the stub, so they override its defaults.
+# parameters follow the stub, so they override its defaults, and are
+# repeated ahead of .end, as signoff writes a swept parameter, so they
+# override the deck's own too.
 proc wrapper {deck stub parameters} {
   global root stubs levels
-  set path [file join $root benches $deck]
+  set path [deck_path $deck]
   set lines [split [read_text $path] \n]
   set body {}
   foreach line [lrange $lines 1 end] {
+    if {[regexp -nocase {^\s*\.end\s*$} $line]} {
+      foreach parameter $parameters {
+        lappend body ".param $parameter"
+      }
+    }
     if {[regexp -nocase {^\s*\.lib\s} $line]} continue
     if {[regexp -nocase {^\s*\.include\s+(\S+)} $line -> target]} {
       set target [string map [list {$ROOT} $root] [string trim $target {"'}]]
@@ -840,7 +941,8 @@ proc coverage_result {} {
   global root cases
   set tested [lsort -unique [lmap entry $cases {dict get $entry deck}]]
   set missing {}
-  foreach path [lsort [glob -nocomplain [file join $root benches *.sp]]] {
+  foreach path [lsort [concat {*}[lmap folder $::deck_folders {
+                    glob -nocomplain [file join $folder *.sp]}]]] {
     if {[file tail $path] ni $tested} {
       lappend missing [file tail $path]
     }

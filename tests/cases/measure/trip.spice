@@ -4,7 +4,9 @@
 * The amplifier has a gain of 10 and an input offset of stub_offset. The
 * comparator fires at the threshold plus the offset and releases
 * stub_hyst_base plus stub_hyst_unit per weighted code bit below it
-* (input referred). stub_polarity = -1 inverts its output.
+* (input referred). stub_polarity = -1 inverts its output. Each trim
+* step lowers the firing point by stub_trim_unit, with trim[4:0] read as
+* two's complement.
 
 .param stub_offset     = 1.5m
 .param stub_hyst_base  = 0.3m
@@ -14,6 +16,7 @@
 .param stub_weight_1   = 2
 .param stub_weight_0   = 1
 .param stub_polarity   = 1
+.param stub_trim_unit  = 1m
 
 .subckt bias vb_n vb_p vb_nc vb_pc vcm vdd vss
 vn           vb_n     vss      0.7
@@ -26,6 +29,10 @@ vcommon      vcm      vss      0.9
 .subckt disc_amp inp inn thr_p thr_n trim_4 trim_3 trim_2 trim_1 trim_0
 + outp outn vb_n vdd vss
 bdifference  difference vss    v = v(inp) - v(inn) - v(thr_p) + v(thr_n) - stub_offset
++                              + stub_trim_unit*v(trim)
+btrim        trim     vss      v = u(v(trim_0) - 0.5*v(vdd)) + 2*u(v(trim_1) - 0.5*v(vdd))
++                              + 4*u(v(trim_2) - 0.5*v(vdd)) + 8*u(v(trim_3) - 0.5*v(vdd))
++                              - 16*u(v(trim_4) - 0.5*v(vdd))
 bplus        outp     vss      v = 0.9 + 5*v(difference)
 bminus       outn     vss      v = 0.9 - 5*v(difference)
 .ends disc_amp

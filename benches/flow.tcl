@@ -2,9 +2,6 @@
 #-----------------------------------------------------------------------
 # flow.tcl  OpenROAD flow of ctrl as a command bench
 #-----------------------------------------------------------------------
-# Runs flow/run.tcl in $SIGNOFF_DIR, or in build/flow outside sign-off,
-# and prints the figures that scripts/flow_reports.tcl reads from the
-# flow's own reports. A failed flow or an unread report exits non-zero.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts flow_reports.tcl]

@@ -1,16 +1,10 @@
 #!/usr/bin/env tclsh
 #-----------------------------------------------------------------------
 # run.tcl  stock OpenROAD flow of ctrl, and its final checks
-#-----------------------------------------------------------------------
-# tclsh flow/run.tcl [WORK]   runs the stock flow with every output under
-#                             WORK (default build/flow) and exits non-zero
-#                             when the flow fails.
-# The flow sources this same file after its final report
-# (POST_FINAL_REPORT_TCL in flow/config.mk), in its own session with the
-# routed design, both corners and the extracted parasitics loaded. It
-# then writes 6_final_checks.rpt to the reports folder: the settings of
-# the timer, the derate in force, the loops, the worst slack of each
-# check at each corner and the slack of the capture's reset crossing.
+
+# The flow sources this same file after its final report, in its own
+# session with the routed design and both corners loaded, and it then
+# writes 6_final_checks.rpt beside the flow's reports.
 
 #-----------------------------------------------------------------------
 # Final checks, inside the flow's OpenROAD session

@@ -1,10 +1,8 @@
 #-----------------------------------------------------------------------
 # flow_reports.tcl  figures read from the OpenROAD flow's reports
 #-----------------------------------------------------------------------
-# flow_reports::figures WORK returns the figures of a finished flow run
-# under WORK as a list of name and value pairs. Every proc raises an
-# error on a missing file, section or number, or on a line it cannot
-# read, so that nothing missing ever reads as a zero.
+# Every proc raises an error on a missing file, section or number, so
+# that nothing missing ever reads as a zero.
 
 namespace eval flow_reports {
   variable platform sky130hd

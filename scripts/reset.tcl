@@ -2,14 +2,8 @@
 #-----------------------------------------------------------------------
 # reset.tcl  Icarus reset test of ctrl as a command bench
 #-----------------------------------------------------------------------
-# tclsh scripts/reset.tcl [RTL [NETLIST]]
-# Runs tb/ctrl_reset_tb.sv on the RTL (rtl/ctrl.sv) and on the
-# synthesised netlist (build/ctrl/ctrl_synth.v, from make
-# build/ctrl/ctrl_synth.v) with the kit's cell models, and prints the
-# unknown outputs of each view and their sum. The figures are printed
-# whatever the checks give. A view that does not compile, does not
-# finish within RESET_TIMEOUT_S seconds (300), prints a garbled count or
-# did not start from unknown flops exits non-zero.
+# The figures are printed whatever the checks give. Only a view that does
+# not run, finish or start from unknown flops exits non-zero.
 
 set root    [file normalize [file join [file dirname [info script]] ..]]
 set folder  [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : [file join $root build ctrl]}]

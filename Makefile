@@ -239,7 +239,7 @@ plots: build gds
 	run() { log=build/plots/$$1.log; shift; \
 	  signoff sim $(PLOTS) "$$@" -j 3 > $$log 2>&1; status=$$?; \
 	  echo "$$log: signoff sim exit $$status"; test $$status -le 1; }; \
-	run corners wave noise psrr --corner $(PLOT_CORNERS) --out build/plots/corners && \
+	run corners wave noise psrr blocks --corner $(PLOT_CORNERS) --out build/plots/corners && \
 	run charge wave --corner tt --at charge_fc=$(PLOT_CHARGES) --out build/plots/charge && \
 	run hysteresis codes --corner tt --at hyst=$$(seq -s, 0 15) --out build/plots/hysteresis && \
 	run trim codes --corner tt --at trim=$$(seq -s, 0 31) --out build/plots/trim && \

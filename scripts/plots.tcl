@@ -331,6 +331,21 @@ foreach corner $corners {
 }
 lappend report "  worst in band: $worst"
 
+#-----------------------------------------------------------------------
+# Supply power by block at each corner
+#-----------------------------------------------------------------------
+set blocks {bias preamp dummy shaper disc_amp comparator logic total}
+lappend report "" "Supply power by block in mW, quiet input, clock running (blocks)" \
+  "  [format %-9s corner][join [lmap block $blocks {format %11s $block}] {}]"
+foreach corner $corners {
+  set folder [run_folder corners spec blocks $corner]
+  set line "  [format %-9s $corner]"
+  foreach block $blocks {
+    append line [format %11s [fixed 2 [figure $folder ${block}_mw]]]
+  }
+  lappend report $line
+}
+
 # names that the gnuplot scripts read
 set labels "worst_corner = \"$worst\"\n"
 append labels "worst_band_db = [fixed 1 $band($worst)]\n"

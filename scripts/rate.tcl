@@ -14,7 +14,7 @@ source [file join $root model fit_math.tcl]
 source [file join $root model rate_math.tcl]
 
 set rate_khz 400
-set hits     1000
+set hits     2000
 set charge   20
 set window   100
 set jobs     4
@@ -40,7 +40,7 @@ if {[catch {exec iverilog -g2012 -o $image [file join $root model rate_tb.sv] \
 set commands [list slew [list vvp -n $image +model=$parameters +record=slew]]
 for {set n 0} {$n < 8} {incr n} {
   lappend commands dead$n [list vvp -n $image +model=$parameters +record=rate \
-    +rate_khz=$rate_khz +hits=$hits +charge=$charge +seed=[expr {$n + 1}] +dead=$n]
+    +rate_khz=$rate_khz +hits=$hits +charge=$charge +seed=1 +dead=$n]
 }
 
 set start [clock seconds]
@@ -95,7 +95,8 @@ for {set n 0} {$n < 8} {incr n} {
   set count [llength [dict get $records hit]]
   set periods [expr {$width / 25.0}]
   lappend rows [list $n $count $periods $model $alone]
-  lappend lines [format "%d %8.3f %8.4f %8.4f" $n $periods $model $alone]
+  lappend lines [format "%d %8.3f %8.4f %8.4f %8.4f" $n $periods $model $alone \
+                  [expr {1.0 / (1.0 + $rate_khz*1e3*$periods*25e-9)}]]
 }
 write_text [file join $folder efficiency.dat] [join $lines \n]\n
 
@@ -175,8 +176,8 @@ below.
 2. Hit efficiency
 =================
 
-@HITS@ hits of @CHARGE@ fC arrive at a Poisson rate of @RATE@ kHz with a fixed
-seed for each dead-time setting, in mode 00. A hit counts when out rises
+@HITS@ hits of @CHARGE@ fC arrive at a Poisson rate of @RATE@ kHz in mode 00,
+in the same sequence from a fixed seed at every dead-time setting. A hit counts when out rises
 within @WINDOW@ ns after it. The efficiency of the dead time alone is that of
 a counter with the measured mean dead time, over the same hits, and
 1/(1 + rate x dead time) is its expectation. The table below gives both.

@@ -15,4 +15,5 @@ set grid
 set key top right
 
 plot "build/rate/efficiency.dat" using 1:3 with linespoints lw 2 pt 7 lc rgb "steelblue" title "channel", \
-     ""                          using 1:4 with linespoints lw 2 pt 5 dt 2 lc rgb "gray30" title "dead time alone"
+     ""                          using 1:4 with linespoints lw 2 pt 5 dt 2 lc rgb "gray30" title "dead time alone", \
+     ""                          using 1:5 with lines lw 1 dt 3 lc rgb "black" title "1/(1 + rate x dead time)"

@@ -11,6 +11,8 @@ set xlabel "charge (fC)"
 set ylabel "delay after 400 fC (ns)"
 set logscale x
 set xrange [8:500]
+set xtics ("10" 10, "20" 20, "50" 50, "100" 100, "200" 200, "400" 400)
+set mxtics 10
 set grid
 set key off
 

@@ -58,6 +58,7 @@ proc runs {folder figures} {
     peak_a 160 top_a 16 peak_b 150 top_b 18
     enc_a 6000 enc_b 7200
     band_a 12 band_b 20
+    total_a 14.51 total_b 14.61
   }
   set figures [dict merge $defaults $figures]
 
@@ -71,6 +72,11 @@ proc runs {folder figures} {
     set psrr [file join $folder corners spec psrr $corner]
     run $psrr "diff_band_db = [dict get $figures band_$corner]\ncommon_band_db = -10\n"
     psrr_file [file join $psrr psrr.dat] [dict get $figures band_$corner]
+    set text ""
+    foreach {block value} {bias 0.5 preamp 4.4 dummy 4.3 shaper 2.7 disc_amp 1.5 comparator 1.1 logic 0.01} {
+      append text "${block}_mw = $value\n"
+    }
+    run [file join $folder corners spec blocks $corner] "${text}total_mw = [dict get $figures total_$corner]\n"
   }
 
   # gain 8 mV/fC up to 50 fC, then 6 at 100 fC and 4 at 200 fC
@@ -131,6 +137,9 @@ check [line_of $output {step, least squares\s+-1\.500 mV}] "known: trim step"
 check [line_of $output {shift at code 16 \(-16\)\s+24\.00 mV}] "known: trim shift at code 16"
 check [line_of $output {^  b\s+20\.0\s+10\.0\s+-10\.0$}] "known: supply figures of b"
 check [line_of $output {worst in band: b$}] "known: worst supply corner"
+check [line_of $output {^  a\s+0\.50\s+4\.40\s+4\.30\s+2\.70\s+1\.50\s+1\.10\s+0\.01\s+14\.51$}] \
+  "known: power by block at a"
+check [line_of $output {^  b\s+0\.50.*\s14\.61$}] "known: total power at b"
 
 set labels [read_text [file join $folder data labels.gp]]
 check [line_of $labels {^worst_corner = "b"$}] "known: worst corner for the plot"
@@ -156,6 +165,12 @@ proc must_fail {name damage} {
   check $status "$name: ran clean, must fail"
 }
 
+must_fail no_block_power {
+  file delete -force [file join $folder corners spec blocks b]
+}
+must_fail garbled_block_power {
+  write_text [file join $folder corners spec blocks a run.log] "bias_mw = 0.5x\n"
+}
 must_fail no_corner {
   file delete -force [file join $folder corners spec noise b]
 }

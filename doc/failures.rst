@@ -264,3 +264,18 @@ the first fit, written for two real time constants, refused. Each section
 is now written with the sum and product of its pole time constants, which
 cover both cases, and the bench prints a complex pair as its natural
 frequency and quality factor.
+
+26. Model gain 3.5% low at ff_cold
+==================================
+
+The model's stages were linear fits to the frontend's small-signal
+response, while the transistors' third stage expands: at ss_hot the
+charge gain is 7.88 mV/fC at 2 fC, 8.13 at 20 fC and 8.37 at 40 fC
+(scratch runs of the model bench's own frontend deck). The model's gain
+error at 20 fC was 0.9 to 3.5% over the five corners in the CI run of the
+merged model (worst at ff_cold). The third stage now scales its output by
+exp(k |u|), with k set so that the model's 40 fC peak meets the
+transistors' in the same bench. The 20 fC gain, which the row compares,
+is not used by the fit. A first try took k at 60 fC, where the third stage
+has begun to compress, and left 2.0% at the hot corners. With 40 fC the
+error is 0.2 to 2.1% (``signoff sim`` of the model bench at each corner).

@@ -43,6 +43,7 @@ module channel_model (
   real r_in, r_lag, tau_lag;
   real pre_gain, pre_pole_sum, pre_pole_product, pre_high, pre_low;
   real gain [1:3], zero [1:3], pole_sum [1:3], pole_product [1:3], high [1:3], low [1:3];
+  real expansion;
   real fire_point [0:15], release_point [0:15];
   real delay_rise, area_rise, delay_power, delay_fall;
 
@@ -105,6 +106,7 @@ module channel_model (
       high[stage]   = value_of($sformatf("stage%0d_high", stage));
       low[stage]    = value_of($sformatf("stage%0d_low", stage));
     end
+    expansion = value_of("stage3_expansion");
     for (int code = 0; code < 16; code++) begin
       fire_point[code]    = code_point("fire", code);
       release_point[code] = code_point("release", code);
@@ -150,7 +152,7 @@ module channel_model (
   // --------------------------------------------------------------------------
 
   real i_in, v_pre, v_stage [1:3];
-  real no_zero = 0.0;
+  real none = 0.0;
 
   tube_network u_tube (
     .tick (tick), .step (STEP), .r_in (r_in), .r_lag (r_lag), .tau_lag (tau_lag),
@@ -158,27 +160,29 @@ module channel_model (
   );
 
   section u_preamp (
-    .tick (tick), .step (STEP), .gain (pre_gain), .tau_zero (no_zero),
+    .tick (tick), .step (STEP), .gain (pre_gain), .tau_zero (none),
     .pole_sum (pre_pole_sum), .pole_product (pre_pole_product),
-    .swing_high (pre_high), .swing_low (pre_low), .x (i_in), .y (v_pre)
+    .expansion (none), .swing_high (pre_high), .swing_low (pre_low), .x (i_in), .y (v_pre)
   );
 
   section u_stage_1 (
     .tick (tick), .step (STEP), .gain (gain[1]), .tau_zero (zero[1]),
     .pole_sum (pole_sum[1]), .pole_product (pole_product[1]),
-    .swing_high (high[1]), .swing_low (low[1]), .x (v_pre), .y (v_stage[1])
+    .expansion (none), .swing_high (high[1]), .swing_low (low[1]), .x (v_pre), .y (v_stage[1])
   );
 
   section u_stage_2 (
     .tick (tick), .step (STEP), .gain (gain[2]), .tau_zero (zero[2]),
     .pole_sum (pole_sum[2]), .pole_product (pole_product[2]),
-    .swing_high (high[2]), .swing_low (low[2]), .x (v_stage[1]), .y (v_stage[2])
+    .expansion (none), .swing_high (high[2]), .swing_low (low[2]), .x (v_stage[1]),
+    .y (v_stage[2])
   );
 
   section u_stage_3 (
     .tick (tick), .step (STEP), .gain (gain[3]), .tau_zero (zero[3]),
     .pole_sum (pole_sum[3]), .pole_product (pole_product[3]),
-    .swing_high (high[3]), .swing_low (low[3]), .x (v_stage[2]), .y (v_stage[3])
+    .expansion (expansion), .swing_high (high[3]), .swing_low (low[3]), .x (v_stage[2]),
+    .y (v_stage[3])
   );
 
   always @(negedge tick) begin

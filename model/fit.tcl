@@ -75,6 +75,10 @@ if {![regexp -line {^transistor_gain_mv_fc\s*=\s*(\S+)$} $output -> transistor_g
     || ![string is double -strict $transistor_gain]} {
   fail "no transistor gain in $folder/front.log"
 }
+if {![regexp -line {^transistor_peak40_mv\s*=\s*(\S+)$} $output -> transistor_peak40]
+    || ![string is double -strict $transistor_peak40]} {
+  fail "no 40 fC peak in $folder/front.log"
+}
 
 # Columns come in frequency, real, imaginary triples.
 set columns [read_columns [file join $folder ac.txt] 18]
@@ -275,32 +279,53 @@ foreach code {0 4 15} {
 lappend parameters delay_rise $delay_rise area_rise $area_rise delay_power $delay_power \
   delay_fall $delay_fall
 
-set lines {}
-foreach {name value} $parameters {
-  lappend lines [format "%-16s %.9e" $name $value]
-}
-set parameter_file [file join $folder model.params]
-write_text $parameter_file [join $lines \n]\n
-if {[info exists env(MODEL_PARAMS)] && $env(MODEL_PARAMS) ne ""} {
-  file mkdir [file dirname $env(MODEL_PARAMS)]
-  file copy -force $parameter_file $env(MODEL_PARAMS)
+proc write_parameters {path parameters} {
+  set lines {}
+  foreach {name value} $parameters {
+    lappend lines [format "%-16s %.9e" $name $value]
+  }
+  write_text $path [join $lines \n]\n
 }
 
 #-----------------------------------------------------------------------
-# Model gain at 20 fC, in Icarus
+# Model runs in Icarus
 #-----------------------------------------------------------------------
 set image [file join $folder gain_tb.vvp]
 set sources [concat [list [file join $root model gain_tb.sv]] [model_sources $root]]
 if {[catch {exec iverilog -g2012 -o $image {*}$sources 2>@1} message]} {
   fail "iverilog failed: $message"
 }
-if {[catch {exec vvp -n $image +model=$parameter_file +charge=20 2>@1} output]} {
-  fail "vvp failed: $output"
+
+proc model_gain {image path charge} {
+  if {[catch {exec vvp -n $image +model=$path +charge=$charge 2>@1} output]} {
+    fail "vvp failed: $output"
+  }
+  if {![regexp -line {^model_gain_mv_fc = (\S+)$} $output -> gain] || ![string is double -strict $gain]} {
+    fail "no model gain from vvp: $output"
+  }
+  return $gain
 }
-if {![regexp -line {^model_gain_mv_fc = (\S+)$} $output -> model_gain]
-    || ![string is double -strict $model_gain]} {
-  fail "no model gain from vvp: $output"
+
+# The third stage's expansion is set in three passes so that the model's
+# 40 fC peak meets the transistors', starting from the linear model. The
+# 20 fC gain that is compared comes after.
+set parameter_file [file join $folder model.params]
+set expansion 0.0
+for {set pass 0} {$pass < 3} {incr pass} {
+  write_parameters $parameter_file [concat $parameters stage3_expansion $expansion]
+  set peak40 [expr {[model_gain $image $parameter_file 40]*40e-3}]
+  if {$peak40 <= 0.0 || $transistor_peak40 <= 0.0} {
+    fail "40 fC peaks of $peak40 V (model) and $transistor_peak40 mV (transistors)"
+  }
+  set expansion [expr {$expansion + log($transistor_peak40*1e-3 / $peak40) / $peak40}]
 }
+lappend parameters stage3_expansion $expansion
+write_parameters $parameter_file $parameters
+if {[info exists env(MODEL_PARAMS)] && $env(MODEL_PARAMS) ne ""} {
+  file mkdir [file dirname $env(MODEL_PARAMS)]
+  file copy -force $parameter_file $env(MODEL_PARAMS)
+}
+set model_gain [model_gain $image $parameter_file 20]
 
 #-----------------------------------------------------------------------
 # Figures
@@ -337,6 +362,7 @@ foreach code {0 4 15} {
   figure fire_code${code}_mv    [expr {[dict get $trips $code fire]*1e3}]
   figure release_code${code}_mv [expr {[dict get $trips $code release]*1e3}]
 }
+figure stage3_expansion_per_v $expansion
 figure delay_rise_ns   [expr {$delay_rise*1e9}]
 figure area_rise       $area_rise
 figure delay_power     $delay_power

@@ -51,6 +51,18 @@ let transistor_gain_mv_fc = (top - baseline)*1e3/20
 print transistor_gain_mv_fc
 
 *-----------------------------------------------------------------------
+* 40 fC, for the third stage's expansion
+*-----------------------------------------------------------------------
+alterparam charge = 40f
+reset
+tran 0.05n 160n 0 0.2n
+let signal = v(xfe.sh_outp) - v(xfe.sh_outn)
+meas tran baseline40 find signal at=35n
+meas tran top40 max signal from=40n to=140n
+let transistor_peak40_mv = (top40 - baseline40)*1e3
+print transistor_peak40_mv
+
+*-----------------------------------------------------------------------
 * 2 pC, for the swing of each stage
 *-----------------------------------------------------------------------
 alterparam charge = 2p

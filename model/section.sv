@@ -7,9 +7,10 @@
 // H(s) = gain (1 + s tau_zero) / (1 + s pole_sum + s^2 pole_product)
 //
 // For two real poles, pole_sum and pole_product are the sum and product of
-// their time constants. Times are in seconds. The output is limited to
-// the swing between swing_low and swing_high with a fourth-order knee, so
-// a signal at a quarter of the swing loses 0.1%.
+// their time constants. Times are in seconds. The linear output u is then
+// scaled by exp(expansion |u|), with expansion in 1/V, and limited to the
+// swing between swing_low and swing_high with a fourth-order knee, so a
+// signal at a quarter of the swing loses 0.1%.
 module section (
   input  logic tick,
   input  real  step,
@@ -17,6 +18,7 @@ module section (
   input  real  tau_zero,
   input  real  pole_sum,
   input  real  pole_product,
+  input  real  expansion,
   input  real  swing_high,
   input  real  swing_low,
   input  real  x,
@@ -58,7 +60,7 @@ module section (
     x_1 = x;
     u_2 = u_1;
     u_1 = u;
-    y  <= limit(u, swing_high, swing_low);
+    y  <= limit(u * $exp(expansion * $abs(u)), swing_high, swing_low);
   end
 
 endmodule

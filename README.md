@@ -70,9 +70,26 @@ schematic.
 | ENC at typical, stretch (e) | below 6000 | 6065 |  |  |  |  | unmet |
 | discriminator offset sigma, stretch (mV) | below 4 | 1.47 |  |  |  |  | met |
 | stage-1 offset sigma, stretch (mV) | below 5 | 6.7 |  | 5.6 |  | 12.1 | unmet |
+| model gain error at 20 fC (%) | below 5 | @MODEL_TT@ | @MODEL_SS_COLD@ | @MODEL_SS_HOT@ | @MODEL_FF_COLD@ | @MODEL_FF_HOT@ | met |
+| logic bench around the model, failed checks | 0 | 0 |  |  |  |  | met |
+| dead-time settings within 12+3n to 13+3n periods | 8 | 8 |  |  |  |  | met |
+| unknown outputs after reset, RTL and netlist | 0 | 0 |  |  |  |  | met |
+| flow slack, slow corner, 5% derate (ns) | above 0 | 0.425 |  |  |  |  | met |
+| flow slack, fast corner, 5% derate (ns) | above 0 | 0.173 |  |  |  |  | met |
+| flow routing and DRC violations | 0 | 0 |  |  |  |  | met |
+| flow derate (%) | at least 5 | 5 |  |  |  |  | met |
+| flow timing loops | 0 | 0 |  |  |  |  | met |
 | control logic directed test, failed checks | 0 | 0 |  |  |  |  | met |
 | second hits after re-arming, failed checks | 0 | 0 |  |  |  |  | met |
 | hits after a pulse across re-arming, failed checks | 0 | 0 |  |  |  |  | met |
+
+The model row compares the real-number model, fitted at each corner from
+that corner's block runs, with the transistors on the extracted shaper. The
+logic rows run the RTL (and, for the reset test, the synthesised netlist)
+in Icarus, and the flow rows come from the stock OpenROAD flow's own
+reports. The datasheet in `doc/datasheet.rst` gives every row with its
+source, the pins, the dead-time and mode tables, the power by block and
+the curves.
 
 The drawn shaper is judged alone by `signoff run signoff/shaper.toml` in the
 same CI run. It has no DRC error in Magic's rules or the kit's KLayout deck,
@@ -80,18 +97,26 @@ it matches its LVS netlist, and it measures 406.4 by 261.1 um (106,098 um2)
 with 6.5 pF of extracted wiring. Its one row, the output offset sigma
 driven through the preamplifier's output impedance and loaded by the
 discriminator's input, is 9.0 mV at tt against the 5 mV budget of the
-architecture. The planted faults (a dead start-up device in the bias cell,
-and a triode gate drawn on the wrong output) were both caught.
+architecture.
 
 ![Drawn shaper](doc/shaper_layout.png)
 
-The rows of the model, the logic bench, the reset test and the flow are not
-built yet and stand in `signoff/pending` with the ENC and offset rows. The
-crossing sweep over every combination of process, supply, temperature and
-passives is recorded in `doc/corners.rst`, misses included. Over its 23
-corners the only misses are the ENC at ss_hot, ff_hot and ff at 1.98 V,
-105 C, passives high (7017 e). The attempts on gain and ENC are recorded in
-`doc/attempts/`.
+Four planted faults are caught in the same run, each a patch in
+`tests/faults/` applied to a copy.
+
+| Fault | Caught by |
+|---|---|
+| bias start-up device with its gate on vss | startup row |
+| preamplifier feedback resistor at half length (the model's fitted transimpedance, model.pre_gain_kohm, moves from -9.9 to -5.1 kOhm at tt) | gain row |
+| falling-edge synchroniser of ctrl clocked on the rising edge | logic bench |
+| stage-1 triode gate drawn on the wrong output | LVS of the shaper |
+
+The ENC at ss_hot and ff_hot and the shaper's output offset stand in
+`signoff/pending` with their figures. The crossing sweep over every
+combination of process, supply, temperature and passives is recorded in
+`doc/corners.rst`, misses included. Over its 23 corners the only misses
+are the ENC at ss_hot, ff_hot and ff at 1.98 V, 105 C, passives high
+(7017 e). The attempts on gain and ENC are recorded in `doc/attempts/`.
 
 ## 3. Use
 
@@ -116,15 +141,37 @@ balance, overload, loops and start-up benches at 23 corners and writes
 
     make corners
 
-The datasheet's curves (the shaped pulse at the five corners, peak and
-gain against charge, ENC, hysteresis, trim and supply rejection) are
-simulated on the extracted shaper through `doc/plots/plots.toml` and drawn
-by the gnuplot scripts in `doc/plots/`, each writing one PNG in `doc/`, with
+The real-number model is fitted at one corner, and its gain at 20 fC
+compared with the transistors', by
+
+    make model CORNER=ss TEMP=-40
+
+which runs the model bench at the sign-off corner of that process and
+temperature side (VDD can be given too), prints both gains and every
+fitted parameter, and leaves the parameters in `build/model`. The
+leading-edge time slew from 10 to 400 fC and the hit efficiency at a
+400 kHz Poisson rate, on the model fitted at tt, are recorded in
+`doc/rate.rst` with its two curves by
+
+    make rate
+
+The control logic goes through the stock OpenROAD flow (sky130hd, slow and
+fast corners with a 5% derate) by
+
+    make flow
+
+which prints the slack, violation, derate and loop figures from the
+flow's own reports. The datasheet's curves (the shaped pulse at the five
+corners, peak and gain against charge, ENC, hysteresis, trim, supply
+rejection) and the power by block are simulated on the extracted shaper
+through `doc/plots/plots.toml` and drawn by the gnuplot scripts in
+`doc/plots/`, each writing one PNG in `doc/`, with
 
     make plots
 
-CI does not run it. The figures read off the curves are printed and kept
-in `build/plots/figures.txt`.
+CI runs none of make model, make rate, make flow or make plots by
+themselves, though the model and flow benches run inside `signoff run`.
+The figures read off the curves are kept in `build/plots/figures.txt`.
 
 The whole test, as CI runs it, is
 
@@ -134,9 +181,10 @@ It netlists the schematics, synthesises the control logic (failing on any
 logic loop) and writes it as SPICE of kit cells, draws the shaper, runs
 the project's own tests (the directed test of the control logic on RTL and
 gates, the loop check, the tests of the SPICE writer, of the probe copy,
-of the benches' measurement code and of the curve generator), then runs
-`signoff run` on each configuration in `signoff/` and prints
-`signoff/pending`.
+of the benches' measurement code, of the model fit and rate records, of
+the logic bench's summary, of the flow report reader and reset count, and
+of the curve generator), then runs `signoff run` on each configuration in
+`signoff/` and prints `signoff/pending`.
 
 ## 4. Tools
 
@@ -149,11 +197,12 @@ The project needs the tools below, which the machine image provides.
 | xschem | netlists of the leaf cells, and the LVS netlist of the shaper |
 | Yosys with read_slang | synthesis of the control logic |
 | OpenSTA (sta) | the loop check of the synthesised control logic |
-| Icarus Verilog 13 | directed test of the control logic |
+| Icarus Verilog 13 | the model, the logic bench, the reset test and the directed test |
+| OpenROAD and OpenROAD-flow-scripts ($FLOW_HOME) | the stock flow of the control logic |
 | Magic, netgen, KLayout | drawing, DRC, LVS and extraction of the shaper |
 | tclsh 8.6 | build scripts and tests |
 | SKY130 (sky130A) | device models and sky130_fd_sc_hd cells |
-| gnuplot 6 | the datasheet's curves (make plots only) |
+| gnuplot 6 | the datasheet's curves (make plots and make rate only) |
 
 `make` and `tcl` come from Debian packages, which `.ci/run` installs.
 gnuplot comes from the Debian package gnuplot-nox, which CI does not
@@ -183,12 +232,14 @@ The folders hold the following.
 |---|---|
 | xschem/ | leaf schematics (preamp, shaper, disc_amp, comparator, bias) |
 | spice/ | frontend.spice and channel.spice, the levels above the cells |
-| rtl/, tb/ | ctrl.sv and its directed test |
+| rtl/, tb/ | ctrl.sv, its directed test, logic bench and reset test |
+| model/ | the real-number model, its fit and its rate and gain testbenches |
+| flow/ | the OpenROAD flow configuration, SDC and script of ctrl |
 | layout/ | the Magic script that draws the shaper, and its checks |
-| scripts/ | synthesis, SPICE writer, netlist check, probe copy, sweep page, curve data, single-corner runs |
-| benches/ | one ngspice deck a row group |
+| scripts/ | synthesis, SPICE writer, netlist check, probe copy, sweep page, curve data, rate record, logic and reset benches, flow report reader, single-corner runs |
+| benches/ | one ngspice deck a row group, and the flow bench |
 | signoff/ | channel.limits.toml (locked copy), channel.toml, shaper.toml, pending |
 | corners/ | the crossing sweep's configuration |
-| tests/ | cases, planted faults, and the tests of the loop check, the SPICE writer, the probe copy, the decks' measurements and the curve generator |
-| doc/ | design review, design failure notes, attempts, corner sweep, layout picture, datasheet curves |
+| tests/ | cases, planted faults, and the tests of the loop check, the SPICE writer, the probe copy, the decks' measurements, the model fit and rate records, the logic bench summary, the flow report reader, the reset count and the curve generator |
+| doc/ | datasheet, design review, design failure notes, attempts, corner sweep, rate record, layout picture, curves |
 | doc/plots/ | configuration, decks and gnuplot scripts of the datasheet curves |

@@ -658,6 +658,26 @@ case psrr_common psrr.sp psrr.spice {stub_common=0.1 stub_ripple=0.5} {
 }
 
 #-----------------------------------------------------------------------
+# blocks.sp
+#-----------------------------------------------------------------------
+case blocks_known blocks.sp blocks.spice {} {
+  near bias_mw            0.36   1%
+  near preamp_mw          9.0    1%
+  near dummy_mw           4.5    1%
+  near shaper_mw          2.7    1%
+  near disc_amp_mw        1.44   1%
+  near comparator_mw      1.08   1%
+  near logic_mw           1.80   2%
+  near total_mw           20.88  1%
+}
+
+case blocks_unequal blocks.sp blocks.spice {stub_amp=0.4m stub_comparator=1.2m} {
+  near disc_amp_mw        0.72   1%
+  near comparator_mw      2.16   1%
+  less disc_amp_mw comparator_mw
+}
+
+#-----------------------------------------------------------------------
 # Wrapper deck
 #-----------------------------------------------------------------------
 # sign-off benches first, then the datasheet's plot decks

@@ -165,7 +165,7 @@ high). Gain, peaking and hysteresis also run at 1.62 and 1.98 V and at
 
 The table below gives every row of the specification and the project's
 own rows with their figure at each corner. Every figure comes from
-``signoff run signoff/channel.toml`` in the CI run of commit @COMMIT@ on a
+``signoff run signoff/channel.toml`` in the CI run of commit 6062404 on a
 clean clone. The source column says what was simulated. "Extracted" means
 transistors with the shaper as its extracted layout and the other analog
 blocks as their schematics. "Model" means the real-number model fitted at
@@ -281,11 +281,11 @@ that corner, and "RTL", "netlist" and "flow" refer to the control logic.
      - schematic
    * - Model gain error at 20 fC (%)
      - below 5
-     - @MODEL_TT@
-     - @MODEL_SS_COLD@
-     - @MODEL_SS_HOT@
-     - @MODEL_FF_COLD@
-     - @MODEL_FF_HOT@
+     - 0.97
+     - 0.66
+     - 2.06
+     - 0.20
+     - 1.99
      - model against extracted
    * - Gain, 30 mismatch samples (mV/fC)
      - 6 to 10
@@ -327,6 +327,22 @@ that corner, and "RTL", "netlist" and "flow" refer to the control logic.
      - 0.22 to 0.30
      - 0.21 to 0.38
      - schematic
+   * - Hysteresis rising from code 0 to 4 to 15
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - schematic
+   * - Stage-1 offset sigma, stretch (mV)
+     - below 5
+     - **6.7**
+     -
+     - **5.6**
+     -
+     - **12.1**
+     - extracted
    * - ENC at typical, stretch (e)
      - below 6000
      - **6065**
@@ -359,6 +375,30 @@ that corner, and "RTL", "netlist" and "flow" refer to the control logic.
      -
      -
      - RTL with the model
+   * - Directed test of ctrl, failed checks
+     - 0
+     - 0
+     -
+     -
+     -
+     -
+     - RTL
+   * - Second hits after re-arming, failed checks
+     - 0
+     - 0
+     -
+     -
+     -
+     -
+     - RTL
+   * - Hits after a pulse across re-arming, failed checks
+     - 0
+     - 0
+     -
+     -
+     -
+     -
+     - RTL
    * - Unknown outputs after reset
      - 0
      - 0
@@ -400,7 +440,8 @@ that corner, and "RTL", "netlist" and "flow" refer to the control logic.
      -
      - flow
 
-Figures in bold miss their limit and stand in ``signoff/pending``. The ENC
+Figures in bold miss their limit. The binding ones stand in
+``signoff/pending``, and the stretch rows gate nothing. The ENC
 at ss_hot and ff_hot comes from the preamplifier's input device and the
 tube termination, and the output offset from the current mismatch of the
 stage-2 and stage-3 loads and sinks. Their attempts are recorded in
@@ -422,7 +463,7 @@ of extracted wiring. Alone, its output offset sigma is 9.0 mV at tt.
 The dead time runs from the leading edge of ``out`` to re-arming. The
 table below gives its window for each setting, the span measured by the
 logic bench over 16 hit phases across a whole period, the last nanosecond
-before each clock edge included (CI run of commit @COMMIT@), and the hit
+before each clock edge included (CI run of commit 6062404), and the hit
 efficiency for 20 fC hits at a 400 kHz Poisson rate from ``make rate`` at
 commit 02a8661 (``doc/rate.rst``).
 
@@ -519,7 +560,7 @@ blocks deck, an average over 200 ns of a transient, extracted shaper).
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 12 12 12 12 12 12 12
+   :widths: 20 16 16 16 16 16
 
    * - Block
      - tt
@@ -527,72 +568,54 @@ blocks deck, an average over 200 ns of a transient, extracted shaper).
      - ss_hot
      - ff_cold
      - ff_hot
-     -
-     -
    * - bias
      - 0.46
      - 0.27
      - 0.39
      - 0.53
      - 0.37
-     -
-     -
    * - preamp
      - 4.40
      - 2.45
      - 3.86
      - 4.93
      - 3.62
-     -
-     -
    * - dummy preamp
      - 4.40
      - 2.45
      - 3.86
      - 4.93
      - 3.62
-     -
-     -
    * - shaper
      - 2.73
      - 1.49
      - 2.38
      - 3.11
      - 2.26
-     -
-     -
    * - disc_amp
      - 1.52
      - 0.89
      - 1.34
      - 1.69
      - 1.26
-     -
-     -
    * - comparator
      - 1.09
      - 0.63
      - 0.90
      - 1.25
      - 0.87
-     -
-     -
    * - ctrl
      - 0.01
      - 0.01
      - 0.01
      - 0.02
      - 0.01
-     -
-     -
    * - total
      - 14.60
      - 8.18
      - 12.74
      - 16.47
      - 12.00
-     -
-     -
 
 8. Typical curves
 =================

@@ -43,7 +43,7 @@ passives high), ss_hot (1.62 V, 105 C, passives high), ff_cold (1.98 V,
 peaking and hysteresis rows also run at 1.62 and 1.98 V and at -40 and
 105 C at each corner, and a range gives their spread there. Every figure
 comes from `signoff run signoff/channel.toml` in the CI run of commit
-f2ab2bf on a clean clone. The shaper is its extracted layout in every row
+6062404 on a clean clone. The shaper is its extracted layout in every row
 that contains it, the loop row takes it as a probe copy of its schematic
 with the extracted wiring capacitance, and every other block is its
 schematic.
@@ -70,7 +70,7 @@ schematic.
 | ENC at typical, stretch (e) | below 6000 | 6065 |  |  |  |  | unmet |
 | discriminator offset sigma, stretch (mV) | below 4 | 1.47 |  |  |  |  | met |
 | stage-1 offset sigma, stretch (mV) | below 5 | 6.7 |  | 5.6 |  | 12.1 | unmet |
-| model gain error at 20 fC (%) | below 5 | @MODEL_TT@ | @MODEL_SS_COLD@ | @MODEL_SS_HOT@ | @MODEL_FF_COLD@ | @MODEL_FF_HOT@ | met |
+| model gain error at 20 fC (%) | below 5 | 0.97 | 0.66 | 2.06 | 0.20 | 1.99 | met |
 | logic bench around the model, failed checks | 0 | 0 |  |  |  |  | met |
 | dead-time settings within 12+3n to 13+3n periods | 8 | 8 |  |  |  |  | met |
 | unknown outputs after reset, RTL and netlist | 0 | 0 |  |  |  |  | met |
@@ -212,17 +212,24 @@ is signed off. SIGNOFF OPEN means that everything that failed stands in
 
 ## 5. Run times
 
-The whole of `.ci/run` took 5 min 51 s of wall time and 31 min of CPU time
-(1815 s user, 55 s system) on a clean clone on this 8-core machine
-(commit f2ab2bf), while the crossing sweep ran beside it on two cores. In
-that run the channel's rows took 273 s and the shaper's configuration
-62 s. The channel bench at ss_cold, the longest single run, took 76 s of
-CPU time in one ngspice thread (`signoff sim signoff/channel.toml channel
---corner ss_cold` at the same commit, on the extracted shaper). `make
-layout` takes about 30 s. `make corners` took 1262 s (21 min) of wall time
-with two runs at a time at commit f2ab2bf, 23 corners of seven benches.
-`make plots` took 2 min 37 s of wall time with three runs at a time
-at commit 695ffe2 (153 s of it in its 82 `signoff sim` runs).
+The whole of `.ci/run` took 7 min 16 s of wall time and 38 min of CPU time
+(2217 s user, 74 s system) on a clean clone on this 8-core machine
+(commit 6062404), while `make rate` ran beside it on four cores. In that
+run the channel's rows took 310 s and its four planted faults 46 s. The
+channel bench at ss_cold, the longest single ngspice run, took 76 s of CPU
+time in one thread at commit f2ab2bf, on the same design.
+
+The make targets outside CI took the wall times below, each from a clean
+clone except where a commit is named.
+
+| Target | Wall time | Note |
+|---|---|---|
+| make layout | 29 s | |
+| make model CORNER=ss TEMP=-40 | 62 s | layout drawn again, then one model bench |
+| make flow | 64 s | two cores |
+| make rate | 27 min 11 s | at 02a8661, four runs at a time, 2000 hits a setting |
+| make plots | 4 min 24 s | at ec2adda, three runs at a time, 87 `signoff sim` runs |
+| make corners | 21 min 2 s | at f2ab2bf, two runs at a time, 23 corners of seven benches |
 
 ## 6. Files
 

@@ -465,7 +465,7 @@ table below gives its window for each setting, the span measured by the
 logic bench over 16 hit phases across a whole period, the last nanosecond
 before each clock edge included (CI run of commit 6062404), and the hit
 efficiency for 20 fC hits at a 400 kHz Poisson rate from ``make rate`` at
-commit 02a8661 (``doc/rate.rst``).
+commit 4436c79 (``doc/rate.rst``).
 
 .. list-table::
    :header-rows: 1

@@ -227,7 +227,7 @@ clone except where a commit is named.
 | make layout | 29 s | |
 | make model CORNER=ss TEMP=-40 | 62 s | layout drawn again, then one model bench |
 | make flow | 64 s | two cores |
-| make rate | 27 min 11 s | at 02a8661, four runs at a time, 2000 hits a setting |
+| make rate | 29 min 37 s | at 4436c79, four runs at a time, 2000 hits a setting, beside a CI run |
 | make plots | 4 min 24 s | at ec2adda, three runs at a time, 87 `signoff sim` runs |
 | make corners | 21 min 2 s | at f2ab2bf, two runs at a time, 23 corners of seven benches |
 

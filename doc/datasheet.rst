@@ -21,8 +21,8 @@ dead time of 12 + 3n periods of the 40 MHz clock.
 
 The charge gain is 6 to 10 mV/fC at the differential shaper output, for
 charge at the tube, over 1.62 to 1.98 V and -40 to 105 C. A 20 fC charge
-gives a bipolar pulse of about 175 mV that peaks after about 15.6 ns at
-typical.
+gives a bipolar pulse of 174.5 mV that peaks after 15.6 ns at typical
+(``make plots`` at commit ec2adda).
 
 .. code-block:: text
 
@@ -53,8 +53,9 @@ supply named.
      - input
      - analog, biased on chip
      - Signal preamplifier input, AC-coupled to the tube through 470 pF.
-       Its input resistance in the shaper's band is 63 to 119 Ohm over
-       the five corners (model bench).
+       The model bench in the CI run of 6062404 fits its input
+       resistance as 78 Ohm at tt below a few MHz, rising to 93 Ohm
+       above, and 62 to 119 Ohm over the five corners.
    * - in_dummy
      - input
      - analog, biased on chip
@@ -67,11 +68,13 @@ supply named.
    * - hyst[3:0]
      - input
      - CMOS, vdd
-     - Hysteresis code, 0.26 to 14.5 mV at the shaper output at typical.
+     - Hysteresis code, 0.26 to 14.5 mV at the shaper output at typical
+       (make plots, section 8).
    * - trim[4:0]
      - input
      - CMOS, vdd
-     - Threshold trim, two's complement, -1.33 mV a step at typical.
+     - Threshold trim, two's complement, -1.33 mV a step at typical
+       (make plots, section 8).
    * - clk
      - input
      - CMOS, vddd
@@ -148,6 +151,9 @@ The channel is specified under the conditions below.
      -
      - 112
      - fC
+
+The linear charge comes from the gain curve of ``make plots`` at commit
+ec2adda (section 8).
 
 The detector is a 60 pF tube with a far-end termination of 380 Ohm in
 series with 470 pF, a 470 pF coupling capacitor to ``in`` and a 1 MOhm
@@ -666,11 +672,13 @@ its caption names.
 
 The supply is not rejected in the shaper's band. The differential output
 per volt of ripple between 1 and 30 MHz reaches +11.0 dB at tt (17.4 MHz)
-and +24.5 dB at ff_hot (13.8 MHz), so 17 mV of ripple at tt and 3.6 mV at
-ff_hot would reach the 60 mV threshold by itself. The signal preamplifier's
-loop crosses at 22 to 43 MHz and the dummy's at 273 to 380 MHz, so their
-responses to a supply disturbance in that band differ. At 14 MHz and
-ff_hot the signal preamplifier's output moves by -5.1 dB a volt and the
+and +24.5 dB at ff_hot (13.8 MHz) in the psrr deck of ``make plots`` at
+commit ec2adda. Worked out from these gains, 17 mV of ripple at tt and
+3.6 mV at ff_hot would reach the 60 mV threshold by itself. The signal
+preamplifier's loop crosses at 22 to 43 MHz and the dummy's at 273 to
+380 MHz, so their responses to a supply disturbance in that band differ.
+In a scratch AC run of a copy of the psrr deck at ff_hot, not kept, the
+signal preamplifier's output moved by -5.1 dB a volt at 14 MHz and the
 dummy's by +0.2 dB. The supply of the channel must be filtered to well
 below these levels in that band. The worst figure at each corner is given
 below.
@@ -725,7 +733,8 @@ shaper stages are each a gain with one zero and two poles, fitted to the
 ratio of their small-signal responses in the frontend, with the swing
 that each reaches for 2 pC as its limit. The third stage's output grows
 as exp(k |u|), with k set from a 40 fC run, because the transistors' gain
-rises by 6% from 2 to 40 fC. The discriminator fires once the integral of
+rises by 6% from 2 to 40 fC (7.88 to 8.37 mV/fC at ss_hot in scratch runs
+of the model bench's frontend deck, not kept). The discriminator fires once the integral of
 its overdrive, raised to a fitted power, reaches a fitted area, after a
 fitted base delay, and releases at the trip points of the hysteresis
 code. The same ``rtl/ctrl.sv`` runs behind it. ``make model CORNER=ss

@@ -241,11 +241,12 @@ from the crossing at the ideal source, 3 kOhm ahead of the amplifier's
 input. That delay held the input's own RC lag, which the fitted third
 stage already carries because its output node is loaded by the same
 input. The model then put the leading edge of a 20 fC pulse 15.7 ns after
-the charge against 10.8 ns in the transistors (``model bench`` at tt). The
+the charge against 10.8 ns in the transistors (scratch runs of the model's
+slew record and of the model bench's frontend deck at tt, not kept). The
 delay is now timed at the amplifier's input pins, and the fit replays the
 model's own rule on each measured pin waveform, with steps of 1 ns and
-15 ns edges. The model's 20 to 80 fC slew is 3.1 ns against 3.2 ns in the
-transistors at tt.
+15 ns edges. The model's 20 to 80 fC slew is 3.0 ns (make rate at
+4436c79) against 3.2 ns in the transistors at tt (CI run of 6062404).
 
 24. Model edge scheduled in the past
 ====================================
@@ -259,7 +260,8 @@ negative, so an edge can be late by at most the base delay.
 =================================================
 
 The planted fault that halves the preamplifier's feedback resistor gives a
-preamplifier with a complex pole pair (187 MHz, Q of 0.52 at tt), which
+preamplifier with a complex pole pair (187 MHz, Q of 0.52 at tt, in a
+``signoff sim`` of the model bench on a patched copy), which
 the first fit, written for two real time constants, refused. Each section
 is now written with the sum and product of its pole time constants, which
 cover both cases, and the bench prints a complex pair as its natural
@@ -279,3 +281,39 @@ transistors' in the same bench. The 20 fC gain, which the row compares,
 is not used by the fit. A first try took k at 60 fC, where the third stage
 has begun to compress, and left 2.0% at the hot corners. With 40 fC the
 error is 0.2 to 2.1% (``signoff sim`` of the model bench at each corner).
+
+27. Model charge that followed its step
+=======================================
+
+The model's charge triangle was 40 steps long, so it held the named charge
+only at the default 50 ps step, and 0.8 of it at 40 ps. The logic
+testbench, written against that model, scaled its charges to make up for
+it. The triangle now rises and falls over 1 ns at any step, and the
+testbench injects the named charge.
+
+28. Model step clock that never stopped
+=======================================
+
+The model stops its step clock once the chain has been quiet for 1 us, so
+idle time costs nothing. Rounding left the charge current at about
+-1.7e-21 A after each hit, which never compared equal to zero, and the
+clock ran on 40 us after a single 20 fC hit. The current is now set to
+exactly zero once no hit is in flight.
+
+29. Reset testbench that resolved flops before reset
+====================================================
+
+A first reset testbench started the clock before asserting rst_n. Icarus
+then resolved some unknown flops through its optimism about x, and a
+planted copy of ctrl with one flop's reset removed passed. The clock and
+hit now stay still until rst_n is asserted, and the testbench checks that
+out is unknown before it, so a run that starts from known flops fails.
+
+30. Plot deck without a measurement case
+========================================
+
+The power-by-block deck was added to make plots without a case in the
+measurement tests, whose coverage check then failed CI at commit 4436c79.
+The deck now has a stub with known block currents, in which the signal
+preamplifier draws twice what the dummy does, so that swapped sense
+sources are caught.

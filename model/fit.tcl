@@ -92,7 +92,6 @@ foreach name $names index {0 1 2 3 4 5} {
 }
 
 # Current into the preamplifier through the 470 pF coupling capacitor
-set input_current {}
 set input_impedance {}
 set transimpedance {}
 set ratio1 {}
@@ -100,7 +99,6 @@ set ratio2 {}
 set ratio3 {}
 foreach f $freqs va $anode vi $input vp $pre v1 $stage1 v2 $stage2 v3 $stage3 {
   set i [c_mul [list 0.0 [expr {2.0*$pi*$f*470e-12}]] [c_sub $va $vi]]
-  lappend input_current $i
   lappend input_impedance [c_div $vi $i]
   lappend transimpedance [c_div $vp $i]
   lappend ratio1 [c_div $v1 $vp]
@@ -135,11 +133,12 @@ foreach v $band_output {
 }
 
 # Input impedance, r_in + r_lag / (1 + s tau_lag). Where the fitted lag
-# is not a positive time or r_in not a positive resistance, the input is
-# the plain mean resistance from 2 to 20 MHz.
+# is not a positive time, or either end of the impedance is not a
+# positive resistance, the input is the plain mean resistance from 2 to
+# 20 MHz.
 set fit [fit_rational $band_freqs $band_input_impedance {0 1} {1} $emphasis]
 dict with fit {}
-if {$a1 > 0.0 && $b1 / $a1 > 0.0} {
+if {$a1 > 0.0 && $b1 / $a1 > 0.0 && $b0 > 0.0} {
   set r_in    [expr {$b1 / $a1}]
   set r_lag   [expr {$b0 - $r_in}]
   set tau_lag $a1
@@ -158,6 +157,9 @@ if {$a1 > 0.0 && $b1 / $a1 > 0.0} {
   set r_in    [expr {$sum / $count}]
   set r_lag   0.0
   set tau_lag 1e-9
+  if {$r_in <= 0.0} {
+    fail "preamplifier input resistance of $r_in Ohm"
+  }
 }
 
 set fits [dict create]
@@ -187,6 +189,11 @@ foreach name {pre stage1 stage2 stage3} index {1 3 5 7} {
   set low  [tcl::mathfunc::min {*}$values]
   dict set swing $name high [expr {$high - $base}]
   dict set swing $name low  [expr {$base - $low}]
+
+  # The model's limiter divides by each swing.
+  if {$high - $base <= 0.0 || $base - $low <= 0.0} {
+    fail "$name swings [expr {($high - $base)*1e3}] mV up and [expr {($base - $low)*1e3}] mV down for 2 pC"
+  }
 }
 
 #-----------------------------------------------------------------------

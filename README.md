@@ -107,7 +107,7 @@ Four planted faults are caught in the same run, each a patch in
 | Fault | Caught by |
 |---|---|
 | bias start-up device with its gate on vss | startup row |
-| preamplifier feedback resistor at half length (the model's fitted transimpedance, model.pre_gain_kohm, moves from -9.9 to -5.1 kOhm at tt) | gain row |
+| preamplifier feedback resistor at half length (the model's fitted transimpedance, model.pre_gain_kohm, moves from -9.9 to -5.1 kOhm at tt in a `signoff sim` of the model bench on a patched copy at commit d2d6790) | gain row |
 | falling-edge synchroniser of ctrl clocked on the rising edge | logic bench |
 | stage-1 triode gate drawn on the wrong output | LVS of the shaper |
 
@@ -215,7 +215,8 @@ is signed off. SIGNOFF OPEN means that everything that failed stands in
 The whole of `.ci/run` took 7 min 16 s of wall time and 38 min of CPU time
 (2217 s user, 74 s system) on a clean clone on this 8-core machine
 (commit 6062404), while `make rate` ran beside it on four cores. In that
-run the channel's rows took 310 s and its four planted faults 46 s. The
+run the channel's rows took 310 s and its three planted faults 46 s, and
+the shaper's one fault 12 s. The
 channel bench at ss_cold, the longest single ngspice run, took 76 s of CPU
 time in one thread at commit f2ab2bf, on the same design.
 

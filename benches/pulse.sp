@@ -28,7 +28,8 @@ xfe          in in_dummy thr_p thr_n code_low code_high code_low code_low
 
 .control
 save v(xfe.sh_outp) v(xfe.sh_outn) v(xfe.pre_out) v(xfe.dum_out) v(xfe.xsh.s1p) v(xfe.xsh.t1)
-+    v(xfe.xsh.o1p) v(xfe.xsh.o1n)
++    v(xfe.xsh.o1p) v(xfe.xsh.o1n) i(v.xfe.xpre.vclamp_n) i(v.xfe.xpre.vclamp_p)
++    i(v.xfe.xdum.vclamp_n) i(v.xfe.xdum.vclamp_p)
 tran 0.05n 160n 0 0.2n
 
 let signal = v(xfe.sh_outp) - v(xfe.sh_outn)
@@ -47,6 +48,12 @@ meas tran triode_vds find v(xfe.xsh.t1) at=35n
 meas tran stage1_p find v(xfe.xsh.o1p) at=35n
 meas tran stage1_n find v(xfe.xsh.o1n) at=35n
 
+* clamp currents at the operating point, both preamplifiers
+meas tran clamp_sig_n find i(v.xfe.xpre.vclamp_n) at=35n
+meas tran clamp_sig_p find i(v.xfe.xpre.vclamp_p) at=35n
+meas tran clamp_dum_n find i(v.xfe.xdum.vclamp_n) at=35n
+meas tran clamp_dum_p find i(v.xfe.xdum.vclamp_p) at=35n
+
 let gain_mv_fc = (top - baseline)*1e3/20
 let peaking_ns = (peak_at - 41n)*1e9
 let pre_level_v = pre_level
@@ -56,5 +63,9 @@ let out_offset_mv = baseline*1e3
 let stage1_offset_mv = (stage1_p - stage1_n)*1e3
 print gain_mv_fc peaking_ns pre_level_v dummy_level_v stage1_sink_vds_mv
 print out_offset_mv stage1_offset_mv
+let clamp_signal_ua = max(abs(clamp_sig_n), abs(clamp_sig_p))*1e6
+let clamp_dummy_ua = max(abs(clamp_dum_n), abs(clamp_dum_p))*1e6
+let clamp_ua = max(clamp_signal_ua, clamp_dummy_ua)
+print clamp_signal_ua clamp_dummy_ua clamp_ua
 .endc
 .end

@@ -64,14 +64,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 120 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} 1580 150 0 0 {name=l28 lab=vb_n}
-C {lab_pin.sym} 1620 180 0 1 {name=l29 lab=in}
+C {lab_pin.sym} 1620 180 0 1 {name=l29 lab=clamp_n}
 C {lab_pin.sym} 1620 150 0 1 {name=l30 lab=vss}
 T {sources the overload current when in falls below vb_n - V_T} 1650 130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 150 0 0 {name=M6 L=0.15 W=40 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2020 120 0 1 {name=l31 lab=in}
+C {lab_pin.sym} 2020 120 0 1 {name=l31 lab=clamp_p}
 C {lab_pin.sym} 1980 150 0 0 {name=l32 lab=vb_pc}
 C {lab_pin.sym} 2020 180 0 1 {name=l33 lab=vss}
 C {lab_pin.sym} 2020 150 0 1 {name=l34 lab=vdd}
@@ -94,6 +94,14 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 0 0 0 {name=C3 model=cap_mim_m3_1 W=70 L=
 C {lab_pin.sym} 2800 -30 0 0 {name=l43 lab=vb_ncf}
 C {lab_pin.sym} 2800 30 0 0 {name=l44 lab=vss}
 T {about 10 pF} 2850 -20 0 0 0.2 0.2 {}
+C {vsource.sym} 1600 450 0 0 {name=VCLAMP_N value=0 savecurrent=false}
+C {lab_pin.sym} 1600 420 0 0 {name=l60 lab=clamp_n}
+C {lab_pin.sym} 1600 480 0 0 {name=l61 lab=in}
+T {0 V probe, clamp current for the pulse bench} 1650 430 0 0 0.2 0.2 {}
+C {vsource.sym} 2000 450 0 0 {name=VCLAMP_P value=0 savecurrent=false}
+C {lab_pin.sym} 2000 420 0 0 {name=l62 lab=clamp_p}
+C {lab_pin.sym} 2000 480 0 0 {name=l63 lab=in}
+T {0 V probe, clamp current for the pulse bench} 2050 430 0 0 0.2 0.2 {}
 C {capa.sym} 0 700 0 0 {name=C10 m=1 value=20f}
 C {lab_pin.sym} 0 670 0 0 {name=l45 lab=out}
 C {lab_pin.sym} 0 730 0 0 {name=l46 lab=vss}

@@ -1,9 +1,9 @@
-psrr: supply ripple at the shaper output with the dummy preamplifier
+psrr: supply rejection at the shaper output and preamplifier input impedance
 *-----------------------------------------------------------------------
-* psrr.sp  shaper output per volt of supply ripple
+* psrr.sp  supply rejection and input impedance
 *-----------------------------------------------------------------------
-.include ../../spice/frontend.spice
-.include ../../tests/cases/tube.spice
+.include ../spice/frontend.spice
+.include ../tests/cases/tube.spice
 
 * supply, ripple in series
 vsupply      vdd_dc    0         {vdd}
@@ -25,8 +25,15 @@ xdummy       in_dummy dummy
 xfe          in in_dummy thr_p thr_n code_low code_high code_low code_low
 +            code_low code_low code_low code_low code_low hit vdd 0 frontend
 
+* Second front end for the input impedance. Its signal input has no tube,
+* so the probe current sees the preamplifier alone.
+xzin_dummy   zin_dummy dummy
+iprobe       0         zin_in    dc 0 ac 0
+xzin         zin_in zin_dummy thr_p thr_n code_low code_high code_low code_low
++            code_low code_low code_low code_low code_low zin_hit vdd 0 frontend
+
 .control
-save v(xfe.sh_outp) v(xfe.sh_outn)
+save v(xfe.sh_outp) v(xfe.sh_outn) v(zin_in)
 ac dec 50 1k 1g
 
 let frequency_hz = real(frequency)
@@ -36,10 +43,18 @@ let common_db = db((v(xfe.sh_outp) + v(xfe.sh_outn))/2)
 * worst differential ripple in the shaper's band
 meas ac diff_band_db max diff_db from=1meg to=30meg
 meas ac common_band_db max common_db from=1meg to=30meg
-print diff_band_db common_band_db
+let rejection_db = -diff_band_db
+print diff_band_db common_band_db rejection_db
 
 set wr_singlescale
 set wr_vecnames
 wrdata psrr.dat frequency_hz diff_db common_db
+
+* input impedance, 1 A into the bare input
+alter vripple acmag=0
+alter iprobe acmag=1
+ac lin 1 10meg 10meg
+let zin_ohm = mag(v(zin_in))
+print zin_ohm
 .endc
 .end

@@ -207,7 +207,7 @@ signoff: build layout probe
 # Each corner runs at its own supply and temperature, which --at pins
 # against the rows that sweep the supply and temperature ends.
 SWEEP         := corners/sweep.toml
-SWEEP_BENCHES := pulse noise slew balance overload loops startup
+SWEEP_BENCHES := pulse noise slew balance overload loops startup psrr
 
 corners: build layout probe
 	rm -rf build/corners

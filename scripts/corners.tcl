@@ -26,6 +26,7 @@ set extras {
   overload supply_ma        "Front-end supply current"              mA
   loops    gm_bias_db       "Bias loop gain margin"                 dB
   overload error_other_pct  "Overload error, other polarity"        %
+  psrr     zin_ohm          "Input impedance at 10 MHz"             Ohm
 }
 
 proc fail {message} {
@@ -218,6 +219,12 @@ foreach entry $rows {
     if {[llength $worst($row)] == 0 || ($worst_value ne "" && $room < [margin $entry $worst_value])} {
       set worst($row) [list $number $corner]
     }
+    if {![info exists least($row)] || $number < [lindex $least($row) 0]} {
+      set least($row) [list $number $corner]
+    }
+    if {![info exists greatest($row)] || $number > [lindex $greatest($row) 0]} {
+      set greatest($row) [list $number $corner]
+    }
   }
 }
 
@@ -275,6 +282,24 @@ foreach entry $rows {
   lappend body [list $row [limit_text $entry] [show $number] $corner]
 }
 append page [table "Worst value of each row" {Row Limit Worst Corner} $body]
+
+append page "The least and greatest figure of each row, and where each stands, are\n"
+append page "listed below.\n\n"
+set body {}
+foreach entry $rows {
+  set row [dict get $entry name]
+  set line [list $row]
+  foreach end {least greatest} {
+    if {[info exists ${end}($row)]} {
+      lassign [set ${end}($row)] number corner
+      lappend line [show $number] $corner
+    } else {
+      lappend line -- --
+    }
+  }
+  lappend body $line
+}
+append page [table "Spread of each row" {Row Least Corner Greatest Corner} $body]
 
 append page "Every row's figure at every corner follows. A corner that misses a\n"
 append page "row is marked with an asterisk.\n\n"

@@ -50,6 +50,25 @@ case pulse_known pulse.sp pulse.spice {} {
   near stage1_offset_mv    5.0    2%
 }
 
+# The largest clamp current is the signal's PMOS clamp, which flows the
+# other way.
+case pulse_clamps pulse.sp pulse.spice {} {
+  near clamp_signal_ua     0.05   1%
+  near clamp_dummy_ua      0.03   1%
+  near clamp_ua            0.05   1%
+}
+
+case pulse_clamps_dummy_worst pulse.sp pulse.spice {stub_clamp_dummy_n=-0.2u stub_clamp_signal_p=10n} {
+  near clamp_signal_ua     0.02   1%
+  near clamp_dummy_ua      0.2    1%
+  near clamp_ua            0.2    1%
+}
+
+case pulse_clamps_signal_worst pulse.sp pulse.spice {stub_clamp_signal_n=0.4u} {
+  near clamp_ua            0.4    1%
+  less clamp_dummy_ua clamp_ua
+}
+
 case pulse_offsets_swapped pulse.sp pulse.spice {stub_offset=-7m stub_offset1=-3m} {
   near out_offset_mv       -7.0   2%
   near stage1_offset_mv    -3.0   2%
@@ -71,6 +90,7 @@ case pulse_no_peak pulse.sp pulse.spice {stub_peaking=1u} {
 }
 
 case pulse_bare pulse.sp pulse_bare.spice {} {
+  absent clamp_ua
   absent pre_level_v
   absent stage1_sink_vds_mv
   absent stage1_offset_mv
@@ -642,19 +662,34 @@ case codes_never_fires codes.sp trip.spice {stub_offset=50m} {
 case psrr_flat psrr.sp psrr.spice {} {
   near diff_band_db       6.02   0.05
   near common_band_db     -6.02  0.05
+  near rejection_db       -6.02  0.05
+  near zin_ohm            120    0.5%
 }
 
 case psrr_low_pole psrr.sp psrr.spice {stub_pole=100k} {
   near diff_band_db       -14.02 0.1
+  near rejection_db       14.02  0.1
 }
 
 case psrr_high_zero psrr.sp psrr.spice {stub_zero=1g} {
   near diff_band_db       -24.44 0.5
+  near rejection_db       24.44  0.5
 }
 
 case psrr_common psrr.sp psrr.spice {stub_common=0.1 stub_ripple=0.5} {
   near diff_band_db       -6.02  0.05
   near common_band_db     -20.0  0.05
+  near rejection_db       6.02   0.05
+}
+
+# The input capacitance's reactance equals the resistance at 10 MHz, so
+# the magnitude there is 1/sqrt(2) of it.
+case psrr_input_pole psrr.sp psrr.spice {stub_zin=240 stub_zin_cap=66.315p} {
+  near zin_ohm            169.7  0.5%
+}
+
+case psrr_input_high psrr.sp psrr.spice {stub_zin=60} {
+  near zin_ohm            60     0.5%
 }
 
 #-----------------------------------------------------------------------
@@ -1050,6 +1085,11 @@ proc worst_line {row limit value corner} {
 }
 set gain_limit {at least 6 mV/fC, at most 10 mV/fC}
 
+# least and greatest of a row, as its line in the spread table
+proc spread_line {row least least_corner greatest greatest_corner} {
+  return "\\* - $row\\n     - $least\\n     - $least_corner\\n     - $greatest\\n     - $greatest_corner\\n"
+}
+
 corner_case corners_known {
   slow {pulse gain_mv_fc 8.0 loops cm_pm_deg 60 loops gm_bias_db 4.5}
   fast {pulse gain_mv_fc 7.5 loops cm_pm_deg 70 loops gm_bias_db 4.7}
@@ -1080,6 +1120,8 @@ corner_case corners_worst_first {
 } "
   says {[worst_line gain $gain_limit 9.5 slow]}
   says {[worst_line cm_stability {at least 45 deg} 50 slow]}
+  says {[spread_line gain 7 fast 9.5 slow]}
+  says {[spread_line cm_stability 50 slow 80 fast]}
 "
 
 corner_case corners_worst_second {
@@ -1088,6 +1130,16 @@ corner_case corners_worst_second {
 } "
   says {[worst_line gain $gain_limit 9.5 fast]}
   says {[worst_line cm_stability {at least 45 deg} 50 fast]}
+  says {[spread_line gain 7 slow 9.5 fast]}
+  says {[spread_line cm_stability 50 fast 80 slow]}
+"
+
+corner_case corners_spread_one_corner {
+  slow {pulse gain_mv_fc 8.0 loops cm_pm_deg 60}
+  fast {pulse gain_mv_fc 4.0 loops cm_pm_deg 60}
+} "
+  says {[spread_line gain 4 fast 8 slow]}
+  says {[spread_line cm_stability 60 slow 60 slow]}
 "
 
 corner_case corners_not_printed {

@@ -1,6 +1,7 @@
 *-----------------------------------------------------------------------
 * psrr.spice  front end stub with a known supply transfer
 *-----------------------------------------------------------------------
+* The input is stub_zin in parallel with stub_zin_cap.
 * The differential output follows the supply with a gain of
 * stub_ripple, through one pole at stub_pole and one zero at stub_zero
 * with its own pole there. The output common mode follows the supply by
@@ -10,12 +11,15 @@
 .param stub_pole   = 1e12
 .param stub_zero   = 1
 .param stub_common = 0.5
+.param stub_zin     = 120
+.param stub_zin_cap = 1f
 
 .subckt frontend in in_dummy thr_p thr_n hyst_3 hyst_2 hyst_1 hyst_0
 + trim_4 trim_3 trim_2 trim_1 trim_0 hit vdd vss
 
 * input and output loads
-rin          in       vss      1meg
+rin          in       vss      {stub_zin}
+cin          in       vss      {stub_zin_cap}
 rdummy       in_dummy vss      1meg
 rhit         hit      vss      1meg
 

@@ -9,6 +9,20 @@
 .param stub_origin  = 41n
 .param stub_offset  = 12m
 .param stub_offset1 = 5m
+.param stub_clamp_signal_n = 20n
+.param stub_clamp_signal_p = -50n
+.param stub_clamp_dummy_n  = 10n
+.param stub_clamp_dummy_p  = 30n
+
+* Clamp probes as the preamplifier holds them, each carrying its own
+* fixed current into the input node.
+.subckt stub_preamp in vss
++ clamp_n_current=0 clamp_p_current=0
+iclamp_n     vss      clamp_n  {clamp_n_current}
+vclamp_n     clamp_n  in       0
+iclamp_p     vss      clamp_p  {clamp_p_current}
+vclamp_p     clamp_p  in       0
+.ends stub_preamp
 
 .subckt shaper inp inn outp outn vb_p vdd vss
 vsink        s1p      vss      0.573
@@ -26,6 +40,12 @@ rn           outn     vss      1meg
 rin          in       vss      1meg
 rdummy       in_dummy vss      1meg
 rhit         hit      vss      1meg
+
+* clamp probes of both preamplifiers
+xpre         in       vss      stub_preamp
++            clamp_n_current={stub_clamp_signal_n} clamp_p_current={stub_clamp_signal_p}
+xdum         in_dummy vss      stub_preamp
++            clamp_n_current={stub_clamp_dummy_n} clamp_p_current={stub_clamp_dummy_p}
 
 * preamplifier levels
 vpre         pre_out  vss      0.89

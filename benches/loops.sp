@@ -42,6 +42,7 @@ xfe        fe_in fe_in_dummy thr_p thr_n code_low code_high code_low code_low
 icm1       0          xfe.xsh.t1 dc 0 ac 0
 icm2       0          xfe.xsh.t2 dc 0 ac 0
 icm3       0          xfe.xsh.t3 dc 0 ac 0
+iservo     0          xfe.xsh.vc dc 0 ac 0
 
 *-----------------------------------------------------------------------
 * constant-gm loop of the bias cell that feeds both preamplifiers
@@ -235,11 +236,38 @@ if (bias_crosses)
 end
 
 *-----------------------------------------------------------------------
+* output offset servo
+*-----------------------------------------------------------------------
+* The integrator crosses near 10 kHz, so this pair starts at 1 Hz. These
+* are ac13 and ac14, and the bias loop's plot is made current again for
+* the least margin below.
+alter @v.xfe.xsh.vloop4[acmag]=1
+ac dec 50 1 1g
+alter @v.xfe.xsh.vloop4[acmag]=0
+alter iservo acmag=1
+ac dec 50 1 1g
+alter iservo acmag=0
+let i1 = ac13.i(v.xfe.xsh.vloop4)
+let v1 = ac13.v(xfe.xsh.vc)
+let i2 = i(v.xfe.xsh.vloop4)
+let v2 = v(xfe.xsh.vc)
+let loop_servo = -1/(1 - 1/(2*(i1*v2 - v1*i2) - v1 - i2))
+let loop_servo_db = db(loop_servo)
+let loop_servo_deg = 180/pi*cph(loop_servo)
+let low_servo = loop_servo_deg[0]
+let fu_servo = -1
+let ph_servo = 0
+meas ac fu_servo when loop_servo_db=0 cross=last
+meas ac ph_servo find loop_servo_deg at=fu_servo
+let servo_ok = (fu_servo gt 0) & (abs(low_servo) lt 90)
+setplot ac12
+
+*-----------------------------------------------------------------------
 * least margin
 *-----------------------------------------------------------------------
 * Printed only when every shaper crossing was found, every shaper loop
 * starts as negative feedback and the bias loop is accepted as above.
-if (ac6.fu_cm gt 0) & (ac8.fu_cm gt 0) & (ac10.fu_cm gt 0) & (abs(ac6.low_cm) lt 90) & (abs(ac8.low_cm) lt 90) & (abs(ac10.low_cm) lt 90) & (bias_ok)
+if (ac6.fu_cm gt 0) & (ac8.fu_cm gt 0) & (ac10.fu_cm gt 0) & (abs(ac6.low_cm) lt 90) & (abs(ac8.low_cm) lt 90) & (abs(ac10.low_cm) lt 90) & (bias_ok) & (ac14.servo_ok)
   let pm_stage1_deg = ac6.pm_cm
   let pm_stage2_deg = ac8.pm_cm
   let pm_stage3_deg = ac10.pm_cm
@@ -255,6 +283,11 @@ if (ac6.fu_cm gt 0) & (ac8.fu_cm gt 0) & (ac10.fu_cm gt 0) & (abs(ac6.low_cm) lt
       let cm_pm_deg = pm_bias_deg
     end
   end
+  let pm_servo_deg = 180 + ac14.ph_servo
+  let fu_servo_khz = ac14.fu_servo/1e3
+  if (pm_servo_deg lt cm_pm_deg)
+    let cm_pm_deg = pm_servo_deg
+  end
   let fu_stage1_mhz = ac6.fu_cm/1e6
   let fu_stage2_mhz = ac8.fu_cm/1e6
   let fu_stage3_mhz = ac10.fu_cm/1e6
@@ -264,6 +297,8 @@ if (ac6.fu_cm gt 0) & (ac8.fu_cm gt 0) & (ac10.fu_cm gt 0) & (abs(ac6.low_cm) lt
   echo "fu_stage1_mhz = $&fu_stage1_mhz"
   echo "fu_stage2_mhz = $&fu_stage2_mhz"
   echo "fu_stage3_mhz = $&fu_stage3_mhz"
+  echo "pm_servo_deg = $&pm_servo_deg"
+  echo "fu_servo_khz = $&fu_servo_khz"
   echo "cm_pm_deg = $&cm_pm_deg"
 end
 .endc

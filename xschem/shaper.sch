@@ -304,16 +304,16 @@ C {vsource.sym} 840 1560 0 0 {name=VLOOP3 value=0 lvs_ignore=short}
 C {lab_pin.sym} 840 1530 0 1 {name=l129 lab=tri3 lvs_ignore=open}
 C {lab_pin.sym} 840 1590 0 1 {name=l130 lab=t3}
 T {as VLOOP1} 880 1600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1260 1560 0 0 {name=RZA_3 W=1 L=21.91 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1260 1560 0 0 {name=RZA_3 W=1 L=10.955 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1260 1530 0 1 {name=l131 lab=outp}
-C {lab_pin.sym} 1260 1590 0 1 {name=l132 lab=z3}
+C {lab_pin.sym} 1260 1590 0 1 {name=l132 lab=hp}
 C {lab_pin.sym} 1240 1560 0 0 {name=l133 lab=vss}
-T {as RZA_1} 1300 1600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1680 1560 0 0 {name=RZB_3 W=1 L=21.91 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1680 1530 0 1 {name=l134 lab=z3}
+T {outer quarter of the stage 3 drain resistor, hp at its end senses half the output for the servo} 1300 1600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1680 1560 0 0 {name=RZB_3 W=1 L=10.955 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1680 1530 0 1 {name=l134 lab=hn}
 C {lab_pin.sym} 1680 1590 0 1 {name=l135 lab=outn}
 C {lab_pin.sym} 1660 1560 0 0 {name=l136 lab=vss}
-T {other half of the drain resistor} 1720 1600 0 0 0.2 0.2 {}
+T {as RZA_3 on the other side} 1720 1600 0 0 0.2 0.2 {}
 C {capa.sym} 2100 1560 0 0 {name=CWP_3 m=1 value=15f lvs_ignore=open}
 C {lab_pin.sym} 2100 1530 0 1 {name=l137 lab=outp}
 C {lab_pin.sym} 2100 1590 0 1 {name=l138 lab=vss}
@@ -539,3 +539,124 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 3120 0 0 {name=CZB_3 model=cap_mim_m3_1 W
 C {lab_pin.sym} 2100 3090 0 1 {name=l318 lab=z3}
 C {lab_pin.sym} 2100 3150 0 1 {name=l319 lab=vss}
 T {other half} 2140 3160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 3380 0 0 {name=RZC_3 W=1 L=10.955 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 3350 0 1 {name=l401 lab=hp}
+C {lab_pin.sym} 0 3410 0 1 {name=l402 lab=z3}
+C {lab_pin.sym} -20 3380 0 0 {name=l403 lab=vss}
+T {inner quarter of the stage 3 drain resistor} 40 3420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 420 3380 0 0 {name=RZD_3 W=1 L=10.955 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 420 3350 0 1 {name=l404 lab=z3}
+C {lab_pin.sym} 420 3410 0 1 {name=l405 lab=hn}
+C {lab_pin.sym} 400 3380 0 0 {name=l406 lab=vss}
+T {as RZC_3 on the other side} 460 3420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 840 3380 0 0 {name=RFA W=1 L=300 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 840 3350 0 1 {name=l407 lab=hp}
+C {lab_pin.sym} 840 3410 0 1 {name=l408 lab=fp}
+C {lab_pin.sym} 820 3380 0 0 {name=l409 lab=vss}
+T {servo input filter, 100 kOhm with 2 x CFA, 1 us, holds the sense pair linear through a pulse} 880 3420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1260 3380 0 0 {name=RFB W=1 L=300 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1260 3350 0 1 {name=l410 lab=hn}
+C {lab_pin.sym} 1260 3410 0 1 {name=l411 lab=fn}
+C {lab_pin.sym} 1240 3380 0 0 {name=l412 lab=vss}
+T {matched to RFA} 1300 3420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 3380 0 0 {name=CFA model=cap_mim_m3_1 W=35 L=35 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1680 3350 0 1 {name=l413 lab=fp}
+C {lab_pin.sym} 1680 3410 0 1 {name=l414 lab=fn}
+T {half of 4.9 pF across the sense gates} 1720 3420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 3380 0 0 {name=CFB model=cap_mim_m3_1 W=35 L=35 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2100 3350 0 1 {name=l415 lab=fp}
+C {lab_pin.sym} 2100 3410 0 1 {name=l416 lab=fn}
+T {other half} 2140 3420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 3640 0 0 {name=M5 L=5 W=8 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 3610 0 1 {name=l417 lab=od}
+C {lab_pin.sym} -20 3640 0 0 {name=l418 lab=fp}
+C {lab_pin.sym} 20 3670 0 1 {name=l419 lab=sv}
+C {lab_pin.sym} 20 3640 0 1 {name=l420 lab=vss}
+T {servo sense pair in weak inversion, 40 um2 for 0.53 mV of offset a device} 40 3680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 3640 0 0 {name=M5A L=5 W=8 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 440 3610 0 1 {name=l421 lab=vc}
+C {lab_pin.sym} 400 3640 0 0 {name=l422 lab=fn}
+C {lab_pin.sym} 440 3670 0 1 {name=l423 lab=sv}
+C {lab_pin.sym} 440 3640 0 1 {name=l424 lab=vss}
+T {matched to M5} 460 3680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 3640 0 0 {name=M7 L=20 W=3 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 860 3610 0 1 {name=l425 lab=vdd}
+C {lab_pin.sym} 820 3640 0 0 {name=l426 lab=od}
+C {lab_pin.sym} 860 3670 0 1 {name=l427 lab=od}
+C {lab_pin.sym} 860 3640 0 1 {name=l428 lab=vdd}
+T {mirror load at L=20 and gm/ID 8, so its offset counts 0.3 times, lvt keeps od at 0.82 V at ss_cold} 880 3680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 3640 0 0 {name=M7A L=20 W=3 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1280 3610 0 1 {name=l429 lab=vdd}
+C {lab_pin.sym} 1240 3640 0 0 {name=l430 lab=od}
+C {lab_pin.sym} 1280 3670 0 1 {name=l431 lab=vc}
+C {lab_pin.sym} 1280 3640 0 1 {name=l432 lab=vdd}
+T {matched to M7} 1300 3680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 3640 0 0 {name=M6 L=6 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1700 3610 0 1 {name=l433 lab=sv}
+C {lab_pin.sym} 1660 3640 0 0 {name=l434 lab=vb_sh}
+C {lab_pin.sym} 1700 3670 0 1 {name=l435 lab=vss}
+C {lab_pin.sym} 1700 3640 0 1 {name=l436 lab=vss}
+T {sense tail, about 0.2 uA from vb_sh} 1720 3680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 3640 0 0 {name=CIA model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2100 3610 0 1 {name=l437 lab=vc}
+C {lab_pin.sym} 2100 3670 0 1 {name=l438 lab=vss}
+T {half of the 8 pF integrator, servo crossing 9 to 70 kHz} 2140 3680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 3900 0 0 {name=M8 L=0.5 W=20 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 3870 0 1 {name=l439 lab=o2p}
+C {lab_pin.sym} 20 3930 0 1 {name=l440 lab=st}
+C {lab_pin.sym} 20 3900 0 1 {name=l441 lab=vss}
+T {trim pair, lvt so that st stays 0.24 V above vss at ss_cold, its own offset lies inside the servo loop} 40 3940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 3900 0 0 {name=M8A L=0.5 W=20 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 440 3870 0 1 {name=l442 lab=o2n}
+C {lab_pin.sym} 400 3900 0 0 {name=l443 lab=od}
+C {lab_pin.sym} 440 3930 0 1 {name=l444 lab=st}
+C {lab_pin.sym} 440 3900 0 1 {name=l445 lab=vss}
+T {matched to M8, gate on od, the level at which the sense mirror is balanced} 460 3940 0 0 0.2 0.2 {}
+C {vsource.sym} 840 3820 0 0 {name=VLOOP4 value=0 lvs_ignore=short}
+C {lab_pin.sym} 840 3790 0 1 {name=l446 lab=trg lvs_ignore=open}
+C {lab_pin.sym} 840 3850 0 1 {name=l447 lab=vc}
+T {loop-break probe of the servo loop, 0 V, for the loops bench, trg is named for simulation only} 880 3860 0 0 0.2 0.2 {}
+N -20 3900 -20 3790 {}
+N -20 3790 840 3790 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 3900 0 0 {name=M9 L=2 W=6 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1280 3870 0 1 {name=l448 lab=st}
+C {lab_pin.sym} 1240 3900 0 0 {name=l449 lab=vb_sh}
+C {lab_pin.sym} 1280 3930 0 1 {name=l450 lab=vss}
+C {lab_pin.sym} 1280 3900 0 1 {name=l451 lab=vss}
+T {trim tail, about 9 uA from vb_sh, so the servo reaches about 60 mV at the output} 1300 3940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 3900 0 0 {name=CIB model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1680 3870 0 1 {name=l452 lab=vc}
+C {lab_pin.sym} 1680 3930 0 1 {name=l453 lab=vss}
+T {other half of the integrator} 1720 3940 0 0 0.2 0.2 {}

@@ -44,14 +44,24 @@ set mos {
   MBP     pfet_01v8       10.0   0.5    1
   MBN     nfet_01v8       76.0   2.0    2
   MBT     nfet_01v8        7.16  0.91   1
+  M5      nfet_01v8        8.0   5.0    2
+  M5A     nfet_01v8        8.0   5.0    2
+  M7      pfet_01v8_lvt    4.0  20.0    2
+  M7A     pfet_01v8_lvt    4.0  20.0    2
+  M6      nfet_01v8        2.0  20.0    1
+  M8      nfet_01v8_lvt   20.0   0.5    2
+  M8A     nfet_01v8_lvt   20.0   0.5    2
+  M9      nfet_01v8        6.0   2.0    1
 }
 set res {
   RZA_1   1.0    10.26   2
   RZB_1   1.0    10.26   2
   RZA_2   1.0    21.91   2
   RZB_2   1.0    21.91   2
-  RZA_3   1.0    21.91   2
-  RZB_3   1.0    21.91   2
+  RZA_3   1.0    10.955  1
+  RZB_3   1.0    10.955  1
+  RZC_3   1.0    10.955  1
+  RZD_3   1.0    10.955  1
   RS1A    1.0     1.04   1
   RS1B    1.0     1.04   1
   RS2A    1.0     2.8    1
@@ -62,6 +72,8 @@ set res {
   R3B     1.0     3.31    1
   RT      1.0   116.0    4
   RB      1.0   189.0    7
+  RFA     1.0   300.0   10
+  RFB     1.0   300.0   10
 }
 set mim {
   CS2A    107.5  53.75
@@ -78,6 +90,10 @@ set mim {
   CZB_2   15.8   15.8
   CZA_3   15.8   15.8
   CZB_3   15.8   15.8
+  CFA     35.0   35.0
+  CFB     35.0   35.0
+  CIA     54.0   54.0
+  CIB     54.0   54.0
 }
 
 #-----------------------------------------------------------------------
@@ -102,22 +118,39 @@ set nets {
   M2R   {sr   vb_sh tr  vss}   M1R   {tr   vref  vss vss}
   MBP   {vb_sh vb_p vdd vdd}   MBN   {vb_sh vb_sh tb vss}
   MBT   {tb   vref  vss vss}
+  M5    {od   fp    sv  vss}   M5A   {vc   fn    sv  vss}
+  M7    {od   od    vdd vdd}   M7A   {vc   od    vdd vdd}
+  M6    {sv   vb_sh vss vss}   M9    {st   vb_sh vss vss}
+  M8    {o2p  vc    st  vss}   M8A   {o2n  od    st  vss}
   RZA_1 {z1 o1p}   RZB_1 {o1n z1}   RZA_2 {z2 o2p}   RZB_2 {o2n z2}
-  RZA_3 {z3 outp}  RZB_3 {outn z3}  RS1A  {y1 s1p}   RS1B  {s1n y1}
+  RZA_3 {hp outp}  RZB_3 {outn hn}  RZC_3 {z3 hp}    RZD_3 {hn z3}
+  RS1A  {y1 s1p}   RS1B  {s1n y1}   RFA   {hp fp}    RFB   {hn fn}
   RS2A  {y2a s2p}  RS2B  {s2n y2b}  RS3A  {y3 s3p}   RS3B  {s3n y3}
   R3A   {y3a s3p}  R3B   {y3b s3n}  RT    {vref vdd} RB    {vss vref}
   CS2A  {y2a y2b}  CS2B  {y2a y2b}  CS3A  {y3a y3b}  CS3B  {y3a y3b}
   CREFA {vref vss} CREFB {vref vss} CSPA  {vb_sp vdd} CSPB  {vb_sp vdd}
   CZA_1 {z1 vss}   CZB_1 {z1 vss}   CZA_2 {z2 vss}   CZB_2 {z2 vss}
   CZA_3 {z3 vss}   CZB_3 {z3 vss}
+  CFA   {fp fn}    CFB   {fp fn}    CIA   {vc vss}   CIB   {vc vss}
 }
 set ports {inp inn outp outn vb_p vdd vss}
 
 # inner nets that the benches probe, labelled but not ports
 set probes {s1p t1 o1p o1n}
 
+# Net groups whose buses share one span and stack in the order given,
+# from the devices up. The inputs would otherwise cross and run beside
+# the stage-1 sources unequally, and the dummy input's side would see a
+# different coupling. Mirrored, each input runs beside the other side's
+# source and crosses both sources equally.
+set alike {{s1n inp inn s1p}}
+set rank {}
+foreach group $alike {
+  foreach net $group index [lsearch -all $group *] {dict set rank $net $index}
+}
+
 #-----------------------------------------------------------------------
-# Placement, one row per stage, then bias and capacitors in two rows
+# Placement, one row per stage, the servo, then bias and capacitors
 #-----------------------------------------------------------------------
 # A and B are the two devices of a pair, d a dummy. Resistor pairs
 # alternate their segments, capacitor halves sit side by side. Rows are
@@ -130,8 +163,11 @@ set rows {
     {M4_2 M4A_2 dABBAd}  {RZA_2 RZB_2 AB}     {RS2A RS2B AB}
     {CZA_2 CZB_2 AB} }
   { {M3_3 M3A_3 dABBAd}  {M2_3 M2A_3 dABBAd}  {M1_3 M1A_3 dABBAd}
-    {M4_3 M4A_3 dABBAd}  {RZA_3 RZB_3 AB}     {RS3A RS3B AB}
-    {R3A R3B AB}         {CZA_3 CZB_3 AB} }
+    {M4_3 M4A_3 dABBAd}  {RZA_3 RZB_3 AB}     {RZC_3 RZD_3 AB}
+    {RS3A RS3B AB}       {R3A R3B AB}         {CZA_3 CZB_3 AB} }
+  { {M8 M8A dABBAd}      {RFA RFB AB}         {M5 M5A dABBAd}
+    {M7 M7A dABBAd}      {M6 A}               {M9 A}
+    {CFA CFB AB}         {CIA CIB AB} }
   { {M4R A} {MBP A} {M3R A} {M2R A} {M1R A} {MBN A} {MBT A}
     {RT A} {RB A} {CS3A CS3B AB} {CREFA CREFB AB} }
   { {MC1P MC1N dABBAd}   {CS2A CS2B AB}       {CSPA CSPB AB} }
@@ -443,12 +479,28 @@ foreach row $placed {
     }
   }
 
+  # matched groups on one common span
+  foreach group $alike {
+    set members [lmap net $group {expr {[dict exists $span $net] ? $net : [continue]}}]
+    if {[llength $members] < 2} continue
+    set lefts [lmap net $members {lindex [dict get $span $net] 0}]
+    set rights [lmap net $members {lindex [dict get $span $net] 1}]
+    foreach net $members {
+      dict set span $net [list [tcl::mathfunc::min {*}$lefts] [tcl::mathfunc::max {*}$rights]]
+    }
+  }
+
   # buses: left-edge packing of the net spans into tracks
   set tracks {}
   set track_of {}
   foreach net [lsort -command {apply {{a b} {
-      global span
-      expr {[lindex [dict get $span $a] 0] < [lindex [dict get $span $b] 0] ? -1 : 1}}}} \
+      global span rank
+      set left_a [lindex [dict get $span $a] 0]
+      set left_b [lindex [dict get $span $b] 0]
+      if {$left_a == $left_b && [dict exists $rank $a] && [dict exists $rank $b]} {
+        return [expr {[dict get $rank $a] - [dict get $rank $b]}]
+      }
+      expr {$left_a < $left_b ? -1 : 1}}}} \
       [dict keys $span]] {
     lassign [dict get $span $net] left right
     set chosen -1

@@ -587,7 +587,7 @@ C {lab_pin.sym} 400 3640 0 0 {name=l422 lab=fn}
 C {lab_pin.sym} 440 3670 0 1 {name=l423 lab=sv}
 C {lab_pin.sym} 440 3640 0 1 {name=l424 lab=vss}
 T {matched to M5} 460 3680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 3640 0 0 {name=M7 L=20 W=3 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 3640 0 0 {name=M7 L=20 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -597,7 +597,7 @@ C {lab_pin.sym} 820 3640 0 0 {name=l426 lab=od}
 C {lab_pin.sym} 860 3670 0 1 {name=l427 lab=od}
 C {lab_pin.sym} 860 3640 0 1 {name=l428 lab=vdd}
 T {mirror load at L=20 and gm/ID 8, so its offset counts 0.3 times, lvt keeps od at 0.82 V at ss_cold} 880 3680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 3640 0 0 {name=M7A L=20 W=3 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 3640 0 0 {name=M7A L=20 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -607,7 +607,7 @@ C {lab_pin.sym} 1240 3640 0 0 {name=l430 lab=od}
 C {lab_pin.sym} 1280 3670 0 1 {name=l431 lab=vc}
 C {lab_pin.sym} 1280 3640 0 1 {name=l432 lab=vdd}
 T {matched to M7} 1300 3680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 3640 0 0 {name=M6 L=6 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1680 3640 0 0 {name=M6 L=20 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -616,11 +616,11 @@ C {lab_pin.sym} 1700 3610 0 1 {name=l433 lab=sv}
 C {lab_pin.sym} 1660 3640 0 0 {name=l434 lab=vb_sh}
 C {lab_pin.sym} 1700 3670 0 1 {name=l435 lab=vss}
 C {lab_pin.sym} 1700 3640 0 1 {name=l436 lab=vss}
-T {sense tail, about 0.2 uA from vb_sh} 1720 3680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 3640 0 0 {name=CIA model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
+T {sense tail, about 0.3 uA from vb_sh} 1720 3680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 3640 0 0 {name=CIA model=cap_mim_m3_1 W=54 L=54 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2100 3610 0 1 {name=l437 lab=vc}
 C {lab_pin.sym} 2100 3670 0 1 {name=l438 lab=vss}
-T {half of the 8 pF integrator, servo crossing 9 to 70 kHz} 2140 3680 0 0 0.2 0.2 {}
+T {half of the 11.7 pF integrator, servo crossing 9 to 70 kHz} 2140 3680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 3900 0 0 {name=M8 L=0.5 W=20 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -656,7 +656,7 @@ C {lab_pin.sym} 1240 3900 0 0 {name=l449 lab=vb_sh}
 C {lab_pin.sym} 1280 3930 0 1 {name=l450 lab=vss}
 C {lab_pin.sym} 1280 3900 0 1 {name=l451 lab=vss}
 T {trim tail, about 9 uA from vb_sh, so the servo reaches about 60 mV at the output} 1300 3940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 3900 0 0 {name=CIB model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 3900 0 0 {name=CIB model=cap_mim_m3_1 W=54 L=54 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1680 3870 0 1 {name=l452 lab=vc}
 C {lab_pin.sym} 1680 3930 0 1 {name=l453 lab=vss}
 T {other half of the integrator} 1720 3940 0 0 0.2 0.2 {}

@@ -46,11 +46,11 @@ set mos {
   MBT     nfet_01v8        7.16  0.91   1
   M5      nfet_01v8        8.0   5.0    2
   M5A     nfet_01v8        8.0   5.0    2
-  M7      pfet_01v8_lvt    4.0  20.0    2
-  M7A     pfet_01v8_lvt    4.0  20.0    2
+  M7      pfet_01v8_lvt    8.0  20.0    2
+  M7A     pfet_01v8_lvt    8.0  20.0    2
   M6      nfet_01v8        2.0  20.0    1
-  M8      nfet_01v8_lvt   20.0   0.5    2
-  M8A     nfet_01v8_lvt   20.0   0.5    2
+  M8      nfet_01v8_lvt    8.0   0.5    2
+  M8A     nfet_01v8_lvt    8.0   0.5    2
   M9      nfet_01v8        6.0   2.0    1
 }
 set res {
@@ -154,7 +154,9 @@ foreach group $alike {
 #-----------------------------------------------------------------------
 # A and B are the two devices of a pair, d a dummy. Resistor pairs
 # alternate their segments, capacitor halves sit side by side. Rows are
-# stacked from the bottom, each left to right.
+# stacked from the bottom, each left to right. The servo's trim pair and
+# input filter sit in the stage-3 row, so that the stage-2 outputs and
+# the drain resistor taps carry no bus into the servo row.
 set rows {
   { {M3_1 M3A_1 dABBAd}  {M2_1 M2A_1 dABBAd}  {M1_1 M1A_1 dABBAd}
     {M4_1 M4A_1 dABBAd}  {RZA_1 RZB_1 AB}     {RS1A RS1B AB}
@@ -162,11 +164,11 @@ set rows {
   { {M3_2 M3A_2 dABBAd}  {M2_2 M2A_2 dABBAd}  {M1_2 M1A_2 dABBAd}
     {M4_2 M4A_2 dABBAd}  {RZA_2 RZB_2 AB}     {RS2A RS2B AB}
     {CZA_2 CZB_2 AB} }
-  { {M3_3 M3A_3 dABBAd}  {M2_3 M2A_3 dABBAd}  {M1_3 M1A_3 dABBAd}
-    {M4_3 M4A_3 dABBAd}  {RZA_3 RZB_3 AB}     {RZC_3 RZD_3 AB}
+  { {M8 M8A dABBAd}      {M9 A}               {M3_3 M3A_3 dABBAd}
+    {M2_3 M2A_3 dABBAd}  {M1_3 M1A_3 dABBAd}  {M4_3 M4A_3 dABBAd}
+    {RZA_3 RZB_3 AB}     {RFA RFB AB}         {RZC_3 RZD_3 AB}
     {RS3A RS3B AB}       {R3A R3B AB}         {CZA_3 CZB_3 AB} }
-  { {M8 M8A dABBAd}      {RFA RFB AB}         {M5 M5A dABBAd}
-    {M7 M7A dABBAd}      {M6 A}               {M9 A}
+  { {M5 M5A dABBAd}      {M7 M7A dABBAd}      {M6 A}
     {CFA CFB AB}         {CIA CIB AB} }
   { {M4R A} {MBP A} {M3R A} {M2R A} {M1R A} {MBN A} {MBT A}
     {RT A} {RB A} {CS3A CS3B AB} {CREFA CREFB AB} }

@@ -587,7 +587,7 @@ C {lab_pin.sym} 400 3640 0 0 {name=l422 lab=fn}
 C {lab_pin.sym} 440 3670 0 1 {name=l423 lab=sv}
 C {lab_pin.sym} 440 3640 0 1 {name=l424 lab=vss}
 T {matched to M5} 460 3680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 3640 0 0 {name=M7 L=20 W=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 3640 0 0 {name=M7 L=20 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -597,7 +597,7 @@ C {lab_pin.sym} 820 3640 0 0 {name=l426 lab=od}
 C {lab_pin.sym} 860 3670 0 1 {name=l427 lab=od}
 C {lab_pin.sym} 860 3640 0 1 {name=l428 lab=vdd}
 T {mirror load at L=20 and gm/ID 8, so its offset counts 0.3 times, lvt keeps od at 0.82 V at ss_cold} 880 3680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 3640 0 0 {name=M7A L=20 W=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 3640 0 0 {name=M7A L=20 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -621,7 +621,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 3640 0 0 {name=CIA model=cap_mim_m3_1 W=5
 C {lab_pin.sym} 2100 3610 0 1 {name=l437 lab=vc}
 C {lab_pin.sym} 2100 3670 0 1 {name=l438 lab=vss}
 T {half of the 11.7 pF integrator, servo crossing 9 to 70 kHz} 2140 3680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 3900 0 0 {name=M8 L=0.5 W=20 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 3900 0 0 {name=M8 L=0.5 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -630,7 +630,7 @@ C {lab_pin.sym} 20 3870 0 1 {name=l439 lab=o2p}
 C {lab_pin.sym} 20 3930 0 1 {name=l440 lab=st}
 C {lab_pin.sym} 20 3900 0 1 {name=l441 lab=vss}
 T {trim pair, lvt so that st stays 0.24 V above vss at ss_cold, its own offset lies inside the servo loop} 40 3940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 3900 0 0 {name=M8A L=0.5 W=20 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 3900 0 0 {name=M8A L=0.5 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0

@@ -14,7 +14,7 @@ C {lab_pin.sym} 20 30 0 1 {name=l1 lab=o1n}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vb_sp}
 C {lab_pin.sym} 20 -30 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
-T {top source, L=3 keeps its output resistance over 140 kOhm, 19 Rz, at 105 C} 40 40 0 0 0.2 0.2 {}
+T {top source, L=3 keeps its output resistance over 140 kOhm, 19 Rz, at 105 C, 444 mV past its saturation edge at ss_cold 1.62 V} 40 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 420 0 0 0 {name=M4A_1 L=3.0 W=360.0 nf=12 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -54,7 +54,7 @@ C {lab_pin.sym} 1700 -30 0 1 {name=l17 lab=s1p}
 C {lab_pin.sym} 1660 0 0 0 {name=l18 lab=vb_sh}
 C {lab_pin.sym} 1700 30 0 1 {name=l19 lab=t1}
 C {lab_pin.sym} 1700 0 0 1 {name=l20 lab=vss}
-T {sink, L=2 and W=360 keep it saturated, 32 kOhm at ss_hot against 1.3 kOhm of stage-2 Rs} 1720 40 0 0 0.2 0.2 {}
+T {sink, L=2 and W=360 keep it saturated, 32 kOhm at ss_hot against 1.3 kOhm of stage-2 Rs, 184 mV past its saturation edge at ss_cold 1.62 V (stage 3, least of the three)} 1720 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 0 0 0 {name=M2A_1 L=2.0 W=360.0 nf=12 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -407,7 +407,7 @@ C {lab_pin.sym} 1280 2310 0 1 {name=l181 lab=sr}
 C {lab_pin.sym} 1240 2340 0 0 {name=l182 lab=vb_sh}
 C {lab_pin.sym} 1280 2370 0 1 {name=l183 lab=tr}
 C {lab_pin.sym} 1280 2340 0 1 {name=l184 lab=vss}
-T {replica sink, a quarter of M2} 1300 2380 0 0 0.2 0.2 {}
+T {replica sink, a quarter of M2, 113 mV past its saturation edge at ss_cold 1.62 V under the pfet diode} 1300 2380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1680 2340 0 0 {name=M1R L=0.91 W=8.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -553,7 +553,7 @@ C {sky130_fd_pr/res_high_po.sym} 840 3380 0 0 {name=RFA W=1 L=300 model=res_high
 C {lab_pin.sym} 840 3350 0 1 {name=l407 lab=hp}
 C {lab_pin.sym} 840 3410 0 1 {name=l408 lab=fp}
 C {lab_pin.sym} 820 3380 0 0 {name=l409 lab=vss}
-T {servo input filter, 100 kOhm with 2 x CFA, 1 us, holds the sense pair linear through a pulse} 880 3420 0 0 0.2 0.2 {}
+T {servo input filter, about 100 kOhm with 2 x CFA, 1 us, holds the sense pair linear through a pulse} 880 3420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1260 3380 0 0 {name=RFB W=1 L=300 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1260 3350 0 1 {name=l410 lab=hn}
 C {lab_pin.sym} 1260 3410 0 1 {name=l411 lab=fn}
@@ -620,7 +620,7 @@ T {sense tail, about 0.3 uA from vb_sh} 1720 3680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 3640 0 0 {name=CIA model=cap_mim_m3_1 W=54 L=54 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2100 3610 0 1 {name=l437 lab=vc}
 C {lab_pin.sym} 2100 3670 0 1 {name=l438 lab=vss}
-T {half of the 11.7 pF integrator, servo crossing 9 to 70 kHz} 2140 3680 0 0 0.2 0.2 {}
+T {half of the 11.7 pF integrator, servo crossing 7 to 15 kHz at the five corners} 2140 3680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 3900 0 0 {name=M8 L=0.5 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -629,7 +629,7 @@ model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 3870 0 1 {name=l439 lab=o2p}
 C {lab_pin.sym} 20 3930 0 1 {name=l440 lab=st}
 C {lab_pin.sym} 20 3900 0 1 {name=l441 lab=vss}
-T {trim pair, lvt so that st stays 0.24 V above vss at ss_cold, its own offset lies inside the servo loop} 40 3940 0 0 0.2 0.2 {}
+T {trim pair, lvt so that st stays 0.21 V above vss at ss_cold, its own offset lies inside the servo loop} 40 3940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 3900 0 0 {name=M8A L=0.5 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -655,7 +655,7 @@ C {lab_pin.sym} 1280 3870 0 1 {name=l448 lab=st}
 C {lab_pin.sym} 1240 3900 0 0 {name=l449 lab=vb_sh}
 C {lab_pin.sym} 1280 3930 0 1 {name=l450 lab=vss}
 C {lab_pin.sym} 1280 3900 0 1 {name=l451 lab=vss}
-T {trim tail, about 9 uA from vb_sh, so the servo reaches about 60 mV at the output} 1300 3940 0 0 0.2 0.2 {}
+T {trim tail, about 9 uA from vb_sh, so the servo reaches about 60 mV at the output, 87 mV past its saturation edge at ss_cold 1.62 V} 1300 3940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 3900 0 0 {name=CIB model=cap_mim_m3_1 W=54 L=54 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1680 3870 0 1 {name=l452 lab=vc}
 C {lab_pin.sym} 1680 3930 0 1 {name=l453 lab=vss}

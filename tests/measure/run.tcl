@@ -413,6 +413,30 @@ case loops_stage_no_crossing loops.sp loops.spice {stub_stage_gain3=0.5} {
   absent cm_pm_deg
 }
 
+# output servo, loop gain 500 from 10 Hz
+lassign [two_pole 500 10 100e3] unity_servo margin_servo
+lassign [two_pole 500 10 4e3] unity_servo_4 margin_servo_4
+case loops_servo_known loops.sp loops.spice {} "
+  near pm_servo_deg   $margin_servo                 2%
+  near fu_servo_khz   [expr {$unity_servo/1e3}]     2%
+  less pm_stage1_deg  pm_servo_deg
+  near cm_pm_deg      $margin                       2%
+"
+
+case loops_servo_worst loops.sp loops.spice {stub_servo_pole2=4k} "
+  near pm_servo_deg   $margin_servo_4               2%
+  near fu_servo_khz   [expr {$unity_servo_4/1e3}]   2%
+  near cm_pm_deg      $margin_servo_4               2%
+"
+
+case loops_servo_positive_feedback loops.sp loops.spice {stub_servo_gain=-1000} {
+  atmost cm_pm_deg      0
+}
+
+case loops_servo_no_crossing loops.sp loops.spice {stub_servo_gain=0.5} {
+  absent cm_pm_deg
+}
+
 #-----------------------------------------------------------------------
 # startup.sp
 #-----------------------------------------------------------------------

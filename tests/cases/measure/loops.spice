@@ -8,7 +8,8 @@
 * weight on v(in) sets the signal and dummy copies apart. stub_ring and
 * stub_stage_ring1 add a resonance that brings the loop gain back above
 * 0 dB after its first crossing. The bias loop is positive feedback of
-* 0.6 by default, as a constant-gm loop is.
+* 0.6 by default, as a constant-gm loop is. The output servo's loop
+* crosses near 5 kHz, three decades below the common-mode loops.
 
 .param stub_gain        = 1000
 .param stub_pole1       = 10k
@@ -27,6 +28,9 @@
 .param stub_stage_ring1 = 0
 .param stub_bias_gain   = -1.2
 .param stub_bias_pole2  = 10meg
+.param stub_servo_gain  = 1000
+.param stub_servo_pole1 = 10
+.param stub_servo_pole2 = 100k
 
 .subckt stub_loop sense drive vss gain=1000 pole1=10k pole2=10meg
 + ring=0 ring_f=15meg ring_q=10
@@ -87,6 +91,12 @@ vloop3       tri3     t3       0
 rload3       t3       vss      10
 xstage3      t3       tri3     vss      stub_loop
 +            gain={stub_stage_gain3} pole1={stub_pole1} pole2={stub_stage_pole3}
+
+* output servo
+vloop4       trg      vc       0
+rload4       vc       vss      10
+xservo       vc       trg      vss      stub_loop
++            gain={stub_servo_gain} pole1={stub_servo_pole1} pole2={stub_servo_pole2}
 .ends shaper
 
 .subckt frontend_probe in in_dummy thr_p thr_n hyst_3 hyst_2 hyst_1 hyst_0

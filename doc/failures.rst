@@ -317,3 +317,59 @@ measurement tests, whose coverage check then failed CI at commit 4436c79.
 The deck now has a stub with known block currents, in which the signal
 preamplifier draws twice what the dummy does, so that swapped sense
 sources are caught.
+
+31. Long shaper sinks that unsettled the common-mode loops
+==========================================================
+
+Stage-2 and stage-3 sinks lengthened to 360/9, with lvt loads, cut the
+shaper's output offset sigma from 8.9 to 2.5 mV on the schematic. Their
+gate capacitance, about 36 pF on each triode node, put a pole near the
+common-mode crossing, and the stage-2 loop had -35 degrees at tt, 105 C
+and 1.62 V. At ss, 1.62 V, 105 C with passives low the bias raises the
+stage current to 327 uA, and a 200/5 sink sat 81 mV inside triode, so the
+sink's overdrive cannot rise there. The sinks keep their first-cut size,
+and an output servo takes the offset (doc/attempts/offset.rst, attempt 3).
+
+32. Servo sense pair saturated by the pulse
+===========================================
+
+The first servo read the stage-3 drain resistor taps directly. Its sense
+pair saturated during each pulse, the integrator took a net charge and the
+bipolar tail reached 6.2%. A 1 us R-C filter ahead of the sense pair keeps
+it linear, and the tail is below 0.5% at every corner.
+
+33. Servo trim pair referred to vref
+====================================
+
+With the trim pair's second gate on vref, the unequal drain voltages of
+the sense mirror left 2.9 mV of systematic output offset at ss_cold. The
+second gate now sits on the mirror's diode node, at which the sense pair
+is balanced.
+
+34. Narrow servo tail shorted in the layout
+===========================================
+
+A servo tail 0.42 um wide was drawn by Magic's generator with its drain
+and source contacts merged, and LVS failed. The tail is now 2/20.
+
+35. Servo trim tail in triode at ss_cold
+========================================
+
+With a standard-threshold trim pair the trim tail sat 30 mV inside
+triode at ss_cold and 1.62 V. An lvt trim pair with a wider mirror gives
+it 87 mV of margin there.
+
+36. Loop deck vectors hidden by a new analysis
+==============================================
+
+The servo's two AC analyses in the loops bench made the bias loop's
+vectors resolve against the newest plot, so the bias loop's gain margin
+read the servo's data. The deck now selects the bias loop's plot by name
+before it reads it.
+
+37. Servo filter resistor that cost gain
+========================================
+
+Servo filter resistors of 600 to 900 um loaded the stage-3 drain resistor
+taps through their body capacitance and cost gain. They are 300 um long
+again, about 100 kOhm, with 2.45 pF a side.

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=M7 L=0.35 W=2400 nf=240 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=M7 L=0.35 W=1600 nf=160 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -12,7 +12,7 @@ C {lab_pin.sym} 20 -330 0 1 {name=l1 lab=ld}
 C {lab_pin.sym} -20 -300 0 0 {name=l2 lab=vb_pcas}
 C {lab_pin.sym} 20 -270 0 1 {name=l3 lab=out}
 C {lab_pin.sym} 20 -300 0 1 {name=l4 lab=vdp}
-T {lvt cascode of the load, 2400/0.35. Short and wide, so it and M3 stay saturated under vdp at ff, 105 C, 1.62 V, where the load carries 5.6 mA} 50 -320 0 0 0.2 0.2 {}
+T {lvt cascode of the load, 1600/0.35. Short so that it and M3 stay saturated under vdp at ss_cold and ff_hot, 1.62 V} 50 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -600 0 0 {name=M3 L=1 W=4800 nf=480 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -21,7 +21,7 @@ C {lab_pin.sym} 20 -630 0 1 {name=l5 lab=vdp}
 C {lab_pin.sym} -20 -600 0 0 {name=l6 lab=vb_pl}
 C {lab_pin.sym} 20 -570 0 1 {name=l7 lab=ld}
 C {lab_pin.sym} 20 -600 0 1 {name=l8 lab=vdp}
-T {lvt load, 4800/1, 40 times M8, 3.6 mA at tt. L=1 for its output resistance, lvt for headroom under vdp} 50 -620 0 0 0.2 0.2 {}
+T {lvt load, 4800/1, 40 times M8, 3.7 mA at tt. lvt for headroom under vdp, L=1 for its output resistance} 50 -620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -600 0 0 {name=M8 L=1 W=120.0 nf=12 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -31,7 +31,7 @@ C {lab_pin.sym} 480 -600 0 0 {name=l10 lab=vb_pr}
 C {lab_pin.sym} 520 -570 0 1 {name=l11 lab=lrd}
 C {lab_pin.sym} 520 -600 0 1 {name=l12 lab=vdp}
 T {load reference, M3 over 40} 550 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -300 0 0 {name=M8C L=0.35 W=60.0 nf=6 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -300 0 0 {name=M8C L=0.35 W=40.0 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -48,7 +48,7 @@ C {lab_pin.sym} 520 -30 0 1 {name=l17 lab=vb_pr}
 C {lab_pin.sym} 480 0 0 0 {name=l18 lab=vb_n}
 C {lab_pin.sym} 520 30 0 1 {name=l19 lab=rs}
 C {lab_pin.sym} 520 0 0 1 {name=l20 lab=vss}
-T {lvt cascode of the reference sink, 160/0.5, gate on vb_n, so the sink current does not follow vdp} 550 -20 0 0 0.2 0.2 {}
+T {lvt cascode of the reference sink, gate on vb_n, so the load current does not follow vdp} 550 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 300 0 0 {name=M10a L=0.5 W=5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -57,7 +57,7 @@ C {lab_pin.sym} 520 270 0 1 {name=l21 lab=rs}
 C {lab_pin.sym} 480 300 0 0 {name=l22 lab=vb_n}
 C {lab_pin.sym} 520 330 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 520 300 0 1 {name=l24 lab=vss}
-T {two vb_n units, 90 uA at tt} 550 280 0 0 0.2 0.2 {}
+T {two vb_n units, 93 uA at tt} 550 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 300 0 0 {name=M10b L=0.5 W=5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -67,15 +67,15 @@ C {lab_pin.sym} 880 300 0 0 {name=l26 lab=vb_n}
 C {lab_pin.sym} 920 330 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 920 300 0 1 {name=l28 lab=vss}
 T {matches M10a} 950 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1300 -600 0 0 {name=R3 W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1300 -600 0 0 {name=R3 W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1300 -630 0 0 {name=l29 lab=vb_pl}
 C {lab_pin.sym} 1300 -570 0 0 {name=l30 lab=vb_pr}
 C {lab_pin.sym} 1280 -600 0 0 {name=l31 lab=vss}
-T {19 kOhm, filters reference noise out of the load gate. With the gate of M3 it settles in about 1 us} 1350 -620 0 0 0.2 0.2 {}
+T {38 kOhm. With the gate of M3 a 100 kHz filter on the reference noise, settles in about 3 us} 1350 -620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -300 0 0 {name=C2 model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1300 -330 0 0 {name=l32 lab=vdp}
 C {lab_pin.sym} 1300 -270 0 0 {name=l33 lab=vb_pl}
-T {about 10 pF to vdp, so vb_pl follows the local rail} 1350 -320 0 0 0.2 0.2 {}
+T {about 10 pF to vdp} 1350 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 -600 0 0 {name=M11 L=0.35 W=8 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -84,12 +84,12 @@ C {lab_pin.sym} 1720 -630 0 1 {name=l34 lab=vdp}
 C {lab_pin.sym} 1680 -600 0 0 {name=l35 lab=pb}
 C {lab_pin.sym} 1720 -570 0 1 {name=l36 lab=pb}
 C {lab_pin.sym} 1720 -600 0 1 {name=l37 lab=vdp}
-T {cascode bias diode, denser than M7} 1750 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1700 -300 0 0 {name=RB W=1 L=10 model=res_high_po spiceprefix=X mult=1}
+T {cascode bias diode} 1750 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1700 -300 0 0 {name=RB W=1 L=12 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1700 -330 0 0 {name=l38 lab=pb}
 C {lab_pin.sym} 1700 -270 0 0 {name=l39 lab=vb_pcr}
 C {lab_pin.sym} 1680 -300 0 0 {name=l40 lab=vss}
-T {3.6 kOhm, about 0.18 V at 50 uA, sets the V_SD of M3} 1750 -320 0 0 0.2 0.2 {}
+T {4.3 kOhm, about 0.2 V at 50 uA, sets the V_SD of M3} 1750 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 0 0 0 {name=M12 L=0.5 W=5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -107,7 +107,7 @@ T {47 kOhm, cascode bias filter} 2150 -620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 -300 0 0 {name=C4 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2100 -330 0 0 {name=l48 lab=vdp}
 C {lab_pin.sym} 2100 -270 0 0 {name=l49 lab=vb_pcas}
-T {about 5 pF to vdp} 2150 -320 0 0 0.2 0.2 {}
+T {about 5 pF to vdp, so the cascode gate follows vdp} 2150 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2600 -600 0 0 {name=RQ W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2600 -630 0 0 {name=l50 lab=vdd}
 C {lab_pin.sym} 2600 -570 0 0 {name=l51 lab=quiet}
@@ -116,8 +116,8 @@ T {47 kOhm from vdd} 2650 -620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 -300 0 0 {name=CQ model=cap_mim_m3_1 W=100 L=100 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2600 -330 0 0 {name=l53 lab=quiet}
 C {lab_pin.sym} 2600 -270 0 0 {name=l54 lab=vss}
-T {about 20 pF. With RQ a 0.9 us rail, so supply ripple above 200 kHz stays off the gate of M13} 2650 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_05v0_nvt.sym} 2600 0 0 0 {name=M13 L=0.9 W=4000 nf=200 mult=1
+T {about 20 pF. With RQ a 1 us filter, so supply ripple above 200 kHz stays off the gate of M13} 2650 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_05v0_nvt.sym} 2600 0 0 0 {name=M13 L=0.9 W=8000 nf=400 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_05v0_nvt spiceprefix=X}
@@ -125,7 +125,7 @@ C {lab_pin.sym} 2620 -30 0 1 {name=l55 lab=vdd}
 C {lab_pin.sym} 2580 0 0 0 {name=l56 lab=quiet}
 C {lab_pin.sym} 2620 30 0 1 {name=l57 lab=vdp}
 C {lab_pin.sym} 2620 0 0 1 {name=l58 lab=vss}
-T {native follower, 4000/0.9, makes vdp about 0.3 to 0.45 V under vdd. Its drain rejects ripple by gm/gds, about 30 dB} 2650 -20 0 0 0.2 0.2 {}
+T {native follower, 8000/0.9, makes vdp 0.3 to 0.4 V under vdd. Its drain rejects supply ripple by about 30 dB} 2650 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M2 L=0.5 W=350 nf=70 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -134,7 +134,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=l59 lab=out}
 C {lab_pin.sym} -20 0 0 0 {name=l60 lab=vb_ncf}
 C {lab_pin.sym} 20 30 0 1 {name=l61 lab=casc}
 C {lab_pin.sym} 20 0 0 1 {name=l62 lab=vss}
-T {cascode at 0.88 of vb_nc, so out can sit at the input level without a lift} 50 -20 0 0 0.2 0.2 {}
+T {cascode, gate at 0.89 of vb_nc, so that out can sit at the input level} 50 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M1 L=0.35 W=2200 nf=220 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -143,12 +143,12 @@ C {lab_pin.sym} 20 270 0 1 {name=l63 lab=casc}
 C {lab_pin.sym} -20 300 0 0 {name=l64 lab=in}
 C {lab_pin.sym} 20 330 0 1 {name=l65 lab=vss}
 C {lab_pin.sym} 20 300 0 1 {name=l66 lab=vss}
-T {2200/0.35, 3.1 mA at tt, gm 60 mS. Gate area keeps its flicker noise down} 50 280 0 0 0.2 0.2 {}
+T {2200/0.35, 3.5 mA at tt, gm 66 mS. Gate area keeps its flicker noise down} 50 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 650 0 0 {name=RL W=1 L=7.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 620 0 0 {name=l67 lab=out}
 C {lab_pin.sym} 0 680 0 0 {name=l68 lab=vss}
 C {lab_pin.sym} -20 650 0 0 {name=l69 lab=vss}
-T {2.8 kOhm to vss. Sets the open-loop gain, so the input impedance is 100 to 150 Ohm at tt} 50 630 0 0 0.2 0.2 {}
+T {2.8 kOhm to vss. Sets the open-loop gain, so that the input impedance is about 110 Ohm at tt} 50 630 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 500 650 0 0 {name=R4 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 500 620 0 0 {name=l70 lab=vb_ncf}
 C {lab_pin.sym} 500 680 0 0 {name=l71 lab=vb_nc}
@@ -158,7 +158,7 @@ C {sky130_fd_pr/res_high_po.sym} 900 650 0 0 {name=R4B W=0.35 L=400 model=res_hi
 C {lab_pin.sym} 900 620 0 0 {name=l73 lab=vb_ncf}
 C {lab_pin.sym} 900 680 0 0 {name=l74 lab=vss}
 C {lab_pin.sym} 880 650 0 0 {name=l75 lab=vss}
-T {0.37 MOhm, with R4 sets vb_ncf to 0.88 of vb_nc} 950 630 0 0 0.2 0.2 {}
+T {373 kOhm, with R4 sets vb_ncf to 0.89 of vb_nc} 950 630 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 650 0 0 {name=C3 model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1300 620 0 0 {name=l76 lab=vb_ncf}
 C {lab_pin.sym} 1300 680 0 0 {name=l77 lab=vss}
@@ -184,7 +184,7 @@ C {lab_pin.sym} 1720 620 0 1 {name=l85 lab=vdp}
 C {lab_pin.sym} 1680 650 0 0 {name=l86 lab=vb_n}
 C {lab_pin.sym} 1720 680 0 1 {name=l87 lab=clamp_n}
 C {lab_pin.sym} 1720 650 0 1 {name=l88 lab=vss}
-T {clamp, 40/0.5. Sources the overload current from vdp when in falls below vb_n - V_T} 1750 630 0 0 0.2 0.2 {}
+T {clamp, 40/0.5, drain on vdp. Sources the overload current when in falls below vb_n - V_T. Off by 0.51 V at ff_hot} 1750 630 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2200 650 0 0 {name=M6 L=0.5 W=40 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -193,7 +193,7 @@ C {lab_pin.sym} 2220 620 0 1 {name=l89 lab=clamp_p}
 C {lab_pin.sym} 2180 650 0 0 {name=l90 lab=vb_n}
 C {lab_pin.sym} 2220 680 0 1 {name=l91 lab=vss}
 C {lab_pin.sym} 2220 650 0 1 {name=l92 lab=vdp}
-T {clamp, 40/0.5, gate on vb_n and body on vdp. Sinks current when in rises V_T above vb_n} 2250 630 0 0 0.2 0.2 {}
+T {clamp, 40/0.5, gate on vb_n, body on vdp. Sinks current when in rises V_T above vb_n. Off by 1.17 V at ff_hot} 2250 630 0 0 0.2 0.2 {}
 C {vsource.sym} 1700 1000 0 0 {name=VCLAMP_N value=0 savecurrent=false}
 C {lab_pin.sym} 1700 970 0 0 {name=l93 lab=clamp_n}
 C {lab_pin.sym} 1700 1030 0 0 {name=l94 lab=in}

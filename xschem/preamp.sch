@@ -85,11 +85,11 @@ C {lab_pin.sym} 1680 -600 0 0 {name=l35 lab=pb}
 C {lab_pin.sym} 1720 -570 0 1 {name=l36 lab=pb}
 C {lab_pin.sym} 1720 -600 0 1 {name=l37 lab=vdp}
 T {cascode bias diode} 1750 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1700 -300 0 0 {name=RB W=1 L=12 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1700 -300 0 0 {name=RB W=1 L=16 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1700 -330 0 0 {name=l38 lab=pb}
 C {lab_pin.sym} 1700 -270 0 0 {name=l39 lab=vb_pcr}
 C {lab_pin.sym} 1680 -300 0 0 {name=l40 lab=vss}
-T {4.3 kOhm, about 0.2 V at 50 uA, sets the V_SD of M3} 1750 -320 0 0 0.2 0.2 {}
+T {5.6 kOhm, about 0.25 V at 45 uA, sets the V_SD of M3} 1750 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 0 0 0 {name=M12 L=0.5 W=5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -144,11 +144,11 @@ C {lab_pin.sym} -20 300 0 0 {name=l64 lab=in}
 C {lab_pin.sym} 20 330 0 1 {name=l65 lab=vss}
 C {lab_pin.sym} 20 300 0 1 {name=l66 lab=vss}
 T {2200/0.35, 3.5 mA at tt, gm 66 mS. Gate area keeps its flicker noise down} 50 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 650 0 0 {name=RL W=1 L=7.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 650 0 0 {name=RL W=1 L=6.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 620 0 0 {name=l67 lab=out}
 C {lab_pin.sym} 0 680 0 0 {name=l68 lab=vss}
 C {lab_pin.sym} -20 650 0 0 {name=l69 lab=vss}
-T {2.8 kOhm to vss. Sets the open-loop gain, so that the input impedance is about 110 Ohm at tt} 50 630 0 0 0.2 0.2 {}
+T {2.5 kOhm to vss. Sets the open-loop gain, so that the input impedance is about 110 Ohm at tt} 50 630 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 500 650 0 0 {name=R4 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 500 620 0 0 {name=l70 lab=vb_ncf}
 C {lab_pin.sym} 500 680 0 0 {name=l71 lab=vb_nc}

@@ -110,3 +110,55 @@ and ff_hot, every figure below the first cut's with the tube resistors at
 27 C (section 4). The row stays missed at ss_hot and ff_hot, where the
 preamplifier input device and the tube termination lead, as in attempt 3.
 It is not shown out of reach.
+
+7. Preamplifier on a local rail
+===============================
+
+The review of the drawn channel traced the misses at ss_hot and ff_hot to
+the preamplifier input device and its load. The input device went from
+1600/0.35 to 2200/0.35 and the cascode from 250/0.5 to 350/0.5, and the
+load current from 2.5 mA to about 3.5 mA at tt. The load became an lvt
+PMOS of 4800/1 with an lvt cascode, on a local rail made by a native
+follower whose gate is an R-C filtered copy of vdd. Its gm is 0.57 of the
+input device's at tt, against 0.38 before (operating points of the pulse
+deck at tt on commits 2510d12 and 3941265), because the lvt device has to
+run at a low overdrive to fit under the rail, so the load's share of the
+noise was not cut. A 2.8 kOhm resistor from the output to vss sets the
+open-loop gain for the input impedance. The DC lift was removed, which
+takes its noise out of the input node, and the clamps went to L=0.5 with
+their supply-side terminals on the local rail.
+
+Before the change the CI run of commit b37a625 gave 6065, 5907, 7090, 5267
+and 7448 e at tt, ss_cold, ss_hot, ff_cold and ff_hot. A ``signoff sim``
+of the noise bench on commit 71f40be gives 5869, 6188, 6776, 5165 and
+6748 e, so the row is met at every corner.
+
+8. Load reference filter and cascode
+====================================
+
+The filter between the load reference and the load gate went from 19 to
+38 kOhm, which moves its corner against the gate capacitance of the load
+from about 200 kHz to 100 kHz. The load cascode went from 2400/0.35 to
+1600/0.35 and the follower from 4000/0.9 to 8000/0.9, which lowers the
+output capacitance and the peaking time at ff_hot.
+
+Before the change the figures are those of attempt 7. A ``signoff sim``
+of the noise bench on commit 2510d12 gives 5740, 5970, 6605,
+5057 and 6598 e at tt, ss_cold, ss_hot, ff_cold and ff_hot. The row
+is met at every corner, and the stretch row at tt. The aim of 6600 e at
+ss_hot and ff_hot is missed by 5 e at ss_hot.
+
+9. Load saturation margin
+=========================
+
+The drop across the cascode bias resistor went from about 0.2 to 0.25 V,
+which gives the load 80 mV past its saturation edge at ss_cold and 1.62 V
+in place of 49 mV, and the output load resistor went from 2.8 to 2.5 kOhm
+to hold the input impedance near 110 Ohm at tt. The load's output
+resistance rose, and with it the open-loop gain.
+
+Before the change the figures are those of attempt 8. A ``signoff sim``
+of the noise bench on commit 4aa10ad gives 5758, 5927, 6636, 5082 and
+6632 e at tt, ss_cold, ss_hot, ff_cold and ff_hot. The row and the
+stretch row at tt are met, and the aim of 6600 e is missed by 36 e at
+ss_hot and 32 e at ff_hot.

@@ -177,3 +177,41 @@ preamplifier's current (its L=0.5 load mirrors vb_p). Stage 1 is not yet a
 pure ratio: its pair's 1/gm is 240 Ohm at tt and 300 Ohm at ss_hot against
 720 Ohm of source resistance (scratch operating points), so its gain moves
 by about 7% with gm over temperature.
+
+10. Preamplifier load on a local rail
+=====================================
+
+Before this change the load mirrored vb_p through an L=0.5 device, and
+both that device and the vb_p sink in the bias cell saw the supply across
+them, so the load current rose with vdd. The load is now an lvt cascode
+pair mirrored from a vb_n sink with an lvt cascode, on a local rail made
+by a native follower (supply rejection, finding R26). The rail itself
+still follows vdd at DC, and the output sits at the input device's V_GS,
+so the 0.36 V of supply range falls across the load pair. The lvt devices
+have a low output resistance near their saturation edge, which sets part
+of the open-loop gain next to the 2.5 kOhm load resistor, and the
+constant-gm reference current rises by about 7% over the same range
+(operating points of the pulse deck at ss_cold, -40 C, on commit
+3941265).
+
+The table below gives the gain at tt at the four supply and temperature
+ends, in mV/fC. The first column is a ``signoff sim`` of the pulse bench
+at tt on commit 3941265, and the second on commit 4aa10ad.
+
+============== ============ ============
+End            Before       After
+============== ============ ============
+1.62 V, -40 C  8.25         6.60
+1.98 V, -40 C  9.36         8.07
+1.62 V, 105 C  7.75         7.36
+1.98 V, 105 C  8.60         8.14
+============== ============ ============
+
+The gain now rises by 22% from 1.62 to 1.98 V at -40 C and by 11% at
+105 C, against 13% and 11% before, so the supply dependence is not
+removed. The gain rows hold at every corner and end, from 6.48 to
+8.51 mV/fC. At the point of the high-gain mismatch row (ss_cold, 1.98 V,
+-40 C) the gain fell from 9.58 mV/fC in the CI run of commit b37a625 to
+8.13 mV/fC. From the operating points, a cascode that keeps the load's
+output resistance well above the load resistor would need about 0.2 V
+more under the rail at 1.62 V than the design has.

@@ -233,7 +233,7 @@ C {lab_pin.sym} 1600 1430 0 0 {name=l114 lab=vss}
 C {capa.sym} 1800 1400 0 0 {name=C19 m=1 value=10f}
 C {lab_pin.sym} 1800 1370 0 0 {name=l115 lab=vb_pcas}
 C {lab_pin.sym} 1800 1430 0 0 {name=l116 lab=vss}
-T {preamp.sch  shunt-feedback transimpedance preamplifier} -400 -1000 0 0 0.2 0.2 {}
+T {preamp.sch  shunt-feedback transimpedance preamplifier} -400 -1000 0 0 0.3 0.3 {}
 C {ipin.sym} -400 0 0 0 {name=p1 lab=in}
 C {opin.sym} -400 40 0 0 {name=p2 lab=out}
 C {ipin.sym} -400 80 0 0 {name=p3 lab=vb_n}

@@ -14,7 +14,10 @@ not exist yet. Those scratch decks are not kept.
 Notes 12 to 22 give figures from ``signoff sim`` runs of the bench that
 each names, or from scratch operating-point, .ac and mismatch runs of the
 front end in plain ngspice with the kit files that signoff loads, which
-are not kept either. Figures from a CI run name its commit.
+are not kept either. Figures from a CI run name its commit. Notes 31 to
+45 come from ``signoff sim`` runs of the benches on working copies of the
+preamplifier and the shaper, and from scratch AC and operating-point runs
+of the same decks, which are not kept.
 
 1. Shaper sinks in triode at ss_cold
 ====================================
@@ -373,3 +376,63 @@ before it reads it.
 Servo filter resistors of 600 to 900 um loaded the stage-3 drain resistor
 taps through their body capacitance and cost gain. They are 300 um long
 again, about 100 kOhm, with 2.45 pF a side.
+
+38. Cascoded pfet load without room at 1.62 V
+=============================================
+
+A cascoded load of regular pfets did not fit at 1.62 V, because their
+V_SG is 1.2 to 1.5 V at the preamplifier's current densities, which put
+the load in triode at 1.5 mA. The load pair and its cascode are lvt
+devices.
+
+39. Supply rejection of a load referred to vdd
+==============================================
+
+An lvt cascoded load referred to vdd still gave only 5 to 9 dB of
+rejection too little. Its 30 mS of gm needs its gates to follow vdd
+within 0.1%, while the cascode node followed to 7.7% with the load near
+triode (gds 4 mS). The load and the clamps moved onto a local rail made
+by a native follower with a filtered gate.
+
+40. Local rail follower in triode at ff_hot
+===========================================
+
+An nfet_03v3_nvt follower (threshold -0.26 V at ff_hot) went into triode
+there, and the rejection fell to -4.9 dB. The follower is an
+nfet_05v0_nvt with its gate on the filtered rail.
+
+41. Open-loop gain set by the load's output resistance
+======================================================
+
+Without a cascode the lvt load's output resistance set the preamplifier's
+open-loop gain, so the input impedance was 345 to 500 Ohm and the gain
+2.8 to 4.1 mV/fC. The load is cascoded, a resistor at the output sets the
+open-loop gain, and the DC lift went to free the headroom.
+
+42. Load pair at its saturation edge at ff_cold
+===============================================
+
+At ff_cold, 105 C and 1.62 V the load carries 5.6 mA and an L=0.5 load
+pair sat at its saturation edge with about 3 kOhm of output resistance,
+so the gain fell to 5.33 mV/fC. The load is 4800/1, the follower wider,
+and the headroom between the pair retuned.
+
+43. Slow start-up through the load reference filter
+===================================================
+
+A 94 kOhm filter on the load reference against about 30 pF of load gate
+delayed start-up to 11.7 us at ss_cold. The filter resistor is 38 kOhm.
+
+44. Peaking past 20 ns in a mismatch sample
+===========================================
+
+One mismatch sample at ff_hot peaked at 20.07 ns, from the output
+capacitance of a 2400-wide cascode and the 0.25 pF feedback capacitor.
+The cascode is 1600/0.35 and the feedback capacitor 0.16 pF.
+
+45. Load with 49 mV of margin at ss_cold
+========================================
+
+The cascode bias drop was too small, and the load had 49 mV of saturation
+margin at ss_cold and 1.62 V. The bias resistor went from 4.3 to
+5.6 kOhm.

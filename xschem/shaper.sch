@@ -88,12 +88,12 @@ C {lab_pin.sym} 840 230 0 1 {name=l33 lab=tri1 lvs_ignore=open}
 C {lab_pin.sym} 840 290 0 1 {name=l34 lab=t1}
 T {loop-break probe of the common-mode loop, 0 V, for the loops bench} 880 300 0 0 0.2 0.2 {}
 T {tri1 is wired to the triode pair and named for simulation only, so the LVS netlist shorts it into t1} 880 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1260 260 0 0 {name=RZA_1 W=1 L=10.26 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1260 260 0 0 {name=RZA_1 W=1 L=9.75 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1260 230 0 1 {name=l35 lab=o1p}
 C {lab_pin.sym} 1260 290 0 1 {name=l36 lab=z1}
 C {lab_pin.sym} 1240 260 0 0 {name=l37 lab=vss}
 T {stage 1 drain resistor half, 3.7 kOhm for the noise of Rs1, MC1 and the wiring set the pole} 1300 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1680 260 0 0 {name=RZB_1 W=1 L=10.26 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1680 260 0 0 {name=RZB_1 W=1 L=9.75 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1680 230 0 1 {name=l38 lab=z1}
 C {lab_pin.sym} 1680 290 0 1 {name=l39 lab=o1n}
 C {lab_pin.sym} 1660 260 0 0 {name=l40 lab=vss}
@@ -196,12 +196,12 @@ C {vsource.sym} 2100 780 0 0 {name=VLOOP2 value=0 lvs_ignore=short}
 C {lab_pin.sym} 2100 750 0 1 {name=l81 lab=tri2 lvs_ignore=open}
 C {lab_pin.sym} 2100 810 0 1 {name=l82 lab=t2}
 T {as VLOOP1} 2140 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1040 0 0 {name=RZA_2 W=1 L=21.91 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 1040 0 0 {name=RZA_2 W=1 L=20.81 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 1010 0 1 {name=l83 lab=o2p}
 C {lab_pin.sym} 0 1070 0 1 {name=l84 lab=z2}
 C {lab_pin.sym} -20 1040 0 0 {name=l85 lab=vss}
 T {drain resistor half, gain is Rz/Rs, Rz against gate and wiring capacitance sets the pole} 40 1080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 420 1040 0 0 {name=RZB_2 W=1 L=21.91 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 420 1040 0 0 {name=RZB_2 W=1 L=20.81 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 420 1010 0 1 {name=l86 lab=z2}
 C {lab_pin.sym} 420 1070 0 1 {name=l87 lab=o2n}
 C {lab_pin.sym} 400 1040 0 0 {name=l88 lab=vss}
@@ -304,12 +304,12 @@ C {vsource.sym} 840 1560 0 0 {name=VLOOP3 value=0 lvs_ignore=short}
 C {lab_pin.sym} 840 1530 0 1 {name=l129 lab=tri3 lvs_ignore=open}
 C {lab_pin.sym} 840 1590 0 1 {name=l130 lab=t3}
 T {as VLOOP1} 880 1600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1260 1560 0 0 {name=RZA_3 W=1 L=10.955 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1260 1560 0 0 {name=RZA_3 W=1 L=10.41 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1260 1530 0 1 {name=l131 lab=outp}
 C {lab_pin.sym} 1260 1590 0 1 {name=l132 lab=hp}
 C {lab_pin.sym} 1240 1560 0 0 {name=l133 lab=vss}
 T {outer quarter of the stage 3 drain resistor, hp at its end senses half the output for the servo} 1300 1600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1680 1560 0 0 {name=RZB_3 W=1 L=10.955 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1680 1560 0 0 {name=RZB_3 W=1 L=10.41 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1680 1530 0 1 {name=l134 lab=hn}
 C {lab_pin.sym} 1680 1590 0 1 {name=l135 lab=outn}
 C {lab_pin.sym} 1660 1560 0 0 {name=l136 lab=vss}
@@ -330,50 +330,50 @@ C {capa.sym} 840 1820 0 0 {name=CWSN_3 m=1 value=8f lvs_ignore=open}
 C {lab_pin.sym} 840 1790 0 1 {name=l143 lab=s3n}
 C {lab_pin.sym} 840 1850 0 1 {name=l144 lab=vss}
 T {wire estimate} 880 1860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1260 1820 0 0 {name=RS1A W=1 L=1.04 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1260 1820 0 0 {name=RS1A W=1 L=0.97 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1260 1790 0 1 {name=l145 lab=s1p}
 C {lab_pin.sym} 1260 1850 0 1 {name=l146 lab=y1}
 C {lab_pin.sym} 1240 1820 0 0 {name=l147 lab=vss}
 T {source resistor half, stage 1 gain 5.2} 1300 1860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1680 1820 0 0 {name=RS1B W=1 L=1.04 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1680 1820 0 0 {name=RS1B W=1 L=0.97 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1680 1790 0 1 {name=l148 lab=y1}
 C {lab_pin.sym} 1680 1850 0 1 {name=l149 lab=s1n}
 C {lab_pin.sym} 1660 1820 0 0 {name=l150 lab=vss}
 T {other half} 1720 1860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2100 1820 0 0 {name=RS2A W=1 L=2.8 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2100 1820 0 0 {name=RS2A W=1 L=2.52 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2100 1790 0 1 {name=l151 lab=s2p}
 C {lab_pin.sym} 2100 1850 0 1 {name=l152 lab=y2a}
 C {lab_pin.sym} 2080 1820 0 0 {name=l153 lab=vss}
 T {source R-C, 60 ns differentiator for the bipolar shape} 2140 1860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2080 0 0 {name=CS2A model=cap_mim_m3_1 W=107.5 L=53.75 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2080 0 0 {name=CS2A model=cap_mim_m3_1 W=113.3 L=56.65 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 2050 0 1 {name=l154 lab=y2a}
 C {lab_pin.sym} 0 2110 0 1 {name=l155 lab=y2b}
 T {half of 23 pF} 40 2120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 420 2080 0 0 {name=RS2B W=1 L=2.8 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 420 2080 0 0 {name=RS2B W=1 L=2.52 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 420 2050 0 1 {name=l156 lab=y2b}
 C {lab_pin.sym} 420 2110 0 1 {name=l157 lab=s2n}
 C {lab_pin.sym} 400 2080 0 0 {name=l158 lab=vss}
 T {other half} 460 2120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 840 2080 0 0 {name=RS3A W=1 L=21.91 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 840 2080 0 0 {name=RS3A W=1 L=20.81 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 840 2050 0 1 {name=l159 lab=s3p}
 C {lab_pin.sym} 840 2110 0 1 {name=l160 lab=y3}
 C {lab_pin.sym} 820 2080 0 0 {name=l161 lab=vss}
 T {DC path equal to Rz, keeps the stage 3 DC gain at 1} 880 2120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1260 2080 0 0 {name=RS3B W=1 L=21.91 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1260 2080 0 0 {name=RS3B W=1 L=20.81 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1260 2050 0 1 {name=l162 lab=y3}
 C {lab_pin.sym} 1260 2110 0 1 {name=l163 lab=s3n}
 C {lab_pin.sym} 1240 2080 0 0 {name=l164 lab=vss}
 T {other half} 1300 2120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1680 2080 0 0 {name=R3A W=1 L=3.31 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1680 2080 0 0 {name=R3A W=1 L=2.98 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1680 2050 0 1 {name=l165 lab=s3p}
 C {lab_pin.sym} 1680 2110 0 1 {name=l166 lab=y3a}
 C {lab_pin.sym} 1660 2080 0 0 {name=l167 lab=vss}
 T {mid-band leg, 5 ns} 1720 2120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 2080 0 0 {name=CS3A model=cap_mim_m3_1 W=30.1 L=15.05 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 2080 0 0 {name=CS3A model=cap_mim_m3_1 W=31.73 L=15.865 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2100 2050 0 1 {name=l168 lab=y3a}
 C {lab_pin.sym} 2100 2110 0 1 {name=l169 lab=y3b}
 T {half of 1.8 pF} 2140 2120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 2340 0 0 {name=R3B W=1 L=3.31 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 2340 0 0 {name=R3B W=1 L=2.98 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 2310 0 1 {name=l170 lab=y3b}
 C {lab_pin.sym} 0 2370 0 1 {name=l171 lab=s3n}
 C {lab_pin.sym} -20 2340 0 0 {name=l172 lab=vss}
@@ -479,15 +479,15 @@ N 1280 750 1700 750 {}
 N 1700 750 2100 750 {}
 N 20 1530 440 1530 {}
 N 440 1530 840 1530 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2860 0 0 {name=CS2B model=cap_mim_m3_1 W=107.5 L=53.75 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2860 0 0 {name=CS2B model=cap_mim_m3_1 W=113.3 L=56.65 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 2830 0 1 {name=l300 lab=y2a}
 C {lab_pin.sym} 0 2890 0 1 {name=l301 lab=y2b}
 T {matched half of CS2A, the layout draws the two side by side} 40 2900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 420 2860 0 0 {name=CS3B model=cap_mim_m3_1 W=30.1 L=15.05 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 2860 0 0 {name=CS3B model=cap_mim_m3_1 W=31.73 L=15.865 MF=1 spiceprefix=X}
 C {lab_pin.sym} 420 2830 0 1 {name=l302 lab=y3a}
 C {lab_pin.sym} 420 2890 0 1 {name=l303 lab=y3b}
 T {matched half of CS3A, the layout draws the two side by side} 460 2900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 2860 0 0 {name=MC1P L=3 W=24 nf=2 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1680 2860 0 0 {name=MC1P L=3 W=18 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -497,7 +497,7 @@ C {lab_pin.sym} 1660 2860 0 0 {name=l212 lab=o1p}
 C {lab_pin.sym} 1700 2890 0 1 {name=l213 lab=vss}
 C {lab_pin.sym} 1700 2860 0 1 {name=l214 lab=vss}
 T {gate-oxide capacitor, 0.6 pF on the stage 1 output so its pole tracks the oxide} 1720 2900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 2860 0 0 {name=MC1N L=3 W=24 nf=2 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 2100 2860 0 0 {name=MC1N L=3 W=18 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -539,12 +539,12 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 3120 0 0 {name=CZB_3 model=cap_mim_m3_1 W
 C {lab_pin.sym} 2100 3090 0 1 {name=l318 lab=z3}
 C {lab_pin.sym} 2100 3150 0 1 {name=l319 lab=vss}
 T {other half} 2140 3160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 3380 0 0 {name=RZC_3 W=1 L=10.955 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 3380 0 0 {name=RZC_3 W=1 L=10.41 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 3350 0 1 {name=l401 lab=hp}
 C {lab_pin.sym} 0 3410 0 1 {name=l402 lab=z3}
 C {lab_pin.sym} -20 3380 0 0 {name=l403 lab=vss}
 T {inner quarter of the stage 3 drain resistor} 40 3420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 420 3380 0 0 {name=RZD_3 W=1 L=10.955 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 420 3380 0 0 {name=RZD_3 W=1 L=10.41 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 420 3350 0 1 {name=l404 lab=z3}
 C {lab_pin.sym} 420 3410 0 1 {name=l405 lab=hn}
 C {lab_pin.sym} 400 3380 0 0 {name=l406 lab=vss}

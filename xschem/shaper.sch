@@ -34,7 +34,7 @@ C {lab_pin.sym} 860 -30 0 1 {name=l9 lab=o1n}
 C {lab_pin.sym} 820 0 0 0 {name=l10 lab=inp}
 C {lab_pin.sym} 860 30 0 1 {name=l11 lab=s1p}
 C {lab_pin.sym} 860 0 0 1 {name=l12 lab=vss}
-T {5 V native pair, L=2 for output resistance, W=400 puts 1/gm at 240 to 300 Ohm against 720 Ohm of Rs1} 880 40 0 0 0.2 0.2 {}
+T {5 V native pair, L=2 for output resistance, W=400 puts 1/gm at 240 to 300 Ohm against 700 Ohm of Rs1} 880 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_05v0_nvt.sym} 1260 0 0 0 {name=M3A_1 L=2.0 W=400.0 nf=20 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -54,7 +54,7 @@ C {lab_pin.sym} 1700 -30 0 1 {name=l17 lab=s1p}
 C {lab_pin.sym} 1660 0 0 0 {name=l18 lab=vb_sh}
 C {lab_pin.sym} 1700 30 0 1 {name=l19 lab=t1}
 C {lab_pin.sym} 1700 0 0 1 {name=l20 lab=vss}
-T {sink, L=2 and W=360 keep it saturated, 32 kOhm at ss_hot against 1.3 kOhm of stage-2 Rs, 184 mV past its saturation edge at ss_cold 1.62 V (stage 3, least of the three)} 1720 40 0 0 0.2 0.2 {}
+T {sink, L=2 and W=360 keep it saturated, 32 kOhm at ss_hot against 1.2 kOhm of stage-2 Rs, 184 mV past its saturation edge at ss_cold 1.62 V (stage 3, least of the three)} 1720 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 0 0 0 {name=M2A_1 L=2.0 W=360.0 nf=12 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -92,7 +92,7 @@ C {sky130_fd_pr/res_high_po.sym} 1260 260 0 0 {name=RZA_1 W=1 L=9.75 model=res_h
 C {lab_pin.sym} 1260 230 0 1 {name=l35 lab=o1p}
 C {lab_pin.sym} 1260 290 0 1 {name=l36 lab=z1}
 C {lab_pin.sym} 1240 260 0 0 {name=l37 lab=vss}
-T {stage 1 drain resistor half, 3.7 kOhm for the noise of Rs1, MC1 and the wiring set the pole} 1300 300 0 0 0.2 0.2 {}
+T {stage 1 drain resistor half, 3.5 kOhm, 5% short of the first drawn value for the charge cell's load, MC1 and the wiring set the pole} 1300 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1680 260 0 0 {name=RZB_1 W=1 L=9.75 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1680 230 0 1 {name=l38 lab=z1}
 C {lab_pin.sym} 1680 290 0 1 {name=l39 lab=o1n}
@@ -200,7 +200,7 @@ C {sky130_fd_pr/res_high_po.sym} 0 1040 0 0 {name=RZA_2 W=1 L=20.81 model=res_hi
 C {lab_pin.sym} 0 1010 0 1 {name=l83 lab=o2p}
 C {lab_pin.sym} 0 1070 0 1 {name=l84 lab=z2}
 C {lab_pin.sym} -20 1040 0 0 {name=l85 lab=vss}
-T {drain resistor half, gain is Rz/Rs, Rz against gate and wiring capacitance sets the pole} 40 1080 0 0 0.2 0.2 {}
+T {drain resistor half, 7.0 kOhm, gain is Rz/Rs, Rz against gate and wiring capacitance sets the pole, 5% short for the charge cell's load} 40 1080 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 420 1040 0 0 {name=RZB_2 W=1 L=20.81 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 420 1010 0 1 {name=l86 lab=z2}
 C {lab_pin.sym} 420 1070 0 1 {name=l87 lab=o2n}
@@ -308,7 +308,7 @@ C {sky130_fd_pr/res_high_po.sym} 1260 1560 0 0 {name=RZA_3 W=1 L=10.41 model=res
 C {lab_pin.sym} 1260 1530 0 1 {name=l131 lab=outp}
 C {lab_pin.sym} 1260 1590 0 1 {name=l132 lab=hp}
 C {lab_pin.sym} 1240 1560 0 0 {name=l133 lab=vss}
-T {outer quarter of the stage 3 drain resistor, hp at its end senses half the output for the servo} 1300 1600 0 0 0.2 0.2 {}
+T {outer quarter of the stage 3 drain resistor, 3.7 kOhm, hp at its end senses half the output for the servo, 5% short for the charge cell's load} 1300 1600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1680 1560 0 0 {name=RZB_3 W=1 L=10.41 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1680 1530 0 1 {name=l134 lab=hn}
 C {lab_pin.sym} 1680 1590 0 1 {name=l135 lab=outn}
@@ -330,12 +330,12 @@ C {capa.sym} 840 1820 0 0 {name=CWSN_3 m=1 value=8f lvs_ignore=open}
 C {lab_pin.sym} 840 1790 0 1 {name=l143 lab=s3n}
 C {lab_pin.sym} 840 1850 0 1 {name=l144 lab=vss}
 T {wire estimate} 880 1860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1260 1820 0 0 {name=RS1A W=1 L=0.97 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1260 1820 0 0 {name=RS1A W=1 L=1.01 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1260 1790 0 1 {name=l145 lab=s1p}
 C {lab_pin.sym} 1260 1850 0 1 {name=l146 lab=y1}
 C {lab_pin.sym} 1240 1820 0 0 {name=l147 lab=vss}
-T {source resistor half, stage 1 gain 5.2} 1300 1860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1680 1820 0 0 {name=RS1B W=1 L=0.97 model=res_high_po spiceprefix=X mult=1}
+T {source resistor half, 700 Ohm, stage 1 ratio 5.0} 1300 1860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1680 1820 0 0 {name=RS1B W=1 L=1.01 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1680 1790 0 1 {name=l148 lab=y1}
 C {lab_pin.sym} 1680 1850 0 1 {name=l149 lab=s1n}
 C {lab_pin.sym} 1660 1820 0 0 {name=l150 lab=vss}
@@ -344,11 +344,11 @@ C {sky130_fd_pr/res_high_po.sym} 2100 1820 0 0 {name=RS2A W=1 L=2.52 model=res_h
 C {lab_pin.sym} 2100 1790 0 1 {name=l151 lab=s2p}
 C {lab_pin.sym} 2100 1850 0 1 {name=l152 lab=y2a}
 C {lab_pin.sym} 2080 1820 0 0 {name=l153 lab=vss}
-T {source R-C, 60 ns differentiator for the bipolar shape} 2140 1860 0 0 0.2 0.2 {}
+T {source R-C, 1.2 kOhm, stage 2 ratio 5.9, 60 ns differentiator for the bipolar shape} 2140 1860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2080 0 0 {name=CS2A model=cap_mim_m3_1 W=113.3 L=56.65 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 2050 0 1 {name=l154 lab=y2a}
 C {lab_pin.sym} 0 2110 0 1 {name=l155 lab=y2b}
-T {half of 23 pF} 40 2120 0 0 0.2 0.2 {}
+T {half of 25.7 pF, grown with the shorter RS2 to hold 60 ns} 40 2120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 420 2080 0 0 {name=RS2B W=1 L=2.52 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 420 2050 0 1 {name=l156 lab=y2b}
 C {lab_pin.sym} 420 2110 0 1 {name=l157 lab=s2n}
@@ -368,11 +368,11 @@ C {sky130_fd_pr/res_high_po.sym} 1680 2080 0 0 {name=R3A W=1 L=2.98 model=res_hi
 C {lab_pin.sym} 1680 2050 0 1 {name=l165 lab=s3p}
 C {lab_pin.sym} 1680 2110 0 1 {name=l166 lab=y3a}
 C {lab_pin.sym} 1660 2080 0 0 {name=l167 lab=vss}
-T {mid-band leg, 5 ns} 1720 2120 0 0 0.2 0.2 {}
+T {mid-band leg, 1.3 kOhm, stage 3 mid-band ratio 6.6, 5 ns} 1720 2120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 2080 0 0 {name=CS3A model=cap_mim_m3_1 W=31.73 L=15.865 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2100 2050 0 1 {name=l168 lab=y3a}
 C {lab_pin.sym} 2100 2110 0 1 {name=l169 lab=y3b}
-T {half of 1.8 pF} 2140 2120 0 0 0.2 0.2 {}
+T {half of 2.0 pF, grown with the shorter R3 to hold 5 ns} 2140 2120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 2340 0 0 {name=R3B W=1 L=2.98 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 2310 0 1 {name=l170 lab=y3b}
 C {lab_pin.sym} 0 2370 0 1 {name=l171 lab=s3n}
@@ -496,7 +496,7 @@ C {lab_pin.sym} 1700 2830 0 1 {name=l211 lab=vss}
 C {lab_pin.sym} 1660 2860 0 0 {name=l212 lab=o1p}
 C {lab_pin.sym} 1700 2890 0 1 {name=l213 lab=vss}
 C {lab_pin.sym} 1700 2860 0 1 {name=l214 lab=vss}
-T {gate-oxide capacitor, 0.6 pF on the stage 1 output so its pole tracks the oxide} 1720 2900 0 0 0.2 0.2 {}
+T {gate-oxide capacitor, 0.45 pF on the stage 1 output so its pole tracks the oxide, cut from 0.6 pF for peaking at ff_hot with the charge cell's 40 fF} 1720 2900 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 2860 0 0 {name=MC1N L=3 W=18 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

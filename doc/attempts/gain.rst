@@ -215,3 +215,84 @@ removed. The gain rows hold at every corner and end, from 6.48 to
 8.13 mV/fC. From the operating points, a cascode that keeps the load's
 output resistance well above the load resistor would need about 0.2 V
 more under the rail at 1.62 V than the design has.
+
+11. Shorter poles for the charge cell's load
+============================================
+
+The charge-to-time cell will put up to 40 fF on each shaper output. On
+commit 1645ec3 the pulse bench at ff_hot (105 C, 1.62 V) already peaked at
+19.53 ns, and the gain at tt was 7.67 mV/fC against the 8.5 mV/fC aimed
+at. Every drain resistor was therefore made 5% shorter, and the source
+networks were lowered with it, each series R-C keeping its time constant
+through a larger MIM capacitor. That alone gave 19.24 ns at ff_hot and
+19.37 ns with the extra 40 fF a side (scratch runs without mismatch on the
+working copy before commit 0c59487), which left too little room for the
+mismatch spread. The stage-1 gate-oxide capacitors were then cut from
+0.6 to 0.45 pF, which shortened the ff_hot peaking by another 0.29 ns.
+Shorter poles also raise the pulse gain, because less of the pulse is
+lost to the stage-2 differentiator and to the tube network's returning
+charge, so the stage-1 source resistor was brought back to nearly its
+old length to hold the gain near 8.5 mV/fC at tt.
+
+The sizes are listed below, with the resistance of one unit at typical
+from the kit's res_high_po model.
+
+=============== ========================== ==========================
+Device          Before                     After
+=============== ========================== ==========================
+RZA_1, RZB_1    1/10.26, 3.64 kOhm         1/9.75, 3.48 kOhm
+RZA_2, RZB_2    1/21.91, 7.34 kOhm         1/20.81, 6.99 kOhm
+RZA_3 to RZD_3  1/10.955, 3.86 kOhm        1/10.41, 3.69 kOhm
+RS1A, RS1B      1/1.04, 708 Ohm            1/1.01, 698 Ohm
+RS2A, RS2B      1/2.8, 1.27 kOhm           1/2.52, 1.18 kOhm
+RS3A, RS3B      1/21.91, 7.34 kOhm         1/20.81, 6.99 kOhm
+R3A, R3B        1/3.31, 1.43 kOhm          1/2.98, 1.32 kOhm
+CS2A, CS2B      107.5 x 53.75, 23.1 pF     113.3 x 56.65, 25.7 pF
+CS3A, CS3B      30.1 x 15.05, 1.8 pF       31.73 x 15.865, 2.0 pF
+MC1P, MC1N      24/3, 0.6 pF               18/3, 0.45 pF
+=============== ========================== ==========================
+
+The resistor ratios are 4.98, 5.93 and 6.62 (stage 3 at mid-band), against
+5.14, 5.79 and 6.45 before, so the ratios give 2% of the gain and the
+shorter poles the rest.
+
+The table below compares the pulse bench without mismatch before and after,
+over the four supply and temperature ends of each corner. The first
+column is ``signoff sim signoff/channel.toml pulse --samples 0`` on commit
+1645ec3 (tt, ff_cold and ff_hot only), and the second is
+``signoff sim signoff/channel.toml pulse`` at the five corners on commit
+fc4280f. Both are on the extracted shaper.
+
+========== ============================ ============================
+Corner     Before, mV/fC and ns         After, mV/fC and ns
+========== ============================ ============================
+tt         6.38 to 7.84, 15.54 to 16.96 6.93 to 8.59, 15.06 to 16.46
+ss_cold    not run                      6.91 to 8.97, 17.25 to 18.64
+ss_hot     not run                      6.91 to 8.97, 17.25 to 18.64
+ff_cold    6.27 to 7.64, 13.19 to 14.76 6.82 to 8.38, 12.79 to 14.32
+ff_hot     6.46 to 7.98, 18.12 to 19.53 7.01 to 8.74, 17.55 to 18.95
+========== ============================ ============================
+
+At tt, 1.8 V and 27 C the gain rose from 7.67 to 8.39 mV/fC and the
+peaking time fell from 15.93 to 15.45 ns.
+
+11.1 Trial with the charge cell's load
+--------------------------------------
+
+The charge cell's input was stood in for by raising cw_shp and cw_shn in
+the frontend netlist from 20 to 60 fF, and the pulse bench was run at
+ff_hot with its 30 mismatch samples. The capacitors were then put back.
+The table below gives the peaking time, from
+``signoff sim signoff/channel.toml pulse --corner ff_hot`` on commit
+fc4280f with and without the change.
+
+============== =============== ================ =================
+Output load    Nominal         30 samples       Gain, 30 samples
+============== =============== ================ =================
+20 fF a side   18.95 ns        18.64 to 19.24   7.14 to 8.39
+60 fF a side   19.07 ns        18.76 to 19.36   7.03 to 8.27
+============== =============== ================ =================
+
+The extra 40 fF costs 0.12 ns, less than the estimate of finding R22 of
+the design review, and the longest sample stays 0.64 ns inside the
+specification's 20 ns.

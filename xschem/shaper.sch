@@ -92,7 +92,7 @@ C {sky130_fd_pr/res_high_po.sym} 1260 260 0 0 {name=RZA_1 W=1 L=9.75 model=res_h
 C {lab_pin.sym} 1260 230 0 1 {name=l35 lab=o1p}
 C {lab_pin.sym} 1260 290 0 1 {name=l36 lab=z1}
 C {lab_pin.sym} 1240 260 0 0 {name=l37 lab=vss}
-T {stage 1 drain resistor half, 3.5 kOhm, 5% short of the first drawn value for the charge cell's load, MC1 and the wiring set the pole} 1300 300 0 0 0.2 0.2 {}
+T {stage 1 drain resistor half, 3.5 kOhm for the noise of Rs1 and for peaking with the charge cell's 40 fF, MC1 and the wiring set the pole} 1300 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1680 260 0 0 {name=RZB_1 W=1 L=9.75 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1680 230 0 1 {name=l38 lab=z1}
 C {lab_pin.sym} 1680 290 0 1 {name=l39 lab=o1n}
@@ -200,7 +200,7 @@ C {sky130_fd_pr/res_high_po.sym} 0 1040 0 0 {name=RZA_2 W=1 L=20.81 model=res_hi
 C {lab_pin.sym} 0 1010 0 1 {name=l83 lab=o2p}
 C {lab_pin.sym} 0 1070 0 1 {name=l84 lab=z2}
 C {lab_pin.sym} -20 1040 0 0 {name=l85 lab=vss}
-T {drain resistor half, 7.0 kOhm, gain is Rz/Rs, Rz against gate and wiring capacitance sets the pole, 5% short for the charge cell's load} 40 1080 0 0 0.2 0.2 {}
+T {drain resistor half, 7.0 kOhm, gain is Rz/Rs, Rz against gate and wiring capacitance sets the pole} 40 1080 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 420 1040 0 0 {name=RZB_2 W=1 L=20.81 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 420 1010 0 1 {name=l86 lab=z2}
 C {lab_pin.sym} 420 1070 0 1 {name=l87 lab=o2n}
@@ -308,7 +308,7 @@ C {sky130_fd_pr/res_high_po.sym} 1260 1560 0 0 {name=RZA_3 W=1 L=10.41 model=res
 C {lab_pin.sym} 1260 1530 0 1 {name=l131 lab=outp}
 C {lab_pin.sym} 1260 1590 0 1 {name=l132 lab=hp}
 C {lab_pin.sym} 1240 1560 0 0 {name=l133 lab=vss}
-T {outer quarter of the stage 3 drain resistor, 3.7 kOhm, hp at its end senses half the output for the servo, 5% short for the charge cell's load} 1300 1600 0 0 0.2 0.2 {}
+T {outer quarter of the stage 3 drain resistor, 3.7 kOhm, hp at its end senses half the output for the servo} 1300 1600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1680 1560 0 0 {name=RZB_3 W=1 L=10.41 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1680 1530 0 1 {name=l134 lab=hn}
 C {lab_pin.sym} 1680 1590 0 1 {name=l135 lab=outn}

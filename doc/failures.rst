@@ -15,7 +15,7 @@ Notes 12 to 22 give figures from ``signoff sim`` runs of the bench that
 each names, or from scratch operating-point, .ac and mismatch runs of the
 front end in plain ngspice with the kit files that signoff loads, which
 are not kept either. Figures from a CI run name its commit. Notes 31 to
-45 come from ``signoff sim`` runs of the benches on working copies of the
+46 come from ``signoff sim`` runs of the benches on working copies of the
 preamplifier and the shaper, and from scratch AC and operating-point runs
 of the same decks, which are not kept.
 
@@ -436,3 +436,16 @@ The cascode is 1600/0.35 and the feedback capacitor 0.16 pF.
 The cascode bias drop was too small, and the load had 49 mV of saturation
 margin at ss_cold and 1.62 V. The bias resistor went from 4.3 to
 5.6 kOhm.
+
+46. Servo integrator referred to vss
+====================================
+
+The servo's trim pair compares the integrator node with the diode node of
+the sense mirror, which follows vdd. With the integrator capacitors to
+vss, supply ripple above the servo's crossing reached the trim pair's
+gates as a difference, and the supply rejection fell from about +10 dB to
+-4.8 dB at ss_hot on the merged design (``signoff run`` of
+``signoff/channel.toml`` on commit 1645ec3). The integrator capacitors
+now go to vdd, so both gates follow the supply, and the rejection is 9.7
+to 12.2 dB at the five corners (``signoff sim`` of the psrr bench on the
+extracted shaper).

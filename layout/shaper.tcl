@@ -131,7 +131,7 @@ set nets {
   CREFA {vref vss} CREFB {vref vss} CSPA  {vb_sp vdd} CSPB  {vb_sp vdd}
   CZA_1 {z1 vss}   CZB_1 {z1 vss}   CZA_2 {z2 vss}   CZB_2 {z2 vss}
   CZA_3 {z3 vss}   CZB_3 {z3 vss}
-  CFA   {fp fn}    CFB   {fp fn}    CIA   {vc vss}   CIB   {vc vss}
+  CFA   {fp fn}    CFB   {fp fn}    CIA   {vc vdd}   CIB   {vc vdd}
 }
 set ports {inp inn outp outn vb_p vdd vss}
 

@@ -619,8 +619,8 @@ C {lab_pin.sym} 1700 3640 0 1 {name=l436 lab=vss}
 T {sense tail, about 0.3 uA from vb_sh} 1720 3680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 3640 0 0 {name=CIA model=cap_mim_m3_1 W=54 L=54 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2100 3610 0 1 {name=l437 lab=vc}
-C {lab_pin.sym} 2100 3670 0 1 {name=l438 lab=vss}
-T {half of the 11.7 pF integrator, servo crossing 7 to 15 kHz at the five corners} 2140 3680 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2100 3670 0 1 {name=l438 lab=vdd}
+T {half of the 11.7 pF integrator, servo crossing 7 to 15 kHz at the five corners. To vdd, because the trim pair compares vc with od, which follows vdd} 2140 3680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 3900 0 0 {name=M8 L=0.5 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -658,5 +658,5 @@ C {lab_pin.sym} 1280 3900 0 1 {name=l451 lab=vss}
 T {trim tail, about 9 uA from vb_sh, so the servo reaches about 60 mV at the output, 87 mV past its saturation edge at ss_cold 1.62 V} 1300 3940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 3900 0 0 {name=CIB model=cap_mim_m3_1 W=54 L=54 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1680 3870 0 1 {name=l452 lab=vc}
-C {lab_pin.sym} 1680 3930 0 1 {name=l453 lab=vss}
+C {lab_pin.sym} 1680 3930 0 1 {name=l453 lab=vdd}
 T {other half of the integrator} 1720 3940 0 0 0.2 0.2 {}

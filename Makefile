@@ -208,12 +208,13 @@ signoff: build layout probe
 # against the rows that sweep the supply and temperature ends.
 SWEEP         := corners/sweep.toml
 SWEEP_BENCHES := pulse noise slew balance overload loops startup psrr
+SWEEP_JOBS    ?= 2
 
 corners: build layout probe
 	rm -rf build/corners
 	mkdir -p build/corners
 	@start=$$(date +%s); \
-	tclsh scripts/corners.tcl list $(SWEEP) | xargs -P 2 -L 1 sh -c \
+	tclsh scripts/corners.tcl list $(SWEEP) | xargs -P $(SWEEP_JOBS) -L 1 sh -c \
 	  'signoff sim $(SWEEP) $(SWEEP_BENCHES) -j 1 --corner $$0 --at vdd=$$1 \
 	     --at temp=$$2 --out build/corners/$$0 > build/corners/$$0.log 2>&1; \
 	   echo "$$0: signoff sim exit $$?"'; \

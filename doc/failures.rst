@@ -15,7 +15,7 @@ Notes 12 to 22 give figures from ``signoff sim`` runs of the bench that
 each names, or from scratch operating-point, .ac and mismatch runs of the
 front end in plain ngspice with the kit files that signoff loads, which
 are not kept either. Figures from a CI run name its commit. Notes 31 to
-46 come from ``signoff sim`` runs of the benches on working copies of the
+50 come from ``signoff sim`` runs of the benches on working copies of the
 preamplifier and the shaper, and from scratch AC and operating-point runs
 of the same decks, which are not kept.
 
@@ -449,3 +449,34 @@ gates as a difference, and the supply rejection fell from about +10 dB to
 now go to vdd, so both gates follow the supply, and the rejection is 9.7
 to 12.2 dB at the five corners (``signoff sim`` of the psrr bench on the
 extracted shaper).
+
+47. Native replica in triode below zero threshold
+=================================================
+
+In the attempt at a reference-set preamplifier rail (doc/attempts/gain.rst,
+section 12, not kept), a diode-connected 3.3 V native replica sat in triode
+where its threshold is below zero, and the rail ran 0.22 V above its target
+at ff_hot. A resistor with a bleed current held the replica's drain 0.19 V
+above its gate.
+
+48. Short native follower that passed the ripple
+================================================
+
+In the same attempt the 3.3 V native follower's output resistance was 50
+to 190 Ohm, against 500 Ohm for the 5 V native, and the supply rejection
+fell by up to 2.5 dB. A second native as a cascode on its drain brought it
+back.
+
+49. Rail reference current that followed vdd
+============================================
+
+In the same attempt the rail's reference stack first took a vb_p unit,
+which moves by 14% from 1.62 to 1.98 V because its sink's drain follows
+vdd. The stack mirrored a cascoded vb_n unit instead.
+
+50. Headroom element with the wrong temperature trend
+=====================================================
+
+In the same attempt an lvt pfet diode set the rail's headroom. It lost
+0.2 V from -40 to 105 C and starved the load at 105 C. A resistor took its
+place, whose drop rises with the load's own saturation voltage.

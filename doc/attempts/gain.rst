@@ -296,3 +296,171 @@ Output load    Nominal         30 samples       Gain, 30 samples
 The extra 40 fF costs 0.12 ns, less than the estimate of finding R22 of
 the design review, and the longest sample stays 0.64 ns inside the
 specification's 20 ns.
+
+12. Preamplifier rail on a reference (not kept)
+===============================================
+
+At -40 C the gain rose by 22% from 1.62 to 1.98 V at tt. Operating points
+and AC runs of the psrr deck that ``signoff sim`` wrote at tt, -40 C, on
+commit 1645ec3 give the figures below for the signal preamplifier. The
+load's output resistance is r_o7 (1 + g_m7 r_o3), and the open-loop gain
+is g_m1 times the output node's resistance.
+
+=========================================== ========== ==========
+Quantity                                    1.62 V     1.98 V
+=========================================== ========== ==========
+vdp                                         1.225 V    1.539 V
+out                                         0.701 V    0.705 V
+M3 V_SD                                     0.218 V    0.266 V
+M3 saturation margin                        91 mV      136 mV
+M3 r_o                                      493 Ohm    709 Ohm
+M7 V_SD                                     0.303 V    0.566 V
+M7 saturation margin                        186 mV     461 mV
+M7 r_o                                      247 Ohm    322 Ohm
+Load output resistance                      4.5 kOhm   9.1 kOhm
+Output node resistance                      1.56 kOhm  1.88 kOhm
+M1 drain current                            2.50 mA    2.76 mA
+M1 g_m                                      57.3 mS    62.4 mS
+Open-loop gain                              89         118
+Loop gain at 1 MHz, tube at the input       5.33       6.68
+Loop crossing                               17.8 MHz   22.1 MHz
+Input impedance at 10 MHz                   139 Ohm    110 Ohm
+Transimpedance at 10 MHz                    9.54 kOhm  9.57 kOhm
+Reference current of the bias cell          39.1 uA    42.0 uA
+Preamplifier output peak at 20 fC           11.61 mV   13.72 mV
+Gain                                        6.38       7.79
+=========================================== ========== ==========
+
+Two causes add up. The local rail followed vdd, and the 0.31 V that it
+rose fell across the lvt load pair, whose output resistance doubled
+against the 2.5 kOhm load resistor. The reference current rose by 7.6%,
+because the K=4 devices of the constant-gm core have their drains on
+pref, which moves with vdd (0.32 to 0.67 V of V_DS), and M1's g_m rose
+with it. The transimpedance does not move, but the input impedance does,
+and the charge that the preamplifier does not take within the shaping
+time is lost to the tube's termination.
+
+Two scratch runs of the pulse deck at tt, -40 C and 1.98 V (written by
+``signoff sim`` on commit 1645ec3 and edited by hand) split the rise. With
+the follower's filter fed from a 1.62 V source, the gain was 7.17 mV/fC
+and the preamplifier's peak 12.26 mV. With both preamplifiers also biased
+from a second bias cell supplied at 1.62 V, they were 6.91 mV/fC and
+11.65 mV, against 6.38 mV/fC and 11.61 mV at 1.62 V. The preamplifier is
+then flat, and the shaper and the rest of the channel still carry 8.3%
+at -40 C, which no change to the preamplifier can remove.
+
+The change sets vdp from a reference instead of vdd. One vb_n unit with an
+lvt cascode (MS, MC) feeds a pfet mirror of 80/2 (MD, MQ), whose current
+flows down a stack of a 3.3 V native (MN, 100/0.5), an 18 kOhm res_high_po
+(RH) and an nfet diode at M1's current density (MR, 35/0.35). The
+follower is a 3.3 V native of 8000/0.5 (M13) whose gate takes the top of
+MN through the old 1 us filter, so vdp lands on the top of RH, one M1
+V_GS plus the drop across RH above vss, at any supply. The 3.3 V native
+has a V_GS of -0.25 to 0.05 V against 0.2 to 0.4 V for the 5 V native,
+which leaves room under 1.62 V for a second native of the same size (M14)
+as a cascode on its drain. Without it the short native passed about
+-20 dB of supply ripple to vdp, against -33 dB before, and the supply
+rejection fell by 1.5 to 2.5 dB. A 47 kOhm resistor (RS) with about
+4 uA holds MN's drain 0.19 V above its gate, as M14 holds M13's, so that
+the replica stays saturated where the native's threshold is below zero.
+The load resistor went from 2.5 to 2.9 kOhm (7.5 squares) to hold the
+input impedance near 110 Ohm at tt.
+
+The table below gives the gain at tt at the four supply and temperature
+ends, in mV/fC. The first column is a ``signoff sim`` of the pulse bench
+on commit 1645ec3 and the second on commit e6ac97d.
+
+============== ============ ============
+End            Before       After
+============== ============ ============
+1.62 V, -40 C  6.38         6.45
+1.98 V, -40 C  7.79         7.50
+1.62 V, 105 C  7.14         7.71
+1.98 V, 105 C  7.84         8.05
+============== ============ ============
+
+The rise from 1.62 to 1.98 V fell from 22% to 16% at -40 C and from 10% to
+4.4% at 105 C, so the 5% aim is met at 105 C and missed at -40 C. Over the
+same range vdp now moves by 57 mV at -40 C against 0.31 V before, the
+input impedance from 136 to 119 Ohm and the loop gain at 1 MHz by 14%
+against 25% (operating points and AC runs of the psrr deck on commit
+e6ac97d). The rest is the reference current, which still sets M1's g_m,
+and the 8.3% of the shaper and its bias. A cascode on the K=4 devices of
+the bias core would remove the first, but it changes every block's bias
+and has about 0.1 V of headroom at 1.62 V and -40 C.
+
+The drop across RH rises with the constant-gm current, from about 0.47 V
+at -40 C to 0.75 V at 105 C, which follows the load's own saturation
+voltage but leaves little room above vdp at 105 C and 1.62 V. There, at
+ff_hot, M14 and MN run below saturation (margins of -27 and -57 mV in an
+operating point of the psrr deck at ff_hot on commit e6ac97d), and the
+reference follows vdd a little, which is part of the remaining
+4.4%. The drop also scales with the bias current itself, so a sample whose
+reference current is low loses load headroom as well as g_m. In the
+mismatch run at ss_cold, 1.98 V, sample 14 has its stack current 24% low
+and vdp 0.14 V low, and gives 6.10 mV/fC. The gain mismatch row at that
+point spans 6.10 to 8.73 mV/fC, against 6.81 to 8.82 mV/fC on commit
+1645ec3 (``signoff sim`` of the pulse bench at ss_cold and 1.98 V, 30
+samples on each commit). The row is met, but with little margin. A
+headroom element with a flatter temperature coefficient, less tied to the
+bias current, would free both ends.
+
+The table below gives the rows that the change can move at each corner,
+from ``signoff sim`` of their benches on commit e6ac97d. Gain and
+peaking span the four supply and temperature ends, and PM is the
+preamplifier's phase margin.
+
+========= ============ ============ ======= ========= ======= ========
+Corner    Gain         Peaking      ENC     Rejection PM      Start-up
+          (mV/fC)      (ns)         (e)     (dB)      (deg)   (us)
+========= ============ ============ ======= ========= ======= ========
+tt        6.45 to 8.05 15.8 to 16.7 5751    -1.78     85      2.2
+ss_cold   6.45 to 8.40 18.1 to 19.0 5934    0.40      88      5.2
+ss_hot    6.45 to 8.40 18.1 to 19.0 6545    -4.78     88      3.2
+ff_cold   6.36 to 7.39 13.4 to 14.3 5155    0.37      83      1.3
+ff_hot    6.29 to 8.14 18.5 to 19.4 6564    -4.59     90      2.9
+========= ============ ============ ======= ========= ======= ========
+
+The second table holds the other rows at each corner, from the same
+commit.
+
+========= ======= ======== ========= ========== ======== =====
+Corner    Slew    Balance  Overload  Overload   Function Model
+          (ns)    (%)      (%)       other (%)  (cycles) (%)
+========= ======= ======== ========= ========== ======== =====
+tt        3.48    0.38     0.86      3.40       12.36    1.88
+ss_cold   4.58    0.26     0.85      2.10       12.26    2.33
+ss_hot    4.11    0.09     1.84      4.81       12.29    2.57
+ff_cold   3.07    0.20     0.05      0.74       12.41    1.92
+ff_hot    4.28    0.42     0.62      3.60       12.27    2.53
+========= ======= ======== ========= ========== ======== =====
+
+The saturation margins of the preamplifier at ss_cold, 1.62 V, from an
+operating point of the psrr deck on commit e6ac97d, are given below.
+The clamps M5 and M6 are off and are left out.
+
+=========== =========== =========== ===========
+Device      Margin (mV) Device      Margin (mV)
+=========== =========== =========== ===========
+M1          93          M12         149
+M2          453         M13         148
+M3          77          M14         228
+M7          156         MQ          107
+M8          100         MD          1146
+M8C         480         MC          104
+M9          117         MS          79
+M10a, M10b  103         MN          177
+M11         564         MR          646
+=========== =========== =========== ===========
+
+The change was not kept. It was made on the shaper of commit 1645ec3,
+before the shaper's gain and poles were retuned (section 11), and it
+leaves the gain mismatch row at the high-gain point 0.1 mV/fC above its
+6 mV/fC floor, with two devices of the new reference below saturation at
+ff_hot and 1.62 V. The supply rejection figures in its table were taken
+before the servo's integrator moved to vdd (failure note 46). The
+preamplifier stays as in section 10. The gain rows and the mismatch rows
+hold at every corner, and the 20 fC gain still rises by about a fifth
+from 1.62 to 1.98 V at -40 C. A cascode on the K=4 devices of the bias
+core and a headroom reference with a flatter temperature trend are the
+next steps, to be made together with the shaper's bias.

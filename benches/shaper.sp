@@ -17,14 +17,13 @@ xmbp     vbp   vbp   vdd  vdd  sky130_fd_pr__pfet_01v8 L=0.5 W=10 nf=1
 * ----------------------------------------------------------------------------
 * Preamplifier pair as its output level and impedance
 * ----------------------------------------------------------------------------
-* 0.46 vdd is the preamplifier output level (0.83 V at tt); 24 Ohm is its
-* output impedance at 1 MHz, from an .ac run of the preamplifier at tt
-* with 2 pF at its input.
-rtop     vdd   pre   5.4k
-rbottom  pre   0     4.6k
-cpre     pre   0     100p
-rprep    pre   inp   24
-rpren    pre   inn   24
+* The preamplifier's output sits at its input device's V_GS, 0.67 V at
+* tt and 0.61 to 0.71 V over the corners, whatever the supply. 16 Ohm is
+* its output impedance at 1 kHz, from an .ac run of the psrr deck at tt on
+* commit 26033d0.
+vpre     pre   0     0.67
+rprep    pre   inp   16
+rpren    pre   inn   16
 
 * ----------------------------------------------------------------------------
 * Shaper, loaded by the discriminator's inputs

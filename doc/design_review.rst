@@ -192,5 +192,115 @@ cover them.
      - startup row, ``make corners``
 
 Both polarities of the 100 pC overload pulse are printed by the overload
-bench. The supply rejection of the dummy preamplifier is left for the
-datasheet.
+bench.
+
+3. Findings on the drawn channel and on the later parts
+=======================================================
+
+The drawn channel was reviewed once more, at its CI run on a clean clone,
+as netlists, operating points and noise contributions, and the plan of
+charge mode and the array by cases worked through the built channel's
+levels and timing. The findings are listed in the table below. R21 to R25
+bound parts that are not built yet, so their covering rows still stand in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R16
+     - The PMOS input clamp (L=0.15, body on vdd) draws 8.8 uA at ff_hot,
+       and its noise and mismatch reach the output through the feedback
+       resistor.
+     - serious
+     - Both clamps 40/0.5 on the preamplifier's local rail, the PMOS
+       clamp's gate on vb_n. At ff_hot they are 0.51 and 1.17 V from
+       conduction.
+     - row ``clamp_current`` on the pulse bench at every corner, and the
+       crossing sweep
+   * - R17
+     - ENC of 7090 e at ss_hot and 7448 e at ff_hot, led by the
+       preamplifier's input device and load.
+     - serious
+     - Input device 2200/0.35 at 3.5 mA, cascoded lvt load mirrored from
+       vb_n, a load resistor at the output for the input impedance.
+     - row ``enc`` at every corner, row ``input_impedance`` at tt,
+       doc/attempts/enc.rst
+   * - R18
+     - Shaper output offset sigma 8.2 mV, two thirds of it from the
+       stage-2 and stage-3 sinks.
+     - serious
+     - Sinks at low gm/I_D destabilised the common-mode loops (failure
+       note 31). A slow differential servo senses the stage-3 drain
+       resistor taps and trims the stage-2 outputs.
+     - rows ``output_offset`` in both configurations, the servo loop in
+       ``cm_stability``, doc/attempts/offset.rst
+   * - R19
+     - About 7% of channels exceed 10 mV/fC at ss, 1.98 V, -40 C, and no
+       mismatch row looks there.
+     - serious
+     - The preamplifier's load current comes from the reference, and the
+       gain sits lower at the high-gain point. The gain still rises by
+       about a fifth from 1.62 to 1.98 V at -40 C, through the local
+       rail and the bias reference (doc/attempts/gain.rst, sections 10
+       and 12).
+     - row ``gain_mismatch_high``, 30 samples at ss, 1.98 V, -40 C
+   * - R20
+     - The extracted shaper holds 3.5 fF from inp to s1n and 0.16 fF from
+       inn to s1p.
+     - minor
+     - inp and inn routed alike over s1p and s1n, 21.3 and 21.5 fF in
+       the extraction of the redrawn shaper.
+     - extracted couplings, stated in the layout section of the
+       datasheet
+   * - R21
+     - An eight-channel transistor run costs about 870 s of CPU a
+       simulated microsecond at ss_cold, and settings shifted through
+       config add about 2.5 us for every 100 sclk periods.
+     - serious
+     - Array benches near 700 ns with settings held by bench sources,
+       config shown alone in a transistor deck and in Icarus.
+     - ``channel:spec:array``, ``channel:spec:array_typical`` and
+       ``channel:spec:array_quiet`` in pending
+   * - R22
+     - An input pair copied from disc_amp adds about 0.3 pF a side to
+       the shaper output and pushes peaking to about 22 ns at ff_hot.
+     - serious
+     - The charge cell's input at most 40 fF a side, carried by the
+       gain and peaking rows.
+     - trial of the pulse bench with 40 fF a side (doc/attempts/gain.rst),
+       ``wilkinson`` in pending
+   * - R23
+     - An enhancement pair cannot carry 20 to 112 fC of shaper output at
+       1.62 V.
+     - serious
+     - Native pair, source-degenerated with a sink on each side, linear
+       within 5% to 0.9 V differential.
+     - ``wilkinson``, ``channel:spec:adc`` and
+       ``channel:spec:adc_typical`` in pending
+   * - R24
+     - A settings load during a hit wraps the dead-time count or passes
+       through a shorter code.
+     - serious
+     - sload synchronised to clk, mode and dead copied while the capture
+       is low, counter compared with at least the terminal count.
+     - ``array8`` in pending
+   * - R25
+     - Eight channels firing together kick the shared threshold lines by
+       50 to 69 mV.
+     - serious
+     - Each channel filters or buffers its threshold pins.
+     - ``channel:spec:array`` in pending
+   * - R26
+     - Supply ripple reaches the differential shaper output at +11 dB
+       at tt and +24.5 dB at ff_hot between 1 and 30 MHz.
+     - serious
+     - The preamplifier's load and clamps on a local rail from a native
+       follower with a filtered gate, the lift removed, the servo's
+       integrator to vdd (failure note 46).
+     - row ``supply_rejection`` of the psrr bench at every corner

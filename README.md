@@ -16,8 +16,18 @@ drain resistor to its source resistor, with long loads and sinks so that no
 transistor conductance shunts either (in stage 1 the input pair's 1/gm is
 still a third of the source resistor), and its pole is the drain resistor
 against gate, junction and wiring capacitance. The stage current is a fixed
-multiple of the bias reference at any supply. The shaper is drawn, and every
-row that contains it simulates its extracted netlist.
+multiple of the bias reference at any supply. A slow differential servo
+senses the third stage's drain resistor taps through a 1 us filter and
+trims the second stage's outputs, so the output offset is that of the
+servo's own sense pair. The shaper is drawn, and every row that contains
+it simulates its extracted netlist.
+
+Each preamplifier's cascoded load and its input clamps sit on a local rail
+made by a native follower whose gate is the supply filtered at 1 us, so
+supply ripple in the shaper's band reaches the signal and dummy copies
+alike and cancels at the shaper's input. The load current is mirrored
+from the bias reference, and a resistor at the output sets the open-loop
+gain, and with it the input impedance of about 110 Ohm at tt.
 
 ## 1. Block diagram
 

@@ -77,11 +77,12 @@ let unit_p_live_ua = unit_p_live*1e6
 print ref_live_ua unit_n_live_ua unit_p_live_ua pre_live_ma
 
 * The live window is the design's own spread over the crossing sweep
-* (make corners), widened by 30% either way and rounded out: the bias
-* currents ran 28.8 to 93.8 uA and the preamplifier's supply 1.35 to
-* 4.33 mA. Both preamplifiers draw the same, because their inputs are
-* AC-coupled. A dead bias gives well under 1 uA.
-let live_ok = (ref_live_ua gt 20) & (ref_live_ua lt 125) & (unit_n_live_ua gt 20) & (unit_n_live_ua lt 125) & (unit_p_live_ua gt 20) & (unit_p_live_ua lt 125) & (pre_live_ma gt 0.9) & (pre_live_ma lt 6)
+* (make corners), widened by at least 30% either way and rounded out:
+* the bias reference ran 31.5 to 87.0 uA and the preamplifier's supply
+* 2.34 to 6.64 mA (sweep of commit e6fe1fb). Both preamplifiers draw the
+* same, because their inputs are AC-coupled. A dead bias gives well under
+* 1 uA.
+let live_ok = (ref_live_ua gt 20) & (ref_live_ua lt 125) & (unit_n_live_ua gt 20) & (unit_n_live_ua lt 125) & (unit_p_live_ua gt 20) & (unit_p_live_ua lt 125) & (pre_live_ma gt 0.9) & (pre_live_ma lt 9)
 
 *-----------------------------------------------------------------------
 * supply ramp

@@ -529,17 +529,18 @@ case startup_live_low startup.sp startup.spice {stub_overdrive=0.2} {
   absent settle_us
 }
 
-# 160 uA of bias and 7 mA of preamplifier supply lie above the window.
+# 160 uA of bias lies above the window.
 case startup_live_high startup.sp startup.spice {stub_overdrive=0.8} {
   absent settle_us
 }
 
-case startup_pre_high startup.sp startup.spice {stub_pre=7m} {
+# 10 mA of preamplifier supply lies above the window.
+case startup_pre_high startup.sp startup.spice {stub_pre=10m} {
   absent settle_us
 }
 
-# 90 uA and 4.3 mA, the spread's high end, lie inside it.
-case startup_spread_high startup.sp startup.spice {stub_overdrive=0.6 stub_pre=4.3m} "
+# 90 uA and 6.6 mA, the spread's high end, lie inside it.
+case startup_spread_high startup.sp startup.spice {stub_overdrive=0.6 stub_pre=6.6m} "
   near ref_live_ua      90                              1%
   near settle_us        [settle 1e-6 -1]                2%
 "

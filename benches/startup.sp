@@ -79,7 +79,7 @@ print ref_live_ua unit_n_live_ua unit_p_live_ua pre_live_ma
 * The live window is the design's own spread over the crossing sweep
 * (make corners), widened by at least 30% either way and rounded out:
 * the bias reference ran 31.5 to 87.0 uA and the preamplifier's supply
-* 2.34 to 6.64 mA (sweep of commit e6fe1fb). Both preamplifiers draw the
+* 2.34 to 6.64 mA (sweep of commit 5126623). Both preamplifiers draw the
 * same, because their inputs are AC-coupled. A dead bias gives well under
 * 1 uA.
 let live_ok = (ref_live_ua gt 20) & (ref_live_ua lt 125) & (unit_n_live_ua gt 20) & (unit_n_live_ua lt 125) & (unit_p_live_ua gt 20) & (unit_p_live_ua lt 125) & (pre_live_ma gt 0.9) & (pre_live_ma lt 9)

@@ -14,15 +14,18 @@ pair of identical transimpedance preamplifiers, one on the tube and one on
 a dummy input, feeds a three-stage fully differential bipolar shaper. Each
 shaper stage has its gain set by the ratio of its drain resistor to its
 source network and holds its common mode with triode transistor pairs at
-about 50 mV VDS. A gain-5 discriminator amplifier and a comparator with
+about 50 mV VDS, and a slow differential servo holds its output offset.
+Each preamplifier's load and input clamps sit on a local rail behind a
+native follower, so supply ripple reaches both copies alike. A gain-5
+discriminator amplifier and a comparator with
 4-bit hysteresis fire on the shaped pulse. The control logic passes the
 leading edge to ``out`` with no clocked stage in its path, and counts the
 dead time of 12 + 3n periods of the 40 MHz clock.
 
 The charge gain is 6 to 10 mV/fC at the differential shaper output, for
 charge at the tube, over 1.62 to 1.98 V and -40 to 105 C. A 20 fC charge
-gives a bipolar pulse of 174.5 mV that peaks after 15.6 ns at typical
-(``make plots`` at commit ec2adda).
+gives a bipolar pulse of 167.7 mV that peaks after 15.4 ns at typical
+(``make plots`` at commit 5126623).
 
 .. code-block:: text
 
@@ -53,9 +56,9 @@ supply named.
      - input
      - analog, biased on chip
      - Signal preamplifier input, AC-coupled to the tube through 470 pF.
-       The model bench in the CI run of 6062404 fits its input
-       resistance as 78 Ohm at tt below a few MHz, rising to 93 Ohm
-       above, and 62 to 119 Ohm over the five corners.
+       Its input impedance at 10 MHz is 110 Ohm at tt (psrr bench), and
+       the model bench fits its input resistance as 133 Ohm at tt and
+       111 to 185 Ohm over the five corners (CI run of e6fe1fb).
    * - in_dummy
      - input
      - analog, biased on chip
@@ -149,11 +152,11 @@ The channel is specified under the conditions below.
    * - Charge at the tube, linear (gain within 10% of its 20 fC value)
      -
      -
-     - 112
+     - 119
      - fC
 
 The linear charge comes from the gain curve of ``make plots`` at commit
-ec2adda (section 8).
+5126623 (section 8).
 
 The detector is a 60 pF tube with a far-end termination of 380 Ohm in
 series with 470 pF, a 470 pF coupling capacitor to ``in`` and a 1 MOhm
@@ -171,8 +174,9 @@ high). Gain, peaking and hysteresis also run at 1.62 and 1.98 V and at
 
 The table below gives every row of the specification and the project's
 own rows with their figure at each corner. Every figure comes from
-``signoff run signoff/channel.toml`` in the CI run of commit 6062404 on a
-clean clone. The source column says what was simulated. "Extracted" means
+``signoff run signoff/channel.toml`` in the CI run of commit e6fe1fb on a
+clean clone, in which the overload bench printed the other polarity
+before its row was added. The source column says what was simulated. "Extracted" means
 transistors with the shaper as its extracted layout and the other analog
 blocks as their schematics. "Model" means the real-number model fitted at
 that corner, and "RTL", "netlist" and "flow" refer to the control logic.
@@ -191,55 +195,63 @@ that corner, and "RTL", "netlist" and "flow" refer to the control logic.
      - Source
    * - Charge gain at 20 fC (mV/fC)
      - 6 to 10
-     - 7.75 to 9.36
-     - 8.13 to 9.58
-     - 8.13 to 9.58
-     - 7.18 to 9.02
-     - 7.59 to 9.39
+     - 6.93 to 8.59
+     - 6.91 to 8.97
+     - 6.91 to 8.97
+     - 6.82 to 8.38
+     - 7.01 to 8.74
      - extracted
    * - Peaking time (ns)
      - 12 to 20
-     - 15.0 to 16.4
-     - 17.2 to 18.8
-     - 17.2 to 18.8
-     - 12.7 to 13.9
-     - 17.7 to 19.2
+     - 15.1 to 16.5
+     - 17.3 to 18.6
+     - 17.3 to 18.6
+     - 12.8 to 14.3
+     - 17.6 to 18.9
      - extracted
    * - ENC, .noise estimate (e)
      - below 7000
-     - 6065
-     - 5907
-     - **7090**
-     - 5267
-     - **7448**
+     - 5722
+     - 5877
+     - 6593
+     - 5049
+     - 6587
      - extracted
    * - Time slew, 20 to 80 fC at 60 mV (ns)
      - below 5
-     - 3.23
-     - 3.76
-     - 4.01
-     - 2.54
-     - 4.21
+     - 3.26
+     - 4.20
+     - 3.97
+     - 2.68
+     - 4.06
      - extracted
    * - Bipolar tail beyond 500 ns after 80 fC (%)
      - below 5
-     - 0.57
-     - 0.65
-     - 0.65
-     - 0.37
-     - 0.65
+     - 0.47
+     - 0.28
+     - 0.17
+     - 0.29
+     - 0.45
      - extracted
    * - 20 fC gain error 2 us after 100 pC (%)
      - below 5
-     - 0.008
-     - 0.035
-     - 0.002
-     - 0.005
-     - 0.004
+     - 0.63
+     - 0.78
+     - 1.77
+     - 0.29
+     - 0.51
+     - extracted
+   * - The same, other polarity (%)
+     - below 5
+     - 3.16
+     - 1.84
+     - 4.33
+     - 0.43
+     - 3.21
      - extracted
    * - Supply power (mW)
      - below 23
-     - 14.6
+     - 19.8
      -
      -
      -
@@ -256,66 +268,98 @@ that corner, and "RTL", "netlist" and "flow" refer to the control logic.
    * - Output width at setting 0 (periods)
      - 12 to 13
      - 12.38
-     - 12.31
+     - 12.28
      - 12.30
-     - 12.45
+     - 12.44
      - 12.28
      - extracted, logic as kit cells
    * - Preamplifier phase margin (deg)
      - above 45
-     - 83.7
-     - 81.1
-     - 87.4
-     - 83.0
-     - 87.7
+     - 85.9
+     - 89.1
+     - 88.7
+     - 84.2
+     - 91.5
      - schematic
-   * - Common-mode phase margin (deg)
+   * - Common-mode and servo phase margin (deg)
      - above 45
-     - 94.4
-     - 94.7
+     - 86.0
+     - 88.1
+     - 84.6
      - 86.9
-     - 91.6
-     - 93.4
-     - schematic with extracted wiring
+     - 85.6
+     - probe copy with extracted wiring
    * - Bias start-up (us)
      - below 10
-     - 3.28
-     - 6.23
-     - 5.03
-     - 1.86
-     - 5.29
+     - 1.7
+     - 3.7
+     - 2.8
+     - 0.8
+     - 2.9
      - schematic
+   * - Input clamp current, largest of four (uA)
+     - below 0.1
+     - 7.7e-07
+     - 7.1e-07
+     - 1.4e-04
+     - 8.6e-07
+     - 3.5e-04
+     - extracted
+   * - Input impedance at 10 MHz (Ohm)
+     - 100 to 150
+     - 110
+     -
+     -
+     -
+     -
+     - extracted
+   * - Supply rejection, 1 to 30 MHz (dB)
+     - at least 0
+     - 12.2
+     - 9.7
+     - 11.8
+     - 11.6
+     - 12.2
+     - extracted
    * - Model gain error at 20 fC (%)
      - below 5
-     - 0.97
-     - 0.66
-     - 2.06
-     - 0.20
-     - 1.99
+     - 2.13
+     - 2.27
+     - 2.65
+     - 1.53
+     - 2.28
      - model against extracted
    * - Gain, 30 mismatch samples (mV/fC)
      - 6 to 10
-     - 8.19 to 9.16
+     - 7.48 to 9.27
      -
-     - 7.68 to 8.55
+     - 7.28 to 8.60
      -
-     - 7.23 to 7.98
+     - 7.14 to 8.39
+     - extracted
+   * - Gain, 30 mismatch samples at 1.98 V (mV/fC)
+     - 6 to 10
+     -
+     - 7.34 to 9.82
+     -
+     -
+     -
      - extracted
    * - Peaking, 30 mismatch samples (ns)
      - 12 to 20
-     - 15.2 to 15.9
+     - 15.1 to 15.8
      -
-     - 18.4 to 19.1
+     - 18.4 to 18.9
      -
-     - 18.8 to 19.6
+     - 18.6 to 19.2
      - extracted
    * - Shaper output offset sigma (mV)
      - below 5
-     - **8.2**
+     - 1.73
      -
-     - **8.1**
+     - 1.76
      -
-     - **8.1**
+     - 1.72
      - extracted
    * - Hysteresis at code 15 (mV)
      - below 20
@@ -327,7 +371,7 @@ that corner, and "RTL", "netlist" and "flow" refer to the control logic.
      - schematic
    * - Hysteresis at code 0 (mV)
      - below 1
-     - 0.24 to 0.41
+     - 0.23 to 0.41
      - 0.30 to 0.48
      - 0.30 to 0.48
      - 0.22 to 0.30
@@ -343,15 +387,15 @@ that corner, and "RTL", "netlist" and "flow" refer to the control logic.
      - schematic
    * - Stage-1 offset sigma, stretch (mV)
      - below 5
-     - **6.7**
+     - **6.2**
      -
-     - **5.6**
+     - **6.0**
      -
-     - **12.1**
+     - **6.2**
      - extracted
    * - ENC at typical, stretch (e)
      - below 6000
-     - **6065**
+     - 5722
      -
      -
      -
@@ -372,7 +416,7 @@ that corner, and "RTL", "netlist" and "flow" refer to the control logic.
      -
      -
      -
-     - RTL with the model
+     - RTL and model
    * - Dead-time settings met
      - 8
      - 8
@@ -380,7 +424,7 @@ that corner, and "RTL", "netlist" and "flow" refer to the control logic.
      -
      -
      -
-     - RTL with the model
+     - RTL and model
    * - Directed test of ctrl, failed checks
      - 0
      - 0
@@ -437,6 +481,14 @@ that corner, and "RTL", "netlist" and "flow" refer to the control logic.
      -
      -
      - flow
+   * - Flow derate (%)
+     - at least 5
+     - 5
+     -
+     -
+     -
+     -
+     - flow
    * - Timing loops
      - 0
      - 0
@@ -446,12 +498,14 @@ that corner, and "RTL", "netlist" and "flow" refer to the control logic.
      -
      - flow
 
-Figures in bold miss their limit. The binding ones stand in
-``signoff/pending``, and the stretch rows gate nothing. The ENC
-at ss_hot and ff_hot comes from the preamplifier's input device and the
-tube termination, and the output offset from the current mismatch of the
-stage-2 and stage-3 loads and sinks. Their attempts are recorded in
-``doc/attempts/`` and the design failure notes.
+Figures in bold miss their limit. Only the stage-1 offset sigma, a
+stretch row that gates nothing, misses. The output servo holds the
+shaper's output offset, so the stage-1 offset does not reach the
+discriminator. The crossing sweep (``doc/corners.rst``) finds a bipolar
+tail of 6.3% at ss, 1.62 V, 105 C with passives low, and an overload
+error of the other polarity of 15.8% there and 6.5% at ff, 1.62 V,
+105 C with passives low. Both come from the servo (failure notes 51
+and 52).
 
 The flow times the slow corner with the ss 100 C 1.60 V Liberty view and
 the fast corner with ff -40 C 1.95 V. The release of the capture's reset
@@ -460,8 +514,9 @@ clocks related for the report only, is 0.70 ns at the slow corner and
 0.26 ns at the fast one.
 
 The drawn shaper has no DRC error in Magic's rules or the kit's KLayout
-deck, matches its LVS netlist and measures 406.4 by 261.1 um with 6.5 pF
-of extracted wiring. Alone, its output offset sigma is 9.0 mV at tt.
+deck, matches its LVS netlist and measures 479.9 by 338.0 um. Alone, its
+output offset sigma is 1.79 mV at tt (``signoff run signoff/shaper.toml``
+in the same CI run).
 
 5. Dead time
 ============
@@ -561,8 +616,9 @@ The modes are selected as below.
 =================
 
 The supply power of each block with a quiet input and the clock running is
-given below in mW. It comes from ``make plots`` at commit ec2adda (the
-blocks deck, an average over 200 ns of a transient, extracted shaper).
+given below in mW. It comes from ``make plots`` at commit 5126623 (the
+blocks deck, an average over 200 ns of a transient, extracted shaper). The
+preamplifier's figure includes its local rail and load reference.
 
 .. list-table::
    :header-rows: 1
@@ -581,19 +637,19 @@ blocks deck, an average over 200 ns of a transient, extracted shaper).
      - 0.53
      - 0.37
    * - preamp
-     - 4.40
-     - 2.45
-     - 3.86
-     - 4.93
-     - 3.62
+     - 6.99
+     - 4.00
+     - 6.23
+     - 7.71
+     - 5.98
    * - dummy preamp
-     - 4.40
-     - 2.45
-     - 3.86
-     - 4.93
-     - 3.62
+     - 6.99
+     - 4.00
+     - 6.23
+     - 7.71
+     - 5.98
    * - shaper
-     - 2.73
+     - 2.74
      - 1.49
      - 2.38
      - 3.11
@@ -617,31 +673,32 @@ blocks deck, an average over 200 ns of a transient, extracted shaper).
      - 0.02
      - 0.01
    * - total
-     - 14.60
-     - 8.18
-     - 12.74
-     - 16.47
-     - 12.00
+     - 19.79
+     - 11.29
+     - 17.47
+     - 22.03
+     - 16.73
 
 8. Typical curves
 =================
 
 The curves below are transistor runs on the extracted shaper from
-``make plots`` at commit ec2adda, except the time slew, which comes from
-the model in ``make rate``. Each PNG is written by the gnuplot script that
+``make plots`` at commit 5126623, except the time slew, which comes from
+the model in ``make rate`` on the design of commit 4436c79. The hysteresis
+and trim curves did not change in the new run. Each PNG is written by the gnuplot script that
 its caption names.
 
 .. figure:: shaper_pulse.png
 
    Differential shaper output for 20 fC at the five corners
-   (doc/plots/shaper_pulse.gp). The peak is 151.8 mV at ff_hot and
-   180.5 mV at ff_cold.
+   (doc/plots/shaper_pulse.gp). The peak is 138.3 mV at ss_cold and
+   167.7 mV at tt.
 
 .. figure:: charge_gain.png
 
    Peak output and gain against charge at tt (doc/plots/charge_gain.gp).
-   The gain is 8.33 mV/fC at 1 fC and 8.73 mV/fC at 20 fC, peaks near
-   60 fC and is 10% low at 112 fC. The third stage expands with signal
+   The gain is 8.04 mV/fC at 1 fC and 8.39 mV/fC at 20 fC, peaks near
+   60 fC at 8.76 mV/fC and is 10% low at 119 fC. The third stage expands with signal
    before the chain saturates.
 
 .. figure:: rate_slew.png
@@ -667,21 +724,18 @@ its caption names.
 
 .. figure:: psrr.png
 
-   Shaper output per volt of supply ripple with the dummy preamplifier in
-   place, at tt and ff_hot (doc/plots/psrr.gp).
+   Shaper output per volt of supply ripple with the tube and the dummy
+   input in place, at tt and at the worst corner in the band
+   (doc/plots/psrr.gp).
 
-The supply is not rejected in the shaper's band. The differential output
-per volt of ripple between 1 and 30 MHz reaches +11.0 dB at tt (17.4 MHz)
-and +24.5 dB at ff_hot (13.8 MHz) in the psrr deck of ``make plots`` at
-commit ec2adda. Worked out from these gains, 17 mV of ripple at tt and
-3.6 mV at ff_hot would reach the 60 mV threshold by itself. The signal
-preamplifier's loop crosses at 22 to 43 MHz and the dummy's at 273 to
-380 MHz, so their responses to a supply disturbance in that band differ.
-In a scratch AC run of a copy of the psrr deck at ff_hot, not kept, the
-signal preamplifier's output moved by -5.1 dB a volt at 14 MHz and the
-dummy's by +0.2 dB. The supply of the channel must be filtered to well
-below these levels in that band. The worst figure at each corner is given
-below.
+Supply ripple reaches the two preamplifiers' outputs alike, because each
+copy's load and clamps sit on a local rail behind a native follower whose
+gate is filtered at 1 us, so the ripple cancels at the shaper's input.
+The differential output per volt of ripple between 1 and 30 MHz is at
+most -9.7 dB (ss_cold, 16.6 MHz) in the psrr deck of ``make plots`` at
+commit 5126623, so about 183 mV of in-band ripple would be needed to reach
+the 60 mV threshold. The row ``supply_rejection`` holds it at 0 dB or
+better at every corner. The worst figure at each corner is given below.
 
 .. list-table::
    :header-rows: 1
@@ -694,21 +748,21 @@ below.
      - ff_cold
      - ff_hot
    * - Differential, worst in 1 to 30 MHz (dB)
-     - 11.0
-     - 10.4
-     - 15.4
-     - 9.1
-     - 24.5
+     - -12.2
+     - -9.7
+     - -11.8
+     - -11.6
+     - -12.2
    * - At (MHz)
-     - 17.4
-     - 14.5
-     - 13.8
-     - 21.9
-     - 13.8
+     - 25.1
+     - 16.6
+     - 19.1
+     - 28.8
+     - 19.1
    * - Common mode, worst in band (dB)
      - -6.3
-     - -7.1
-     - -6.9
+     - -7.2
+     - -7.0
      - -5.8
      - -7.4
 
@@ -717,11 +771,16 @@ below.
 
 The shaper is drawn with common-centroid input and triode pairs with
 dummies, interdigitated resistor pairs and MIM capacitors split in
-matched halves. The other blocks are schematics.
+matched halves. The output servo is drawn in a row of its own, and its
+filter and trim pair sit in the third stage's row beside the nets they
+load. The inputs inp and inn cross the stage-1 source nodes alike, with
+21.3 fF from inp to s1n and 21.5 fF from inn to s1p. The extraction holds
+75 capacitors, 6.7 pF in all (``make layout`` at commit 26033d0). The
+other blocks are schematics.
 
 .. figure:: shaper_layout.png
 
-   The drawn shaper, 406.4 by 261.1 um (doc/shaper_layout.py).
+   The drawn shaper, 479.9 by 338.0 um (doc/shaper_layout.py).
 
 10. Model
 =========

@@ -15,7 +15,7 @@ Notes 12 to 22 give figures from ``signoff sim`` runs of the bench that
 each names, or from scratch operating-point, .ac and mismatch runs of the
 front end in plain ngspice with the kit files that signoff loads, which
 are not kept either. Figures from a CI run name its commit. Notes 31 to
-50 come from ``signoff sim`` runs of the benches on working copies of the
+52 come from ``signoff sim`` runs of the benches on working copies of the
 preamplifier and the shaper, and from scratch AC and operating-point runs
 of the same decks, which are not kept.
 
@@ -480,3 +480,31 @@ vdd. The stack mirrored a cascoded vb_n unit instead.
 In the same attempt an lvt pfet diode set the rail's headroom. It lost
 0.2 V from -40 to 105 C and starved the load at 105 C. A resistor took its
 place, whose drop rises with the load's own saturation voltage.
+
+51. Servo tail at ss, 1.62 V, 105 C, passives low
+=================================================
+
+The crossing sweep at commit 5126623 (``make corners``) found a bipolar
+tail of 6.3% at ss, 1.62 V, 105 C with passives low, against at most 1%
+at every other crossing. There the constant-gm bias and the low
+resistors raise the servo's loop gain, and its crossing reaches 51 kHz,
+against 7 to 15 kHz at the five sign-off corners (loops bench in the same
+sweep). The servo then answers the pulse within the 0.5 to 3 us window in
+which the tail is measured. The miss is listed in doc/corners.rst and not
+mended yet. Halving the sense tail current or doubling the integrator
+would bring the crossing there to about 25 kHz.
+
+52. Overload recovery slowed by the servo
+=========================================
+
+The output servo deflects during a 100 pC pulse and recovers at its own
+rate, so the 20 fC probe 2 us later carries part of that recovery. With
+the servo the probe error of the judged polarity rose from at most 0.04%
+to at most 1.8% at the five corners (CI runs of commits b37a625 and
+e6fe1fb), and that of the other polarity to 4.3% at ss_hot. The crossing
+sweep at commit 5126623 gives 15.8% for the other polarity at ss, 1.62 V,
+105 C with passives low and 6.5% at ff, 1.62 V, 105 C with passives low,
+above the specification's 5%. The row ``overload_other`` now holds the
+other polarity at the five corners, and the two crossings are listed in
+the README. A servo that holds its integrator while the shaper's output
+is beyond its linear range would remove both.

@@ -53,45 +53,52 @@ passives high), ss_hot (1.62 V, 105 C, passives high), ff_cold (1.98 V,
 peaking and hysteresis rows also run at 1.62 and 1.98 V and at -40 and
 105 C at each corner, and a range gives their spread there. Every figure
 comes from `signoff run signoff/channel.toml` in the CI run of commit
-6062404 on a clean clone. The shaper is its extracted layout in every row
+e6fe1fb on a clean clone. The shaper is its extracted layout in every row
 that contains it, the loop row takes it as a probe copy of its schematic
 with the extracted wiring capacitance, and every other block is its
-schematic.
+schematic. The other polarity of the overload pulse was printed by the
+overload bench in that run, and its row was added after it.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
-| gain (mV/fC) | 6 to 10 | 7.75 to 9.36 | 8.13 to 9.58 | 8.13 to 9.58 | 7.18 to 9.02 | 7.59 to 9.39 | met |
-| peaking (ns) | 12 to 20 | 15.0 to 16.4 | 17.2 to 18.8 | 17.2 to 18.8 | 12.7 to 13.9 | 17.7 to 19.2 | met |
-| ENC, .noise estimate (e) | below 7000 | 6065 | 5907 | 7090 | 5267 | 7448 | unmet at ss_hot, ff_hot |
-| time slew 20 to 80 fC (ns) | below 5 | 3.23 | 3.76 | 4.01 | 2.54 | 4.21 | met |
-| bipolar tail (%) | below 5 | 0.57 | 0.65 | 0.65 | 0.37 | 0.65 | met |
-| overload probe error (%) | below 5 | 0.008 | 0.035 | 0.002 | 0.005 | 0.004 | met |
-| supply power (mW) | below 23 | 14.6 |  |  |  |  | met |
-| function, output pulses | 1 | 1 |  |  |  |  | met |
-| function, width (cycles) | 12 to 13 | 12.38 | 12.31 | 12.30 | 12.45 | 12.28 | met |
-| preamplifier phase margin (deg) | above 45 | 83.7 | 81.1 | 87.4 | 83.0 | 87.7 | met |
-| common-mode phase margin (deg) | above 45 | 94.4 | 94.7 | 86.9 | 91.6 | 93.4 | met |
-| bias start-up (us) | below 10 | 3.3 | 6.2 | 5.0 | 1.9 | 5.3 | met |
-| gain, 30 mismatch samples (mV/fC) | 6 to 10 | 8.19 to 9.16 |  | 7.68 to 8.55 |  | 7.23 to 7.98 | met |
-| peaking, 30 mismatch samples (ns) | 12 to 20 | 15.2 to 15.9 |  | 18.4 to 19.1 |  | 18.8 to 19.6 | met |
-| shaper output offset sigma (mV) | below 5 | 8.2 |  | 8.1 |  | 8.1 | unmet |
-| hysteresis at code 15 (mV) | below 20 | 14.1 to 16.7 | 13.9 to 16.1 | 13.9 to 16.1 | 14.2 to 17.6 | 15.4 to 17.4 | met |
-| hysteresis at code 0 (mV) | below 1 | 0.23 to 0.41 | 0.30 to 0.48 | 0.30 to 0.48 | 0.22 to 0.30 | 0.21 to 0.38 | met |
-| ENC at typical, stretch (e) | below 6000 | 6065 |  |  |  |  | unmet |
-| discriminator offset sigma, stretch (mV) | below 4 | 1.47 |  |  |  |  | met |
-| stage-1 offset sigma, stretch (mV) | below 5 | 6.7 |  | 5.6 |  | 12.1 | unmet |
-| model gain error at 20 fC (%) | below 5 | 0.97 | 0.66 | 2.06 | 0.20 | 1.99 | met |
-| logic bench around the model, failed checks | 0 | 0 |  |  |  |  | met |
-| dead-time settings within 12+3n to 13+3n periods | 8 | 8 |  |  |  |  | met |
-| unknown outputs after reset, RTL and netlist | 0 | 0 |  |  |  |  | met |
-| flow slack, slow corner, 5% derate (ns) | above 0 | 0.425 |  |  |  |  | met |
-| flow slack, fast corner, 5% derate (ns) | above 0 | 0.173 |  |  |  |  | met |
-| flow routing and DRC violations | 0 | 0 |  |  |  |  | met |
-| flow derate (%) | at least 5 | 5 |  |  |  |  | met |
-| flow timing loops | 0 | 0 |  |  |  |  | met |
-| control logic directed test, failed checks | 0 | 0 |  |  |  |  | met |
-| second hits after re-arming, failed checks | 0 | 0 |  |  |  |  | met |
-| hits after a pulse across re-arming, failed checks | 0 | 0 |  |  |  |  | met |
+| Charge gain at 20 fC (mV/fC) | 6 to 10 | 6.93 to 8.59 | 6.91 to 8.97 | 6.91 to 8.97 | 6.82 to 8.38 | 7.01 to 8.74 | met |
+| Peaking time (ns) | 12 to 20 | 15.1 to 16.5 | 17.3 to 18.6 | 17.3 to 18.6 | 12.8 to 14.3 | 17.6 to 18.9 | met |
+| ENC, .noise estimate (e) | below 7000 | 5722 | 5877 | 6593 | 5049 | 6587 | met |
+| Time slew, 20 to 80 fC at 60 mV (ns) | below 5 | 3.26 | 4.20 | 3.97 | 2.68 | 4.06 | met |
+| Bipolar tail beyond 500 ns after 80 fC (%) | below 5 | 0.47 | 0.28 | 0.17 | 0.29 | 0.45 | met |
+| 20 fC gain error 2 us after 100 pC (%) | below 5 | 0.63 | 0.78 | 1.77 | 0.29 | 0.51 | met |
+| the same, other polarity (%) | below 5 | 3.16 | 1.84 | 4.33 | 0.43 | 3.21 | met |
+| Supply power (mW) | below 23 | 19.8 |  |  |  |  | met |
+| Output pulses for one 20 fC hit | 1 | 1 |  |  |  |  | met |
+| Output width at setting 0 (periods) | 12 to 13 | 12.38 | 12.28 | 12.30 | 12.44 | 12.28 | met |
+| Preamplifier phase margin (deg) | above 45 | 85.9 | 89.1 | 88.7 | 84.2 | 91.5 | met |
+| Common-mode and servo phase margin (deg) | above 45 | 86.0 | 88.1 | 84.6 | 86.9 | 85.6 | met |
+| Bias start-up (us) | below 10 | 1.7 | 3.7 | 2.8 | 0.8 | 2.9 | met |
+| Input clamp current, largest of four (uA) | below 0.1 | 7.7e-07 | 7.1e-07 | 1.4e-04 | 8.6e-07 | 3.5e-04 | met |
+| Input impedance at 10 MHz (Ohm) | 100 to 150 | 110 |  |  |  |  | met |
+| Supply rejection, 1 to 30 MHz (dB) | at least 0 | 12.2 | 9.7 | 11.8 | 11.6 | 12.2 | met |
+| Model gain error at 20 fC (%) | below 5 | 2.13 | 2.27 | 2.65 | 1.53 | 2.28 | met |
+| Gain, 30 mismatch samples (mV/fC) | 6 to 10 | 7.48 to 9.27 |  | 7.28 to 8.60 |  | 7.14 to 8.39 | met |
+| Gain, 30 mismatch samples at 1.98 V (mV/fC) | 6 to 10 |  | 7.34 to 9.82 |  |  |  | met |
+| Peaking, 30 mismatch samples (ns) | 12 to 20 | 15.1 to 15.8 |  | 18.4 to 18.9 |  | 18.6 to 19.2 | met |
+| Shaper output offset sigma (mV) | below 5 | 1.73 |  | 1.76 |  | 1.72 | met |
+| Hysteresis at code 15 (mV) | below 20 | 14.1 to 16.7 | 13.9 to 16.1 | 13.9 to 16.1 | 14.2 to 17.6 | 15.4 to 17.4 | met |
+| Hysteresis at code 0 (mV) | below 1 | 0.23 to 0.41 | 0.30 to 0.48 | 0.30 to 0.48 | 0.22 to 0.30 | 0.21 to 0.38 | met |
+| Hysteresis rising from code 0 to 4 to 15 | 1 | 1 | 1 | 1 | 1 | 1 | met |
+| Stage-1 offset sigma, stretch (mV) | below 5 | 6.2 |  | 6.0 |  | 6.2 | unmet (stretch) |
+| ENC at typical, stretch (e) | below 6000 | 5722 |  |  |  |  | met |
+| Discriminator offset sigma, stretch (mV) | below 4 | 1.47 |  |  |  |  | met |
+| Logic bench, failed checks | 0 | 0 |  |  |  |  | met |
+| Dead-time settings met | 8 | 8 |  |  |  |  | met |
+| Directed test of ctrl, failed checks | 0 | 0 |  |  |  |  | met |
+| Second hits after re-arming, failed checks | 0 | 0 |  |  |  |  | met |
+| Hits after a pulse across re-arming, failed checks | 0 | 0 |  |  |  |  | met |
+| Unknown outputs after reset | 0 | 0 |  |  |  |  | met |
+| Slack at the slow corner, 5% derate (ns) | above 0 | 0.425 |  |  |  |  | met |
+| Slack at the fast corner, 5% derate (ns) | above 0 | 0.173 |  |  |  |  | met |
+| Routing and DRC violations | 0 | 0 |  |  |  |  | met |
+| Flow derate (%) | at least 5 | 5 |  |  |  |  | met |
+| Timing loops | 0 | 0 |  |  |  |  | met |
 
 The model row compares the real-number model, fitted at each corner from
 that corner's block runs, with the transistors on the extracted shaper. The
@@ -102,12 +109,13 @@ source, the pins, the dead-time and mode tables, the power by block and
 the curves.
 
 The drawn shaper is judged alone by `signoff run signoff/shaper.toml` in the
-same CI run. It has no DRC error in Magic's rules or the kit's KLayout deck,
-it matches its LVS netlist, and it measures 406.4 by 261.1 um (106,098 um2)
-with 6.5 pF of extracted wiring. Its one row, the output offset sigma
-driven through the preamplifier's output impedance and loaded by the
-discriminator's input, is 9.0 mV at tt against the 5 mV budget of the
-architecture.
+same CI run, which ends in SIGNOFF PASS. It has no DRC error in Magic's
+rules or the kit's KLayout deck, it matches its LVS netlist, and it
+measures 479.9 by 338.0 um (162,210 um2), with 75 extracted capacitors
+and 6.7 pF in all (`make layout` at commit 26033d0). Its one row, the
+output offset sigma driven through the preamplifier's output impedance and
+loaded by the discriminator's input, is 1.79 mV at tt against the 5 mV
+budget of the architecture.
 
 ![Drawn shaper](doc/shaper_layout.png)
 
@@ -121,12 +129,26 @@ Four planted faults are caught in the same run, each a patch in
 | falling-edge synchroniser of ctrl clocked on the rising edge | logic bench |
 | stage-1 triode gate drawn on the wrong output | LVS of the shaper |
 
-The ENC at ss_hot and ff_hot and the shaper's output offset stand in
-`signoff/pending` with their figures. The crossing sweep over every
-combination of process, supply, temperature and passives is recorded in
-`doc/corners.rst`, misses included. Over its 23 corners the only misses
-are the ENC at ss_hot, ff_hot and ff at 1.98 V, 105 C, passives high
-(7017 e). The attempts on gain and ENC are recorded in `doc/attempts/`.
+Every row of the channel is met at every corner, and `signoff/pending`
+holds only the charge mode and the array, which are not built yet, with
+their locked rows. The stage-1 offset sigma, a stretch row, is 6.0 to
+6.2 mV against 5 mV.
+
+The crossing sweep over every combination of process, supply, temperature
+and passives is recorded in `doc/corners.rst`, misses included (`make
+corners SWEEP_JOBS=5` at commit 5126623, 1074 s of wall time beside a CI
+run, and the start-up bench's three hot corners at low passives run again
+after its live window was widened to the new preamplifier's current). Over
+its 23 corners one row misses. The bipolar tail is 6.3% at ss, 1.62 V,
+105 C, passives low, where the output servo's loop crosses at 51 kHz
+(failure note 51). The overload error of the other polarity, which the
+row `overload_other` holds at the five corners, is 15.8% and 6.5% at ss
+and ff, 1.62 V, 105 C, passives low, because the servo recovers from the
+100 pC pulse at its own rate (failure note 52). The gain spans 6.63 to
+8.97 mV/fC, the ENC 5049 to 6593 e, the supply rejection 2.96 to
+14.9 dB, and the input impedance at 10 MHz 90 to 162 Ohm over the
+sweep. The attempts on gain, ENC and the output offset are recorded in
+`doc/attempts/`.
 
 ## 3. Use
 
@@ -146,10 +168,12 @@ compared with its LVS netlist by netgen and extracted for capacitance by
     make layout
 
 The crossing sweep, which is not part of CI, runs the pulse, noise, slew,
-balance, overload, loops and start-up benches at 23 corners and writes
-`doc/corners.rst` with
+balance, overload, loops, start-up and psrr benches at 23 corners and
+writes `doc/corners.rst` with
 
-    make corners
+    make corners SWEEP_JOBS=5
+
+where SWEEP_JOBS (2 by default) is the number of corners run at a time.
 
 The real-number model is fitted at one corner, and its gain at 20 fC
 compared with the transistors', by
@@ -222,13 +246,13 @@ is signed off. SIGNOFF OPEN means that everything that failed stands in
 
 ## 5. Run times
 
-The whole of `.ci/run` took 7 min 16 s of wall time and 38 min of CPU time
-(2217 s user, 74 s system) on a clean clone on this 8-core machine
-(commit 6062404), while `make rate` ran beside it on four cores. In that
-run the channel's rows took 310 s and its three planted faults 46 s, and
-the shaper's one fault 12 s. The
-channel bench at ss_cold, the longest single ngspice run, took 76 s of CPU
-time in one thread at commit f2ab2bf, on the same design.
+The whole of `.ci/run` took 12 min 55 s of wall time and 54 min of CPU
+time (3156 s user, 97 s system) on a clean clone on this 8-core machine
+(commit e6fe1fb), while `make corners` ran beside it on five cores. In
+that run the channel's rows took 606 s and its three planted faults 52 s,
+and the shaper's one fault 15 s. The channel bench at ss_cold, the
+longest single ngspice run, took 76 s of CPU time in one thread at commit
+f2ab2bf, on an earlier design.
 
 The make targets outside CI took the wall times below, each from a clean
 clone except where a commit is named.
@@ -237,10 +261,11 @@ clone except where a commit is named.
 |---|---|---|
 | make layout | 29 s | |
 | make model CORNER=ss TEMP=-40 | 62 s | layout drawn again, then one model bench |
+| make model-typical | 91 s | wrote the parameters of commit 5126623 |
 | make flow | 64 s | two cores |
 | make rate | 29 min 37 s | at 4436c79, four runs at a time, 2000 hits a setting, beside a CI run |
-| make plots | 4 min 24 s | at ec2adda, three runs at a time, 87 `signoff sim` runs |
-| make corners | 21 min 2 s | at f2ab2bf, two runs at a time, 23 corners of seven benches |
+| make plots | 5 min 20 s | at 5126623, three runs at a time, beside make corners |
+| make corners SWEEP_JOBS=5 | 17 min 54 s | at 5126623, five runs at a time, 23 corners of eight benches, beside make plots and a CI run |
 
 ## 6. Files
 

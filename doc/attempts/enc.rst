@@ -162,3 +162,14 @@ of the noise bench on commit 4aa10ad gives 5758, 5927, 6636, 5082 and
 6632 e at tt, ss_cold, ss_hot, ff_cold and ff_hot. The row and the
 stretch row at tt are met, and the aim of 6600 e is missed by 36 e at
 ss_hot and 32 e at ff_hot.
+
+10. Shaper servo and retune
+===========================
+
+The shaper's output servo (doc/attempts/offset.rst, attempt 4) and its
+shorter poles with more gain (doc/attempts/gain.rst, section 11) followed
+the preamplifier. The servo's drawn wiring cost about 0.4% of ENC, and
+the higher shaper gain with the shorter poles won it back. The CI run of
+commit e6fe1fb gives 5722, 5877, 6593, 5049 and 6587 e at tt, ss_cold,
+ss_hot, ff_cold and ff_hot, so the row is met at every corner, the
+stretch row at tt, and the aim of 6600 e at ss_hot and ff_hot.

@@ -464,3 +464,28 @@ hold at every corner, and the 20 fC gain still rises by about a fifth
 from 1.62 to 1.98 V at -40 C. A cascode on the K=4 devices of the bias
 core and a headroom reference with a flatter temperature trend are the
 next steps, to be made together with the shaper's bias.
+
+13. Gain over the supply as it stands
+=====================================
+
+The design of commit e6fe1fb (section 10 with the shaper of section 11
+and the servo) gives the gain at tt at the four supply and temperature
+ends below, in mV/fC, from a ``signoff sim`` of the pulse bench at tt on
+commit 413995d, whose circuits are those of e6fe1fb.
+
+============== ============
+End            Gain
+============== ============
+1.62 V, -40 C  6.93
+1.98 V, -40 C  8.52
+1.62 V, 105 C  7.75
+1.98 V, 105 C  8.59
+============== ============
+
+The gain rises by 23% from 1.62 to 1.98 V at -40 C and by 11% at 105 C.
+Every row holds, the gain rows from 6.82 to 8.97 mV/fC over the corners
+and ends and the high-gain mismatch row from 7.34 to 9.82 mV/fC (CI run
+of commit e6fe1fb). The supply dependence that finding R19 asked to
+remove is not removed. Sections 10 and 12 give its two causes, the local
+rail's headroom and the constant-gm reference current, and the next
+attempt.

@@ -176,7 +176,8 @@ The table below gives every row of the specification and the project's
 own rows with their figure at each corner. Every figure comes from
 ``signoff run signoff/channel.toml`` in the CI run of commit e6fe1fb on a
 clean clone, in which the overload bench printed the other polarity
-before its row was added. The source column says what was simulated. "Extracted" means
+before its row was added. The CI run of commit d089a94, with the same
+circuits and that row, gave the same figures to the digits shown. The source column says what was simulated. "Extracted" means
 transistors with the shaper as its extracted layout and the other analog
 blocks as their schematics. "Model" means the real-number model fitted at
 that corner, and "RTL", "netlist" and "flow" refer to the control logic.

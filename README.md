@@ -53,7 +53,8 @@ passives high), ss_hot (1.62 V, 105 C, passives high), ff_cold (1.98 V,
 peaking and hysteresis rows also run at 1.62 and 1.98 V and at -40 and
 105 C at each corner, and a range gives their spread there. Every figure
 comes from `signoff run signoff/channel.toml` in the CI run of commit
-e6fe1fb on a clean clone. The shaper is its extracted layout in every row
+e6fe1fb on a clean clone, and the CI run of commit d089a94, with the same
+circuits, gave the same figures to the digits shown. The shaper is its extracted layout in every row
 that contains it, the loop row takes it as a probe copy of its schematic
 with the extracted wiring capacitance, and every other block is its
 schematic. The other polarity of the overload pulse was printed by the
@@ -246,13 +247,12 @@ is signed off. SIGNOFF OPEN means that everything that failed stands in
 
 ## 5. Run times
 
-The whole of `.ci/run` took 12 min 55 s of wall time and 54 min of CPU
-time (3156 s user, 97 s system) on a clean clone on this 8-core machine
-(commit e6fe1fb), while `make corners` ran beside it on five cores. In
-that run the channel's rows took 606 s and its three planted faults 52 s,
-and the shaper's one fault 15 s. The channel bench at ss_cold, the
-longest single ngspice run, took 76 s of CPU time in one thread at commit
-f2ab2bf, on an earlier design.
+The whole of `.ci/run` took 8 min 11 s of wall time and 47 min of CPU
+time (2760 s user, 86 s system) on a clean clone on this 8-core machine
+(commit d089a94, nothing else running). In that run the channel's rows
+took 332 s and its three planted faults 56 s, and the shaper's one fault
+14 s. The channel bench at ss_cold, the longest single ngspice run, took
+76 s of CPU time in one thread at commit f2ab2bf, on an earlier design.
 
 The make targets outside CI took the wall times below, each from a clean
 clone except where a commit is named.

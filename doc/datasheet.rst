@@ -775,8 +775,9 @@ dummies, interdigitated resistor pairs and MIM capacitors split in
 matched halves. The output servo is drawn in a row of its own, and its
 filter and trim pair sit in the third stage's row beside the nets they
 load. The inputs inp and inn cross the stage-1 source nodes alike, with
-21.3 fF from inp to s1n and 21.5 fF from inn to s1p. The extraction holds
-75 capacitors, 6.7 pF in all (``make layout`` at commit 26033d0). The
+21.3 fF from inp to s1n and 21.5 fF from inn to s1p (``signoff extract``
+at commit 26033d0). The capacitance-only extraction of ``make layout`` at
+the same commit holds 75 capacitors, 6.7 pF in all. The
 other blocks are schematics.
 
 .. figure:: shaper_layout.png

@@ -255,7 +255,7 @@ bound parts that are not built yet, so their covering rows still stand in
        inn to s1p.
      - minor
      - inp and inn routed alike over s1p and s1n, 21.3 and 21.5 fF in
-       the extraction of the redrawn shaper.
+       ``signoff extract`` of the redrawn shaper at commit 26033d0.
      - extracted couplings, stated in the layout section of the
        datasheet
    * - R21

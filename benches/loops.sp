@@ -38,7 +38,7 @@ rhigh      code_high  vdd        1k
 xfe_tube   fe_anode   fe_in      tube
 xfe_board  fe_in_dummy           dummy
 xfe        fe_in fe_in_dummy thr_p thr_n code_low code_high code_low code_low
-+          code_low code_low code_low code_low code_low hit vdd 0 frontend_probe
++          code_low code_low code_low code_low code_low code_high hit vdd 0 frontend_probe
 icm1       0          xfe.xsh.t1 dc 0 ac 0
 icm2       0          xfe.xsh.t2 dc 0 ac 0
 icm3       0          xfe.xsh.t3 dc 0 ac 0

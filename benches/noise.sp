@@ -25,9 +25,9 @@ xtube        anode in tube
 xdummy       in_dummy dummy
 icharge      anode 0 pwl(0 0 {start} 0 {start+1n} {charge/1n} {start+2n} 0) ac 1
 
-* front end, hysteresis 0100, trim 0
+* front end, hysteresis 0100, trim 0, reset released
 xfe          in in_dummy thr_p thr_n code_low code_high code_low code_low
-+            code_low code_low code_low code_low code_low hit vdd 0 frontend
++            code_low code_low code_low code_low code_low code_high hit vdd 0 frontend
 
 .control
 * The transient runs first with every node kept, because a save list

@@ -22,9 +22,9 @@ iref         anode 0 pwl(0 0 100n 0 101n 20u 102n 0)
 ioverload    anode 0 pwl(0 0 1u 0 1.001u {overload_current} 1.02u {overload_current} 1.021u 0)
 iprobe       anode 0 pwl(0 0 3u 0 3.001u 20u 3.002u 0)
 
-* front end, hysteresis 0100, trim 0
+* front end, hysteresis 0100, trim 0, reset released
 xfe          in in_dummy thr_p thr_n code_low code_high code_low code_low
-+            code_low code_low code_low code_low code_low hit vdd 0 frontend
++            code_low code_low code_low code_low code_low code_high hit vdd 0 frontend
 
 .control
 save v(xfe.sh_outp) v(xfe.sh_outn) v(xfe.pre_out) i(vsupply)

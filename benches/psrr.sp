@@ -21,16 +21,16 @@ rhigh        code_high vdd       1k
 xtube        anode in tube
 xdummy       in_dummy dummy
 
-* front end, hysteresis 0100, trim 0
+* front end, hysteresis 0100, trim 0, reset released
 xfe          in in_dummy thr_p thr_n code_low code_high code_low code_low
-+            code_low code_low code_low code_low code_low hit vdd 0 frontend
++            code_low code_low code_low code_low code_low code_high hit vdd 0 frontend
 
 * Second front end for the input impedance. Its signal input has no tube,
 * so the probe current sees the preamplifier alone.
 xzin_dummy   zin_dummy dummy
 iprobe       0         zin_in    dc 0 ac 0
 xzin         zin_in zin_dummy thr_p thr_n code_low code_high code_low code_low
-+            code_low code_low code_low code_low code_low zin_hit vdd 0 frontend
++            code_low code_low code_low code_low code_low code_high zin_hit vdd 0 frontend
 
 .control
 save v(xfe.sh_outp) v(xfe.sh_outn) v(zin_in)

@@ -2,7 +2,7 @@
 * frontend.spice  preamplifier pair, shaper and discriminator
 *-----------------------------------------------------------------------
 .subckt frontend in in_dummy thr_p thr_n hyst_3 hyst_2 hyst_1 hyst_0
-+ trim_4 trim_3 trim_2 trim_1 trim_0 hit vdd vss
++ trim_4 trim_3 trim_2 trim_1 trim_0 rst_n hit vdd vss
 
 * bias
 xbias        vb_n vb_p vb_nc vb_pc vcm vdd vss                bias

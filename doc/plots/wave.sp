@@ -22,9 +22,9 @@ xtube        anode in tube
 xdummy       in_dummy dummy
 icharge      anode 0 pwl(0 0 {start} 0 {start+1n} {charge_fc*1f/1n} {start+2n} 0)
 
-* front end, hysteresis 0100, trim 0
+* front end, hysteresis 0100, trim 0, reset released
 xfe          in in_dummy thr_p thr_n code_low code_high code_low code_low
-+            code_low code_low code_low code_low code_low hit vdd 0 frontend
++            code_low code_low code_low code_low code_low code_high hit vdd 0 frontend
 
 .control
 save v(xfe.sh_outp) v(xfe.sh_outn)

@@ -100,7 +100,7 @@ xservo       vc       trg      vss      stub_loop
 .ends shaper
 
 .subckt frontend_probe in in_dummy thr_p thr_n hyst_3 hyst_2 hyst_1 hyst_0
-+ trim_4 trim_3 trim_2 trim_1 trim_0 hit vdd vss
++ trim_4 trim_3 trim_2 trim_1 trim_0 rst_n hit vdd vss
 rin          in       vss      1meg
 rdummy       in_dummy vss      1meg
 rhit         hit      vss      1meg

@@ -11,7 +11,7 @@
 .param stub_capacitance = 0.1p
 
 .subckt frontend in in_dummy thr_p thr_n hyst_3 hyst_2 hyst_1 hyst_0
-+ trim_4 trim_3 trim_2 trim_1 trim_0 hit vdd vss
++ trim_4 trim_3 trim_2 trim_1 trim_0 rst_n hit vdd vss
 
 * input and output loads
 rin          in       vss      1meg

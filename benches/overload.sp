@@ -1,6 +1,6 @@
 overload: 20 fC probe 2 us after a 100 pC pulse of either polarity
 *-----------------------------------------------------------------------
-* overload.sp  gain error of a probe pulse after overload
+* overload.sp  probe gain, baseline and timing after overload
 *-----------------------------------------------------------------------
 .include ../spice/frontend.spice
 .include ../tests/cases/tube.spice
@@ -13,12 +13,15 @@ rthr_p       thr_p_src thr_p     1k
 rthr_n       thr_n_src thr_n     1k
 rlow         code_low  0         1k
 rhigh        code_high vdd       1k
+vhalf        half      0         {vdd/2}
 
-* tube, dummy and charges: 20 fC reference, 100 pC at 1 us, 20 fC probe 2 us later
+* tube, dummy and charges: 20 fC references at 100 and 600 ns, 100 pC at
+* 1 us, 20 fC probe 2 us later
 .param overload_current = 5m
 xtube        anode in tube
 xdummy       in_dummy dummy
 iref         anode 0 pwl(0 0 100n 0 101n 20u 102n 0)
+itiming      anode 0 pwl(0 0 600n 0 601n 20u 602n 0)
 ioverload    anode 0 pwl(0 0 1u 0 1.001u {overload_current} 1.02u {overload_current} 1.021u 0)
 iprobe       anode 0 pwl(0 0 3u 0 3.001u 20u 3.002u 0)
 
@@ -26,8 +29,12 @@ iprobe       anode 0 pwl(0 0 3u 0 3.001u 20u 3.002u 0)
 xfe          in in_dummy thr_p thr_n code_low code_high code_low code_low
 +            code_low code_low code_low code_low code_low code_high hit vdd 0 frontend
 
+* The default trtol lets the step grow to a few ns through a pulse's
+* rise, which moved the hit edge by up to 1 ns with the max step.
+.options trtol=1
+
 .control
-save v(xfe.sh_outp) v(xfe.sh_outn) v(xfe.pre_out) i(vsupply)
+save v(xfe.sh_outp) v(xfe.sh_outn) v(xfe.pre_out) i(vsupply) v(hit) v(half)
 
 *-----------------------------------------------------------------------
 * signal polarity
@@ -47,11 +54,26 @@ let error_pct = 100*abs(probe_mv - reference_mv)/reference_mv
 let supply_ma = -supply*1e3
 print reference_mv probe_mv error_pct preamp_low preamp_high supply_ma
 
+* baseline and hit edge of the probe against the second reference
+let baseline_mv = probe_base*1e3
+print baseline_mv
+meas tran half_level find v(half) at=95n
+meas tran timing_hit find v(hit) at=600n
+meas tran timing_peak max v(hit) from=600n to=700n
+meas tran probe_hit find v(hit) at=3u
+meas tran probe_peak max v(hit) from=3u to=3.1u
+if (timing_hit lt half_level) & (timing_peak gt half_level) & (probe_hit lt half_level) & (probe_peak gt half_level)
+  meas tran timing_edge when v(hit)=v(half) rise=1 from=600n to=700n
+  meas tran probe_edge when v(hit)=v(half) rise=1 from=3u to=3.1u
+  let shift_ns = ((probe_edge - 3u) - (timing_edge - 600n))*1e9
+  print shift_ns
+end
+
 *-----------------------------------------------------------------------
 * other polarity
 *-----------------------------------------------------------------------
 * The same 100 pC into the anode the other way, judged against this
-* run's own reference pulse. Printed for the record, no row reads it.
+* run's own reference pulses.
 alterparam overload_current = -5m
 reset
 tran 0.1n 3.15u 0 0.5n
@@ -66,5 +88,19 @@ let reference_other_mv = (ref_top_other - ref_base_other)*1e3
 let probe_other_mv = (probe_top_other - probe_base_other)*1e3
 let error_other_pct = 100*abs(probe_other_mv - reference_other_mv)/reference_other_mv
 print reference_other_mv probe_other_mv error_other_pct preamp_low_other preamp_high_other
+
+let baseline_other_mv = probe_base_other*1e3
+print baseline_other_mv
+meas tran half_other find v(half) at=95n
+meas tran timing_hit_other find v(hit) at=600n
+meas tran timing_peak_other max v(hit) from=600n to=700n
+meas tran probe_hit_other find v(hit) at=3u
+meas tran probe_peak_other max v(hit) from=3u to=3.1u
+if (timing_hit_other lt half_other) & (timing_peak_other gt half_other) & (probe_hit_other lt half_other) & (probe_peak_other gt half_other)
+  meas tran timing_edge_other when v(hit)=v(half) rise=1 from=600n to=700n
+  meas tran probe_edge_other when v(hit)=v(half) rise=1 from=3u to=3.1u
+  let shift_other_ns = ((probe_edge_other - 3u) - (timing_edge_other - 600n))*1e9
+  print shift_other_ns
+end
 .endc
 .end

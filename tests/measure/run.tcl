@@ -213,7 +213,28 @@ case balance_no_crossing balance.sp balance.spice {stub_floor=2m} {
 #-----------------------------------------------------------------------
 # overload.sp
 #-----------------------------------------------------------------------
-case overload_low overload.sp overload.spice {} {
+# Time in ns at which a CR-RC pulse of peak AMPLITUDE on BASE crosses
+# 60 mV, found by bisection over its rise.
+proc crossing_ns {amplitude base {peaking 15.0}} {
+  set low 0.0
+  set high 1.0
+  for {set step 0} {$step < 60} {incr step} {
+    set middle [expr {($low + $high)/2}]
+    if {$base + $amplitude*$middle*exp(1 - $middle) < 0.06} {
+      set low $middle
+    } else {
+      set high $middle
+    }
+  }
+  return [expr {$peaking*$low}]
+}
+
+# probe crossing less the 0.16 V reference's on the stubs' 12 mV offset
+proc shift_ns {amplitude base} {
+  return [expr {[crossing_ns $amplitude $base] - [crossing_ns 0.16 0.012]}]
+}
+
+case overload_low overload.sp overload.spice {} "
   near reference_mv        160    1%
   near probe_mv            144    1%
   near error_pct           10     2%
@@ -225,7 +246,11 @@ case overload_low overload.sp overload.spice {} {
   near error_other_pct     5      2%
   near preamp_low_other    0.05   1%
   near preamp_high_other   0.9    1%
-}
+  near baseline_mv         42     0.1
+  near shift_ns            [shift_ns 0.144 0.042]   0.03
+  near baseline_other_mv   -8     0.1
+  near shift_other_ns      [shift_ns 0.152 -0.008]  0.03
+"
 
 case overload_other_high overload.sp overload.spice {stub_probe_other=0.192} {
   near probe_other_mv      192    1%
@@ -240,10 +265,142 @@ case overload_high overload.sp overload.spice {stub_probe=0.176} {
 
 case overload_inverted overload.sp overload.spice {stub_probe=-0.16} {
   near error_pct     100    2%
+  absent shift_ns
 }
 
 case overload_no_reference overload.sp overload.spice {stub_reference=0} {
   absent error_pct
+}
+
+case overload_shift_swapped overload.sp overload.spice {stub_shift=-20m stub_shift_other=30m} "
+  near baseline_mv         -8     0.1
+  near shift_ns            [shift_ns 0.144 -0.008]  0.03
+  near baseline_other_mv   42     0.1
+  near shift_other_ns      [shift_ns 0.152 0.042]   0.03
+"
+
+# 72 mV of baseline holds hit high over the probe.
+case overload_probe_high overload.sp overload.spice {stub_shift=60m} "
+  near baseline_mv         72     0.1
+  absent shift_ns
+  near shift_other_ns      [shift_ns 0.152 -0.008]  0.03
+"
+
+case overload_other_no_crossing overload.sp overload.spice {stub_probe_other=0.02} "
+  absent shift_other_ns
+  near shift_ns            [shift_ns 0.144 0.042]   0.03
+"
+
+case overload_no_timing overload.sp overload.spice {stub_timing=0} {
+  near error_pct           10     2%
+  absent shift_ns
+  absent shift_other_ns
+}
+
+case overload_hit_inverted overload.sp overload.spice {stub_hit=-1} {
+  near baseline_mv         42     0.1
+  absent shift_ns
+  absent shift_other_ns
+}
+
+case overload_no_hit overload.sp overload.spice {stub_hit=0} {
+  absent shift_ns
+  absent shift_other_ns
+}
+
+#-----------------------------------------------------------------------
+# train.sp
+#-----------------------------------------------------------------------
+# The 0.3 V first hit crosses earlier than the reference, so a deck that
+# took it for the reference would be off by about 1 ns.
+case train_known train.sp train.spice {} "
+  near saturated_baseline_mv  -18    0.1
+  near saturated_shift_ns     [shift_ns 0.16 -0.018]  0.03
+  near rate_baseline_mv       20     0.1
+  near rate_shift_ns          [shift_ns 0.16 0.020]   0.03
+"
+
+case train_swapped train.sp train.spice {stub_saturated=8m stub_rate=-30m} "
+  near saturated_baseline_mv  20     0.1
+  near saturated_shift_ns     [shift_ns 0.16 0.020]   0.03
+  near rate_baseline_mv       -18    0.1
+  near rate_shift_ns          [shift_ns 0.16 -0.018]  0.03
+"
+
+case train_saturated_high train.sp train.spice {stub_saturated=60m} "
+  near saturated_baseline_mv  72     0.1
+  absent saturated_shift_ns
+  near rate_shift_ns          [shift_ns 0.16 0.020]   0.03
+"
+
+case train_no_crossing train.sp train.spice {stub_probe=0.02} {
+  near rate_baseline_mv       20     0.1
+  absent saturated_shift_ns
+  absent rate_shift_ns
+}
+
+case train_no_reference train.sp train.spice {stub_reference=0.02} {
+  absent saturated_shift_ns
+  absent rate_shift_ns
+}
+
+case train_hit_inverted train.sp train.spice {stub_hit=-1} {
+  absent saturated_shift_ns
+  absent rate_shift_ns
+}
+
+case train_no_hit train.sp train.spice {stub_hit=0} {
+  absent saturated_shift_ns
+  absent rate_shift_ns
+}
+
+#-----------------------------------------------------------------------
+# powerup.sp
+#-----------------------------------------------------------------------
+case powerup_known powerup.sp powerup.spice {} "
+  near baseline_20us_mv  -8     0.1
+  near shift_20us_ns     [shift_ns 0.16 -0.008]  0.03
+  near baseline_50us_mv  22     0.1
+  near shift_50us_ns     [shift_ns 0.16 0.022]   0.03
+  near hit_low           1      0.01
+"
+
+case powerup_swapped powerup.sp powerup.spice {stub_first=10m stub_second=-20m} "
+  near baseline_20us_mv  22     0.1
+  near shift_20us_ns     [shift_ns 0.16 0.022]   0.03
+  near baseline_50us_mv  -8     0.1
+  near shift_50us_ns     [shift_ns 0.16 -0.008]  0.03
+"
+
+case powerup_glitch powerup.sp powerup.spice {stub_glitch=1} "
+  near hit_low           0      0.01
+  near shift_20us_ns     [shift_ns 0.16 -0.008]  0.03
+"
+
+case powerup_high_at_hit powerup.sp powerup.spice {stub_second=60m} "
+  near baseline_50us_mv  72     0.1
+  absent shift_50us_ns
+  near shift_20us_ns     [shift_ns 0.16 -0.008]  0.03
+  near hit_low           1      0.01
+"
+
+case powerup_no_reference powerup.sp powerup.spice {stub_reference=0.02} {
+  near hit_low           1      0.01
+  absent shift_20us_ns
+  absent shift_50us_ns
+}
+
+case powerup_hit_inverted powerup.sp powerup.spice {stub_hit=-1} {
+  near hit_low           0      0.01
+  absent shift_20us_ns
+  absent shift_50us_ns
+}
+
+# A hit held low must not read as quiet.
+case powerup_no_hit powerup.sp powerup.spice {stub_hit=0} {
+  near hit_low           0      0.01
+  absent shift_20us_ns
+  absent shift_50us_ns
 }
 
 #-----------------------------------------------------------------------

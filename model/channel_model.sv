@@ -46,6 +46,7 @@ module channel_model (
   real expansion;
   real fire_point [0:15], release_point [0:15];
   real delay_rise, area_rise, delay_power, delay_fall;
+  real servo_crossing, servo_filter, servo_band, servo_hold, servo_range;
 
   string names [$];
   real   values [$];
@@ -54,6 +55,13 @@ module channel_model (
     foreach (names[i])
       if (names[i] == name) return values[i];
     $fatal(1, "channel_model: no parameter %s", name);
+  endfunction
+
+  // Parameter files written before the servo was modelled lack its lines.
+  function automatic real value_or(input string name, input real fallback);
+    foreach (names[i])
+      if (names[i] == name) return values[i];
+    return fallback;
   endfunction
 
   task automatic load(input string path);
@@ -115,6 +123,13 @@ module channel_model (
     area_rise   = value_of("area_rise");
     delay_power = value_of("delay_power");
     delay_fall  = value_of("delay_fall");
+
+    // servo, as the present shaper when the file has no values
+    servo_crossing = value_or("servo_crossing", 10e3);
+    servo_filter   = value_or("servo_filter", 1e-6);
+    servo_band     = value_or("servo_band", 1e3);
+    servo_hold     = value_or("servo_hold", 0.0);
+    servo_range    = value_or("servo_range", 65e-3);
   end
 
   // --------------------------------------------------------------------------
@@ -152,6 +167,7 @@ module channel_model (
   // --------------------------------------------------------------------------
 
   real i_in, v_pre, v_stage [1:3];
+  real v_trimmed, v_trim;
   real none = 0.0;
 
   tube_network u_tube (
@@ -181,13 +197,27 @@ module channel_model (
   section u_stage_3 (
     .tick (tick), .step (STEP), .gain (gain[3]), .tau_zero (zero[3]),
     .pole_sum (pole_sum[3]), .pole_product (pole_product[3]),
-    .expansion (expansion), .swing_high (high[3]), .swing_low (low[3]), .x (v_stage[2]),
+    .expansion (expansion), .swing_high (high[3]), .swing_low (low[3]), .x (v_trimmed),
     .y (v_stage[3])
   );
 
+  // --------------------------------------------------------------------------
+  // Output servo
+  // --------------------------------------------------------------------------
+
+  // The trim is added to the stage-2 output, as the servo's trim pair.
+  servo u_servo (
+    .tick (tick), .step (STEP), .rst_n (rst_n), .crossing (servo_crossing),
+    .filter (servo_filter), .band (servo_band), .hold (servo_hold),
+    .range (servo_range), .dc_gain (gain[3]), .v (v_stage[3]), .trim (v_trim)
+  );
+
+  always @* v_trimmed = v_stage[2] + v_trim;
+
   always @(negedge tick) begin
     if (i_charge == 0.0 && $abs(v_pre) < QUIET_V && $abs(v_stage[1]) < QUIET_V
-        && $abs(v_stage[2]) < QUIET_V && $abs(v_stage[3]) < QUIET_V)
+        && $abs(v_stage[2]) < QUIET_V && $abs(v_stage[3]) < QUIET_V
+        && $abs(v_trim) < QUIET_V)
       quiet = quiet + 1;
     else
       quiet = 0;

@@ -110,3 +110,63 @@ proc mean_width {rises falls} {
   }
   expr {[tcl::mathop::+ {*}$widths] / [llength $widths]}
 }
+
+# Baselines before each hit from "base N TIME VOLTS" lines, as a list of
+# {time volts}. A garbled line or a record with none fails.
+proc baseline_records {text} {
+  set baselines {}
+  foreach line [split $text \n] {
+    if {![string match "base *" $line]} {
+      continue
+    }
+    if {[llength $line] != 4 || ![string is double -strict [lindex $line 2]]
+        || ![string is double -strict [lindex $line 3]]} {
+      error "baseline_records: unreadable line '$line'"
+    }
+    lappend baselines [lrange $line 2 3]
+  }
+  if {[llength $baselines] == 0} {
+    error "baseline_records: no baselines"
+  }
+  return $baselines
+}
+
+# Baseline of largest magnitude, in volts with its sign
+proc largest_baseline {baselines} {
+  set largest 0.0
+  foreach entry $baselines {
+    set value [lindex $entry 1]
+    if {abs($value) > abs($largest)} {
+      set largest $value
+    }
+  }
+  return $largest
+}
+
+# Reference delay, baseline and probe delay of the 400 fC train, as a
+# dict. A delay of -1 (hit high or no edge) gives an empty probe delay;
+# a missing or garbled line fails.
+proc train_records {text} {
+  set found [dict create]
+  foreach line [split $text \n] {
+    set kind [lindex $line 0]
+    if {$kind ni {reference train_baseline train_probe}} {
+      continue
+    }
+    if {[llength $line] != 2 || ![string is double -strict [lindex $line 1]]} {
+      error "train_records: unreadable line '$line'"
+    }
+    dict set found $kind [lindex $line 1]
+  }
+  foreach kind {reference train_baseline train_probe} {
+    if {![dict exists $found $kind]} {
+      error "train_records: no $kind line"
+    }
+  }
+  if {[dict get $found reference] < 0} {
+    error "train_records: no reference edge"
+  }
+  set probe [dict get $found train_probe]
+  dict create reference [dict get $found reference] baseline [dict get $found train_baseline] \
+    probe [expr {$probe < 0 ? "" : $probe}]
+}

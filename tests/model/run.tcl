@@ -177,6 +177,72 @@ check [fails {rate_records "hit 0 12x"}] "garbled hit accepted"
 check [fails {rate_records "rise 0 10.0"}] "record with no hits accepted"
 
 # ----------------------------------------------------------------------------
+# Baseline and train records
+# ----------------------------------------------------------------------------
+
+set baselines [baseline_records "hit 0 10.0\nbase 0 10.0 2.0e-3\nbase 0 20.0 -5.0e-3\nbase 0 30.0 4.0e-3"]
+check [expr {[llength $baselines] == 3}] "baselines read"
+check [near [largest_baseline $baselines] -5.0e-3 1e-12] "largest baseline, negative"
+check [near [largest_baseline {{1 -2e-3} {2 7e-3} {3 1e-3}}] 7e-3 1e-12] "largest baseline, positive"
+check [fails {baseline_records "base 0 10.0 2x"}] "garbled baseline accepted"
+check [fails {baseline_records "hit 0 10.0"}] "record with no baselines accepted"
+
+set train [train_records "reference 12.5\ntrain_baseline -6.5e-2\ntrain_probe 16.6"]
+check [near [dict get $train reference] 12.5 1e-12] "train reference delay"
+check [near [dict get $train baseline] -6.5e-2 1e-12] "train baseline"
+check [near [dict get $train probe] 16.6 1e-12] "train probe delay"
+set train [train_records "reference 12.5\ntrain_baseline 9.5e-2\ntrain_probe -1.0000"]
+check [expr {[dict get $train probe] eq ""}] "probe with hit already high gave a delay"
+check [fails {train_records "reference 12.5\ntrain_probe 16.6"}] "train with no baseline accepted"
+check [fails {train_records "reference -1\ntrain_baseline 0\ntrain_probe 12"}] \
+  "train with no reference edge accepted"
+check [fails {train_records "reference 12.5\ntrain_baseline 1e-3x\ntrain_probe 12"}] \
+  "garbled train baseline accepted"
+
+# ----------------------------------------------------------------------------
+# Output servo
+# ----------------------------------------------------------------------------
+
+# The trim ramps at -2 pi 10 kHz x 10 mV once the 1 us filter has
+# settled, is limited to 65 mV over the stage gain and is cleared by
+# rst_n. The filter keeps 10 mV through the 0.5 V step and the 3 us hold.
+proc servo_run {gain} {
+  set image [file join $::env(TMPDIR) servo_tb.[pid].vvp]
+  exec iverilog -g2012 -o $image [file join $::cases servo_tb.sv] \
+    [file join $::root model servo.sv]
+  set output [exec vvp -n $image +gain=$gain]
+  file delete $image
+  set found [dict create]
+  foreach {- name value} [regexp -all -line -inline {^(\w+) (\S+)$} $output] {
+    dict set found $name $value
+  }
+  return $found
+}
+
+if {![info exists env(TMPDIR)]} {
+  set env(TMPDIR) /tmp
+}
+set slope [expr {2*acos(-1)*10e3*10e-3}]
+set ramp  [expr {-$slope*(20e-6 - 1e-6*(1 - exp(-20.0)))}]
+foreach gain {1.0 0.5} {
+  if {[catch {servo_run $gain} trims]} {
+    check 0 "servo run at gain $gain: $trims"
+    continue
+  }
+  check [near [dict get $trims ramp] [expr {$ramp/$gain}] [expr {abs($ramp/$gain)*0.01}]] \
+    "servo ramp [dict get $trims ramp] at gain $gain"
+  set beyond [expr {($ramp - $slope*5e-6)/$gain}]
+  check [near [dict get $trims beyond] $beyond [expr {abs($beyond)*0.01}]] \
+    "servo trim [dict get $trims beyond] beyond the band at gain $gain"
+  set held [expr {($ramp - $slope*7e-6)/$gain}]
+  check [near [dict get $trims held] $held [expr {abs($held)*0.01}]] \
+    "servo trim [dict get $trims held] in the hold at gain $gain"
+  check [near [dict get $trims limit] [expr {-65e-3/$gain}] 1e-9] \
+    "servo limit [dict get $trims limit] at gain $gain"
+  check [near [dict get $trims reset] 0.0 1e-12] "servo trim [dict get $trims reset] after reset"
+}
+
+# ----------------------------------------------------------------------------
 # Model bench
 # ----------------------------------------------------------------------------
 

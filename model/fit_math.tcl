@@ -408,7 +408,7 @@ proc gain_error {model transistors} {
 # Model sources, in compile order
 proc model_sources {root} {
   set sources {}
-  foreach name {channel_model.sv section.sv tube_network.sv servo.sv discriminator.sv} {
+  foreach name {channel_model.sv section.sv tube_network.sv discriminator.sv} {
     lappend sources [file join $root model $name]
   }
   lappend sources [file join $root rtl ctrl.sv]

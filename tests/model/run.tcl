@@ -208,8 +208,8 @@ check [fails {train_records "reference 12.5\ntrain_baseline 1e-3x\ntrain_probe 1
 # rst_n. The filter keeps 10 mV through the 0.5 V step and the 3 us hold.
 proc servo_run {gain} {
   set image [file join $::env(TMPDIR) servo_tb.[pid].vvp]
-  exec iverilog -g2012 -o $image [file join $::cases servo_tb.sv] \
-    [file join $::root model servo.sv]
+  exec iverilog -g2012 -s servo_tb -o $image [file join $::cases servo_tb.sv] \
+    {*}[model_sources $::root]
   set output [exec vvp -n $image +gain=$gain]
   file delete $image
   set found [dict create]

@@ -94,7 +94,9 @@ module rate_tb;
       #5000;
       for (int i = 0; i < hits; i++) begin
         interval = -$ln(1.0 - $dist_uniform(seed, 0, 999999) / 1.0e6) / (rate_khz * 1e-6);
-        size = charge_fc + (largest_fc - charge_fc) * $dist_uniform(seed, 0, 999999) / 1.0e6;
+        size = charge_fc;
+        if (largest_fc != charge_fc)
+          size = charge_fc + (largest_fc - charge_fc) * $dist_uniform(seed, 0, 999999) / 1.0e6;
         #(interval);
         if (largest_fc != charge_fc) $display("base %0d %.4f %.6e", setting, $realtime, servo_offset());
         $display("hit %0d %.4f", setting, $realtime);

@@ -41,6 +41,14 @@ if {[catch {exec iverilog -g2012 -o $image [file join $root model rate_tb.sv] \
   fail "iverilog failed: $message"
 }
 
+# The commit is read as the sources are compiled, since gnuplot rewrites
+# the committed curves at the end.
+if {[catch {exec git -C $root rev-parse --short HEAD} commit]} {
+  set commit "an uncommitted tree"
+} elseif {[catch {exec git -C $root status --porcelain --untracked-files=no} changes] || $changes ne ""} {
+  set commit "$commit with local changes"
+}
+
 #-----------------------------------------------------------------------
 # Runs, four at a time
 #-----------------------------------------------------------------------
@@ -164,11 +172,6 @@ foreach name {rate_slew rate_efficiency} {
   }
 }
 
-if {[catch {exec git -C $root rev-parse --short HEAD} commit]} {
-  set commit "an uncommitted tree"
-} elseif {[catch {exec git -C $root status --porcelain --untracked-files=no} changes] || $changes ne ""} {
-  set commit "$commit with local changes"
-}
 set slew_rows {}
 dict for {q delay} $delays {
   lappend slew_rows [format "   %-9s %-14.2f %.2f" [format %.0f $q] $delay \

@@ -8,6 +8,8 @@ Shaper output offset, driven by the preamplifier pair's output impedance
 * Supply and stage bias
 * ----------------------------------------------------------------------------
 vdd      vdd   0     {vdd}
+vrst     rst   0     {vddd}
+rrst     rst   rst_n 1k
 
 * One vb_p unit of the bias cell, 50 uA into a copy of MBP.
 ibias    vbp   0     50u
@@ -29,7 +31,7 @@ rpren    pre   inn   16
 * Shaper, loaded by the discriminator's inputs
 * ----------------------------------------------------------------------------
 * disc_amp input, 0.24 pF for both inputs at tt
-xsh      inp   inn   outp  outn  vbp  vdd  0  shaper
+xsh      inp   inn   rst_n outp  outn  vbp  vdd  0  shaper
 cloadp   outp  0     120f
 cloadn   outn  0     120f
 

@@ -51,7 +51,59 @@ set mos {
   M6      nfet_01v8        2.0  20.0    1
   M8      nfet_01v8_lvt    8.0   0.5    2
   M8A     nfet_01v8_lvt    8.0   0.5    2
-  M9      nfet_01v8        6.0   2.0    1
+  M9      nfet_01v8        7.0   2.0    1
+  M9B     nfet_01v8        7.0   2.0    1
+  M9T     nfet_01v8        2.0   2.76   1
+  M9TB    nfet_01v8        2.0   2.76   1
+  MSP     pfet_01v8        2.0   0.5    1
+  MSR     nfet_01v8       64.0  20.0    8
+  M6R     nfet_01v8        2.0  20.0    1
+  M7R     pfet_01v8_lvt    8.0  20.0    1
+  M7S     pfet_01v8_lvt    8.0  20.0    1
+  MKA     nfet_01v8_lvt    2.0   4.8    1
+  MKB     nfet_01v8_lvt    2.0   4.8    1
+  MPB     nfet_01v8        2.0   2.0    1
+  MPC     nfet_01v8        2.0   2.0    1
+  MWP     nfet_01v8        2.0   2.0    1
+  MWN     nfet_01v8        2.0   2.0    1
+  MWL     pfet_01v8        2.0   0.5    1
+  MTP     pfet_01v8        2.0   0.5    1
+  MTR     pfet_01v8        2.0   0.5    1
+  MTD     nfet_01v8        2.0  20.0    1
+  MI1P    pfet_01v8        2.0   4.0    1
+  MI1N    nfet_01v8        2.0   4.0    1
+  MNP1    pfet_01v8        2.0   0.5    1
+  MNP2    pfet_01v8        2.0   0.5    1
+  MNN1    nfet_01v8        2.0   0.5    1
+  MNN2    nfet_01v8        2.0   0.5    1
+  MI2P    pfet_01v8        2.0   0.5    1
+  MI2N    nfet_01v8        2.0   0.5    1
+  MR1P    pfet_01v8        2.0   0.5    1
+  MR1N    nfet_01v8        2.0   0.5    1
+  MR2P    pfet_01v8        2.0   0.5    1
+  MR2N    nfet_01v8        2.0   0.5    1
+  MLP1    pfet_01v8        2.0   0.5    1
+  MLP2    pfet_01v8        2.0   0.5    1
+  MLP3    pfet_01v8        2.0   0.5    1
+  MLP4    pfet_01v8        2.0   0.5    1
+  MLN1    nfet_01v8        2.0   0.5    1
+  MLN2    nfet_01v8        2.0   0.5    1
+  MLN3    nfet_01v8        2.0   0.5    1
+  MLN4    nfet_01v8        2.0   0.5    1
+  MRVN    nfet_01v8        2.0   0.5    1
+  MRVP    pfet_01v8_lvt    2.0   0.5    1
+  MRPN    nfet_01v8        2.0   0.5    1
+  MRPP    pfet_01v8_lvt    2.0   0.5    1
+  MRNN    nfet_01v8        2.0   0.5    1
+  MRNP    pfet_01v8_lvt    2.0   0.5    1
+  MFPN    nfet_01v8        2.0   0.5    1
+  MFPP    pfet_01v8_lvt    2.0   0.5    1
+  MFNN    nfet_01v8        2.0   0.5    1
+  MFNP    pfet_01v8_lvt    2.0   0.5    1
+  MTIP    pfet_01v8        2.0   0.5    1
+  MTIN    nfet_01v8        2.0  20.0    1
+  MTJP    pfet_01v8        2.0   0.5    1
+  MTJN    nfet_01v8        2.0   0.5    1
 }
 set res {
   RZA_1   1.0    9.75   2
@@ -72,8 +124,11 @@ set res {
   R3B     1.0    2.98   1
   RT      1.0   116.0   4
   RB      1.0   189.0   7
-  RFA     1.0   300.0  10
-  RFB     1.0   300.0  10
+  RFA     1.0   150.0   5
+  RFB     1.0   150.0   5
+  RFC     1.0   150.0   5
+  RFD     1.0   150.0   5
+  RD8     1.0   300.0  10
 }
 set mim {
   CS2A    113.3  56.65
@@ -92,8 +147,11 @@ set mim {
   CZB_3   15.8   15.8
   CFA     35.0   35.0
   CFB     35.0   35.0
-  CIA     54.0   54.0
-  CIB     54.0   54.0
+  CIA     28.5   28.5
+  CIB     28.5   28.5
+  CAA     11.0   11.0
+  CAB     11.0   11.0
+  CT      27.0   27.0
 }
 
 #-----------------------------------------------------------------------
@@ -120,20 +178,47 @@ set nets {
   MBT   {tb   vref  vss vss}
   M5    {od   fp    sv  vss}   M5A   {vc   fn    sv  vss}
   M7    {od   od    vdd vdd}   M7A   {vc   od    vdd vdd}
-  M6    {sv   vb_sh vss vss}   M9    {st   vb_sh vss vss}
-  M8    {o2p  vc    st  vss}   M8A   {o2n  od    st  vss}
+  M6    {sv   vb_sv vss vss}   M9    {st   vb_sh t9  vss}
+  M8    {o2p  vc    st  vss}   M8A   {o2n  odr   sta vss}
+  M9B   {sta  vb_sh t9b vss}   M9T   {t9   vref  vss vss}
+  M9TB  {t9b  vref  vss vss}   MSP   {vb_sv vb_p vdd vdd}
+  MSR   {vb_sv vb_sv vss vss}  M6R   {odr  vb_sv vss vss}
+  M7R   {odr  odr   vdd vdd}   M7S   {odr  odr   vdd vdd}
+  MKA   {vc   vc    od  vss}   MKB   {od   od    vc  vss}
+  MPB   {odr  rst   vss vss}   MPC   {od   rst   vss vss}
+  MWP   {trip_n outp outn vss} MWN   {trip_n outn outp vss}
+  MWL   {trip_n trip_n vdd vdd} MTP   {ct   trip_b vdd vdd}
+  MTR   {ct   rst_b vdd vdd}   MTD   {ct   vb_sv vss vss}
+  MI1P  {ctb  ct    vdd vdd}   MI1N  {ctb  ct    vss vss}
+  MNP1  {hold trip_b vdd vdd}  MNP2  {hold ctb   vdd vdd}
+  MNN1  {hold trip_b nx vss}   MNN2  {nx   ctb   vss vss}
+  MI2P  {hold_n hold vdd vdd}  MI2N  {hold_n hold vss vss}
+  MR1P  {rst  rst_n vdd vdd}   MR1N  {rst  rst_n vss vss}
+  MR2P  {rst_b rst  vdd vdd}   MR2N  {rst_b rst  vss vss}
+  MLP1  {lx1  hold_n vdd vdd}  MLP2  {pwr  pwr_b lx1 vdd}
+  MLN1  {pwr  hold_n vss vss}  MLN2  {pwr  pwr_b vss vss}
+  MLP3  {lx2  rst   vdd vdd}   MLP4  {pwr_b pwr  lx2 vdd}
+  MLN3  {pwr_b rst  vss vss}   MLN4  {pwr_b pwr  vss vss}
+  MRVN  {vc   pwr   odr vss}   MRVP  {vc   pwr_b odr vdd}
+  MRPN  {fp   pwr   z3  vss}   MRPP  {fp   pwr_b z3  vdd}
+  MRNN  {fn   pwr   z3  vss}   MRNP  {fn   pwr_b z3  vdd}
+  MFPN  {ap   hold_n aq vss}   MFPP  {ap   hold  aq  vdd}
+  MFNN  {an   hold_n bq vss}   MFNP  {an   hold  bq  vdd}
+  MTIP  {trip trip_n vdd vdd}  MTIN  {trip vb_sv vss vss}
+  MTJP  {trip_b trip vdd vdd}  MTJN  {trip_b trip vss vss}
   RZA_1 {z1 o1p}   RZB_1 {o1n z1}   RZA_2 {z2 o2p}   RZB_2 {o2n z2}
   RZA_3 {hp outp}  RZB_3 {outn hn}  RZC_3 {z3 hp}    RZD_3 {hn z3}
-  RS1A  {y1 s1p}   RS1B  {s1n y1}   RFA   {hp fp}    RFB   {hn fn}
+  RS1A  {y1 s1p}   RS1B  {s1n y1}   RFA   {hp ap}    RFB   {hn an}
   RS2A  {y2a s2p}  RS2B  {s2n y2b}  RS3A  {y3 s3p}   RS3B  {s3n y3}
   R3A   {y3a s3p}  R3B   {y3b s3n}  RT    {vref vdd} RB    {vss vref}
   CS2A  {y2a y2b}  CS2B  {y2a y2b}  CS3A  {y3a y3b}  CS3B  {y3a y3b}
   CREFA {vref vss} CREFB {vref vss} CSPA  {vb_sp vdd} CSPB  {vb_sp vdd}
   CZA_1 {z1 vss}   CZB_1 {z1 vss}   CZA_2 {z2 vss}   CZB_2 {z2 vss}
-  CZA_3 {z3 vss}   CZB_3 {z3 vss}
+  CZA_3 {z3 vss}   CZB_3 {z3 vss}   RFC   {aq fp}    RFD   {bq fn}
+  RD8   {st sta}   CAA   {ap an}    CAB   {ap an}    CT    {ct vss}
   CFA   {fp fn}    CFB   {fp fn}    CIA   {vc vdd}   CIB   {vc vdd}
 }
-set ports {inp inn outp outn vb_p vdd vss}
+set ports {inp inn rst_n outp outn vb_p vdd vss}
 
 # inner nets that the benches probe, labelled but not ports
 set probes {s1p t1 o1p o1n}
@@ -155,8 +240,11 @@ foreach group $alike {
 # A and B are the two devices of a pair, d a dummy. Resistor pairs
 # alternate their segments, capacitor halves sit side by side. Rows are
 # stacked from the bottom, each left to right. The servo's trim pair and
-# input filter sit in the stage-3 row, so that the stage-2 outputs and
-# the drain resistor taps carry no bus into the servo row.
+# the first half of its input filter sit in the stage-3 row, so that the
+# stage-2 outputs and the drain resistor taps carry no bus into the servo
+# rows. The servo takes three rows: sense and reference, then the hold
+# switches and reset switches, then the window detector, timer and
+# logic.
 set rows {
   { {M3_1 M3A_1 dABBAd}  {M2_1 M2A_1 dABBAd}  {M1_1 M1A_1 dABBAd}
     {M4_1 M4A_1 dABBAd}  {RZA_1 RZB_1 AB}     {RS1A RS1B AB}
@@ -164,12 +252,26 @@ set rows {
   { {M3_2 M3A_2 dABBAd}  {M2_2 M2A_2 dABBAd}  {M1_2 M1A_2 dABBAd}
     {M4_2 M4A_2 dABBAd}  {RZA_2 RZB_2 AB}     {RS2A RS2B AB}
     {CZA_2 CZB_2 AB} }
-  { {M8 M8A dABBAd}      {M9 A}               {M3_3 M3A_3 dABBAd}
+  { {M8 M8A dABBAd}      {M9 M9B AB}          {M9T M9TB AB}
+    {M3_3 M3A_3 dABBAd}
     {M2_3 M2A_3 dABBAd}  {M1_3 M1A_3 dABBAd}  {M4_3 M4A_3 dABBAd}
     {RZA_3 RZB_3 AB}     {RFA RFB AB}         {RZC_3 RZD_3 AB}
     {RS3A RS3B AB}       {R3A R3B AB}         {CZA_3 CZB_3 AB} }
   { {M5 M5A dABBAd}      {M7 M7A dABBAd}      {M6 A}
+    {M6R A}              {M7R M7S AB}         {MSR A}
+    {MSP A}              {MKA MKB AB}         {MPB MPC AB}
     {CFA CFB AB}         {CIA CIB AB} }
+  { {MFPN MFNN AB}       {MFPP MFNP AB}       {RFC RFD AB}
+    {CAA CAB AB}         {MRPN MRNN AB}       {MRPP MRNP AB}
+    {MRVN A}             {MRVP A}             {RD8 A} }
+  { {MWP MWN AB}         {MWL A}              {MTIP A}
+    {MTIN A}             {MTJP A}             {MTJN A}             {MTP A}
+    {MTR A}              {MTD A}              {CT A}
+    {MI1P A}             {MI1N A}             {MNP1 MNP2 AB}
+    {MNN1 MNN2 AB}       {MI2P A}             {MI2N A}
+    {MR1P A}             {MR1N A}             {MR2P A}
+    {MR2N A}             {MLP1 MLP2 AB}       {MLP3 MLP4 AB}
+    {MLN1 MLN2 AB}       {MLN3 MLN4 AB} }
   { {M4R A} {MBP A} {M3R A} {M2R A} {M1R A} {MBN A} {MBT A}
     {RT A} {RB A} {CS3A CS3B AB} {CREFA CREFB AB} }
   { {MC1P MC1N dABBAd}   {CS2A CS2B AB}       {CSPA CSPB AB} }
@@ -404,6 +506,7 @@ foreach groups $rows {
       }
     } else {
       foreach device [list $first $second] {
+        if {$device eq ""} continue
         set row [lsearch -exact $mim $device]
         lassign [lrange $mim $row+1 $row+2] width length
         place [mim_unit $width $length [dict get $nets $device]]

@@ -12,7 +12,7 @@ xpre         in       pre_out  vb_n vb_p vb_nc vb_pc vcm vdd vss  preamp
 xdum         in_dummy dum_out  vb_n vb_p vb_nc vb_pc vcm vdd vss  preamp
 
 * shaper
-xsh          pre_out dum_out sh_outp sh_outn vb_p vdd vss     shaper
+xsh          pre_out dum_out rst_n sh_outp sh_outn vb_p vdd vss  shaper
 
 * discriminator
 xda          sh_outp sh_outn thr_p thr_n trim_4 trim_3 trim_2 trim_1 trim_0

@@ -36,7 +36,7 @@ xdummy       in_dummy dummy
 xbias        vb_n vb_p vb_nc vb_pc vcm vdd_bias 0              bias
 xpre         in       pre_out  vb_n vb_p vb_nc vb_pc vcm vdd_pre 0  preamp
 xdum         in_dummy dum_out  vb_n vb_p vb_nc vb_pc vcm vdd_dum 0  preamp
-xsh          pre_out dum_out sh_outp sh_outn vb_p vdd_sh 0     shaper
+xsh          pre_out dum_out rst_n sh_outp sh_outn vb_p vdd_sh 0  shaper
 xda          sh_outp sh_outn thr_p thr_n code_low code_low code_low code_low code_low
 +            da_outp da_outn vb_n vdd_da 0                     disc_amp
 xcmp         da_outp da_outn code_low code_high code_low code_low hit vb_n vdd_cmp 0

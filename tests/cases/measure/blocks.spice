@@ -29,7 +29,7 @@ rin          in       vss      1meg
 rout         out      vss      1meg
 .ends preamp
 
-.subckt shaper inp inn outp outn vb_p vdd vss
+.subckt shaper inp inn rst_n outp outn vb_p vdd vss
 isupply      vdd      vss      {stub_shaper}
 vhigh        high     vss      1
 rinp         inp      high     1k

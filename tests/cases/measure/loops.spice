@@ -73,7 +73,7 @@ xamplifier   sense    out      vss      stub_loop
 +            ring={stub_ring} ring_f={stub_ring_f} ring_q={stub_ring_q}
 .ends preamp
 
-.subckt shaper inp inn outp outn vb_p vdd vss
+.subckt shaper inp inn rst_n outp outn vb_p vdd vss
 rp           outp     vss      1meg
 rn           outn     vss      1meg
 
@@ -104,5 +104,5 @@ xservo       vc       trg      vss      stub_loop
 rin          in       vss      1meg
 rdummy       in_dummy vss      1meg
 rhit         hit      vss      1meg
-xsh          vss vss sh_outp sh_outn vss vdd vss shaper
+xsh          vss vss rst_n sh_outp sh_outn vss vdd vss shaper
 .ends frontend_probe

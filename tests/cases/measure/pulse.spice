@@ -24,7 +24,7 @@ iclamp_p     vss      clamp_p  {clamp_p_current}
 vclamp_p     clamp_p  in       0
 .ends stub_preamp
 
-.subckt shaper inp inn outp outn vb_p vdd vss
+.subckt shaper inp inn rst_n outp outn vb_p vdd vss
 vsink        s1p      vss      0.573
 vtriode      t1       vss      0.05
 vstage1p     o1p      vss      {1.0 + 0.5*stub_offset1}
@@ -52,7 +52,7 @@ vpre         pre_out  vss      0.89
 vdum         dum_out  vss      0.87
 
 * shaper, stub_offset at the output
-xsh          pre_out dum_out nc_p nc_n vss vdd vss shaper
+xsh          pre_out dum_out rst_n nc_p nc_n vss vdd vss shaper
 bshape       shape    vss      v = {stub_gain*charge/1f} * u(time - stub_origin)
 +                              * (time - stub_origin)/stub_peaking
 +                              * exp(1 - (time - stub_origin)/stub_peaking)

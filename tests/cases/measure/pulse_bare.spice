@@ -5,7 +5,7 @@
 .param stub_peaking = 15n
 .param stub_origin  = 41n
 
-.subckt shaper inp inn outp outn vb_p vdd vss
+.subckt shaper inp inn rst_n outp outn vb_p vdd vss
 vsink        s1p      vss      0.573
 rp           outp     vss      1meg
 rn           outn     vss      1meg
@@ -22,7 +22,7 @@ rhit         hit      vss      1meg
 * dummy level only, no pre_out and no shaper tail node
 vdum         dum_out  vss      0.87
 
-xsh          vss dum_out nc_p nc_n vss vdd vss shaper
+xsh          vss dum_out rst_n nc_p nc_n vss vdd vss shaper
 bshape       shape    vss      v = {stub_gain*charge/1f} * u(time - stub_origin)
 +                              * (time - stub_origin)/stub_peaking
 +                              * exp(1 - (time - stub_origin)/stub_peaking)

@@ -3,7 +3,7 @@
 *-----------------------------------------------------------------------
 .param stub_offset = 3m
 
-.subckt shaper inp inn outp outn vb_p vdd vss
+.subckt shaper inp inn rst_n outp outn vb_p vdd vss
 rinp         inp      vss      1meg
 rinn         inn      vss      1meg
 rvb          vb_p     vss      1meg

@@ -1,7 +1,7 @@
 *-----------------------------------------------------------------------
 * shaper_open.spice  shaper stub whose outputs float
 *-----------------------------------------------------------------------
-.subckt shaper inp inn outp outn vb_p vdd vss
+.subckt shaper inp inn rst_n outp outn vb_p vdd vss
 rinp         inp      vss      1meg
 rinn         inn      vss      1meg
 rvb          vb_p     vss      1meg

@@ -5,7 +5,7 @@ Shaper output offset, driven by the preamplifier pair's output impedance
 
 
 * ----------------------------------------------------------------------------
-* Supply and stage bias
+* Supply, reset and stage bias
 * ----------------------------------------------------------------------------
 vdd      vdd   0     {vdd}
 vrst     rst   0     {vddd}

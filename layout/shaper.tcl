@@ -64,9 +64,9 @@ set mos {
   MKB     nfet_01v8_lvt    2.0   4.8    1
   MPB     nfet_01v8        2.0   2.0    1
   MPC     nfet_01v8        2.0   2.0    1
-  MWP     nfet_01v8        2.0   2.0    1
-  MWN     nfet_01v8        2.0   2.0    1
-  MWL     pfet_01v8        2.0   0.5    1
+  MWP     nfet_01v8_lvt    2.0   2.0    1
+  MWN     nfet_01v8_lvt    2.0   2.0    1
+  MWL     pfet_01v8_lvt    2.0   0.5    1
   MTP     pfet_01v8        2.0   0.5    1
   MTR     pfet_01v8        2.0   0.5    1
   MTD     nfet_01v8        2.0  20.0    1
@@ -100,7 +100,7 @@ set mos {
   MFPP    pfet_01v8_lvt    2.0   0.5    1
   MFNN    nfet_01v8        2.0   0.5    1
   MFNP    pfet_01v8_lvt    2.0   0.5    1
-  MTIP    pfet_01v8        2.0   0.5    1
+  MTIP    pfet_01v8_lvt    8.0   0.5    2
   MTIN    nfet_01v8        2.0  20.0    1
   MTJP    pfet_01v8        2.0   0.5    1
   MTJN    nfet_01v8        2.0   0.5    1
@@ -149,8 +149,8 @@ set mim {
   CFB     35.0   35.0
   CIA     28.5   28.5
   CIB     28.5   28.5
-  CAA     11.0   11.0
-  CAB     11.0   11.0
+  CAA     22.0   22.0
+  CAB     22.0   22.0
   CT      27.0   27.0
 }
 

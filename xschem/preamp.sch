@@ -40,33 +40,6 @@ C {lab_pin.sym} 480 -300 0 0 {name=l14 lab=vb_pcas}
 C {lab_pin.sym} 520 -270 0 1 {name=l15 lab=vb_pr}
 C {lab_pin.sym} 520 -300 0 1 {name=l16 lab=vdp}
 T {M7 over 40, holds M8 at the V_SD of M3} 550 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 0 0 0 {name=M9 L=0.5 W=160 nf=4 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 520 -30 0 1 {name=l17 lab=vb_pr}
-C {lab_pin.sym} 480 0 0 0 {name=l18 lab=vb_n}
-C {lab_pin.sym} 520 30 0 1 {name=l19 lab=rs}
-C {lab_pin.sym} 520 0 0 1 {name=l20 lab=vss}
-T {lvt cascode of the reference sink, gate on vb_n, so the load current does not follow vdp} 550 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 300 0 0 {name=M10a L=0.5 W=5 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 520 270 0 1 {name=l21 lab=rs}
-C {lab_pin.sym} 480 300 0 0 {name=l22 lab=vb_n}
-C {lab_pin.sym} 520 330 0 1 {name=l23 lab=vss}
-C {lab_pin.sym} 520 300 0 1 {name=l24 lab=vss}
-T {two vb_n units, 93 uA at tt} 550 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 300 0 0 {name=M10b L=0.5 W=5 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 270 0 1 {name=l25 lab=rs}
-C {lab_pin.sym} 880 300 0 0 {name=l26 lab=vb_n}
-C {lab_pin.sym} 920 330 0 1 {name=l27 lab=vss}
-C {lab_pin.sym} 920 300 0 1 {name=l28 lab=vss}
-T {matches M10a} 950 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1300 -600 0 0 {name=R3 W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1300 -630 0 0 {name=l29 lab=vb_pl}
 C {lab_pin.sym} 1300 -570 0 0 {name=l30 lab=vb_pr}
@@ -90,15 +63,6 @@ C {lab_pin.sym} 1700 -330 0 0 {name=l38 lab=pb}
 C {lab_pin.sym} 1700 -270 0 0 {name=l39 lab=vb_pcr}
 C {lab_pin.sym} 1680 -300 0 0 {name=l40 lab=vss}
 T {5.6 kOhm, about 0.25 V at 45 uA, sets the V_SD of M3} 1750 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 0 0 0 {name=M12 L=0.5 W=5 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1720 -30 0 1 {name=l41 lab=vb_pcr}
-C {lab_pin.sym} 1680 0 0 0 {name=l42 lab=vb_n}
-C {lab_pin.sym} 1720 30 0 1 {name=l43 lab=vss}
-C {lab_pin.sym} 1720 0 0 1 {name=l44 lab=vss}
-T {one vb_n unit} 1750 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2100 -600 0 0 {name=R5 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2100 -630 0 0 {name=l45 lab=vb_pcas}
 C {lab_pin.sym} 2100 -570 0 0 {name=l46 lab=vb_pcr}
@@ -182,57 +146,81 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1720 620 0 1 {name=l85 lab=vdp}
 C {lab_pin.sym} 1680 650 0 0 {name=l86 lab=vb_n}
-C {lab_pin.sym} 1720 680 0 1 {name=l87 lab=clamp_n}
+C {lab_pin.sym} 1720 680 0 1 {name=l87 lab=clamp_n lvs_ignore=open}
 C {lab_pin.sym} 1720 650 0 1 {name=l88 lab=vss}
 T {clamp, 40/0.5, drain on vdp. Sources the overload current when in falls below vb_n - V_T. Off by 0.51 V at ff_hot} 1750 630 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2200 650 0 0 {name=M6 L=0.5 W=40 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2220 620 0 1 {name=l89 lab=clamp_p}
+C {lab_pin.sym} 2220 620 0 1 {name=l89 lab=clamp_p lvs_ignore=open}
 C {lab_pin.sym} 2180 650 0 0 {name=l90 lab=vb_n}
 C {lab_pin.sym} 2220 680 0 1 {name=l91 lab=vss}
 C {lab_pin.sym} 2220 650 0 1 {name=l92 lab=vdp}
 T {clamp, 40/0.5, gate on vb_n, body on vdp. Sinks current when in rises V_T above vb_n. Off by 1.17 V at ff_hot} 2250 630 0 0 0.2 0.2 {}
-C {vsource.sym} 1700 1000 0 0 {name=VCLAMP_N value=0 savecurrent=false}
-C {lab_pin.sym} 1700 970 0 0 {name=l93 lab=clamp_n}
+C {vsource.sym} 1700 1000 0 0 {name=VCLAMP_N value=0 savecurrent=false lvs_ignore=short}
 C {lab_pin.sym} 1700 1030 0 0 {name=l94 lab=in}
-T {0 V probe, clamp current for the pulse bench} 1750 980 0 0 0.2 0.2 {}
-C {vsource.sym} 2200 1000 0 0 {name=VCLAMP_P value=0 savecurrent=false}
-C {lab_pin.sym} 2200 970 0 0 {name=l95 lab=clamp_p}
+T {0 V probe, clamp current for the pulse bench. A wire in the LVS netlist, which keeps the name in} 1750 980 0 0 0.2 0.2 {}
+C {vsource.sym} 2200 1000 0 0 {name=VCLAMP_P value=0 savecurrent=false lvs_ignore=short}
 C {lab_pin.sym} 2200 1030 0 0 {name=l96 lab=in}
-T {0 V probe, clamp current for the pulse bench} 2250 980 0 0 0.2 0.2 {}
-C {capa.sym} 0 1400 0 0 {name=C10 m=1 value=20f}
+T {0 V probe, clamp current for the pulse bench. A wire in the LVS netlist, which keeps the name in} 2250 980 0 0 0.2 0.2 {}
+C {capa.sym} 0 1400 0 0 {name=C10 m=1 value=20f lvs_ignore=open}
 C {lab_pin.sym} 0 1370 0 0 {name=l97 lab=out}
 C {lab_pin.sym} 0 1430 0 0 {name=l98 lab=vss}
 T {wire} 50 1380 0 0 0.2 0.2 {}
-C {capa.sym} 200 1400 0 0 {name=C11 m=1 value=10f}
+C {capa.sym} 200 1400 0 0 {name=C11 m=1 value=10f lvs_ignore=open}
 C {lab_pin.sym} 200 1370 0 0 {name=l99 lab=casc}
 C {lab_pin.sym} 200 1430 0 0 {name=l100 lab=vss}
-C {capa.sym} 400 1400 0 0 {name=C12 m=1 value=20f}
+C {capa.sym} 400 1400 0 0 {name=C12 m=1 value=20f lvs_ignore=open}
 C {lab_pin.sym} 400 1370 0 0 {name=l101 lab=in}
 C {lab_pin.sym} 400 1430 0 0 {name=l102 lab=vss}
-C {capa.sym} 600 1400 0 0 {name=C13 m=1 value=10f}
+C {capa.sym} 600 1400 0 0 {name=C13 m=1 value=10f lvs_ignore=open}
 C {lab_pin.sym} 600 1370 0 0 {name=l103 lab=fb}
 C {lab_pin.sym} 600 1430 0 0 {name=l104 lab=vss}
-C {capa.sym} 800 1400 0 0 {name=C14 m=1 value=10f}
+C {capa.sym} 800 1400 0 0 {name=C14 m=1 value=10f lvs_ignore=open}
 C {lab_pin.sym} 800 1370 0 0 {name=l105 lab=vb_pl}
 C {lab_pin.sym} 800 1430 0 0 {name=l106 lab=vss}
-C {capa.sym} 1000 1400 0 0 {name=C15 m=1 value=10f}
+C {capa.sym} 1000 1400 0 0 {name=C15 m=1 value=10f lvs_ignore=open}
 C {lab_pin.sym} 1000 1370 0 0 {name=l107 lab=vb_ncf}
 C {lab_pin.sym} 1000 1430 0 0 {name=l108 lab=vss}
-C {capa.sym} 1200 1400 0 0 {name=C16 m=1 value=20f}
+C {capa.sym} 1200 1400 0 0 {name=C16 m=1 value=20f lvs_ignore=open}
 C {lab_pin.sym} 1200 1370 0 0 {name=l109 lab=vdp}
 C {lab_pin.sym} 1200 1430 0 0 {name=l110 lab=vss}
-C {capa.sym} 1400 1400 0 0 {name=C17 m=1 value=10f}
+C {capa.sym} 1400 1400 0 0 {name=C17 m=1 value=10f lvs_ignore=open}
 C {lab_pin.sym} 1400 1370 0 0 {name=l111 lab=quiet}
 C {lab_pin.sym} 1400 1430 0 0 {name=l112 lab=vss}
-C {capa.sym} 1600 1400 0 0 {name=C18 m=1 value=10f}
+C {capa.sym} 1600 1400 0 0 {name=C18 m=1 value=10f lvs_ignore=open}
 C {lab_pin.sym} 1600 1370 0 0 {name=l113 lab=ld}
 C {lab_pin.sym} 1600 1430 0 0 {name=l114 lab=vss}
-C {capa.sym} 1800 1400 0 0 {name=C19 m=1 value=10f}
+C {capa.sym} 1800 1400 0 0 {name=C19 m=1 value=10f lvs_ignore=open}
 C {lab_pin.sym} 1800 1370 0 0 {name=l115 lab=vb_pcas}
 C {lab_pin.sym} 1800 1430 0 0 {name=l116 lab=vss}
+N 1720 680 1720 940 {}
+N 1720 940 1700 940 {}
+N 1700 940 1700 970 {}
+N 2220 620 2300 620 {}
+N 2300 620 2300 940 {}
+N 2300 940 2200 940 {}
+N 2200 940 2200 970 {}
+T {clamp_n and clamp_p are wired to their clamps and named for simulation only, so the LVS netlist shorts each clamp probe into in} 50 1120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=M10 L=4 W=173.2 nf=16 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 520 -30 0 1 {name=l601 lab=vb_pr}
+C {lab_pin.sym} 480 0 0 0 {name=l602 lab=vb_pc}
+C {lab_pin.sym} 520 30 0 1 {name=l603 lab=vss}
+C {lab_pin.sym} 520 0 0 1 {name=l604 lab=vss}
+T {reference sink on the vb_pc line, 173.2/4, 1.80 line units for 93 uA at tt. Long at a low gm/I_D, so its threshold moves the load current little. No cascode, since its output resistance is high at L=4. 0.33 V past saturation at ss_cold, 1.62 V} 550 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 0 0 0 {name=M12 L=4 W=93.4 nf=8 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1720 -30 0 1 {name=l605 lab=vb_pcr}
+C {lab_pin.sym} 1680 0 0 0 {name=l606 lab=vb_pc}
+C {lab_pin.sym} 1720 30 0 1 {name=l607 lab=vss}
+C {lab_pin.sym} 1720 0 0 1 {name=l608 lab=vss}
+T {one vb_pc line unit scaled by 0.973, 50 uA at tt through M11 and RB. Long, so the load cascode bias does not follow its threshold. 0.19 V past saturation at ss_cold, 1.62 V, 79 mV at ss, 1.62 V, 105 C, passives low} 1750 -20 0 0 0.2 0.2 {}
 T {preamp.sch  shunt-feedback transimpedance preamplifier} -400 -1000 0 0 0.3 0.3 {}
 C {ipin.sym} -400 0 0 0 {name=p1 lab=in}
 C {opin.sym} -400 40 0 0 {name=p2 lab=out}

@@ -489,3 +489,169 @@ of commit e6fe1fb). The supply dependence that finding R19 asked to
 remove is not removed. Sections 10 and 12 give its two causes, the local
 rail's headroom and the constant-gm reference current, and the next
 attempt.
+
+14. Gain spread over mismatch
+=============================
+
+Over the 30 mismatch samples of the pulse bench the gain's sigma was 6.2%
+of its mean at tt and 8.6% at ss, 1.98 V, -40 C, passives high (the
+high-gain point), against the 3% of the architecture. The preamplifier's
+output level followed the gain in every sample, but so did the dummy's,
+and the two levels moved together. The spread came from the bias cell,
+which every block shares, and not from the preamplifier's own mirror.
+
+14.1 Cause
+----------
+
+The decks that ``signoff sim`` wrote for the high-gain point on commit
+a3cfa58 were run again by hand with the mismatch switched off in one cell
+at a time (the subcircuit parameter MC_MM_SWITCH=0, or mult=1e8 on single
+devices). Each share below is the sigma of the per-sample difference
+from the full run, over the mean gain.
+
+================= ==========
+Mismatch removed  Share
+================= ==========
+bias cell         7.2%
+preamplifier      0.8%
+================= ==========
+
+With both removed, the shaper and the rest of the channel left 2.2%.
+
+Nominal runs at the same point, with one size changed at a time, gave the
+sensitivities below.
+
+=========================================== ==========
+Change                                      Gain
+=========================================== ==========
+preamplifier reference sinks 5% wider       +1.2%
+vb_p unit sink in the bias cell 5% wider    +2.4%
+bias resistor R1 5% shorter                 +5.0%
+=========================================== ==========
+
+The shaper's stage current (vb_p) moves the gain twice as much as the
+preamplifier's current. Both were mirrored by 5/0.5 units on vb_n, and the
+reference itself moved by 5 to 6% because its one diode unit at vb_n
+(threshold sigma about 2.4 mV) sat against a V_R of only 0.09 V. That
+diode's threshold reached every vb_n consumer twice, once through the
+reference current and once through the mirror, so the preamplifier's
+reference sinks varied by 9.4% and the pfet copies of pref by 5.6%.
+
+14.2 Change
+-----------
+
+The reference is built from four diode units with K = 16, and the
+preamplifier and vb_p take their current from pfet copies of pref through
+a line of long nfet mirrors, vb_pc, which the preamplifiers did not use
+before. The table below lists the sizes.
+
+============ ======================================= ========================================
+Device       Before                                  After
+============ ======================================= ========================================
+bias M1      5/0.5 diode on vb_n                     M1 to M1d, four units
+bias M2a-d   4 x 5/0.5 (K = 4)                       4 x 80/0.5 (K = 16)
+bias R1      1/4.4, 1.85 kOhm                        4/8.1, 3.0 kOhm (V_R 0.16 V at tt)
+bias M3, M4  160/2                                   640/2
+bias M5      10/0.5 diode on vb_p                    M5 to M5d, four units (200 uA)
+bias M6      5/0.5 sink on vb_n                      M6a to M6d, 93.4/4 sinks on vb_pc
+bias M9      5/0.5 sink on vb_n                      160/2 pfet copy of pref (50 uA)
+bias M10     10/0.5 pfet diode under R3              96/4 nfet diode, the vb_pc line
+bias R3      1/36                                    removed
+bias C4      vdd to vb_pc                            vb_pc to vss
+preamp M9    160/0.5 lvt cascode on vb_n             removed
+preamp M10   2 x 5/0.5 sinks on vb_n (93 uA)         173.2/4 sink on vb_pc (93 uA)
+preamp M12   5/0.5 sink on vb_n                      93.4/4 sink on vb_pc
+============ ======================================= ========================================
+
+The long devices run at a V_GS of 0.66 V at tt (about 0.13 V of
+overdrive), so their threshold sigma of about 0.2 mV moves their current
+by about 0.2%. The preamplifier's reference sink needs no cascode, because
+its output resistance at L=4 is high. The cascode-bias sink M12 moved to
+the line as well, because its unit's mismatch shifted the load's
+saturation margin and with it the open-loop gain (0.7% of gain at the
+high-gain point). At tt the reference current, the shaper's current and
+the preamplifier's current are those of before within 0.3%. At ss_cold,
+1.62 V the reference is 6.9% higher, the shaper's current 8.6% and the
+preamplifier's 5.8%, because K = 16 changes the reference's process and
+temperature trend (2% at ff_hot). The preamplifier's output level moves
+by at most 2 mV (0.607 to 0.712 V over tt, ss_cold and ff_hot). These
+figures come from operating points of the bias cell and one
+preamplifier, on the netlists of commits a3cfa58 and f60b0ef.
+
+The saturation margins of the changed devices at ss_cold, 1.62 V, from an
+operating point of the bias cell and one preamplifier on the netlists of
+commit f60b0ef, are given below.
+
+=========== =========== =========== ===========
+Device      Margin (mV) Device      Margin (mV)
+=========== =========== =========== ===========
+bias M4     696         bias M6a-d  235
+bias M2a-d  214         bias M9     831
+bias M1-M1d 707         bias M10    604
+bias M5-M5d 1112        preamp M10  329
+bias M3     1139        preamp M12  185
+=========== =========== =========== ===========
+
+14.3 Results
+------------
+
+The table below gives the gain's sigma over its mean and its range over
+the 30 samples. Before is ``signoff sim signoff/channel.toml pulse
+--corner tt --out build/sim_p`` and ``signoff sim signoff/channel.toml
+pulse --corner ss_cold --at vdd=1.98 --at temp=-40 --samples 30 -j 2
+--out build/sim_mch0`` on commit a3cfa58. After is the same pair of
+commands with ``--samples 30 -j 2`` on commit f60b0ef.
+
+===================== ===================== =====================
+Point                 Before                After
+===================== ===================== =====================
+tt                    6.18%, 7.48 to 9.27   2.75%, 7.83 to 8.79
+ss, 1.98 V, -40 C     8.61%, 7.34 to 9.82   3.06%, 8.18 to 9.29
+===================== ===================== =====================
+
+The row at tt is met and the row at the high-gain point is missed at
+3.06%. The same decomposition on commit f60b0ef puts the shaper's own
+mismatch at 2.68% with the bias cell and the preamplifier at 1.40%, of
+which the reference takes 1.24%. Within the shaper, its res_high_po
+resistors alone give 2.28% and the unit that mirrors vb_p 0.89%. Each
+netlist change reorders the random draws, and over four orders at that
+point the shaper alone gave 1.8 to 2.7%, so the row at the high-gain
+point can only be met with margin once the shaper's resistors match
+better. Four
+more diode units and K = 64 in the reference (a scratch run on the same
+draws) gave 2.96%, for about 0.7 mW more (estimated from the added
+current).
+
+The other rows at the five corners, from ``signoff sim
+signoff/channel.toml BENCH --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2``
+on the netlists of commit f60b0ef, are given below. Gain and peaking span
+the four supply and temperature ends, and PM is the preamplifier's phase
+margin.
+
+========= ============ ============ ======= ========= ======= ========
+Corner    Gain         Peaking      ENC     Rejection PM      Start-up
+          (mV/fC)      (ns)         (e)     (dB)      (deg)   (us)
+========= ============ ============ ======= ========= ======= ========
+tt        7.40 to 8.67 15.0 to 16.5 5682    12.5      85.9    1.88
+ss_cold   7.46 to 8.80 17.1 to 18.7 5686    10.8      88.2    3.88
+ss_hot    7.46 to 8.80 17.1 to 18.7 6557    12.2      88.4    2.88
+ff_cold   7.18 to 8.44 12.7 to 14.3 4982    11.9      84.5    1.01
+ff_hot    7.62 to 8.88 17.4 to 18.9 6521    12.5      91.9    2.76
+========= ============ ============ ======= ========= ======= ========
+
+The input impedance at 10 MHz is 110 Ohm at tt, the power 20.6 mW at tt
+(19.8 mW before), the clamp current at most 3.6e-04 uA, the overload
+error at most 1.79% and 4.36% for the other polarity, the shaper output
+offset sigma 1.57 to 1.69 mV and the stage-1 offset sigma 3.5 to 4.0 mV
+(6.0 to 6.2 mV before). The mismatch rows hold at tt, ss_hot and ff_hot,
+from 7.45 to 8.79 mV/fC and 15.3 to 19.0 ns. Slew, balance, hysteresis
+and the discriminator offset hold at the five corners.
+
+At ss, 1.62 V, 105 C, passives low (``signoff sim corners/sweep.toml
+pulse --corner ss_1v62_hot_low --at vdd=1.62 --at temp=105 --samples 0 -j 2
+--out build/sim_x`` on commit f60b0ef, operating point of its deck by
+hand) the load cascode M7 sits 36 mV inside triode and the load M3 173 mV
+past saturation. The preamplifier runs at 5.7 mA there, and the stack
+under vdp has only 0.14 V of margin to share, so it was not mended. The
+reference cascode M8C is 17 mV inside triode at that crossing and
+168 mV inside triode at ff_hot, 1.62 V, as before this change.

@@ -5,7 +5,7 @@ PDK_ROOT  ?= /opt/pdk
 XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS     := preamp shaper disc_amp comparator bias
 NETLISTS  := $(CELLS:%=build/spice/%.spice) build/spice/ctrl.spice
-LVS_CELLS := shaper
+LVS_CELLS := shaper preamp bias
 CELL_MODELS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog/primitives.v \
              $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog/sky130_fd_sc_hd.v
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -207,7 +207,7 @@ signoff: build layout probe
 # Each corner runs at its own supply and temperature, which --at pins
 # against the rows that sweep the supply and temperature ends.
 SWEEP         := corners/sweep.toml
-SWEEP_BENCHES := pulse noise slew balance overload loops startup psrr
+SWEEP_BENCHES := pulse noise slew balance overload loops startup psrr train powerup
 SWEEP_JOBS    ?= 2
 
 corners: build layout probe

@@ -304,3 +304,82 @@ bound parts that are not built yet, so their covering rows still stand in
        follower with a filtered gate, the lift removed, the servo's
        integrator to vdd (failure note 46).
      - row ``supply_rejection`` of the psrr bench at every corner
+
+4. Findings on the closed channel
+=================================
+
+The closed channel was run through trains of pulses, overloads and supply
+ramps on its schematic netlists. The servo that holds the shaper's output
+offset moved the output baseline, which no row saw, because every row
+measured the pulse above its baseline while the discriminator compares
+the absolute level with its fixed 60 mV threshold. The findings and the
+rows that now cover them are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R27
+     - At ss_hot, 2 us after 100 pC of the tube's polarity, the
+       differential baseline is -65 mV and a 20 fC hit crosses 4.1 ns
+       late. After the other polarity it is +95 mV and hit stays high
+       until 6.8 us.
+     - serious
+     - The servo's sense is held from the time the output leaves its
+       window until the front end has recovered, and the trim pair is
+       referred to a static replica of the mirror's diode node.
+     - rows ``overload_baseline``, ``overload_shift`` and their
+       ``_other`` pairs at every corner, ``saturated_baseline`` and
+       ``saturated_shift`` of the train bench
+   * - R28
+     - Holding the integrator alone leaves +86.8 mV at 2 us after the
+       other polarity at ss_hot, because the mirror's diode node drives
+       the trim pair through only the 1 us filter.
+     - serious
+     - As R27. The trim pair has no proportional path from the output.
+     - as R27
+   * - R29
+     - After a 1 us supply ramp at tt the integrator winds up, and the
+       baseline stays outside 5 mV until 72 us (192 us at ss_cold).
+     - serious
+     - The integrator is reset to its reference while rst_n is low and
+       clamped to the trim pair's steering range, and the hold covers the
+       preamplifier's start-up after the reset.
+     - rows ``powerup_baseline``, ``powerup_shift`` and ``powerup_quiet``
+       at every corner, ``powerup_baseline_mismatch`` and
+       ``powerup_shift_mismatch`` over 30 samples at tt
+   * - R30
+     - The sense tail is mirrored from a reference of L = 2 through a
+       triode device, so its current moves by a factor of 4.3 and the
+       servo crosses at 51 kHz at ss, 1.62 V, 105 C, passives low.
+     - moderate
+     - The sense tail is mirrored at equal length from the bias
+       reference.
+     - row ``servo_crossing`` at every corner, ``make corners``
+   * - R31
+     - The real-number model has no servo, so make rate cannot show R27
+       or R29.
+     - moderate
+     - The model carries the servo with its hold, its trim range and its
+       reset.
+     - ``make rate`` (doc/rate.rst), row ``model_agreement``
+   * - R32
+     - The gain's sigma over 30 mismatch samples is 6.2% at tt and 8.6%
+       at ss, 1.98 V, -40 C, because the preamplifier's transimpedance
+       follows the gm of an input device whose current is mirrored from
+       small units.
+     - serious
+     - The preamplifier's currents come from mirrors of large area at a
+       low gm/I_D.
+     - rows ``gain_uniformity`` and ``gain_uniformity_high`` on the
+       mismatch runs
+
+The zero-volt probes of the preamplifier and the bias cell carry
+lvs_ignore=short, so those cells can be drawn later. The preamplifier's
+load cascode at ss, 1.62 V, 105 C, passives low is given with its margin
+in doc/corners.rst.

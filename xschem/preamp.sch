@@ -127,17 +127,15 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 650 0 0 {name=C3 model=cap_mim_m3_1 W=70 
 C {lab_pin.sym} 1300 620 0 0 {name=l76 lab=vb_ncf}
 C {lab_pin.sym} 1300 680 0 0 {name=l77 lab=vss}
 T {about 10 pF} 1350 630 0 0 0.2 0.2 {}
-C {vsource.sym} 0 1000 0 0 {name=Vloop value=0 savecurrent=false}
+C {vsource.sym} 0 1000 0 0 {name=Vloop value=0 savecurrent=false lvs_ignore=short}
 C {lab_pin.sym} 0 970 0 0 {name=l78 lab=out}
-C {lab_pin.sym} 0 1030 0 0 {name=l79 lab=fb}
+C {lab_pin.sym} 0 1030 0 0 {name=l79 lab=fb lvs_ignore=open}
 T {0 V loop-break probe in the feedback path. The loops testbench drives it with alter and injects a current at fb (Tian method).} 50 980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 500 1000 0 0 {name=R1 W=1 L=29.6 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 500 970 0 0 {name=l80 lab=fb}
 C {lab_pin.sym} 500 1030 0 0 {name=l81 lab=in}
 C {lab_pin.sym} 480 1000 0 0 {name=l82 lab=vss}
 T {10 kOhm feedback} 550 980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1000 0 0 {name=C1 model=cap_mim_m3_1 W=9 L=9 MF=1 spiceprefix=X}
-C {lab_pin.sym} 900 970 0 0 {name=l83 lab=fb}
 C {lab_pin.sym} 900 1030 0 0 {name=l84 lab=in}
 T {0.16 pF, feedback pole near 100 MHz} 950 980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 650 0 0 {name=M5 L=0.5 W=40 nf=8 mult=1
@@ -175,7 +173,7 @@ C {capa.sym} 400 1400 0 0 {name=C12 m=1 value=20f lvs_ignore=open}
 C {lab_pin.sym} 400 1370 0 0 {name=l101 lab=in}
 C {lab_pin.sym} 400 1430 0 0 {name=l102 lab=vss}
 C {capa.sym} 600 1400 0 0 {name=C13 m=1 value=10f lvs_ignore=open}
-C {lab_pin.sym} 600 1370 0 0 {name=l103 lab=fb}
+C {lab_pin.sym} 600 1370 0 0 {name=l103 lab=fb lvs_ignore=open}
 C {lab_pin.sym} 600 1430 0 0 {name=l104 lab=vss}
 C {capa.sym} 800 1400 0 0 {name=C14 m=1 value=10f lvs_ignore=open}
 C {lab_pin.sym} 800 1370 0 0 {name=l105 lab=vb_pl}
@@ -202,6 +200,13 @@ N 2220 620 2300 620 {}
 N 2300 620 2300 940 {}
 N 2300 940 2200 940 {}
 N 2200 940 2200 970 {}
+N 0 1030 0 1060 {}
+N 0 1060 440 1060 {}
+N 440 1060 440 940 {}
+N 440 940 900 940 {}
+N 500 940 500 970 {}
+N 900 940 900 970 {}
+T {fb is wired to R1 and C1 and named for simulation only, so the LVS netlist shorts Vloop into out} 50 1160 0 0 0.2 0.2 {}
 T {clamp_n and clamp_p are wired to their clamps and named for simulation only, so the LVS netlist shorts each clamp probe into in} 50 1120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=M10 L=4 W=173.2 nf=16 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

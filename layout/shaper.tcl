@@ -242,7 +242,7 @@ foreach group $alike {
 # stacked from the bottom, each left to right. The servo's trim pair and
 # the first half of its input filter sit in the stage-3 row, so that the
 # stage-2 outputs and the drain resistor taps carry no bus into the servo
-# rows. The servo takes three rows: sense and reference, then the hold
+# rows, and so does the window detector, whose gates sit on the outputs. The servo takes three rows: sense and reference, then the hold
 # switches and reset switches, then the window detector, timer and
 # logic.
 set rows {
@@ -253,7 +253,7 @@ set rows {
     {M4_2 M4A_2 dABBAd}  {RZA_2 RZB_2 AB}     {RS2A RS2B AB}
     {CZA_2 CZB_2 AB} }
   { {M8 M8A dABBAd}      {M9 M9B AB}          {M9T M9TB AB}
-    {M3_3 M3A_3 dABBAd}
+    {MWP MWN AB}         {M3_3 M3A_3 dABBAd}
     {M2_3 M2A_3 dABBAd}  {M1_3 M1A_3 dABBAd}  {M4_3 M4A_3 dABBAd}
     {RZA_3 RZB_3 AB}     {RFA RFB AB}         {RZC_3 RZD_3 AB}
     {RS3A RS3B AB}       {R3A R3B AB}         {CZA_3 CZB_3 AB} }
@@ -264,7 +264,7 @@ set rows {
   { {MFPN MFNN AB}       {MFPP MFNP AB}       {RFC RFD AB}
     {CAA CAB AB}         {MRPN MRNN AB}       {MRPP MRNP AB}
     {MRVN A}             {MRVP A}             {RD8 A} }
-  { {MWP MWN AB}         {MWL A}              {MTIP A}
+  { {MWL A}              {MTIP A}
     {MTIN A}             {MTJP A}             {MTJN A}             {MTP A}
     {MTR A}              {MTD A}              {CT A}
     {MI1P A}             {MI1N A}             {MNP1 MNP2 AB}

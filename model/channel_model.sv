@@ -46,7 +46,7 @@ module channel_model (
   real expansion;
   real fire_point [0:15], release_point [0:15];
   real delay_rise, area_rise, delay_power, delay_fall;
-  real servo_crossing, servo_filter, servo_band, servo_hold, servo_range;
+  real servo_crossing, servo_filter, servo_loop_gain, servo_band, servo_hold, servo_range;
 
   string names [$];
   real   values [$];
@@ -124,12 +124,13 @@ module channel_model (
     delay_power = value_of("delay_power");
     delay_fall  = value_of("delay_fall");
 
-    // servo, as the present shaper when the file has no values
-    servo_crossing = value_or("servo_crossing", 10e3);
-    servo_filter   = value_or("servo_filter", 1e-6);
-    servo_band     = value_or("servo_band", 1e3);
-    servo_hold     = value_or("servo_hold", 0.0);
-    servo_range    = value_or("servo_range", 65e-3);
+    // servo, with the values of the unheld servo for older files
+    servo_crossing  = value_or("servo_crossing", 10e3);
+    servo_filter    = value_or("servo_filter", 1e-6);
+    servo_loop_gain = value_or("servo_loop_gain", 1e12);
+    servo_band      = value_or("servo_band", 1e3);
+    servo_hold      = value_or("servo_hold", 0.0);
+    servo_range     = value_or("servo_range", 65e-3);
   end
 
   // --------------------------------------------------------------------------
@@ -208,7 +209,7 @@ module channel_model (
   // The trim is added to the stage-2 output, as the servo's trim pair.
   servo u_servo (
     .tick (tick), .step (STEP), .rst_n (rst_n), .crossing (servo_crossing),
-    .filter (servo_filter), .band (servo_band), .hold (servo_hold),
+    .filter (servo_filter), .loop_gain (servo_loop_gain), .band (servo_band), .hold (servo_hold),
     .range (servo_range), .dc_gain (gain[3]), .v (v_stage[3]), .trim (v_trim)
   );
 
@@ -256,15 +257,18 @@ endmodule
 // The output v passes a first-order filter of time constant filter into
 // an integrator, whose output trim is added ahead of a stage of DC gain
 // dc_gain. The integrator's rate is scaled by that gain, so the loop
-// crosses unity at crossing. The trim is limited to range, referred to
-// the output. While |v| is beyond band, and for hold after it returns,
-// the filter keeps its value. rst_n low clears the filter and the trim.
+// crosses unity at crossing. It leaks at crossing / loop_gain, which
+// limits the loop's DC gain to loop_gain. The trim is limited to range,
+// referred to the output. While |v| is beyond band, and for hold after
+// it returns, the filter keeps its value. rst_n low clears the filter
+// and the trim.
 module servo (
   input  logic tick,
   input  real  step,
   input  logic rst_n,
   input  real  crossing,
   input  real  filter,
+  input  real  loop_gain,
   input  real  band,
   input  real  hold,
   input  real  range,
@@ -295,7 +299,7 @@ module servo (
         held_for = held_for - step;
       else
         sense = sense + (v - sense) * (1.0 - $exp(-step / filter));
-      integral = integral - TWO_PI * crossing / dc_gain * sense * step;
+      integral = integral - TWO_PI * crossing * (sense / dc_gain + integral / loop_gain) * step;
       if (integral > limit)  integral = limit;
       if (integral < -limit) integral = -limit;
     end

@@ -197,6 +197,83 @@ foreach name {pre stage1 stage2 stage3} index {1 3 5 7} {
 }
 
 #-----------------------------------------------------------------------
+# Output servo: loop, hold and trim range
+#-----------------------------------------------------------------------
+# The loop probe is shorted in the extracted shaper, so the loop comes
+# from the shaper's response with the servo closed and held instead.
+set output [run_deck [file join $root model servo.sp] servo]
+set half [expr {$env(SIGNOFF_VDD) / 2.0}]
+foreach name {servo_hold_op servo_latch_op} {
+  if {![regexp -line "^$name\\s*=\\s*(\\S+)\$" $output -> level] || ![string is double -strict $level]} {
+    fail "no $name in $folder/servo.log"
+  }
+  if {$level > $half} {
+    fail "$name is high at the operating point, so the servo loop is not running"
+  }
+}
+
+# servo loop
+set responses [dict create]
+foreach name {closed held} {
+  if {[catch {read_columns [file join $folder servo_$name.txt] 6} columns]} {
+    fail "servo $name response: $columns"
+  }
+  set servo_freqs [lindex $columns 0]
+  dict set responses $name [lmap pre_re [lindex $columns 1] pre_im [lindex $columns 2] \
+    out_re [lindex $columns 4] out_im [lindex $columns 5] {
+    c_div [list $out_re $out_im] [list $pre_re $pre_im]
+  }]
+}
+if {[catch {
+  set loop [servo_loop [dict get $responses closed] [dict get $responses held]]
+  set servo_unity [unity_crossing $servo_freqs $loop]
+  set fit_freqs {}
+  set fit_loop {}
+  foreach f $servo_freqs value $loop {
+    if {$f <= 100e3} {
+      lappend fit_freqs $f
+      lappend fit_loop $value
+    }
+  }
+  set servo [fit_servo $fit_freqs $fit_loop]
+} message]} {
+  fail "servo loop: $message"
+}
+
+# Window ramps and trim offsets, at the times of servo.sp's sources
+if {[catch {
+  set columns [read_columns [file join $folder servo_tran.txt] 4]
+  set times [lindex $columns 0]
+  set out   [lindex $columns 1]
+  set hold  [lindex $columns 3]
+  lassign [hold_band $times $out $hold $half 84e-6 108.5e-6] band_positive rise
+  set hold_positive [hold_time $times $out $hold $half $band_positive $rise 118e-6]
+  lassign [hold_band $times $out $hold $half 118e-6 142.5e-6] band_negative rise
+  set hold_negative [hold_time $times $out $hold $half $band_negative $rise 154e-6]
+
+  set ranges {}
+  foreach open_at {2.9e-6 71.9e-6} final_at {33.9e-6 69.9e-6} {
+    set final [value_at $times $out $final_at]
+    set earlier [value_at $times $out [expr {$final_at - 5e-6}]]
+    if {abs($final - $earlier) > 2e-3 || [value_at $times $hold $final_at] > $half} {
+      error "trim not settled and released at [expr {$final_at*1e6}] us"
+    }
+    lappend ranges [trim_range [value_at $times $out $open_at] $final]
+  }
+  lassign $ranges range_positive range_negative
+} message]} {
+  fail "servo hold and trim: $message"
+}
+
+# The model's hold and trim are symmetric.
+if {$band_positive <= 0.0 || $band_negative >= 0.0} {
+  fail "hold asserts at $band_positive V and $band_negative V"
+}
+set servo_band  [expr {($band_positive - $band_negative) / 2.0}]
+set servo_hold  [expr {($hold_positive + $hold_negative) / 2.0}]
+set servo_range [expr {($range_positive + $range_negative) / 2.0}]
+
+#-----------------------------------------------------------------------
 # Discriminator: trip points and delay against overdrive
 #-----------------------------------------------------------------------
 # Times are taken at the discriminator's input pins, whose loading by the
@@ -285,6 +362,9 @@ foreach code {0 4 15} {
 }
 lappend parameters delay_rise $delay_rise area_rise $area_rise delay_power $delay_power \
   delay_fall $delay_fall
+lappend parameters servo_crossing [dict get $servo crossing] servo_filter [dict get $servo filter] \
+  servo_loop_gain [dict get $servo loop_gain] servo_band $servo_band servo_hold $servo_hold \
+  servo_range $servo_range
 
 proc write_parameters {path parameters} {
   set lines {}
@@ -375,3 +455,14 @@ figure area_rise       $area_rise
 figure delay_power     $delay_power
 figure delay_rms_ns    [expr {$delay_rms*1e9}]
 figure delay_fall_ns   [expr {$delay_fall*1e9}]
+figure servo_crossing_khz  [expr {[dict get $servo crossing]*1e-3}]
+figure servo_unity_khz     [expr {$servo_unity*1e-3}]
+figure servo_filter_us     [expr {[dict get $servo filter]*1e6}]
+figure servo_loop_gain     [dict get $servo loop_gain]
+figure servo_misfit_pct    [expr {[dict get $servo misfit]*100}]
+figure servo_band_pos_mv   [expr {$band_positive*1e3}]
+figure servo_band_neg_mv   [expr {$band_negative*1e3}]
+figure servo_hold_pos_us   [expr {$hold_positive*1e6}]
+figure servo_hold_neg_us   [expr {$hold_negative*1e6}]
+figure servo_range_pos_mv  [expr {$range_positive*1e3}]
+figure servo_range_neg_mv  [expr {$range_negative*1e3}]

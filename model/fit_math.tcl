@@ -392,6 +392,119 @@ proc read_columns {path count} {
 }
 
 #-----------------------------------------------------------------------
+# Output servo
+#-----------------------------------------------------------------------
+# The servo loop L from the shaper's response with the loop closed and
+# with the integrator held at AC. Closed is held / (1 + L), so the
+# sensitivity closed / held is the high-pass that the servo gives the
+# shaper. For an integrator loop wu / s with a much faster filter that
+# high-pass is s / (s + wu), whose corner is the loop's unity-gain
+# frequency. The integrator here is lossy and the filter is not much
+# faster, so L is taken from the sensitivity in full instead.
+proc servo_loop {closed held} {
+  if {[llength $closed] != [llength $held] || [llength $closed] < 3} {
+    error "servo_loop: [llength $closed] closed and [llength $held] held points"
+  }
+  set loop {}
+  foreach c $closed h $held {
+    foreach value [concat $c $h] {
+      if {![string is double -strict $value]} {
+        error "servo_loop: '$value' is not a number"
+      }
+    }
+    lappend loop [c_sub [c_div $h $c] {1.0 0.0}]
+  }
+  return $loop
+}
+
+# Frequency at which |L| falls through 1, by log-log interpolation
+proc unity_crossing {freqs loop} {
+  set last_f {}
+  set last_m {}
+  foreach f $freqs value $loop {
+    set m [c_abs $value]
+    if {$last_f eq "" && $m <= 1.0} {
+      error "unity_crossing: loop gain [format %.3g $m] at the lowest frequency"
+    }
+    if {$last_f ne "" && $last_m > 1.0 && $m <= 1.0} {
+      set fraction [expr {log($last_m) / (log($last_m) - log($m))}]
+      return [expr {exp(log($last_f) + $fraction*(log($f) - log($last_f)))}]
+    }
+    set last_f $f
+    set last_m $m
+  }
+  error "unity_crossing: loop gain never falls through 1"
+}
+
+# Fit of L0 / ((1 + s integrator) (1 + s filter)) to the loop, which is
+# the model's servo with crossing L0 / (2 pi integrator). Returns a dict
+# of crossing, filter, loop_gain and misfit.
+proc fit_servo {freqs loop} {
+  set fit [fit_rational $freqs $loop {0} {1 2} [lrepeat [llength $freqs] 1.0]]
+  set form [stage_form $fit]
+  if {![dict exists $form pole_1]} {
+    error "fit_servo: complex pole pair, f0 [dict get $form f0] Hz"
+  }
+  dict with form {}
+  if {$gain <= 1.0 || $pole_2 <= 0.0} {
+    error "fit_servo: DC loop gain $gain, filter $pole_2 s"
+  }
+  dict create crossing [expr {$gain / (2.0*$::pi*$pole_1)}] filter $pole_2 loop_gain $gain \
+    misfit [rational_misfit $fit $freqs $loop]
+}
+
+# Output at which HOLD rises through LEVEL between START and END, the
+# one rise there, and the time it rose
+proc hold_band {times out hold level start end} {
+  set rises [lmap t [crossings $times $hold $level rise] {
+    expr {$t >= $start && $t <= $end ? $t : [continue]}
+  }]
+  if {[llength $rises] != 1} {
+    error "hold_band: [llength $rises] hold rises between $start and $end s"
+  }
+  set rise [lindex $rises 0]
+  list [value_at $times $out $rise] $rise
+}
+
+# Time from the output's return inside BAND (either sign, after FROM) to
+# the hold's fall through LEVEL
+proc hold_time {times out hold level band from end} {
+  set magnitude [lmap v $out {expr {abs($v)}}]
+  set returns [lmap t [crossings $times $magnitude [expr {abs($band)}] fall] {
+    expr {$t > $from && $t <= $end ? $t : [continue]}
+  }]
+  if {[llength $returns] == 0} {
+    error "hold_time: output never returns inside [expr {abs($band)}] V"
+  }
+  set back [lindex $returns 0]
+  set falls [lmap t [crossings $times $hold $level fall] {
+    expr {$t >= $back && $t <= $end ? $t : [continue]}
+  }]
+  if {[llength $falls] == 0} {
+    error "hold_time: hold never falls after the output returns"
+  }
+  expr {[lindex $falls 0] - $back}
+}
+
+# Output offset that the trim removes, from OPEN (trim at rest) and
+# FINAL (settled). The offset must stay beyond the trim's reach, or the
+# figure would be the loop's DC gain and not the range.
+proc trim_range {open final} {
+  foreach value [list $open $final] {
+    if {![string is double -strict $value]} {
+      error "trim_range: '$value' is not a number"
+    }
+  }
+  if {$open == 0.0 || $final / $open >= 1.0} {
+    error "trim_range: offset of $open V settles at $final V, not trimmed"
+  }
+  if {$final / $open < 0.5} {
+    error "trim_range: offset of $open V settles at $final V, inside the trim range"
+  }
+  expr {abs($open - $final)}
+}
+
+#-----------------------------------------------------------------------
 # Agreement
 #-----------------------------------------------------------------------
 # Model gain against the transistors', in percent of the latter

@@ -200,17 +200,95 @@ check [fails {train_records "reference 12.5\ntrain_baseline 1e-3x\ntrain_probe 1
   "garbled train baseline accepted"
 
 # ----------------------------------------------------------------------------
+# Servo fit
+# ----------------------------------------------------------------------------
+
+# lossy integrator of DC gain 9 and 172 us behind a 1.8 us filter, seen
+# through a shaper response that rises with frequency
+set servo_freqs {}
+for {set k 0} {$k <= 40} {incr k} {
+  lappend servo_freqs [expr {10.0 * 10.0**($k / 10.0)}]
+}
+set held {}
+set closed {}
+foreach f $servo_freqs {
+  set s [list 0.0 [expr {2.0*$pi*$f}]]
+  set loop [c_div {9.0 0.0} [c_mul [c_add {1.0 0.0} [c_mul {172e-6 0.0} $s]] \
+                                    [c_add {1.0 0.0} [c_mul {1.8e-6 0.0} $s]]]]
+  set h [sample 0.4 2e-6 40e-9 5e-9 $f]
+  lappend held $h
+  lappend closed [c_div $h [c_add {1.0 0.0} $loop]]
+}
+set loop [servo_loop $closed $held]
+set servo [fit_servo $servo_freqs $loop]
+set crossing [expr {9.0 / (2.0*$pi*172e-6)}]
+check [near [dict get $servo crossing] $crossing [expr {$crossing*1e-3}]] \
+  "servo crossing [dict get $servo crossing], not $crossing Hz"
+check [near [dict get $servo filter] 1.8e-6 1.8e-9] "servo filter [dict get $servo filter], not 1.8 us"
+check [near [dict get $servo loop_gain] 9.0 9e-3] "servo loop gain [dict get $servo loop_gain], not 9"
+
+# an ideal integrator crosses at its own frequency
+set integrator [lmap f $servo_freqs {list 0.0 [expr {-8e3 / $f}]}]
+check [near [unity_crossing $servo_freqs $integrator] 8e3 1e-2] "unity crossing of 8 kHz"
+check [fails {unity_crossing $servo_freqs [lrange $integrator 30 end]}] \
+  "a loop below unity at its lowest frequency accepted"
+check [fails {unity_crossing [lrange $servo_freqs 0 10] [lrange $integrator 0 10]}] \
+  "a loop that never crosses accepted"
+check [fails {fit_servo $servo_freqs [lmap value $loop {c_mul $value {0.05 0.0}}]}] \
+  "a loop with a DC gain below 1 accepted"
+check [fails {servo_loop [lreplace $closed 3 3 {1e-3 x}] $held}] "garbled closed response accepted"
+check [fails {servo_loop [lrange $closed 0 5] $held}] "responses of unequal length accepted"
+
+# 50 mV/us ramp to 0.6 V, back to 0 in 0.5 us, hold from 11 us to 16 us
+set times {0 12e-6 12.5e-6 40e-6}
+set out   {0.0 0.6 0.0 0.0}
+set hold_times {0 11e-6 11.1e-6 16e-6 16.1e-6 40e-6}
+set hold_level {0.0 0.0 1.8 1.8 0.0 0.0}
+set times_all {}
+set out_all {}
+set hold_all {}
+for {set k 0} {$k <= 4000} {incr k} {
+  set t [expr {$k * 10e-9}]
+  lappend times_all $t
+  lappend out_all [value_at $times $out $t]
+  lappend hold_all [value_at $hold_times $hold_level $t]
+}
+foreach sign {1.0 -1.0} {
+  set signed [lmap v $out_all {expr {$sign*$v}}]
+  lassign [hold_band $times_all $signed $hold_all 0.9 5e-6 12.5e-6] band rise
+  check [near $band [expr {$sign*0.5525}] 1e-6] "hold band $band, not [expr {$sign*0.5525}] V"
+  set held_for [hold_time $times_all $signed $hold_all 0.9 $band $rise 40e-6]
+  check [near $held_for 4.010417e-6 1e-11] "hold time $held_for, not 4.0104 us"
+}
+check [fails {hold_band $times_all $out_all $hold_all 0.9 20e-6 40e-6}] "a window with no hold accepted"
+set twice [lmap t $times_all v $hold_all {expr {$t > 30e-6 && $t < 31e-6 ? 1.8 : $v}}]
+check [fails {hold_band $times_all $out_all $twice 0.9 5e-6 40e-6}] "a window with two holds accepted"
+check [fails {hold_time $times_all $out_all $hold_all 0.9 0.7 11.05e-6 40e-6}] \
+  "a band the output never reaches accepted"
+set stuck [lmap t $times_all v $hold_all {expr {$t > 11.05e-6 ? 1.8 : $v}}]
+check [fails {hold_time $times_all $out_all $stuck 0.9 0.5525 11.05e-6 40e-6}] \
+  "a hold that never falls accepted"
+
+# trim range, both signs
+check [near [trim_range 0.2545 0.1993] 0.0552 1e-9] "trim range from a positive offset"
+check [near [trim_range -0.2545 -0.2009] 0.0536 1e-9] "trim range from a negative offset"
+check [fails {trim_range 0.2545 0.02}] "an offset inside the trim range accepted"
+check [fails {trim_range 0.2545 0.30}] "an offset that grows accepted"
+check [fails {trim_range 0.2545 0.2x}] "garbled settled offset accepted"
+check [fails {trim_range 0.0 0.0}] "no offset accepted"
+
+# ----------------------------------------------------------------------------
 # Output servo
 # ----------------------------------------------------------------------------
 
 # The trim ramps at -2 pi 10 kHz x 10 mV once the 1 us filter has
 # settled, is limited to 65 mV over the stage gain and is cleared by
 # rst_n. The filter keeps 10 mV through the 0.5 V step and the 3 us hold.
-proc servo_run {gain} {
+proc servo_run {gain {loop_gain 1e12}} {
   set image [file join $::env(TMPDIR) servo_tb.[pid].vvp]
   exec iverilog -g2012 -s servo_tb -o $image [file join $::cases servo_tb.sv] \
     {*}[model_sources $::root]
-  set output [exec vvp -n $image +gain=$gain]
+  set output [exec vvp -n $image +gain=$gain +loop_gain=$loop_gain]
   file delete $image
   set found [dict create]
   foreach {- name value} [regexp -all -line -inline {^(\w+) (\S+)$} $output] {
@@ -240,6 +318,18 @@ foreach gain {1.0 0.5} {
   check [near [dict get $trims limit] [expr {-65e-3/$gain}] 1e-9] \
     "servo limit [dict get $trims limit] at gain $gain"
   check [near [dict get $trims reset] 0.0 1e-12] "servo trim [dict get $trims reset] after reset"
+}
+
+# A loop gain of 2 makes the integrator leak at 10 kHz / 2.
+set rate  [expr {2*acos(-1)*10e3}]
+set leak  [expr {$rate/2.0}]
+set leaky [expr {-10e-3*$rate*((1 - exp(-$leak*20e-6))/$leak
+                  - (exp(-20.0) - exp(-$leak*20e-6))/($leak - 1e6))}]
+if {[catch {servo_run 1.0 2.0} trims]} {
+  check 0 "servo run with a loop gain of 2: $trims"
+} else {
+  check [near [dict get $trims ramp] $leaky [expr {abs($leaky)*0.01}]] \
+    "servo ramp [dict get $trims ramp] with a loop gain of 2, not $leaky"
 }
 
 # ----------------------------------------------------------------------------

@@ -246,13 +246,13 @@ if {[catch {
   set times [lindex $columns 0]
   set out   [lindex $columns 1]
   set hold  [lindex $columns 3]
-  lassign [hold_band $times $out $hold $half 84e-6 108.5e-6] band_positive rise
-  set hold_positive [hold_time $times $out $hold $half $band_positive $rise 118e-6]
-  lassign [hold_band $times $out $hold $half 118e-6 142.5e-6] band_negative rise
-  set hold_negative [hold_time $times $out $hold $half $band_negative $rise 154e-6]
+  lassign [hold_band $times $out $hold $half 100e-6 140.5e-6] band_positive rise
+  set hold_positive [hold_time $times $out $hold $half $band_positive $rise 160e-6]
+  lassign [hold_band $times $out $hold $half 160e-6 200.5e-6] band_negative rise
+  set hold_negative [hold_time $times $out $hold $half $band_negative $rise 222e-6]
 
   set ranges {}
-  foreach open_at {2.9e-6 71.9e-6} final_at {33.9e-6 69.9e-6} {
+  foreach open_at {2.9e-6 83.5e-6} final_at {39.9e-6 79.9e-6} {
     set final [value_at $times $out $final_at]
     set earlier [value_at $times $out [expr {$final_at - 5e-6}]]
     if {abs($final - $earlier) > 2e-3 || [value_at $times $hold $final_at] > $half} {

@@ -14,9 +14,9 @@ rthr_n       thr_n_src thr_n     1k
 rlow         code_low  0         1k
 
 * reset, released in the small-signal runs and low in the transient
-* until 3 us and again from 70 us to 74 us
-vreset       reset_src 0         dc {vdd} pwl(0 0 3u 0 3.01u {vdd} 70u {vdd} 70.01u 0 74u 0
-+            74.01u {vdd})
+* until 3 us and again from 80 us to 84 us
+vreset       reset_src 0         dc {vdd} pwl(0 0 3u 0 3.01u {vdd} 80u {vdd} 80.01u 0 84u 0
++            84.01u {vdd})
 rreset       reset_src rst_n     1k
 
 * tube and dummy, AC drive into the preamplifier input
@@ -26,12 +26,13 @@ idrive       0         in        dc 0 ac 1
 
 * Differential offset current into the stage-2 outputs, where the trim
 * pair acts. 18 uA gives about 0.25 V at the output, well inside the
-* hold's window and several times the trim range. The ramps to 54 uA
-* carry the output through the window at about 30 mV/us, and each
+* hold's window and several times the trim range. The ramps to 100 uA
+* carry the output through the window at 25 to 50 mV/us, and each
 * returns within 0.5 us so that the window's own hysteresis adds little
-* to the hold time.
-ioffset      xfe.xsh.o2n xfe.xsh.o2p dc 0 pwl(0 18u 34u 18u 35u -18u 72u -18u 72.01u 0
-+            84u 0 108u 54u 108.5u 0 118u 0 142u -54u 142.5u 0)
+* to the hold time. The hold lasts up to 12 us at ss_cold, so each
+* ramp starts 16 us or more after the reset or return before it.
+ioffset      xfe.xsh.o2n xfe.xsh.o2p dc 0 pwl(0 18u 40u 18u 41u -18u 83.9u -18u 83.91u 0
++            100u 0 140u 100u 140.5u 0 160u 0 200u -100u 200.5u 0)
 
 * The capacitor holds the integrator node at AC when set to 1 F, which
 * opens the loop without moving the operating point.
@@ -72,7 +73,7 @@ alter chold = 1e-18
 *-----------------------------------------------------------------------
 * offsets, reset and window ramps
 *-----------------------------------------------------------------------
-tran 20n 154u 0 100n
+tran 20n 222u 0 100n
 let out = v(xfe.sh_outp) - v(xfe.sh_outn)
 wrdata servo_tran.txt out v(xfe.xsh.hold)
 .endc

@@ -218,6 +218,9 @@ foreach name {closed held} {
   if {[catch {read_columns [file join $folder servo_$name.txt] 6} columns]} {
     fail "servo $name response: $columns"
   }
+  if {[info exists servo_freqs] && $servo_freqs ne [lindex $columns 0]} {
+    fail "servo closed and held responses at different frequencies"
+  }
   set servo_freqs [lindex $columns 0]
   dict set responses $name [lmap pre_re [lindex $columns 1] pre_im [lindex $columns 2] \
     out_re [lindex $columns 4] out_im [lindex $columns 5] {

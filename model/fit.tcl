@@ -201,6 +201,9 @@ foreach name {pre stage1 stage2 stage3} index {1 3 5 7} {
 #-----------------------------------------------------------------------
 # The loop probe is shorted in the extracted shaper, so the loop comes
 # from the shaper's response with the servo closed and held instead.
+# The fitted crossing was within 1% of the loops bench's fu_servo_khz
+# at tt, ss_cold and ff_cold (8.34, 5.25 and 12.40 kHz against 8.36,
+# 5.24 and 12.46 kHz, signoff sim of both benches at 93fdd03).
 set output [run_deck [file join $root model servo.sp] servo]
 set half [expr {$env(SIGNOFF_VDD) / 2.0}]
 foreach name {servo_hold_op servo_latch_op} {

@@ -508,3 +508,168 @@ above the specification's 5%. The row ``overload_other`` now holds the
 other polarity at the five corners, and the two crossings are listed in
 the README. A servo that holds its integrator while the shaper's output
 is beyond its linear range would remove both.
+
+Notes 53 to 72 come from ``signoff sim`` runs of the benches on working
+copies of the shaper, the preamplifier, the bias cell and the model, and
+from scratch decks derived from the overload bench, which are not kept.
+
+53. Hold switches that did not conduct at ss_cold
+=================================================
+
+The first hold switches paired a regular nfet with a regular pfet. With
+the stage-3 taps near 1.0 V at 1.62 V neither conducted well at ss_cold,
+so the servo's filter pole fell to about 2.5 kHz and its phase margin to
+26 degrees. The pfet halves are lvt devices now.
+
+54. Integrator clamps that leaked
+=================================
+
+lvt pfet diodes with their bodies at their sources leaked 18 nA at
+ff_hot and pulled the servo's DC loop gain to -5 dB. The clamps are
+nfet_01v8_lvt diodes with their bodies at vss, whose body effect sets
+the onset near 0.6 V and whose leakage is a few pA.
+
+55. Trim pair whose gain followed the bias
+==========================================
+
+An undegenerated trim pair gave crossings of 12 to 44 kHz, because the
+sense and trim transconductances both follow the bias current over the
+thermal voltage. Two tails with 100 kOhm between the sources make the
+trim gain a resistor ratio, and the crossing runs 5.2 to 15 kHz.
+
+56. Hold that came 60 ns late
+=============================
+
+With the hold asserted only through the timer, the filter took 44 mV in
+the 60 ns before the switches opened and integrated it, which left
+-24 mV of baseline. The detector now opens the switches directly through
+a NAND, and the timer only extends the hold.
+
+57. Reference released off its level after power-up
+====================================================
+
+After power-up the replica node odr slewed at 0.3 uA into the integrator
+capacitor, so vc was released 0.1 to 0.2 V away from it (-13 mV of
+baseline at ss_cold). A latch now keeps the reset until the first hold
+after rst_n ends, and two pull-downs let odr and od settle from below.
+
+58. Charge on the filter before a short hold
+============================================
+
+Even a 3 ns delay before the hold left 2 to 3 mV on the filter
+capacitors, and a 400 fC train moved vc by 65 mV (-7 mV of baseline). A
+200 ns R-C lag now sits ahead of the hold switches.
+
+59. Minimum-size logic devices in the drawing
+=============================================
+
+Devices of W = 0.42 and L = 0.15 broke the layout script's metal bars
+(met1 and met2 spacing, met1 area, touching drain and source bars).
+W = 2, L = 0.5 is the smallest unit the script draws.
+
+60. Sense reference at another length
+=====================================
+
+The servo's bias unit at L = 2 against the L = 0.5 of MBP widened the
+crossing spread from 2.6 to 3.6 times. It now has MBP's length, and the
+sense tail's reference MSR has the tail's L = 20.
+
+61. Detector output read as a logic level
+=========================================
+
+The window detector pulled trip_n to only about 0.75 V, and the NAND read
+that as high, so no hold fired at ff_cold (+6.9 mV of baseline). The
+detector current now flows into a diode and is mirrored against a
+reference current, which gives a full logic level.
+
+62. Regular-Vt window at ss_cold
+================================
+
+A window detector of regular devices did not trip on 400 fC at ss_cold,
+and the mirror took 20 ns (-19.5 mV in the train at ff_cold). The
+detector and its mirror are lvt devices now, and the 200 ns lag of note
+58 covers the mirror's delay.
+
+63. Output wiring to the logic row
+==================================
+
+Routing outp and outn to the servo's logic row added 63 fF to each output
+and cost about 5% of gain. The detector is drawn in the stage-3 row, and
+the outputs carry 22 fF for it.
+
+64. Hit edges that moved with the time step
+===========================================
+
+With ngspice's default trtol the comparator edge moved by up to 1.5 ns
+between a 10 ns and a 2.5 ns maximum step, because the step grew to
+about 3 ns through the pulse's rise. The overload, train and power-up
+decks set trtol=1, and their edges then lie within 0.03 ns of a run at
+0.1 ns.
+
+65. A missing edge that voided the overload run
+===============================================
+
+When a probe's edge measurement found nothing, the failed measure voided
+the whole overload run, its gain error included. The edges are measured
+only after the deck has seen hit low at the charge and rising in the
+window, so a probe with no edge of its own leaves only its shift
+unprinted.
+
+66. Gain spread traced to the bias cell
+=======================================
+
+Runs of the high-gain point with mismatch switched off one cell at a time
+showed that the bias cell carried 7.2% of the gain's spread and the
+preamplifier's own mirrors 0.8%, against the preamplifier named as the
+cause. The reference's single diode unit at vb_n sat at only 0.09 V
+across its resistor, and its threshold error reached every vb_n user
+twice. The reference now has four diode units and K = 16, and vb_pc is a
+line of long nfet mirrors that feeds vb_p and the preamplifier's sinks.
+
+67. Cascode-bias sink inside triode at the hot crossing
+=======================================================
+
+The first long sink for the preamplifier's cascode bias (32/4) sat inside
+triode, and a 64/4 unit only 36 mV past its edge, at ss, 1.62 V, 105 C,
+passives low, where vb_pcas is 0.26 V. A 96/4 line unit leaves it 79 mV
+past its edge.
+
+68. Gain that followed the load's saturation margin
+===================================================
+
+A unit-size cascode-bias sink on vb_n moved the load's saturation margin
+and with it the open-loop gain, 0.7% of gain over mismatch. It moved onto
+the long vb_pc line.
+
+69. Draws reordered by added devices
+====================================
+
+A scratch estimate of 2.5% for the gain's sigma at the high-gain point
+became 3.06% in the netlist, because added instances reorder the
+mismatch draws, and the shaper's own share rose to 2.68% on the new draws.
+The shaper's small source resistors and its single vb_p unit carry that
+share.
+
+70. Hold longer than the model deck's window
+============================================
+
+The hold lasts 11.7 us at ss_cold, so the model bench's first servo deck
+saw the hold still high when it looked for the return. Each ramp now
+starts at least 16 us after the previous reset or return.
+
+71. Ramp below the band at ff_cold
+==================================
+
+A 54 uA ramp into the stage-2 outputs reached only 574 mV at ff_cold,
+below the 588 mV band, so the hold never rose. The ramp now reaches
+100 uA.
+
+72. Planted hold fault that no row caught
+=========================================
+
+The nfet halves of the hold switches were patched onto hold instead of
+hold_n, so the filter tracks while the hold is asserted. The baseline
+2 us after 100 pC stayed at -4.7 to +7.3 mV at the five corners, inside
+the 10 mV row, because without the old proportional path the integrator
+alone moves the output by only a few millivolts in 2 us. The patch was
+withdrawn.

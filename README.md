@@ -18,16 +18,26 @@ still a third of the source resistor), and its pole is the drain resistor
 against gate, junction and wiring capacitance. The stage current is a fixed
 multiple of the bias reference at any supply. A slow differential servo
 senses the third stage's drain resistor taps through a 1 us filter and
-trims the second stage's outputs, so the output offset is that of the
-servo's own sense pair. The shaper is drawn, and every row that contains
-it simulates its extracted netlist.
+trims the second stage's outputs from an integrator, so the output offset
+is that of the servo's own sense pair. The trim pair compares the
+integrator with a static replica of the sense mirror, so the servo has no
+proportional path from the output. A window detector on the output opens
+switches ahead of the filter capacitors as soon as the output leaves about
+0.55 V differential, and a timer keeps them open for about 6 us after it
+returns, so an overload's recovery never reaches the integrator. While
+rst_n is low the integrator is held at its reference, and the hold covers
+the preamplifier's start-up after the reset. The shaper is drawn, and
+every row that contains it simulates its extracted netlist.
 
 Each preamplifier's cascoded load and its input clamps sit on a local rail
 made by a native follower whose gate is the supply filtered at 1 us, so
 supply ripple in the shaper's band reaches the signal and dummy copies
 alike and cancels at the shaper's input. The load current is mirrored
-from the bias reference, and a resistor at the output sets the open-loop
-gain, and with it the input impedance of about 110 Ohm at tt.
+from the bias reference through long devices at a low gm/I_D (L = 4), and
+the reference itself has four diode units, so threshold mismatch moves the
+preamplifier's current, and with it the gain, by little. A resistor at the
+output sets the open-loop gain, and with it the input impedance of about
+110 Ohm at tt.
 
 ## 1. Block diagram
 

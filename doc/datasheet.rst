@@ -15,6 +15,10 @@ a dummy input, feeds a three-stage fully differential bipolar shaper. Each
 shaper stage has its gain set by the ratio of its drain resistor to its
 source network and holds its common mode with triode transistor pairs at
 about 50 mV VDS, and a slow differential servo holds its output offset.
+The servo is held while the output is outside a window of about 0.55 V
+and for a few microseconds after it, and reset while rst_n is low, so
+neither an overload nor power-up moves the baseline that the
+discriminator compares with its threshold.
 Each preamplifier's load and input clamps sit on a local rail behind a
 native follower, so supply ripple reaches both copies alike. A gain-5
 discriminator amplifier and a comparator with
@@ -85,7 +89,8 @@ supply named.
    * - rst_n
      - input
      - CMOS, vddd
-     - Asynchronous reset, active low.
+     - Asynchronous reset, active low. It also holds the shaper's output
+       servo at its reference (section 4.1).
    * - enable
      - input
      - CMOS, vddd
@@ -519,6 +524,125 @@ deck, matches its LVS netlist and measures 479.9 by 338.0 um. Alone, its
 output offset sigma is 1.79 mV at tt (``signoff run signoff/shaper.toml``
 in the same CI run).
 
+4.1 Output baseline
+-------------------
+
+The discriminator compares the absolute differential shaper output with
+its threshold, so the output's baseline enters every timing figure. The
+servo that holds the output offset integrates the output through a 1 us
+filter and trims the second stage. Its sense is held from the moment the
+output leaves a window of about 0.55 V differential at tt (0.39 V at
+ff_hot and 0.61 V at ss_cold, as fitted by the model bench) until a timer
+of 6 to 12 us has run out after the output returns, and the trim pair
+compares the integrator with a static replica, so an overload leaves the
+baseline in place. The table below gives the baseline 5 ns before a 20 fC
+probe and the shift of the probe's hit edge against an undisturbed hit,
+after each disturbance, at every corner (limits 10 mV and 1 ns, and 5 mV
+after power-up).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 11 11 11 11 11 11
+
+   * - Disturbance, figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+     - Bench
+   * - 100 pC, probe 2 us later, baseline (mV)
+     - 0.12
+     - 1.24
+     - 1.10
+     - -0.26
+     - 0.40
+     - overload
+   * - 100 pC, probe 2 us later, shift (ns)
+     - -0.014
+     - -0.112
+     - -0.089
+     - 0.009
+     - -0.047
+     - overload
+   * - 100 pC of the other polarity, baseline (mV)
+     - -0.21
+     - -0.13
+     - -0.02
+     - -0.14
+     - 1.11
+     - overload
+   * - 100 pC of the other polarity, shift (ns)
+     - 0.010
+     - 0.008
+     - 0.009
+     - 0.004
+     - -0.068
+     - overload
+   * - Ten 400 fC pulses 2.5 us apart, baseline (mV)
+     - -0.92
+     - -0.59
+     - -0.68
+     - -1.42
+     - -0.70
+     - train
+   * - Ten 400 fC pulses 2.5 us apart, shift (ns)
+     - 0.056
+     - 0.042
+     - 0.054
+     - 0.074
+     - 0.019
+     - train
+   * - 400 kHz train of 20 to 80 fC, baseline (mV)
+     - -0.16
+     - -0.15
+     - -0.17
+     - -0.17
+     - -0.90
+     - train
+   * - 400 kHz train of 20 to 80 fC, shift (ns)
+     - -0.004
+     - -0.008
+     - 0.024
+     - 0.004
+     - 0.029
+     - train
+   * - Power-up, hit 20 us after the ramp, baseline (mV)
+     - 0.44
+     - 0.91
+     - 0.98
+     - 0.19
+     - 0.67
+     - powerup
+   * - Power-up, hit 20 us after the ramp, shift (ns)
+     - -0.024
+     - -0.068
+     - -0.056
+     - -0.006
+     - -0.032
+     - powerup
+
+The power-up bench ramps the supply from 0 in 1 us with rst_n low and
+releases rst_n 1 us after the ramp. While rst_n is low the integrator is
+tied to its reference and the filter to the output common mode, and the
+hold stays asserted until its timer has run out after the reset, which
+covers the preamplifier's start-up. The channel is ready 18 us after rst_n
+rises: hit stays low from 6 us after the ramp, and the 20 fC hit 20 us
+after the ramp crosses on time at every corner. Over 30 mismatch samples
+at tt the baseline 50 us after the ramp is -3.13 to 3.85 mV and the
+shift -0.051 to 0.111 ns, because the servo then has removed the
+shaper's own offset from the reference it started at. The integrator is
+reset by rst_n and not by a power-on detector of its own, so the board
+must hold rst_n low through the supply ramp. A power-up without that
+reset is not covered by the benches.
+
+The servo's loop crosses at 5.8 to 12.5 kHz at the five corners (loops
+bench) and 5.2 to 15 kHz over the crossing sweep. The gain's spread over
+mismatch is 2.13% of its mean at tt and 2.38% at ss, 1.98 V, -40 C (30
+samples, rows gain_uniformity and gain_uniformity_high), because the
+preamplifier's and the shaper's currents are mirrored through long
+devices from a reference of four diode units.
+
 5. Dead time
 ============
 
@@ -772,17 +896,18 @@ better at every corner. The worst figure at each corner is given below.
 
 The shaper is drawn with common-centroid input and triode pairs with
 dummies, interdigitated resistor pairs and MIM capacitors split in
-matched halves. The output servo is drawn in a row of its own, and its
-filter and trim pair sit in the third stage's row beside the nets they
-load. The inputs inp and inn cross the stage-1 source nodes alike, with
-21.3 fF from inp to s1n and 21.5 fF from inn to s1p (``signoff extract``
-at commit 26033d0). The capacitance-only extraction of ``make layout`` at
-the same commit holds 75 capacitors, 6.7 pF in all. The
-other blocks are schematics.
+matched halves. The output servo, its hold logic and its timer are drawn
+in rows of their own, and its filter and trim pair sit in the third
+stage's row beside the nets they load, as does the window detector, so
+the outputs carry only 22 fF for it. The inputs inp and inn cross the
+stage-1 source nodes alike (21.3 fF from inp to s1n and 21.5 fF from inn
+to s1p in ``signoff extract`` at commit 26033d0, before the servo was
+redrawn). The capacitance-only extraction of ``make layout`` at commit
+46f2185 holds 106 capacitors. The other blocks are schematics.
 
 .. figure:: shaper_layout.png
 
-   The drawn shaper, 479.9 by 338.0 um (doc/shaper_layout.py).
+   The drawn shaper, 647.8 by 426.2 um (doc/shaper_layout.py).
 
 10. Model
 =========
@@ -798,6 +923,13 @@ rises by 6% from 2 to 40 fC (7.88 to 8.37 mV/fC at ss_hot in scratch runs
 of the model bench's frontend deck, not kept). The discriminator fires once the integral of
 its overdrive, raised to a fitted power, reaches a fitted area, after a
 fitted base delay, and releases at the trip points of the hysteresis
-code. The same ``rtl/ctrl.sv`` runs behind it. ``make model CORNER=ss
+code. The output servo is an integrator with a first-order sense filter
+and a leak, added at the second stage's output within its trim range,
+held while the output is beyond its band and for the hold time after it,
+and cleared by rst_n. Its crossing, filter, DC loop gain, band, hold time
+and trim range are fitted on the extracted shaper at each corner, the
+crossing from the ratio of the output's closed-loop and held responses,
+and the band and hold time from slow ramps into the second stage. The
+same ``rtl/ctrl.sv`` runs behind it. ``make model CORNER=ss
 TEMP=-40`` fits and compares at one corner, and prints both gains and
 every parameter.

@@ -672,4 +672,7 @@ hold_n, so the filter tracks while the hold is asserted. The baseline
 2 us after 100 pC stayed at -4.7 to +7.3 mV at the five corners, inside
 the 10 mV row, because without the old proportional path the integrator
 alone moves the output by only a few millivolts in 2 us. The patch was
-withdrawn.
+withdrawn. The planted servo fault is now the hold NAND fed by trip
+instead of trip_b, which freezes the servo and which the loops bench's
+``servo_crossing`` row catches, because no overload or train row moves
+when the servo stops.

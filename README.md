@@ -122,8 +122,8 @@ the curves.
 The drawn shaper is judged alone by `signoff run signoff/shaper.toml` in the
 same CI run, which ends in SIGNOFF PASS. It has no DRC error in Magic's
 rules or the kit's KLayout deck, it matches its LVS netlist, and it
-measures 479.9 by 338.0 um (162,210 um2), with 75 extracted capacitors
-and 6.7 pF in all (`make layout` at commit 26033d0). Its one row, the
+measures 647.8 by 426.2 um, with 106 extracted capacitors (`make layout`
+at commit 46f2185). Its one row, the
 output offset sigma driven through the preamplifier's output impedance and
 loaded by the discriminator's input, is 1.79 mV at tt against the 5 mV
 budget of the architecture.

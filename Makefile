@@ -227,7 +227,7 @@ corners: build layout probe
 PLOTS         := doc/plots/plots.toml
 PLOT_CORNERS  := tt,ss_cold,ss_hot,ff_cold,ff_hot
 PLOT_CHARGES  := 1,2,5,10,20,30,40,50,60,70,80,90,100,110,120,150,200,300,400
-PLOT_NAMES    := shaper_pulse charge_gain enc hysteresis trim psrr
+PLOT_NAMES    := shaper_pulse charge_gain enc hysteresis trim psrr baseline
 
 # signoff sim exits 1 both when a row of the included limits misses (the
 # ENC at the hot corners) and when a run fails, so only a higher status
@@ -244,6 +244,7 @@ plots: build gds
 	run charge wave --corner tt --at charge_fc=$(PLOT_CHARGES) --out build/plots/charge && \
 	run hysteresis codes --corner tt --at hyst=$$(seq -s, 0 15) --out build/plots/hysteresis && \
 	run trim codes --corner tt --at trim=$$(seq -s, 0 31) --out build/plots/trim && \
+	run baseline baseline --corner tt --out build/plots/baseline && \
 	echo $$(( $$(date +%s) - start )) > build/plots/wall_s
 	tclsh scripts/plots.tcl build/plots $(PLOT_CORNERS)
 	for name in $(PLOT_NAMES); do gnuplot doc/plots/$$name.gp || exit 1; done

@@ -346,6 +346,18 @@ foreach corner $corners {
   lappend report $line
 }
 
+#-----------------------------------------------------------------------
+# Baseline after 100 pC at tt
+#-----------------------------------------------------------------------
+set folder [run_folder baseline spec baseline tt]
+lappend report "" "Output 2 us after 100 pC at tt (baseline, extracted shaper)"
+foreach polarity {tube other} {
+  set level [figure $folder ${polarity}_2us_mv]
+  set rows [columns [file join $folder baseline_$polarity.dat] {after_us output_mv}]
+  write_data baseline_$polarity.dat "after_us output_mv" $rows
+  lappend report [format "  %-15s %8s mV" "$polarity polarity" [fixed 2 $level]]
+}
+
 # names that the gnuplot scripts read
 set labels "worst_corner = \"$worst\"\n"
 append labels "worst_band_db = [fixed 1 $band($worst)]\n"

@@ -50,6 +50,16 @@ proc psrr_file {path band} {
   write_text $path $text
 }
 
+# 1 V from 0 to 0.5 us, then LEVEL mV to 12 us
+proc baseline_file {path level} {
+  set text " time              after_us          output_mv\n"
+  foreach after {-0.5 0.0 0.25 0.5 0.6 2.0 6.0 12.0} {
+    set output [expr {$after >= 0 && $after <= 0.5 ? 1000.0 : ($after > 0.5 ? $level : 0.0)}]
+    append text [format " %.10e %.10e %.10e\n" [expr {($after + 1)*1e-6}] $after $output]
+  }
+  write_text $path $text
+}
+
 # A case is a folder of runs for the corners a and b, with FIGURES
 # overriding the defaults below, and DAMAGE run on the folder before
 # the generator.
@@ -59,6 +69,7 @@ proc runs {folder figures} {
     enc_a 6000 enc_b 7200
     band_a 12 band_b 20
     total_a 14.51 total_b 14.61
+    tube 1.25 other -0.5
   }
   set figures [dict merge $defaults $figures]
 
@@ -77,6 +88,13 @@ proc runs {folder figures} {
       append text "${block}_mw = $value\n"
     }
     run [file join $folder corners spec blocks $corner] "${text}total_mw = [dict get $figures total_$corner]\n"
+  }
+
+  # overload of 1 V for 0.5 us, then the baselines of the two polarities
+  set baseline [file join $folder baseline spec baseline tt]
+  run $baseline "tube_2us_mv = [dict get $figures tube]\nother_2us_mv = [dict get $figures other]\n"
+  foreach polarity {tube other} {
+    baseline_file [file join $baseline baseline_$polarity.dat] [dict get $figures $polarity]
   }
 
   # gain 8 mV/fC up to 50 fC, then 6 at 100 fC and 4 at 200 fC
@@ -141,6 +159,11 @@ check [line_of $output {^  a\s+0\.50\s+4\.40\s+4\.30\s+2\.70\s+1\.50\s+1\.10\s+0
   "known: power by block at a"
 check [line_of $output {^  b\s+0\.50.*\s14\.61$}] "known: total power at b"
 
+check [line_of $output {^  tube polarity\s+1\.25 mV$}] "known: baseline of the tube polarity"
+check [line_of $output {^  other polarity\s+-0\.50 mV$}] "known: baseline of the other polarity"
+set curve [read_text [file join $folder data baseline_other.dat]]
+check [line_of $curve {^2\.0+e\+00  -5\.0+e-01$}] "known: baseline curve of the other polarity"
+
 set labels [read_text [file join $folder data labels.gp]]
 check [line_of $labels {^worst_corner = "b"$}] "known: worst corner for the plot"
 check [line_of $labels {^saturation_fc = 66\.0$}] "known: saturation charge for the plot"
@@ -204,6 +227,13 @@ must_fail code_twice {
 }
 must_fail no_parameter {
   write_text [file join $folder hysteresis spec codes tt_hyst_5.0 run.sp] ".param vdd=1.8\n"
+}
+
+must_fail no_baseline {
+  file delete -force [file join $folder baseline spec baseline tt baseline_tube.dat]
+}
+must_fail garbled_baseline {
+  write_text [file join $folder baseline spec baseline tt run.log] "tube_2us_mv = 1.2.5\nother_2us_mv = 0\n"
 }
 
 file delete -force $scratch

@@ -130,7 +130,7 @@ budget of the architecture.
 
 ![Drawn shaper](doc/shaper_layout.png)
 
-Four planted faults are caught in the same run, each a patch in
+Five planted faults are caught in the same run, each a patch in
 `tests/faults/` applied to a copy.
 
 | Fault | Caught by |
@@ -138,6 +138,7 @@ Four planted faults are caught in the same run, each a patch in
 | bias start-up device with its gate on vss | startup row |
 | preamplifier feedback resistor at half length (the model's fitted transimpedance, model.pre_gain_kohm, moves from -9.9 to -5.1 kOhm at tt in a `signoff sim` of the model bench on a patched copy at commit d2d6790) | gain row |
 | falling-edge synchroniser of ctrl clocked on the rising edge | logic bench |
+| servo's hold NAND fed by the window detector's trip instead of trip_b, so the servo is held whenever the output is in its window | servo crossing row |
 | stage-1 triode gate drawn on the wrong output | LVS of the shaper |
 
 Every row of the channel is met at every corner, and `signoff/pending`
@@ -179,7 +180,8 @@ compared with its LVS netlist by netgen and extracted for capacitance by
     make layout
 
 The crossing sweep, which is not part of CI, runs the pulse, noise, slew,
-balance, overload, loops, start-up and psrr benches at 23 corners and
+balance, overload, loops, start-up, psrr, train and power-up benches at
+23 corners and
 writes `doc/corners.rst` with
 
     make corners SWEEP_JOBS=5
@@ -208,7 +210,8 @@ fast corners with a 5% derate) by
 which prints the slack, violation, derate and loop figures from the
 flow's own reports. The datasheet's curves (the shaped pulse at the five
 corners, peak and gain against charge, ENC, hysteresis, trim, supply
-rejection) and the power by block are simulated on the extracted shaper
+rejection, the output after 100 pC of either polarity) and the power by
+block are simulated on the extracted shaper
 through `doc/plots/plots.toml` and drawn by the gnuplot scripts in
 `doc/plots/`, each writing one PNG in `doc/`, with
 

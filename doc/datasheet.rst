@@ -808,10 +808,15 @@ preamplifier's figure includes its local rail and load reference.
 =================
 
 The curves below are transistor runs on the extracted shaper from
-``make plots`` at commit 5126623, except the time slew, which comes from
-the model in ``make rate`` on the design of commit 4436c79. The hysteresis
-and trim curves did not change in the new run. Each PNG is written by the gnuplot script that
-its caption names.
+``make plots`` at commit 5126623, before the output servo was held and
+the bias reference was rebuilt, except two. The time slew comes from the
+model in ``make rate`` at commit 77bbce0, and the output after 100 pC
+from the baseline deck of ``doc/plots/plots.toml`` alone, run by
+``signoff sim doc/plots/plots.toml baseline --corner tt`` at commit
+868f1fd, whose vectors were written out as ``make plots`` writes them and
+drawn by its gnuplot script. The other curves were not run again on the
+present design. Each PNG is written by the gnuplot script that its
+caption names.
 
 .. figure:: shaper_pulse.png
 
@@ -829,9 +834,17 @@ its caption names.
 .. figure:: rate_slew.png
 
    Leading-edge delay against charge, channel model at tt
-   (doc/plots/rate_slew.gp, make rate). The slew is 8.10 ns from 10 to
-   400 fC and 3.04 ns from 20 to 80 fC, against 3.23 ns in the
+   (doc/plots/rate_slew.gp, make rate). The slew is 8.08 ns from 10 to
+   400 fC and 3.02 ns from 20 to 80 fC, against 3.25 ns in the
    transistors.
+
+.. figure:: baseline.png
+
+   Differential shaper output after 100 pC of either polarity at tt
+   (doc/plots/baseline.gp). The output is back inside 1 mV of its
+   baseline 2 us after the charge, 0.12 mV for the tube's polarity and
+   -0.20 mV for the other, and the servo's hold ends near 7 us without a
+   visible step.
 
 .. figure:: enc.png
 

@@ -179,10 +179,8 @@ high). Gain, peaking and hysteresis also run at 1.62 and 1.98 V and at
 
 The table below gives every row of the specification and the project's
 own rows with their figure at each corner. Every figure comes from
-``signoff run signoff/channel.toml`` in the CI run of commit e6fe1fb on a
-clean clone, in which the overload bench printed the other polarity
-before its row was added. The CI run of commit d089a94, with the same
-circuits and that row, gave the same figures to the digits shown. The source column says what was simulated. "Extracted" means
+``signoff run signoff/channel.toml`` in the CI run of commit 46f2185 on a
+clean clone. The source column says what was simulated. "Extracted" means
 transistors with the shaper as its extracted layout and the other analog
 blocks as their schematics. "Model" means the real-number model fitted at
 that corner, and "RTL", "netlist" and "flow" refer to the control logic.
@@ -201,63 +199,63 @@ that corner, and "RTL", "netlist" and "flow" refer to the control logic.
      - Source
    * - Charge gain at 20 fC (mV/fC)
      - 6 to 10
-     - 6.93 to 8.59
-     - 6.91 to 8.97
-     - 6.91 to 8.97
-     - 6.82 to 8.38
-     - 7.01 to 8.74
+     - 7.19 to 8.42
+     - 7.26 to 8.57
+     - 7.26 to 8.57
+     - 7.00 to 8.20
+     - 7.42 to 8.62
      - extracted
    * - Peaking time (ns)
      - 12 to 20
-     - 15.1 to 16.5
-     - 17.3 to 18.6
-     - 17.3 to 18.6
-     - 12.8 to 14.3
-     - 17.6 to 18.9
+     - 15.1 to 16.7
+     - 17.3 to 18.9
+     - 17.3 to 18.9
+     - 12.9 to 14.5
+     - 17.6 to 19.1
      - extracted
    * - ENC, .noise estimate (e)
      - below 7000
-     - 5722
-     - 5877
-     - 6593
-     - 5049
-     - 6587
+     - 5701
+     - 5707
+     - 6575
+     - 5001
+     - 6540
      - extracted
    * - Time slew, 20 to 80 fC at 60 mV (ns)
      - below 5
-     - 3.26
-     - 4.20
+     - 3.25
+     - 4.01
+     - 4.05
+     - 2.67
      - 3.97
-     - 2.68
-     - 4.06
      - extracted
    * - Bipolar tail beyond 500 ns after 80 fC (%)
      - below 5
-     - 0.47
-     - 0.28
-     - 0.17
+     - 0.38
      - 0.29
-     - 0.45
+     - 0.35
+     - 0.14
+     - 1.78
      - extracted
    * - 20 fC gain error 2 us after 100 pC (%)
      - below 5
-     - 0.63
-     - 0.78
-     - 1.77
-     - 0.29
-     - 0.51
+     - 0.00
+     - 0.25
+     - 0.10
+     - 0.00
+     - 0.10
      - extracted
    * - The same, other polarity (%)
      - below 5
-     - 3.16
-     - 1.84
-     - 4.33
-     - 0.43
-     - 3.21
+     - 0.01
+     - 0.05
+     - 0.18
+     - 0.00
+     - 0.38
      - extracted
    * - Supply power (mW)
      - below 23
-     - 19.8
+     - 20.7
      -
      -
      -
@@ -274,42 +272,50 @@ that corner, and "RTL", "netlist" and "flow" refer to the control logic.
    * - Output width at setting 0 (periods)
      - 12 to 13
      - 12.38
-     - 12.28
      - 12.30
-     - 12.44
-     - 12.28
+     - 12.29
+     - 12.43
+     - 12.29
      - extracted, logic as kit cells
    * - Preamplifier phase margin (deg)
      - above 45
      - 85.9
-     - 89.1
-     - 88.7
-     - 84.2
-     - 91.5
+     - 88.2
+     - 88.4
+     - 84.5
+     - 91.9
      - schematic
    * - Common-mode and servo phase margin (deg)
      - above 45
-     - 86.0
-     - 88.1
-     - 84.6
-     - 86.9
-     - 85.6
+     - 89.6
+     - 91.3
+     - 88.0
+     - 88.6
+     - 90.9
+     - probe copy with extracted wiring
+   * - Servo loop crossing (kHz)
+     - 5 to 20
+     - 8.35
+     - 5.77
+     - 5.84
+     - 12.53
+     - 6.17
      - probe copy with extracted wiring
    * - Bias start-up (us)
      - below 10
-     - 1.7
-     - 3.7
-     - 2.8
-     - 0.8
+     - 1.9
+     - 3.9
      - 2.9
+     - 1.0
+     - 2.8
      - schematic
    * - Input clamp current, largest of four (uA)
      - below 0.1
-     - 7.7e-07
+     - 7.9e-07
      - 7.1e-07
      - 1.4e-04
      - 8.6e-07
-     - 3.5e-04
+     - 3.6e-04
      - extracted
    * - Input impedance at 10 MHz (Ohm)
      - 100 to 150
@@ -321,67 +327,187 @@ that corner, and "RTL", "netlist" and "flow" refer to the control logic.
      - extracted
    * - Supply rejection, 1 to 30 MHz (dB)
      - at least 0
-     - 12.2
+     - 11.4
      - 9.7
-     - 11.8
-     - 11.6
-     - 12.2
+     - 10.5
+     - 11.2
+     - 11.0
      - extracted
    * - Model gain error at 20 fC (%)
      - below 5
-     - 2.13
-     - 2.27
-     - 2.65
-     - 1.53
-     - 2.28
+     - 2.07
+     - 2.16
+     - 2.75
+     - 1.41
+     - 2.21
      - model against extracted
+   * - Baseline 2 us after 100 pC (mV)
+     - -10 to 10
+     - 0.12
+     - 1.24
+     - 1.10
+     - -0.26
+     - 0.40
+     - extracted
+   * - The same, other polarity (mV)
+     - -10 to 10
+     - -0.21
+     - -0.13
+     - -0.02
+     - -0.14
+     - 1.11
+     - extracted
+   * - Hit edge shift 2 us after 100 pC (ns)
+     - -1 to 1
+     - -0.014
+     - -0.112
+     - -0.089
+     - 0.009
+     - -0.047
+     - extracted
+   * - The same, other polarity (ns)
+     - -1 to 1
+     - 0.010
+     - 0.008
+     - 0.009
+     - 0.004
+     - -0.068
+     - extracted
+   * - Baseline after ten 400 fC pulses (mV)
+     - -10 to 10
+     - -0.92
+     - -0.59
+     - -0.68
+     - -1.42
+     - -0.70
+     - extracted
+   * - Hit edge shift after ten 400 fC pulses (ns)
+     - -1 to 1
+     - 0.056
+     - 0.042
+     - 0.054
+     - 0.074
+     - 0.019
+     - extracted
+   * - Baseline after a 400 kHz train of 20 to 80 fC (mV)
+     - -10 to 10
+     - -0.16
+     - -0.15
+     - -0.17
+     - -0.17
+     - -0.90
+     - extracted
+   * - Hit edge shift after that train (ns)
+     - -1 to 1
+     - -0.004
+     - -0.008
+     - 0.024
+     - 0.004
+     - 0.029
+     - extracted
+   * - Baseline 20 us after power-up (mV)
+     - -5 to 5
+     - 0.44
+     - 0.91
+     - 0.98
+     - 0.19
+     - 0.67
+     - extracted
+   * - Hit edge shift 20 us after power-up (ns)
+     - -1 to 1
+     - -0.024
+     - -0.068
+     - -0.056
+     - -0.006
+     - -0.032
+     - extracted
+   * - No hit from 6 us after power-up, then a hit
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - extracted
+   * - Baseline 50 us after power-up, 30 samples (mV)
+     - -5 to 5
+     - -3.13 to 3.85
+     -
+     -
+     -
+     -
+     - extracted
+   * - Hit edge shift 50 us after power-up, 30 samples (ns)
+     - -1 to 1
+     - -0.051 to 0.111
+     -
+     -
+     -
+     -
+     - extracted
    * - Gain, 30 mismatch samples (mV/fC)
      - 6 to 10
-     - 7.48 to 9.27
+     - 7.85 to 8.51
      -
-     - 7.28 to 8.60
+     - 7.59 to 8.15
      -
-     - 7.14 to 8.39
+     - 7.50 to 8.03
      - extracted
    * - Gain, 30 mismatch samples at 1.98 V (mV/fC)
      - 6 to 10
      -
-     - 7.34 to 9.82
+     - 8.20 to 8.93
+     -
+     -
+     -
+     - extracted
+   * - Gain sigma over mean, 30 samples (%)
+     - at most 3
+     - 2.13
+     -
+     -
+     -
+     -
+     - extracted
+   * - The same at 1.98 V (%)
+     - at most 3
+     -
+     - 2.38
      -
      -
      -
      - extracted
    * - Peaking, 30 mismatch samples (ns)
      - 12 to 20
-     - 15.1 to 15.8
+     - 15.5 to 15.7
      -
-     - 18.4 to 18.9
+     - 18.8 to 19.0
      -
-     - 18.6 to 19.2
+     - 19.0 to 19.3
      - extracted
    * - Shaper output offset sigma (mV)
      - below 5
-     - 1.73
+     - 1.71
      -
-     - 1.76
+     - 1.74
      -
-     - 1.72
+     - 1.78
      - extracted
    * - Hysteresis at code 15 (mV)
      - below 20
-     - 14.1 to 16.7
-     - 13.9 to 16.1
-     - 13.9 to 16.1
-     - 14.2 to 17.6
-     - 15.4 to 17.4
+     - 14.0 to 16.7
+     - 13.8 to 16.1
+     - 13.8 to 16.1
+     - 14.1 to 17.6
+     - 15.1 to 17.4
      - schematic
    * - Hysteresis at code 0 (mV)
      - below 1
-     - 0.23 to 0.41
-     - 0.30 to 0.48
-     - 0.30 to 0.48
-     - 0.22 to 0.30
-     - 0.21 to 0.38
+     - 0.25 to 0.40
+     - 0.28 to 0.43
+     - 0.28 to 0.43
+     - 0.21 to 0.33
+     - 0.24 to 0.31
      - schematic
    * - Hysteresis rising from code 0 to 4 to 15
      - 1
@@ -393,15 +519,15 @@ that corner, and "RTL", "netlist" and "flow" refer to the control logic.
      - schematic
    * - Stage-1 offset sigma, stretch (mV)
      - below 5
-     - **6.2**
+     - 4.4
      -
-     - **6.0**
+     - 4.4
      -
-     - **6.2**
+     - 4.2
      - extracted
    * - ENC at typical, stretch (e)
      - below 6000
-     - 5722
+     - 5701
      -
      -
      -
@@ -409,7 +535,7 @@ that corner, and "RTL", "netlist" and "flow" refer to the control logic.
      - extracted
    * - Discriminator offset sigma, stretch (mV)
      - below 4
-     - 1.47
+     - 1.76
      -
      -
      -
@@ -504,14 +630,8 @@ that corner, and "RTL", "netlist" and "flow" refer to the control logic.
      -
      - flow
 
-Figures in bold miss their limit. Only the stage-1 offset sigma, a
-stretch row that gates nothing, misses. The output servo holds the
-shaper's output offset, so the stage-1 offset does not reach the
-discriminator. The crossing sweep (``doc/corners.rst``) finds a bipolar
-tail of 6.3% at ss, 1.62 V, 105 C with passives low, and an overload
-error of the other polarity of 15.8% there and 6.5% at ff, 1.62 V,
-105 C with passives low. Both come from the servo (failure notes 51
-and 52).
+Every row is met at every corner, the three stretch rows included. The
+crossing sweep is recorded in ``doc/corners.rst`` (section 4.2).
 
 The flow times the slow corner with the ss 100 C 1.60 V Liberty view and
 the fast corner with ff -40 C 1.95 V. The release of the capture's reset
@@ -520,8 +640,8 @@ clocks related for the report only, is 0.70 ns at the slow corner and
 0.26 ns at the fast one.
 
 The drawn shaper has no DRC error in Magic's rules or the kit's KLayout
-deck, matches its LVS netlist and measures 479.9 by 338.0 um. Alone, its
-output offset sigma is 1.79 mV at tt (``signoff run signoff/shaper.toml``
+deck, matches its LVS netlist and measures 647.8 by 426.2 um. Alone, its
+output offset sigma is 1.80 mV at tt (``signoff run signoff/shaper.toml``
 in the same CI run).
 
 4.1 Output baseline

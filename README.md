@@ -63,42 +63,61 @@ passives high), ss_hot (1.62 V, 105 C, passives high), ff_cold (1.98 V,
 peaking and hysteresis rows also run at 1.62 and 1.98 V and at -40 and
 105 C at each corner, and a range gives their spread there. Every figure
 comes from `signoff run signoff/channel.toml` in the CI run of commit
-e6fe1fb on a clean clone, and the CI run of commit d089a94, with the same
-circuits, gave the same figures to the digits shown. The shaper is its extracted layout in every row
-that contains it, the loop row takes it as a probe copy of its schematic
-with the extracted wiring capacitance, and every other block is its
-schematic. The other polarity of the overload pulse was printed by the
-overload bench in that run, and its row was added after it.
+46f2185 on a clean clone (21 min 33 s of wall time, beside `make
+corners`), and the CI run of commit 4099905, which adds the fifth
+planted fault and the baseline curve to the same circuits, is named in
+section 5. The shaper is its extracted layout in every row that contains
+it, the loop rows take it as a probe copy of its schematic with the
+extracted wiring capacitance, and every other block is its schematic.
+The baseline rows give the differential output 5 ns before a 20 fC probe
+and the shift rows the probe's hit edge against an undisturbed hit, each
+held between the negative and the positive limit.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
-| Charge gain at 20 fC (mV/fC) | 6 to 10 | 6.93 to 8.59 | 6.91 to 8.97 | 6.91 to 8.97 | 6.82 to 8.38 | 7.01 to 8.74 | met |
-| Peaking time (ns) | 12 to 20 | 15.1 to 16.5 | 17.3 to 18.6 | 17.3 to 18.6 | 12.8 to 14.3 | 17.6 to 18.9 | met |
-| ENC, .noise estimate (e) | below 7000 | 5722 | 5877 | 6593 | 5049 | 6587 | met |
-| Time slew, 20 to 80 fC at 60 mV (ns) | below 5 | 3.26 | 4.20 | 3.97 | 2.68 | 4.06 | met |
-| Bipolar tail beyond 500 ns after 80 fC (%) | below 5 | 0.47 | 0.28 | 0.17 | 0.29 | 0.45 | met |
-| 20 fC gain error 2 us after 100 pC (%) | below 5 | 0.63 | 0.78 | 1.77 | 0.29 | 0.51 | met |
-| the same, other polarity (%) | below 5 | 3.16 | 1.84 | 4.33 | 0.43 | 3.21 | met |
-| Supply power (mW) | below 23 | 19.8 |  |  |  |  | met |
+| Charge gain at 20 fC (mV/fC) | 6 to 10 | 7.19 to 8.42 | 7.26 to 8.57 | 7.26 to 8.57 | 7.00 to 8.20 | 7.42 to 8.62 | met |
+| Peaking time (ns) | 12 to 20 | 15.1 to 16.7 | 17.3 to 18.9 | 17.3 to 18.9 | 12.9 to 14.5 | 17.6 to 19.1 | met |
+| ENC, .noise estimate (e) | below 7000 | 5701 | 5707 | 6575 | 5001 | 6540 | met |
+| Time slew, 20 to 80 fC at 60 mV (ns) | below 5 | 3.25 | 4.01 | 4.05 | 2.67 | 3.97 | met |
+| Bipolar tail beyond 500 ns after 80 fC (%) | below 5 | 0.38 | 0.29 | 0.35 | 0.14 | 1.78 | met |
+| 20 fC gain error 2 us after 100 pC (%) | below 5 | 0.00 | 0.25 | 0.10 | 0.00 | 0.10 | met |
+| the same, other polarity (%) | below 5 | 0.01 | 0.05 | 0.18 | 0.00 | 0.38 | met |
+| Supply power (mW) | below 23 | 20.7 |  |  |  |  | met |
 | Output pulses for one 20 fC hit | 1 | 1 |  |  |  |  | met |
-| Output width at setting 0 (periods) | 12 to 13 | 12.38 | 12.28 | 12.30 | 12.44 | 12.28 | met |
-| Preamplifier phase margin (deg) | above 45 | 85.9 | 89.1 | 88.7 | 84.2 | 91.5 | met |
-| Common-mode and servo phase margin (deg) | above 45 | 86.0 | 88.1 | 84.6 | 86.9 | 85.6 | met |
-| Bias start-up (us) | below 10 | 1.7 | 3.7 | 2.8 | 0.8 | 2.9 | met |
-| Input clamp current, largest of four (uA) | below 0.1 | 7.7e-07 | 7.1e-07 | 1.4e-04 | 8.6e-07 | 3.5e-04 | met |
+| Output width at setting 0 (periods) | 12 to 13 | 12.38 | 12.30 | 12.29 | 12.43 | 12.29 | met |
+| Preamplifier phase margin (deg) | above 45 | 85.9 | 88.2 | 88.4 | 84.5 | 91.9 | met |
+| Common-mode and servo phase margin (deg) | above 45 | 89.6 | 91.3 | 88.0 | 88.6 | 90.9 | met |
+| Servo loop crossing (kHz) | 5 to 20 | 8.35 | 5.77 | 5.84 | 12.53 | 6.17 | met |
+| Bias start-up (us) | below 10 | 1.9 | 3.9 | 2.9 | 1.0 | 2.8 | met |
+| Input clamp current, largest of four (uA) | below 0.1 | 7.9e-07 | 7.1e-07 | 1.4e-04 | 8.6e-07 | 3.6e-04 | met |
 | Input impedance at 10 MHz (Ohm) | 100 to 150 | 110 |  |  |  |  | met |
-| Supply rejection, 1 to 30 MHz (dB) | at least 0 | 12.2 | 9.7 | 11.8 | 11.6 | 12.2 | met |
-| Model gain error at 20 fC (%) | below 5 | 2.13 | 2.27 | 2.65 | 1.53 | 2.28 | met |
-| Gain, 30 mismatch samples (mV/fC) | 6 to 10 | 7.48 to 9.27 |  | 7.28 to 8.60 |  | 7.14 to 8.39 | met |
-| Gain, 30 mismatch samples at 1.98 V (mV/fC) | 6 to 10 |  | 7.34 to 9.82 |  |  |  | met |
-| Peaking, 30 mismatch samples (ns) | 12 to 20 | 15.1 to 15.8 |  | 18.4 to 18.9 |  | 18.6 to 19.2 | met |
-| Shaper output offset sigma (mV) | below 5 | 1.73 |  | 1.76 |  | 1.72 | met |
-| Hysteresis at code 15 (mV) | below 20 | 14.1 to 16.7 | 13.9 to 16.1 | 13.9 to 16.1 | 14.2 to 17.6 | 15.4 to 17.4 | met |
-| Hysteresis at code 0 (mV) | below 1 | 0.23 to 0.41 | 0.30 to 0.48 | 0.30 to 0.48 | 0.22 to 0.30 | 0.21 to 0.38 | met |
+| Supply rejection, 1 to 30 MHz (dB) | at least 0 | 11.4 | 9.7 | 10.5 | 11.2 | 11.0 | met |
+| Model gain error at 20 fC (%) | below 5 | 2.07 | 2.16 | 2.75 | 1.41 | 2.21 | met |
+| Baseline 2 us after 100 pC (mV) | -10 to 10 | 0.12 | 1.24 | 1.10 | -0.26 | 0.40 | met |
+| the same, other polarity (mV) | -10 to 10 | -0.21 | -0.13 | -0.02 | -0.14 | 1.11 | met |
+| Hit edge shift 2 us after 100 pC (ns) | -1 to 1 | -0.014 | -0.112 | -0.089 | 0.009 | -0.047 | met |
+| the same, other polarity (ns) | -1 to 1 | 0.010 | 0.008 | 0.009 | 0.004 | -0.068 | met |
+| Baseline after ten 400 fC pulses (mV) | -10 to 10 | -0.92 | -0.59 | -0.68 | -1.42 | -0.70 | met |
+| Hit edge shift after ten 400 fC pulses (ns) | -1 to 1 | 0.056 | 0.042 | 0.054 | 0.074 | 0.019 | met |
+| Baseline after a 400 kHz train of 20 to 80 fC (mV) | -10 to 10 | -0.16 | -0.15 | -0.17 | -0.17 | -0.90 | met |
+| Hit edge shift after that train (ns) | -1 to 1 | -0.004 | -0.008 | 0.024 | 0.004 | 0.029 | met |
+| Baseline 20 us after power-up (mV) | -5 to 5 | 0.44 | 0.91 | 0.98 | 0.19 | 0.67 | met |
+| Hit edge shift 20 us after power-up (ns) | -1 to 1 | -0.024 | -0.068 | -0.056 | -0.006 | -0.032 | met |
+| No hit from 6 us after power-up, then a hit | 1 | 1 | 1 | 1 | 1 | 1 | met |
+| Baseline 50 us after power-up, 30 samples (mV) | -5 to 5 | -3.13 to 3.85 |  |  |  |  | met |
+| Hit edge shift 50 us after power-up, 30 samples (ns) | -1 to 1 | -0.051 to 0.111 |  |  |  |  | met |
+| Gain, 30 mismatch samples (mV/fC) | 6 to 10 | 7.85 to 8.51 |  | 7.59 to 8.15 |  | 7.50 to 8.03 | met |
+| Gain, 30 mismatch samples at 1.98 V (mV/fC) | 6 to 10 |  | 8.20 to 8.93 |  |  |  | met |
+| Gain sigma over mean, 30 samples (%) | at most 3 | 2.13 |  |  |  |  | met |
+| the same at 1.98 V (%) | at most 3 |  | 2.38 |  |  |  | met |
+| Peaking, 30 mismatch samples (ns) | 12 to 20 | 15.5 to 15.7 |  | 18.8 to 19.0 |  | 19.0 to 19.3 | met |
+| Shaper output offset sigma (mV) | below 5 | 1.71 |  | 1.74 |  | 1.78 | met |
+| Hysteresis at code 15 (mV) | below 20 | 14.0 to 16.7 | 13.8 to 16.1 | 13.8 to 16.1 | 14.1 to 17.6 | 15.1 to 17.4 | met |
+| Hysteresis at code 0 (mV) | below 1 | 0.25 to 0.40 | 0.28 to 0.43 | 0.28 to 0.43 | 0.21 to 0.33 | 0.24 to 0.31 | met |
 | Hysteresis rising from code 0 to 4 to 15 | 1 | 1 | 1 | 1 | 1 | 1 | met |
-| Stage-1 offset sigma, stretch (mV) | below 5 | 6.2 |  | 6.0 |  | 6.2 | unmet (stretch) |
-| ENC at typical, stretch (e) | below 6000 | 5722 |  |  |  |  | met |
-| Discriminator offset sigma, stretch (mV) | below 4 | 1.47 |  |  |  |  | met |
+| Stage-1 offset sigma, stretch (mV) | below 5 | 4.4 |  | 4.4 |  | 4.2 | met |
+| ENC at typical, stretch (e) | below 6000 | 5701 |  |  |  |  | met |
+| Discriminator offset sigma, stretch (mV) | below 4 | 1.76 |  |  |  |  | met |
 | Logic bench, failed checks | 0 | 0 |  |  |  |  | met |
 | Dead-time settings met | 8 | 8 |  |  |  |  | met |
 | Directed test of ctrl, failed checks | 0 | 0 |  |  |  |  | met |
@@ -122,10 +141,10 @@ the curves.
 The drawn shaper is judged alone by `signoff run signoff/shaper.toml` in the
 same CI run, which ends in SIGNOFF PASS. It has no DRC error in Magic's
 rules or the kit's KLayout deck, it matches its LVS netlist, and it
-measures 647.8 by 426.2 um, with 106 extracted capacitors (`make layout`
-at commit 46f2185). Its one row, the
+measures 647.8 by 426.2 um (276,100 um2), with 106 extracted capacitors
+(`make layout` at commit 46f2185). Its one row, the
 output offset sigma driven through the preamplifier's output impedance and
-loaded by the discriminator's input, is 1.79 mV at tt against the 5 mV
+loaded by the discriminator's input, is 1.80 mV at tt against the 5 mV
 budget of the architecture.
 
 ![Drawn shaper](doc/shaper_layout.png)
@@ -141,10 +160,9 @@ Five planted faults are caught in the same run, each a patch in
 | servo's hold NAND fed by the window detector's trip instead of trip_b, so the servo is held whenever the output is in its window | servo crossing row |
 | stage-1 triode gate drawn on the wrong output | LVS of the shaper |
 
-Every row of the channel is met at every corner, and `signoff/pending`
-holds only the charge mode and the array, which are not built yet, with
-their locked rows. The stage-1 offset sigma, a stretch row, is 6.0 to
-6.2 mV against 5 mV.
+Every row of the channel is met at every corner, the three stretch rows
+included, and `signoff/pending` holds only the charge mode and the
+array, which are not built yet, with their locked rows.
 
 The crossing sweep over every combination of process, supply, temperature
 and passives is recorded in `doc/corners.rst`, misses included (`make

@@ -863,7 +863,10 @@ The modes are selected as below.
 The supply power of each block with a quiet input and the clock running is
 given below in mW. It comes from ``make plots`` at commit 5126623 (the
 blocks deck, an average over 200 ns of a transient, extracted shaper). The
-preamplifier's figure includes its local rail and load reference.
+preamplifier's figure includes its local rail and load reference. The
+blocks were not run again after the bias reference gained its long
+mirror line and the shaper its held servo, and the channel now draws
+20.7 mW at tt (power row, section 4) against the 19.8 mW of that run.
 
 .. list-table::
    :header-rows: 1

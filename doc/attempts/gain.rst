@@ -655,3 +655,12 @@ past saturation. The preamplifier runs at 5.7 mA there, and the stack
 under vdp has only 0.14 V of margin to share, so it was not mended. The
 reference cascode M8C is 17 mV inside triode at that crossing and
 168 mV inside triode at ff_hot, 1.62 V, as before this change.
+
+With the held servo of offset attempt 5 merged, the draws of the shaper
+moved again, and the CI run of commit 46f2185 on a clean clone gives a
+gain sigma of 2.13% of the mean at tt (7.85 to 8.51 mV/fC) and 2.38% at
+ss, 1.98 V, -40 C (8.20 to 8.93 mV/fC), both inside the 3% of the rows
+``gain_uniformity`` and ``gain_uniformity_high``. The margin at the
+high-gain point depends on the draws, as the 3.06% above shows, and the
+shaper's small source resistors and its single vb_p unit carry most of
+it.

@@ -793,6 +793,22 @@ case wave_offset wave.sp pulse.spice {charge=20f stub_offset=-30m} {
 }
 
 #-----------------------------------------------------------------------
+# baseline.sp
+#-----------------------------------------------------------------------
+# The overload stub's output 2 us after the charge is its 12 mV offset
+# plus stub_shift, or stub_shift_other for the reversed charge. Its probe
+# is removed, because the stub's sources set no breakpoint at 3.001 us.
+case baseline_known baseline.sp overload.spice {stub_probe=0 stub_probe_other=0} {
+  near tube_2us_mv        42     0.1
+  near other_2us_mv       -8     0.1
+}
+
+case baseline_swapped baseline.sp overload.spice {stub_probe=0 stub_probe_other=0 stub_shift=-20m stub_shift_other=30m} {
+  near tube_2us_mv        -8     0.1
+  near other_2us_mv       42     0.1
+}
+
+#-----------------------------------------------------------------------
 # codes.sp
 #-----------------------------------------------------------------------
 # The stub fires at 61.5 mV less 1 mV per signed trim step, and releases

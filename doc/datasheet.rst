@@ -763,6 +763,18 @@ samples, rows gain_uniformity and gain_uniformity_high), because the
 preamplifier's and the shaper's currents are mirrored through long
 devices from a reference of four diode units.
 
+4.2 Crossing sweep
+------------------
+
+``make corners`` runs the transistor rows at every combination of ss and
+ff, both supply ends, both temperature ends and both passive ends, and at
+sf and fs (doc/corners.rst, at commit 46f2185). One row misses there. The
+bipolar tail is 6.96% at ff, 1.62 V, -40 C, passives high, where an
+80 fC pulse trips the servo's hold, against at most 1.78% elsewhere.
+Over the sweep the servo crosses at 5.77 to 13.7 kHz, the baselines
+after overload, trains and power-up stay within 3.4 mV, the gain spans
+6.79 to 8.62 mV/fC and the supply rejection 3.2 to 13.6 dB.
+
 5. Dead time
 ============
 

@@ -509,7 +509,7 @@ other polarity at the five corners, and the two crossings are listed in
 the README. A servo that holds its integrator while the shaper's output
 is beyond its linear range would remove both.
 
-Notes 53 to 72 come from ``signoff sim`` runs of the benches on working
+Notes 53 to 73 come from ``signoff sim`` runs of the benches on working
 copies of the shaper, the preamplifier, the bias cell and the model, and
 from scratch decks derived from the overload bench, which are not kept.
 
@@ -676,3 +676,18 @@ withdrawn. The planted servo fault is now the hold NAND fed by trip
 instead of trip_b, which freezes the servo and which the loops bench's
 ``servo_crossing`` row catches, because no overload or train row moves
 when the servo stops.
+
+73. Bipolar tail after a held 80 fC pulse at ff, 1.62 V, -40 C
+==============================================================
+
+The crossing sweep at commit 46f2185 (``make corners``) gives a bipolar
+tail of 6.96% at ff, 1.62 V, -40 C with passives high, against at most
+1.8% at every other crossing. The servo's window is lowest at ff, so an
+80 fC pulse trips the hold there, and while the hold lasts the integrator
+keeps integrating what the filter held, including the charge the opening
+switches leave on it, so the output drifts within the 0.5 to 3 us window
+in which the tail is measured. This cause is inferred from the sweep and
+from the 1.78% tail at ff_hot, where the window is also low, and was not
+run on its own. Stopping the integrator's current while the hold is
+asserted, or a window that tracks the output swing of the corner, would
+remove it. The miss is listed in doc/corners.rst and is not mended.

@@ -64,9 +64,9 @@ peaking and hysteresis rows also run at 1.62 and 1.98 V and at -40 and
 105 C at each corner, and a range gives their spread there. Every figure
 comes from `signoff run signoff/channel.toml` in the CI run of commit
 46f2185 on a clean clone (21 min 33 s of wall time, beside `make
-corners`), and the CI run of commit 4099905, which adds the fifth
-planted fault and the baseline curve to the same circuits, is named in
-section 5. The shaper is its extracted layout in every row that contains
+corners`). The CI run of commit 58fa128, which adds the fifth planted
+fault and the baseline curve's deck to the same circuits, gave the same
+figures to the digits shown. The shaper is its extracted layout in every row that contains
 it, the loop rows take it as a probe copy of its schematic with the
 extracted wiring capacitance, and every other block is its schematic.
 The baseline rows give the differential output 5 ns before a 20 fC probe
@@ -166,18 +166,23 @@ array, which are not built yet, with their locked rows.
 
 The crossing sweep over every combination of process, supply, temperature
 and passives is recorded in `doc/corners.rst`, misses included (`make
-corners SWEEP_JOBS=5` at commit 5126623, 1074 s of wall time beside a CI
-run, and the start-up bench's three hot corners at low passives run again
-after its live window was widened to the new preamplifier's current). Over
-its 23 corners one row misses. The bipolar tail is 6.3% at ss, 1.62 V,
-105 C, passives low, where the output servo's loop crosses at 51 kHz
-(failure note 51). The overload error of the other polarity, which the
-row `overload_other` holds at the five corners, is 15.8% and 6.5% at ss
-and ff, 1.62 V, 105 C, passives low, because the servo recovers from the
-100 pC pulse at its own rate (failure note 52). The gain spans 6.63 to
-8.97 mV/fC, the ENC 5049 to 6593 e, the supply rejection 2.96 to
-14.9 dB, and the input impedance at 10 MHz 90 to 162 Ohm over the
-sweep. The attempts on gain, ENC and the output offset are recorded in
+corners SWEEP_JOBS=3` at commit 46f2185, 3081 s of wall time beside two
+CI runs and `make rate`). Over its 23 corners one row misses. The
+bipolar tail is 6.96% at ff, 1.62 V, -40 C, passives high, where the
+servo's window is lowest and an 80 fC pulse trips its hold (failure note
+73). The misses of failure notes 51 and 52 are mended: the tail at ss,
+1.62 V, 105 C, passives low is within its limit and the servo crosses
+there at 13.7 kHz, and the overload error of the other polarity is at
+most 0.38%. Over the sweep the servo crosses at 5.77 to 13.7 kHz, the
+baseline after 100 pC of either polarity stays within 3.4 mV and the
+probe's edge within 0.22 ns, the baselines after the trains and after
+power-up within 2.1 and 1.0 mV, and the gain spans 6.79 to 8.62 mV/fC,
+the ENC 5001 to 6575 e, the supply rejection 3.2 to 13.6 dB and the input
+impedance at 10 MHz 90 to 151 Ohm. The preamplifier's load cascode M7 at
+ss, 1.62 V, 105 C, passives low sits 36 mV inside triode by its BSIM
+saturation voltage (an operating point printed from the pulse deck at
+commit f60b0ef, which no bench prints), and no row misses there. The
+attempts on gain, ENC and the output offset are recorded in
 `doc/attempts/`.
 
 ## 3. Use
@@ -278,12 +283,13 @@ is signed off. SIGNOFF OPEN means that everything that failed stands in
 
 ## 5. Run times
 
-The whole of `.ci/run` took 8 min 11 s of wall time and 47 min of CPU
-time (2760 s user, 86 s system) on a clean clone on this 8-core machine
-(commit d089a94, nothing else running). In that run the channel's rows
-took 332 s and its three planted faults 56 s, and the shaper's one fault
-14 s. The channel bench at ss_cold, the longest single ngspice run, took
-76 s of CPU time in one thread at commit f2ab2bf, on an earlier design.
+The whole of `.ci/run` took 19 min 56 s of wall time on a clean clone of
+commit 58fa128 on this 8-core machine, beside `make corners` (three runs
+at a time) and `make rate` (four), and 21 min 33 s on commit 46f2185
+beside `make corners` alone. Its CPU time was not measured in these
+runs. The 30 mismatch samples of the power-up bench take about 17 min of
+CPU time, 33 s a sample, and the three new benches each take under a
+minute at ss_cold.
 
 The make targets outside CI took the wall times below, each from a clean
 clone except where a commit is named.
@@ -296,7 +302,7 @@ clone except where a commit is named.
 | make flow | 64 s | two cores |
 | make rate | 29 min 37 s | at 4436c79, four runs at a time, 2000 hits a setting, beside a CI run |
 | make plots | 5 min 20 s | at 5126623, three runs at a time, beside make corners |
-| make corners SWEEP_JOBS=5 | 17 min 54 s | at 5126623, five runs at a time, 23 corners of eight benches, beside make plots and a CI run |
+| make corners SWEEP_JOBS=3 | 51 min 21 s | at 46f2185, three runs at a time, 23 corners of ten benches, beside two CI runs and make rate |
 
 ## 6. Files
 

@@ -945,7 +945,7 @@ mirror line and the shaper its held servo, and the channel now draws
 The curves below are transistor runs on the extracted shaper from
 ``make plots`` at commit 5126623, before the output servo was held and
 the bias reference was rebuilt, except two. The time slew comes from the
-model in ``make rate`` at commit 4436c79, and the output after 100 pC
+model in ``make rate`` at commit 374578e, and the output after 100 pC
 from the baseline deck of ``doc/plots/plots.toml`` alone, run by
 ``signoff sim doc/plots/plots.toml baseline --corner tt`` at commit
 868f1fd, whose vectors were written out as ``make plots`` writes them and
@@ -969,8 +969,8 @@ caption names.
 .. figure:: rate_slew.png
 
    Leading-edge delay against charge, channel model at tt
-   (doc/plots/rate_slew.gp, make rate). The slew is 8.10 ns from 10 to
-   400 fC and 3.04 ns from 20 to 80 fC, against 3.25 ns in the
+   (doc/plots/rate_slew.gp, make rate). The slew is 8.32 ns from 10 to
+   400 fC and 3.09 ns from 20 to 80 fC, against 3.25 ns in the
    transistors.
 
 .. figure:: baseline.png

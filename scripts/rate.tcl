@@ -22,9 +22,9 @@ set smallest 10
 set largest  400
 
 # The train bench's figures at tt, for the comparison in the record
-set bench_baseline_mv 2.31
-set bench_shift_ns    -0.13
-set bench_run         "``signoff sim signoff/channel.toml train --corner tt`` at commit 478ce23"
+set bench_baseline_mv -0.92
+set bench_shift_ns    0.056
+set bench_run         "``signoff sim signoff/channel.toml train`` in the CI run of commit 46f2185"
 
 proc fail {message} {
   puts stderr "rate.tcl: $message"
@@ -255,10 +255,8 @@ a counter with the measured mean dead time, over the same hits, and
 The model's output servo senses the shaper output through a
 @SERVO_FILTER@ us filter and integrates it into a trim ahead of stage 3,
 crossing unity at @SERVO_CROSSING@ kHz, with the trim limited to
-@SERVO_RANGE@ mV at the output. The model bench does not fit these yet.
-They are plain values of the present shaper, whose servo has no hold,
-and they stand until the held servo's design gives its crossing, band
-and hold time.
+@SERVO_RANGE@ mV at the output, as the model bench fits them on the
+extracted shaper with the hold's band and hold time.
 
 Ten pulses of 400 fC arrive 2.5 us apart, and a 20 fC probe follows the
 last by 2 us. The baseline is read 5 ns before the probe, and the probe's

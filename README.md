@@ -300,7 +300,7 @@ clone except where a commit is named.
 | make model CORNER=ss TEMP=-40 | 62 s | layout drawn again, then one model bench |
 | make model-typical | 91 s | wrote the parameters of commit 5126623 |
 | make flow | 64 s | two cores |
-| make rate | 29 min 37 s | at 4436c79, four runs at a time, 2000 hits a setting, beside a CI run |
+| make rate | 44 min 50 s | at 374578e, four runs at a time, 2000 hits a setting, beside make corners and a CI run |
 | make plots | 5 min 20 s | at 5126623, three runs at a time, beside make corners |
 | make corners SWEEP_JOBS=3 | 51 min 21 s | at 46f2185, three runs at a time, 23 corners of ten benches, beside two CI runs and make rate |
 

@@ -652,13 +652,15 @@ its threshold, so the output's baseline enters every timing figure. The
 servo that holds the output offset integrates the output through a 1 us
 filter and trims the second stage. Its sense is held from the moment the
 output leaves a window of about 0.55 V differential at tt (0.39 V at
-ff_hot and 0.61 V at ss_cold, as fitted by the model bench) until a timer
-of 6 to 12 us has run out after the output returns, and the trim pair
+ff_hot and 0.61 V at ss_cold, as the model bench fits it in ``signoff
+sim signoff/channel.toml model`` at the five corners at commit 93fdd03)
+until a timer of 6.0 to 11.7 us (same run) has run out after the output
+returns, and the trim pair
 compares the integrator with a static replica, so an overload leaves the
 baseline in place. The table below gives the baseline 5 ns before a 20 fC
 probe and the shift of the probe's hit edge against an undisturbed hit,
 after each disturbance, at every corner (limits 10 mV and 1 ns, and 5 mV
-after power-up).
+after power-up), from the CI run of commit 46f2185.
 
 .. list-table::
    :header-rows: 1
@@ -757,7 +759,8 @@ must hold rst_n low through the supply ramp. A power-up without that
 reset is not covered by the benches.
 
 The servo's loop crosses at 5.8 to 12.5 kHz at the five corners (loops
-bench) and 5.2 to 15 kHz over the crossing sweep. The gain's spread over
+bench, CI run of commit 46f2185) and 5.8 to 13.7 kHz over the crossing
+sweep (``make corners`` at the same commit). The gain's spread over
 mismatch is 2.13% of its mean at tt and 2.38% at ss, 1.98 V, -40 C (30
 samples, rows gain_uniformity and gain_uniformity_high), because the
 preamplifier's and the shaper's currents are mirrored through long

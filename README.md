@@ -23,8 +23,8 @@ is that of the servo's own sense pair. The trim pair compares the
 integrator with a static replica of the sense mirror, so the servo has no
 proportional path from the output. A window detector on the output opens
 switches ahead of the filter capacitors as soon as the output leaves about
-0.55 V differential, and a timer keeps them open for about 6 us after it
-returns, so an overload's recovery never reaches the integrator. While
+0.55 V differential at tt, and a timer keeps them open for 6 to 12 us
+after it returns (model bench fits at commit 93fdd03), so an overload's recovery never reaches the integrator. While
 rst_n is low the integrator is held at its reference, and the hold covers
 the preamplifier's start-up after the reset. The shaper is drawn, and
 every row that contains it simulates its extracted netlist.
@@ -287,9 +287,11 @@ The whole of `.ci/run` took 19 min 56 s of wall time on a clean clone of
 commit 58fa128 on this 8-core machine, beside `make corners` (three runs
 at a time) and `make rate` (four), and 21 min 33 s on commit 46f2185
 beside `make corners` alone. Its CPU time was not measured in these
-runs. The 30 mismatch samples of the power-up bench take about 17 min of
-CPU time, 33 s a sample, and the three new benches each take under a
-minute at ss_cold.
+runs. The 30 mismatch samples of the power-up bench took about 17 min of
+CPU time, 33 s a sample, in a `signoff sim` of that bench at tt at commit
+2503628, and the overload, train and power-up benches took 51, 40 and
+24 s of wall time at ss_cold, each alone, in `signoff sim` runs at commit
+478ce23 on the servo of that time.
 
 The make targets outside CI took the wall times below, each from a clean
 clone except where a commit is named.

@@ -187,19 +187,35 @@ case slew_no_edge slew.sp slew.spice {stub_after=0} {
 #-----------------------------------------------------------------------
 # balance.sp
 #-----------------------------------------------------------------------
-# the stub's tail from 540 ns to 3.04 us, per volt of peak
-proc tail_area {ratio decay} {
-  return [expr {$ratio*$decay*(exp(-409e-9/$decay) - exp(-2909e-9/$decay))}]
+# the stub's tail from 540 ns to END, per volt of peak
+proc tail_area {ratio decay {end 40.04e-6}} {
+  return [expr {$ratio*$decay*(exp(-409e-9/$decay) - exp(-($end - 131e-9)/$decay))}]
 }
 
 case balance_known balance.sp balance.spice {} "
-  near lobe_ns_mv  [expr {30e-9*0.16*1e12}]                    1%
-  near tail_ns_mv  [expr {-[tail_area 0.002 1e-6]*0.16*1e12}]  2%
-  near tail_pct    [expr {100*[tail_area 0.002 1e-6]/30e-9}]   2%
+  near lobe_ns_mv   [expr {30e-9*0.16*1e12}]                            1%
+  near tail_ns_mv   [expr {-[tail_area 0.002 1e-6]*0.16*1e12}]          2%
+  near tail_pct     [expr {100*[tail_area 0.002 1e-6]/30e-9}]           2%
+  near tail_3us_pct [expr {100*[tail_area 0.002 1e-6 3.04e-6]/30e-9}]   2%
 "
 
 case balance_double_tail balance.sp balance.spice {stub_ratio=0.004} "
   near tail_pct    [expr {100*[tail_area 0.004 1e-6]/30e-9}]   2%
+"
+
+# A tail slower than the bench's 40 us is cut there, and what is left
+# shows in end_uv: 0.002 of the 160 mV peak at 40 us after 30 us of
+# decay.
+case balance_slow_tail balance.sp balance.spice {stub_decay=30u} "
+  near tail_pct    [expr {100*[tail_area 0.002 30e-6]/30e-9}]  2%
+  near end_uv      [expr {-0.002*0.16*exp(-(40.04e-6 - 131e-9)/30e-6)*1e6}]  2%
+"
+
+# A drift of the rest level that does not come from the charge is in
+# both runs and drops out of the tail.
+case balance_rest_drift balance.sp balance.spice {stub_drift=20} "
+  near tail_pct    [expr {100*[tail_area 0.002 1e-6]/30e-9}]   2%
+  near end_uv      0   0.01
 "
 
 case balance_inverted balance.sp balance.spice {stub_gain=-2m} {

@@ -688,6 +688,37 @@ keeps integrating what the filter held, including the charge the opening
 switches leave on it, so the output drifts within the 0.5 to 3 us window
 in which the tail is measured. This cause is inferred from the sweep and
 from the 1.78% tail at ff_hot, where the window is also low, and was not
-run on its own. Stopping the integrator's current while the hold is
-asserted, or a window that tracks the output swing of the corner, would
-remove it. The miss is listed in doc/corners.rst and is not mended.
+run on its own. Note 74 finds the cause and mends it.
+
+74. Bipolar tail of a held pulse, integrated to its end
+=======================================================
+
+The balance bench read the tail only from 0.5 to 3 us after the charge,
+while the hold lasts 6 to 12 us. Integrated to 40 us against a run
+without charge, the tail after 80 fC at ff_hot was 104% of the lobe
+(1.80% to 3 us). The 80 fC pulse leaves the window there, but the
+extracted window detector raised the hold 77 ns after the charge, after
+the positive lobe, and the single 200 ns lag ahead of the switches had by
+then passed part of the lobe to the filter capacitors. The filter held
+that error for the whole hold, the integrator integrated it, and the
+servo took the area back over the following tens of microseconds.
+
+Two trials on a copy did not mend it: switching off the sense tail while
+the hold is asserted made the tail worse, because the pfet mirror then
+charged vc, and cutting vc from the integrator's output branch left the
+frozen filter error to be integrated after the hold.
+
+The lag became a ladder of four 50 kOhm, 1 pF sections, which passes the
+start of a pulse as the fourth power of time, so the switches open
+before any of the pulse reaches them even when the window trips at the
+end of the lobe (0.56% on the schematic at ff_hot, 0.5 to 1.0% from 60 to
+400 fC). On the extracted shaper the tail was then still 17.6%, from the
+layout. fn ran in a trunk beside hold_n, and fp and fn beside trunks of
+odr and vb_sv, so the filter jumped by 210 uV when the hold rose and
+back when it fell. With the held nodes in one row, the ladder's end an
+still sat beside the trunks of hold_n and then trip_n, and took a
+one-sided kick when the hold was released (7.4%). The hold switches, the
+second filter half, the filter capacitors and the sense pair now share
+one row, so aq, bq, fp and fn need no trunk, and the logic nets take the
+outermost trunks beyond the supply trunks. The tail at ff_hot on the
+extracted shaper is then 0.53% (signoff sim at ff_hot).

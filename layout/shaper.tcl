@@ -128,7 +128,13 @@ set res {
   RFB     1.0   150.0   5
   RFC     1.0   150.0   5
   RFD     1.0   150.0   5
-  RD8     1.0   300.0  10
+  RL1P    1.0   150.0   3
+  RL1N    1.0   150.0   3
+  RL2P    1.0   150.0   3
+  RL2N    1.0   150.0   3
+  RL3P    1.0   150.0   3
+  RL3N    1.0   150.0   3
+  RD8     1.0   300.0   6
 }
 set mim {
   CS2A    113.3  56.65
@@ -149,8 +155,14 @@ set mim {
   CFB     35.0   35.0
   CIA     28.5   28.5
   CIB     28.5   28.5
-  CAA     22.0   22.0
-  CAB     22.0   22.0
+  CAA     15.9   15.9
+  CAB     15.9   15.9
+  CL1A    15.9   15.9
+  CL1B    15.9   15.9
+  CL2A    15.9   15.9
+  CL2B    15.9   15.9
+  CL3A    15.9   15.9
+  CL3B    15.9   15.9
   CT      27.0   27.0
 }
 
@@ -208,15 +220,18 @@ set nets {
   MTJP  {trip_b trip vdd vdd}  MTJN  {trip_b trip vss vss}
   RZA_1 {z1 o1p}   RZB_1 {o1n z1}   RZA_2 {z2 o2p}   RZB_2 {o2n z2}
   RZA_3 {hp outp}  RZB_3 {outn hn}  RZC_3 {z3 hp}    RZD_3 {hn z3}
-  RS1A  {y1 s1p}   RS1B  {s1n y1}   RFA   {hp ap}    RFB   {hn an}
+  RS1A  {y1 s1p}   RS1B  {s1n y1}   RFA   {hp ap1}   RFB   {hn an1}
   RS2A  {y2a s2p}  RS2B  {s2n y2b}  RS3A  {y3 s3p}   RS3B  {s3n y3}
   R3A   {y3a s3p}  R3B   {y3b s3n}  RT    {vref vdd} RB    {vss vref}
   CS2A  {y2a y2b}  CS2B  {y2a y2b}  CS3A  {y3a y3b}  CS3B  {y3a y3b}
   CREFA {vref vss} CREFB {vref vss} CSPA  {vb_sp vdd} CSPB  {vb_sp vdd}
   CZA_1 {z1 vss}   CZB_1 {z1 vss}   CZA_2 {z2 vss}   CZB_2 {z2 vss}
   CZA_3 {z3 vss}   CZB_3 {z3 vss}   RFC   {aq fp}    RFD   {bq fn}
-  RD8   {st sta}   CAA   {ap an}    CAB   {ap an}    CT    {ct vss}
-  CFA   {fp fn}    CFB   {fp fn}    CIA   {vc vdd}   CIB   {vc vdd}
+  RD8   {st sta}   CAA   {ap an}    CAB   {an ap}    CT    {ct vss}
+  CFA   {fp fn}    CFB   {fn fp}    CIA   {vc vdd}   CIB   {vc vdd}
+  RL1P  {ap1 ap2}  RL1N  {an1 an2}  RL2P  {ap2 ap3}  RL2N  {an2 an3}
+  RL3P  {ap3 ap}   RL3N  {an3 an}   CL1A  {ap1 an1}  CL1B  {an1 ap1}
+  CL2A  {ap2 an2}  CL2B  {an2 ap2}  CL3A  {ap3 an3}  CL3B  {an3 ap3}
 }
 set ports {inp inn rst_n outp outn vb_p vdd vss}
 
@@ -242,9 +257,17 @@ foreach group $alike {
 # stacked from the bottom, each left to right. The servo's trim pair and
 # the first half of its input filter sit in the stage-3 row, so that the
 # stage-2 outputs and the drain resistor taps carry no bus into the servo
-# rows, and so does the window detector, whose gates sit on the outputs. The servo takes three rows: sense and reference, then the hold
-# switches and reset switches, then the window detector, timer and
-# logic.
+# rows, and so does the window detector, whose gates sit on the outputs.
+# The servo's ladder takes a row of its own next to RFA, away from the
+# logic nets of the hold. The hold switches, the second filter half, the
+# filter capacitors and the sense pair share the next row, so that the
+# held nodes aq, bq, fp and fn stay inside it and need no trunk beside
+# another net's. The window detector's timer and logic take a row of
+# their own. The ladder's resistors are drawn in three segments of 50 um,
+# so that their joints, which carry no net of the schematic, stay few,
+# and so is RD8, which shares their row.
+# The servo's bias unit MSR sits in the logic row beside the timer and
+# window reference that it biases.
 set rows {
   { {M3_1 M3A_1 dABBAd}  {M2_1 M2A_1 dABBAd}  {M1_1 M1A_1 dABBAd}
     {M4_1 M4A_1 dABBAd}  {RZA_1 RZB_1 AB}     {RS1A RS1B AB}
@@ -257,14 +280,16 @@ set rows {
     {M2_3 M2A_3 dABBAd}  {M1_3 M1A_3 dABBAd}  {M4_3 M4A_3 dABBAd}
     {RZA_3 RZB_3 AB}     {RFA RFB AB}         {RZC_3 RZD_3 AB}
     {RS3A RS3B AB}       {R3A R3B AB}         {CZA_3 CZB_3 AB} }
-  { {M5 M5A dABBAd}      {M7 M7A dABBAd}      {M6 A}
-    {M6R A}              {M7R M7S AB}         {MSR A}
-    {MSP A}              {MKA MKB AB}         {MPB MPC AB}
-    {CFA CFB AB}         {CIA CIB AB} }
+  { {CL1A CL1B AB}       {RL1P RL1N AB}       {CL2A CL2B AB}
+    {RL2P RL2N AB}       {CL3A CL3B AB}       {RL3P RL3N AB}
+    {CAA CAB AB}         {RD8 A} }
   { {MFPN MFNN AB}       {MFPP MFNP AB}       {RFC RFD AB}
-    {CAA CAB AB}         {MRPN MRNN AB}       {MRPP MRNP AB}
-    {MRVN A}             {MRVP A}             {RD8 A} }
-  { {MWL A}              {MTIP A}
+    {MRPN MRNN AB}       {MRPP MRNP AB}       {CFA CFB AB}
+    {M5 M5A dABBAd}      {M7 M7A dABBAd}      {M6 A}
+    {M6R A}              {M7R M7S AB}
+    {MKA MKB AB}         {MPB MPC AB}
+    {MRVN A}             {MRVP A}             {CIA CIB AB} }
+  { {MSP A}              {MSR A}              {MWL A}              {MTIP A}
     {MTIN A}             {MTJP A}             {MTJN A}             {MTP A}
     {MTR A}              {MTD A}              {CT A}
     {MI1P A}             {MI1N A}             {MNP1 MNP2 AB}
@@ -532,9 +557,20 @@ foreach row $placed index [lsearch -all $placed *] {
     }
   }
 }
+# The logic nets of the servo's hold and reset take the outermost trunks,
+# beyond the supply trunks, so that their edges reach no trunk of the
+# ladder or the filter beside them.
+set kinds {
+  logic {trip_n trip trip_b ct ctb hold hold_n rst rst_b pwr pwr_b rst_n}
+  rails {vss vdd}
+}
 set trunks {}
-foreach net [dict keys $rows_of] {
-  if {[llength [dict get $rows_of $net]] > 1} {
+foreach pass {analog rails logic} {
+  foreach net [dict keys $rows_of] {
+    if {[llength [dict get $rows_of $net]] < 2} continue
+    set kind analog
+    dict for {name members} $kinds {if {$net in $members} {set kind $name}}
+    if {$kind ne $pass} continue
     dict set trunks $net [expr {-2.0 - [dict size $trunks] * $column}]
   }
 }

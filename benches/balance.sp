@@ -38,7 +38,7 @@ xfe          in in_dummy thr_p thr_n code_low code_high code_low code_low
 save v(xfe.sh_outp) v(xfe.sh_outn)
 
 * with charge
-tran 0.1n 40.04u 0 5n
+tran 0.1n 40.04u 0 10n
 let raw = v(xfe.sh_outp) - v(xfe.sh_outn)
 meas tran baseline find raw at=35n
 let signal = raw - baseline

@@ -14,12 +14,14 @@ xdum         in_dummy dum_out  vb_n vb_p vb_nc vb_pc vcm vdd vss  preamp
 * shaper
 xsh          pre_out dum_out rst_n sh_outp sh_outn vb_p vdd vss  shaper
 
-* The operating point starts the servo's timer, window output and reset
-* latch at rest, as a running channel keeps them. Without this guess
-* Newton's method and its stepping fail at tt, 1.98 V, -40 C, and the
-* transient operating point that ngspice falls back on leaves the hold
+* The operating point starts the servo's timer, window detector, hold
+* and reset latch at rest, as a running channel keeps them. Without this
+* guess Newton's method and its stepping failed on the pulse deck at tt,
+* 1.98 V, -40 C, and on a mismatch sample at ss_cold, 1.98 V, and the
+* transient operating point that ngspice falls back on left the hold
 * asserted.
-.nodeset v(xsh.ct)=0 v(xsh.trip)=0 v(xsh.pwr)=0
+.nodeset v(xsh.ct)=0 v(xsh.trip)=0 v(xsh.hold)=0 v(xsh.pwr)=0
++ v(xsh.trip_b)={vdd} v(xsh.ctb)={vdd} v(xsh.hold_n)={vdd} v(xsh.pwr_b)={vdd}
 
 * discriminator
 xda          sh_outp sh_outn thr_p thr_n trim_4 trim_3 trim_2 trim_1 trim_0

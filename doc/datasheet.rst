@@ -179,7 +179,7 @@ high). Gain, peaking and hysteresis also run at 1.62 and 1.98 V and at
 
 The table below gives every row of the specification and the project's
 own rows with their figure at each corner. Every figure comes from
-``signoff run signoff/channel.toml`` in the CI run of commit 46f2185 on a
+``signoff run signoff/channel.toml`` in the CI run of commit d41148d on a
 clean clone. The source column says what was simulated. "Extracted" means
 transistors with the shaper as its extracted layout and the other analog
 blocks as their schematics. "Model" means the real-number model fitted at
@@ -200,10 +200,10 @@ that corner, and "RTL", "netlist" and "flow" refer to the control logic.
    * - Charge gain at 20 fC (mV/fC)
      - 6 to 10
      - 7.19 to 8.42
-     - 7.26 to 8.57
-     - 7.26 to 8.57
+     - 7.25 to 8.56
+     - 7.25 to 8.56
      - 7.00 to 8.20
-     - 7.42 to 8.62
+     - 7.40 to 8.62
      - extracted
    * - Peaking time (ns)
      - 12 to 20
@@ -215,43 +215,43 @@ that corner, and "RTL", "netlist" and "flow" refer to the control logic.
      - extracted
    * - ENC, .noise estimate (e)
      - below 7000
-     - 5701
-     - 5707
-     - 6575
-     - 5001
-     - 6540
+     - 5699
+     - 5705
+     - 6573
+     - 5000
+     - 6537
      - extracted
    * - Time slew, 20 to 80 fC at 60 mV (ns)
      - below 5
      - 3.25
-     - 4.01
      - 4.05
+     - 4.04
      - 2.67
      - 3.97
      - extracted
    * - Bipolar tail beyond 500 ns after 80 fC (%)
      - below 5
-     - 0.38
-     - 0.29
-     - 0.35
      - 0.14
-     - 1.78
+     - 1.08
+     - 0.71
+     - 0.60
+     - 0.07
      - extracted
    * - 20 fC gain error 2 us after 100 pC (%)
      - below 5
-     - 0.00
-     - 0.25
-     - 0.10
+     - 0.07
+     - 0.36
+     - 0.15
      - 0.00
      - 0.10
      - extracted
    * - The same, other polarity (%)
      - below 5
+     - 0.10
+     - 0.12
+     - 0.29
      - 0.01
-     - 0.05
-     - 0.18
-     - 0.00
-     - 0.38
+     - 0.39
      - extracted
    * - Supply power (mW)
      - below 23
@@ -287,19 +287,19 @@ that corner, and "RTL", "netlist" and "flow" refer to the control logic.
      - schematic
    * - Common-mode and servo phase margin (deg)
      - above 45
-     - 89.6
-     - 91.3
-     - 88.0
-     - 88.6
-     - 90.9
+     - 82.6
+     - 85.3
+     - 83.8
+     - 80.9
+     - 84.0
      - probe copy with extracted wiring
    * - Servo loop crossing (kHz)
      - 5 to 20
-     - 8.35
-     - 5.77
+     - 8.34
+     - 5.78
      - 5.84
-     - 12.53
-     - 6.17
+     - 12.50
+     - 6.16
      - probe copy with extracted wiring
    * - Bias start-up (us)
      - below 10
@@ -328,66 +328,66 @@ that corner, and "RTL", "netlist" and "flow" refer to the control logic.
    * - Supply rejection, 1 to 30 MHz (dB)
      - at least 0
      - 11.4
-     - 9.7
+     - 9.6
      - 10.5
      - 11.2
      - 11.0
      - extracted
    * - Model gain error at 20 fC (%)
      - below 5
-     - 2.07
-     - 2.16
-     - 2.75
-     - 1.41
+     - 2.08
+     - 2.17
+     - 2.76
+     - 1.42
      - 2.21
      - model against extracted
    * - Baseline 2 us after 100 pC (mV)
      - -10 to 10
-     - 0.12
-     - 1.24
-     - 1.10
-     - -0.26
-     - 0.40
+     - 0.41
+     - 3.28
+     - 3.10
+     - -0.33
+     - 1.23
      - extracted
    * - The same, other polarity (mV)
      - -10 to 10
-     - -0.21
-     - -0.13
-     - -0.02
-     - -0.14
-     - 1.11
+     - -2.03
+     - -2.37
+     - -3.71
+     - -0.09
+     - -2.43
      - extracted
    * - Hit edge shift 2 us after 100 pC (ns)
      - -1 to 1
-     - -0.014
-     - -0.112
-     - -0.089
-     - 0.009
-     - -0.047
+     - -0.031
+     - -0.265
+     - -0.240
+     - 0.012
+     - -0.108
      - extracted
    * - The same, other polarity (ns)
      - -1 to 1
-     - 0.010
-     - 0.008
-     - 0.009
-     - 0.004
-     - -0.068
+     - 0.118
+     - 0.181
+     - 0.283
+     - 0.001
+     - 0.199
      - extracted
    * - Baseline after ten 400 fC pulses (mV)
      - -10 to 10
-     - -0.92
-     - -0.59
-     - -0.68
-     - -1.42
-     - -0.70
+     - -0.25
+     - -0.22
+     - -0.24
+     - -0.25
+     - -0.32
      - extracted
    * - Hit edge shift after ten 400 fC pulses (ns)
      - -1 to 1
-     - 0.056
-     - 0.042
-     - 0.054
-     - 0.074
+     - 0.020
+     - 0.016
      - 0.019
+     - 0.017
+     - 0.040
      - extracted
    * - Baseline after a 400 kHz train of 20 to 80 fC (mV)
      - -10 to 10
@@ -395,31 +395,31 @@ that corner, and "RTL", "netlist" and "flow" refer to the control logic.
      - -0.15
      - -0.17
      - -0.17
-     - -0.90
+     - -0.22
      - extracted
    * - Hit edge shift after that train (ns)
      - -1 to 1
+     - 0.000
      - -0.004
-     - -0.008
-     - 0.024
-     - 0.004
-     - 0.029
+     - 0.019
+     - 0.007
+     - 0.040
      - extracted
    * - Baseline 20 us after power-up (mV)
      - -5 to 5
-     - 0.44
-     - 0.91
-     - 0.98
-     - 0.19
-     - 0.67
+     - -0.07
+     - 0.51
+     - 0.42
+     - -0.29
+     - 0.18
      - extracted
    * - Hit edge shift 20 us after power-up (ns)
      - -1 to 1
-     - -0.024
-     - -0.068
-     - -0.056
-     - -0.006
-     - -0.032
+     - 0.010
+     - -0.034
+     - -0.021
+     - 0.017
+     - 0.020
      - extracted
    * - No hit from 6 us after power-up, then a hit
      - 1
@@ -431,7 +431,7 @@ that corner, and "RTL", "netlist" and "flow" refer to the control logic.
      - extracted
    * - Baseline 50 us after power-up, 30 samples (mV)
      - -5 to 5
-     - -3.13 to 3.85
+     - -2.64 to 3.10
      -
      -
      -
@@ -439,7 +439,7 @@ that corner, and "RTL", "netlist" and "flow" refer to the control logic.
      - extracted
    * - Hit edge shift 50 us after power-up, 30 samples (ns)
      - -1 to 1
-     - -0.051 to 0.111
+     - -0.048 to 0.051
      -
      -
      -
@@ -447,23 +447,23 @@ that corner, and "RTL", "netlist" and "flow" refer to the control logic.
      - extracted
    * - Gain, 30 mismatch samples (mV/fC)
      - 6 to 10
-     - 7.85 to 8.51
+     - 7.87 to 8.56
      -
-     - 7.59 to 8.15
+     - 7.58 to 8.19
      -
-     - 7.50 to 8.03
+     - 7.48 to 8.07
      - extracted
    * - Gain, 30 mismatch samples at 1.98 V (mV/fC)
      - 6 to 10
      -
-     - 8.20 to 8.93
+     - 8.17 to 9.06
      -
      -
      -
      - extracted
    * - Gain sigma over mean, 30 samples (%)
      - at most 3
-     - 2.13
+     - 2.07
      -
      -
      -
@@ -472,7 +472,7 @@ that corner, and "RTL", "netlist" and "flow" refer to the control logic.
    * - The same at 1.98 V (%)
      - at most 3
      -
-     - 2.38
+     - 2.42
      -
      -
      -
@@ -483,15 +483,15 @@ that corner, and "RTL", "netlist" and "flow" refer to the control logic.
      -
      - 18.8 to 19.0
      -
-     - 19.0 to 19.3
+     - 19.0 to 19.2
      - extracted
    * - Shaper output offset sigma (mV)
      - below 5
-     - 1.71
+     - 1.57
      -
-     - 1.74
+     - 1.65
      -
-     - 1.78
+     - 1.70
      - extracted
    * - Hysteresis at code 15 (mV)
      - below 20
@@ -519,15 +519,15 @@ that corner, and "RTL", "netlist" and "flow" refer to the control logic.
      - schematic
    * - Stage-1 offset sigma, stretch (mV)
      - below 5
-     - 4.4
+     - 4.3
      -
      - 4.4
      -
-     - 4.2
+     - 4.1
      - extracted
    * - ENC at typical, stretch (e)
      - below 6000
-     - 5701
+     - 5699
      -
      -
      -
@@ -640,8 +640,8 @@ clocks related for the report only, is 0.70 ns at the slow corner and
 0.26 ns at the fast one.
 
 The drawn shaper has no DRC error in Magic's rules or the kit's KLayout
-deck, matches its LVS netlist and measures 647.8 by 426.2 um. Alone, its
-output offset sigma is 1.80 mV at tt (``signoff run signoff/shaper.toml``
+deck, matches its LVS netlist and measures 571.2 by 441.6 um. Alone, its
+output offset sigma is 1.72 mV at tt (``signoff run signoff/shaper.toml``
 in the same CI run).
 
 4.1 Output baseline
@@ -649,18 +649,36 @@ in the same CI run).
 
 The discriminator compares the absolute differential shaper output with
 its threshold, so the output's baseline enters every timing figure. The
-servo that holds the output offset integrates the output through a 1 us
-filter and trims the second stage. Its sense is held from the moment the
-output leaves a window of about 0.55 V differential at tt (0.39 V at
-ff_hot and 0.61 V at ss_cold, as the model bench fits it in ``signoff
-sim signoff/channel.toml model`` at the five corners at commit 93fdd03)
-until a timer of 6.0 to 11.7 us (same run) has run out after the output
-returns, and the trim pair
-compares the integrator with a static replica, so an overload leaves the
-baseline in place. The table below gives the baseline 5 ns before a 20 fC
+servo that holds the output offset integrates the output through a ladder
+of four 100 ns RC sections and a filter, 3.45 us from the output taps to
+its sense gates, and trims the second stage. Switches between the ladder
+and the filter open once the output leaves a window of about 0.55 V
+differential at tt (0.39 V at ff_hot and 0.61 V at ss_cold, as the model
+bench fits it in ``signoff sim signoff/channel.toml model`` at the five
+corners at commit 93fdd03), and stay open until a timer of 6.0 to 11.7 us
+(same run) has run out after the output returns. The window detector is
+slow near its threshold: after 80 fC at ff_hot the output leaves the
+window 13 ns after the charge and the switches open 84 ns after it (an
+ngspice run of the balance deck on the extracted shaper of commit
+2f76da4). The ladder passes the start of a pulse as the fourth power of
+time, so none of the pulse has reached the switches by then, and the
+filter holds the value it had before the pulse. The trim pair compares
+the integrator with a static replica, so an overload leaves the baseline
+in place.
+
+The balance bench integrates the output from 500 ns after an 80 fC charge
+to 40 us, past the longest hold and the servo's recovery, against a run
+without charge. Its tail is at most 1.08% of the positive lobe at the
+five corners (section 4), and at most 1.3 uV of the tail is left at
+40 us. Runs of the same deck at other charges, on the extracted shaper of
+commit 2f76da4, give at most 1.17% from 60 to 400 fC at ff_hot and
+ss_cold, 1.73% for 100 fC at ff_cold and 2.4% for 100 fC at tt, the charge
+whose peak lies nearest the window there.
+
+The table below gives the baseline 5 ns before a 20 fC
 probe and the shift of the probe's hit edge against an undisturbed hit,
 after each disturbance, at every corner (limits 10 mV and 1 ns, and 5 mV
-after power-up), from the CI run of commit 46f2185.
+after power-up), from the CI run of commit d41148d.
 
 .. list-table::
    :header-rows: 1
@@ -674,74 +692,74 @@ after power-up), from the CI run of commit 46f2185.
      - ff_hot
      - Bench
    * - 100 pC, probe 2 us later, baseline (mV)
-     - 0.12
-     - 1.24
-     - 1.10
-     - -0.26
-     - 0.40
+     - 0.41
+     - 3.28
+     - 3.10
+     - -0.33
+     - 1.23
      - overload
    * - 100 pC, probe 2 us later, shift (ns)
-     - -0.014
-     - -0.112
-     - -0.089
-     - 0.009
-     - -0.047
+     - -0.031
+     - -0.265
+     - -0.240
+     - 0.012
+     - -0.108
      - overload
    * - 100 pC of the other polarity, baseline (mV)
-     - -0.21
-     - -0.13
-     - -0.02
-     - -0.14
-     - 1.11
+     - -2.03
+     - -2.37
+     - -3.71
+     - -0.09
+     - -2.43
      - overload
    * - 100 pC of the other polarity, shift (ns)
-     - 0.010
-     - 0.008
-     - 0.009
-     - 0.004
-     - -0.068
+     - 0.118
+     - 0.181
+     - 0.283
+     - 0.001
+     - 0.199
      - overload
    * - Ten 400 fC pulses 2.5 us apart, baseline (mV)
-     - -0.92
-     - -0.59
-     - -0.68
-     - -1.42
-     - -0.70
+     - -0.25
+     - -0.22
+     - -0.24
+     - -0.25
+     - -0.32
      - train
    * - Ten 400 fC pulses 2.5 us apart, shift (ns)
-     - 0.056
-     - 0.042
-     - 0.054
-     - 0.074
+     - 0.020
+     - 0.016
      - 0.019
+     - 0.017
+     - 0.040
      - train
    * - 400 kHz train of 20 to 80 fC, baseline (mV)
      - -0.16
      - -0.15
      - -0.17
      - -0.17
-     - -0.90
+     - -0.22
      - train
    * - 400 kHz train of 20 to 80 fC, shift (ns)
+     - 0.000
      - -0.004
-     - -0.008
-     - 0.024
-     - 0.004
-     - 0.029
+     - 0.019
+     - 0.007
+     - 0.040
      - train
    * - Power-up, hit 20 us after the ramp, baseline (mV)
-     - 0.44
-     - 0.91
-     - 0.98
-     - 0.19
-     - 0.67
+     - -0.07
+     - 0.51
+     - 0.42
+     - -0.29
+     - 0.18
      - powerup
    * - Power-up, hit 20 us after the ramp, shift (ns)
-     - -0.024
-     - -0.068
-     - -0.056
-     - -0.006
-     - -0.032
+     - 0.010
+     - -0.034
+     - -0.021
+     - 0.017
+     - 0.020
      - powerup
 
 The power-up bench ramps the supply from 0 in 1 us with rst_n low and
@@ -751,17 +769,18 @@ hold stays asserted until its timer has run out after the reset, which
 covers the preamplifier's start-up. The channel is ready 18 us after rst_n
 rises: hit stays low from 6 us after the ramp, and the 20 fC hit 20 us
 after the ramp crosses on time at every corner. Over 30 mismatch samples
-at tt the baseline 50 us after the ramp is -3.13 to 3.85 mV and the
-shift -0.051 to 0.111 ns, because the servo then has removed the
+at tt the baseline 50 us after the ramp is -2.64 to 3.10 mV and the
+shift -0.048 to 0.051 ns, because the servo then has removed the
 shaper's own offset from the reference it started at. The integrator is
 reset by rst_n and not by a power-on detector of its own, so the board
 must hold rst_n low through the supply ramp. A power-up without that
 reset is not covered by the benches.
 
 The servo's loop crosses at 5.8 to 12.5 kHz at the five corners (loops
-bench, CI run of commit 46f2185) and 5.8 to 13.7 kHz over the crossing
-sweep (``make corners`` at the same commit). The gain's spread over
-mismatch is 2.13% of its mean at tt and 2.38% at ss, 1.98 V, -40 C (30
+bench, CI run of commit d41148d) and 5.78 to 13.6 kHz over the crossing
+sweep (``make corners`` at commit e421cec), leaving out the crossing whose
+operating point fell back. The gain's spread over
+mismatch is 2.07% of its mean at tt and 2.42% at ss, 1.98 V, -40 C (30
 samples, rows gain_uniformity and gain_uniformity_high), because the
 preamplifier's and the shaper's currents are mirrored through long
 devices from a reference of four diode units.
@@ -771,12 +790,20 @@ devices from a reference of four diode units.
 
 ``make corners`` runs the transistor rows at every combination of ss and
 ff, both supply ends, both temperature ends and both passive ends, and at
-sf and fs (doc/corners.rst, at commit 46f2185). One row misses there. The
-bipolar tail is 6.96% at ff, 1.62 V, -40 C, passives high, where an
-80 fC pulse trips the servo's hold, against at most 1.78% elsewhere.
-Over the sweep the servo crosses at 5.77 to 13.7 kHz, the baselines
-after overload, trains and power-up stay within 3.4 mV, the gain spans
-6.79 to 8.62 mV/fC and the supply rejection 3.2 to 13.6 dB.
+sf and fs (doc/corners.rst, at commit e421cec). Six figures miss there, at
+two crossings. The bipolar tail, integrated to 40 us, is 11.72% at ss,
+1.62 V, 105 C, passives low, where the first 500 ns after the charge
+leave a net positive area that the servo takes back later. That miss is
+not mended. At every other crossing the tail is at most 2.74%. At ss,
+1.98 V, -40 C, passives high, the overload and train decks fell back on
+ngspice's transient operating point under the partial nodeset of that
+commit, which left the hold asserted, and the baselines after overload
+and trains read -18.9 to -37.6 mV. The same decks run by hand there with the nodeset of
+commit d41148d converge and give baselines within 0.25 mV and edges
+within 0.021 ns. Over the other crossings
+the servo crosses at 5.78 to 13.6 kHz, the baselines after overload,
+trains and power-up stay within 3.7 mV, the gain spans 6.79 to
+8.62 mV/fC and the supply rejection 3.3 to 13.6 dB.
 
 5. Dead time
 ============
@@ -1047,18 +1074,27 @@ better at every corner. The worst figure at each corner is given below.
 
 The shaper is drawn with common-centroid input and triode pairs with
 dummies, interdigitated resistor pairs and MIM capacitors split in
-matched halves. The output servo, its hold logic and its timer are drawn
-in rows of their own, and its filter and trim pair sit in the third
-stage's row beside the nets they load, as does the window detector, so
-the outputs carry only 22 fF for it. The inputs inp and inn cross the
-stage-1 source nodes alike (21.3 fF from inp to s1n and 21.5 fF from inn
-to s1p in ``signoff extract`` at commit 26033d0, before the servo was
-redrawn). The capacitance-only extraction of ``make layout`` at commit
-46f2185 holds 106 capacitors. The other blocks are schematics.
+matched halves, the plates of the servo's ladder and filter capacitors
+swapped in each pair. The first resistor of the servo's ladder, its trim
+pair and the window detector sit in the third stage's row beside the nets
+they load. The rest of the ladder takes a row of its own. The hold
+switches, the second filter half, the filter capacitors and the sense
+pair share the next row, so the nodes that hold the servo's input run in
+no trunk, and the trunks of the hold's logic nets lie outermost, beyond
+the supply trunks. In ``signoff extract`` of commit 2f76da4 the outputs
+carry 8.5 fF (outp) and 27.1 fF (outn) of wiring to the
+servo's nets, 18.2 fF of it from outn to the ladder's first node, and the
+filter nodes fp and fn couple to the hold's logic nets within 0.02 fF of
+each other, except pwr, the latch released once after a reset (0.76 and
+8.87 fF). The inputs inp and inn cross the stage-1 source nodes alike
+(21.3 fF from inp to s1n and 21.5 fF from inn to s1p in ``signoff
+extract`` at commit 26033d0, before the servo was redrawn). The
+capacitance-only extraction of ``make layout`` at commit 2f76da4 holds
+120 capacitors. The other blocks are schematics.
 
 .. figure:: shaper_layout.png
 
-   The drawn shaper, 647.8 by 426.2 um (doc/shaper_layout.py).
+   The drawn shaper, 571.2 by 441.6 um (doc/shaper_layout.py).
 
 10. Model
 =========

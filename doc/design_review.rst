@@ -378,6 +378,13 @@ rows that now cover them are listed in the table below.
        low gm/I_D.
      - rows ``gain_uniformity`` and ``gain_uniformity_high`` on the
        mismatch runs
+   * - R33
+     - At ff_hot the hold rises after 80 fC's positive lobe; the tail to
+       40 us is 104%.
+     - serious
+     - RC ladder of four sections ahead of the hold switches; held nodes
+       without trunks.
+     - row ``balance``, to 40 us
 
 The zero-volt probes of the preamplifier and the bias cell carry
 lvs_ignore=short, so those cells can be drawn later. The preamplifier's

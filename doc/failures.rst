@@ -722,3 +722,21 @@ second filter half, the filter capacitors and the sense pair now share
 one row, so aq, bq, fp and fn need no trunk, and the logic nets take the
 outermost trunks beyond the supply trunks. The tail at ff_hot on the
 extracted shaper is then 0.53% (signoff sim at ff_hot).
+
+75. Operating point left in the hold by ngspice's fallback
+==========================================================
+
+In the CI run of 2f76da4 the pulse deck at tt, 1.98 V, -40 C failed
+Newton's method, gmin stepping and source stepping, and ngspice fell back
+on a transient operating point. That ramp trips the window detector and
+sets the timer, so the run started with the hold asserted and the timer
+at 0.84 V, the servo held throughout, an output offset of -37.8 mV and a
+gain of 8.24 instead of 8.42 mV/fC. The row was still met. A nodeset in
+frontend for ct, trip and pwr mended that deck but not a mismatch sample
+at ss_cold, 1.98 V, in the next CI run (-52.4 mV). The nodeset now gives
+every node of the hold logic its rest level, and both decks converge by
+stepping to an operating point with the servo running. The crossing sweep
+of e421cec, run before the wider nodeset, shows the same fallback in the
+overload and train decks at ss, 1.98 V, -40 C, passives high (baselines
+near -37 mV) and in the psrr deck at ss, 1.98 V, -40 C, passives low; the
+overload and train decks there converge with the wider nodeset.

@@ -17,14 +17,21 @@ transistor conductance shunts either (in stage 1 the input pair's 1/gm is
 still a third of the source resistor), and its pole is the drain resistor
 against gate, junction and wiring capacitance. The stage current is a fixed
 multiple of the bias reference at any supply. A slow differential servo
-senses the third stage's drain resistor taps through a 1 us filter and
-trims the second stage's outputs from an integrator, so the output offset
-is that of the servo's own sense pair. The trim pair compares the
+senses the third stage's drain resistor taps through a ladder of four
+100 ns RC sections and a filter, 3.45 us from the taps to the sense gates,
+and trims the second stage's outputs from an integrator, so the output
+offset is that of the servo's own sense pair. The trim pair compares the
 integrator with a static replica of the sense mirror, so the servo has no
 proportional path from the output. A window detector on the output opens
-switches ahead of the filter capacitors as soon as the output leaves about
-0.55 V differential at tt, and a timer keeps them open for 6 to 12 us
-after it returns (model bench fits at commit 93fdd03), so an overload's recovery never reaches the integrator. While
+switches between the ladder and the filter capacitors once the output
+leaves about 0.55 V differential at tt (84 ns after the charge for an
+80 fC pulse at ff_hot, whose output leaves the window 13 ns after it, in
+an ngspice run of the balance deck on the extracted shaper of commit
+2f76da4). The ladder passes the start of a pulse as the fourth power of
+time, so the switches open before any of the pulse reaches the filter,
+and the filter holds what it held before the pulse. A timer keeps them
+open for 6 to 12 us after the output returns (model bench fits at commit
+93fdd03), so an overload's recovery never reaches the integrator. While
 rst_n is low the integrator is held at its reference, and the hold covers
 the preamplifier's start-up after the reset. The shaper is drawn, and
 every row that contains it simulates its extracted netlist.
@@ -63,10 +70,8 @@ passives high), ss_hot (1.62 V, 105 C, passives high), ff_cold (1.98 V,
 peaking and hysteresis rows also run at 1.62 and 1.98 V and at -40 and
 105 C at each corner, and a range gives their spread there. Every figure
 comes from `signoff run signoff/channel.toml` in the CI run of commit
-46f2185 on a clean clone (21 min 33 s of wall time, beside `make
-corners`). The CI run of commit 58fa128, which adds the fifth planted
-fault and the baseline curve's deck to the same circuits, gave the same
-figures to the digits shown. The shaper is its extracted layout in every row that contains
+d41148d on a clean clone (49 min 59 s of wall time, beside `make
+corners`). The shaper is its extracted layout in every row that contains
 it, the loop rows take it as a probe copy of its schematic with the
 extracted wiring capacitance, and every other block is its schematic.
 The baseline rows give the differential output 5 ns before a 20 fC probe
@@ -75,48 +80,48 @@ held between the negative and the positive limit.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
-| Charge gain at 20 fC (mV/fC) | 6 to 10 | 7.19 to 8.42 | 7.26 to 8.57 | 7.26 to 8.57 | 7.00 to 8.20 | 7.42 to 8.62 | met |
+| Charge gain at 20 fC (mV/fC) | 6 to 10 | 7.19 to 8.42 | 7.25 to 8.56 | 7.25 to 8.56 | 7.00 to 8.20 | 7.40 to 8.62 | met |
 | Peaking time (ns) | 12 to 20 | 15.1 to 16.7 | 17.3 to 18.9 | 17.3 to 18.9 | 12.9 to 14.5 | 17.6 to 19.1 | met |
-| ENC, .noise estimate (e) | below 7000 | 5701 | 5707 | 6575 | 5001 | 6540 | met |
-| Time slew, 20 to 80 fC at 60 mV (ns) | below 5 | 3.25 | 4.01 | 4.05 | 2.67 | 3.97 | met |
-| Bipolar tail beyond 500 ns after 80 fC (%) | below 5 | 0.38 | 0.29 | 0.35 | 0.14 | 1.78 | met |
-| 20 fC gain error 2 us after 100 pC (%) | below 5 | 0.00 | 0.25 | 0.10 | 0.00 | 0.10 | met |
-| the same, other polarity (%) | below 5 | 0.01 | 0.05 | 0.18 | 0.00 | 0.38 | met |
+| ENC, .noise estimate (e) | below 7000 | 5699 | 5705 | 6573 | 5000 | 6537 | met |
+| Time slew, 20 to 80 fC at 60 mV (ns) | below 5 | 3.25 | 4.05 | 4.04 | 2.67 | 3.97 | met |
+| Bipolar tail beyond 500 ns after 80 fC (%) | below 5 | 0.14 | 1.08 | 0.71 | 0.60 | 0.07 | met |
+| 20 fC gain error 2 us after 100 pC (%) | below 5 | 0.07 | 0.36 | 0.15 | 0.00 | 0.10 | met |
+| the same, other polarity (%) | below 5 | 0.10 | 0.12 | 0.29 | 0.01 | 0.39 | met |
 | Supply power (mW) | below 23 | 20.7 |  |  |  |  | met |
 | Output pulses for one 20 fC hit | 1 | 1 |  |  |  |  | met |
 | Output width at setting 0 (periods) | 12 to 13 | 12.38 | 12.30 | 12.29 | 12.43 | 12.29 | met |
 | Preamplifier phase margin (deg) | above 45 | 85.9 | 88.2 | 88.4 | 84.5 | 91.9 | met |
-| Common-mode and servo phase margin (deg) | above 45 | 89.6 | 91.3 | 88.0 | 88.6 | 90.9 | met |
-| Servo loop crossing (kHz) | 5 to 20 | 8.35 | 5.77 | 5.84 | 12.53 | 6.17 | met |
+| Common-mode and servo phase margin (deg) | above 45 | 82.6 | 85.3 | 83.8 | 80.9 | 84.0 | met |
+| Servo loop crossing (kHz) | 5 to 20 | 8.34 | 5.78 | 5.84 | 12.50 | 6.16 | met |
 | Bias start-up (us) | below 10 | 1.9 | 3.9 | 2.9 | 1.0 | 2.8 | met |
 | Input clamp current, largest of four (uA) | below 0.1 | 7.9e-07 | 7.1e-07 | 1.4e-04 | 8.6e-07 | 3.6e-04 | met |
 | Input impedance at 10 MHz (Ohm) | 100 to 150 | 110 |  |  |  |  | met |
-| Supply rejection, 1 to 30 MHz (dB) | at least 0 | 11.4 | 9.7 | 10.5 | 11.2 | 11.0 | met |
-| Model gain error at 20 fC (%) | below 5 | 2.07 | 2.16 | 2.75 | 1.41 | 2.21 | met |
-| Baseline 2 us after 100 pC (mV) | -10 to 10 | 0.12 | 1.24 | 1.10 | -0.26 | 0.40 | met |
-| the same, other polarity (mV) | -10 to 10 | -0.21 | -0.13 | -0.02 | -0.14 | 1.11 | met |
-| Hit edge shift 2 us after 100 pC (ns) | -1 to 1 | -0.014 | -0.112 | -0.089 | 0.009 | -0.047 | met |
-| the same, other polarity (ns) | -1 to 1 | 0.010 | 0.008 | 0.009 | 0.004 | -0.068 | met |
-| Baseline after ten 400 fC pulses (mV) | -10 to 10 | -0.92 | -0.59 | -0.68 | -1.42 | -0.70 | met |
-| Hit edge shift after ten 400 fC pulses (ns) | -1 to 1 | 0.056 | 0.042 | 0.054 | 0.074 | 0.019 | met |
-| Baseline after a 400 kHz train of 20 to 80 fC (mV) | -10 to 10 | -0.16 | -0.15 | -0.17 | -0.17 | -0.90 | met |
-| Hit edge shift after that train (ns) | -1 to 1 | -0.004 | -0.008 | 0.024 | 0.004 | 0.029 | met |
-| Baseline 20 us after power-up (mV) | -5 to 5 | 0.44 | 0.91 | 0.98 | 0.19 | 0.67 | met |
-| Hit edge shift 20 us after power-up (ns) | -1 to 1 | -0.024 | -0.068 | -0.056 | -0.006 | -0.032 | met |
+| Supply rejection, 1 to 30 MHz (dB) | at least 0 | 11.4 | 9.6 | 10.5 | 11.2 | 11.0 | met |
+| Model gain error at 20 fC (%) | below 5 | 2.08 | 2.17 | 2.76 | 1.42 | 2.21 | met |
+| Baseline 2 us after 100 pC (mV) | -10 to 10 | 0.41 | 3.28 | 3.10 | -0.33 | 1.23 | met |
+| the same, other polarity (mV) | -10 to 10 | -2.03 | -2.37 | -3.71 | -0.09 | -2.43 | met |
+| Hit edge shift 2 us after 100 pC (ns) | -1 to 1 | -0.031 | -0.265 | -0.240 | 0.012 | -0.108 | met |
+| the same, other polarity (ns) | -1 to 1 | 0.118 | 0.181 | 0.283 | 0.001 | 0.199 | met |
+| Baseline after ten 400 fC pulses (mV) | -10 to 10 | -0.25 | -0.22 | -0.24 | -0.25 | -0.32 | met |
+| Hit edge shift after ten 400 fC pulses (ns) | -1 to 1 | 0.020 | 0.016 | 0.019 | 0.017 | 0.040 | met |
+| Baseline after a 400 kHz train of 20 to 80 fC (mV) | -10 to 10 | -0.16 | -0.15 | -0.17 | -0.17 | -0.22 | met |
+| Hit edge shift after that train (ns) | -1 to 1 | 0.000 | -0.004 | 0.019 | 0.007 | 0.040 | met |
+| Baseline 20 us after power-up (mV) | -5 to 5 | -0.07 | 0.51 | 0.42 | -0.29 | 0.18 | met |
+| Hit edge shift 20 us after power-up (ns) | -1 to 1 | 0.010 | -0.034 | -0.021 | 0.017 | 0.020 | met |
 | No hit from 6 us after power-up, then a hit | 1 | 1 | 1 | 1 | 1 | 1 | met |
-| Baseline 50 us after power-up, 30 samples (mV) | -5 to 5 | -3.13 to 3.85 |  |  |  |  | met |
-| Hit edge shift 50 us after power-up, 30 samples (ns) | -1 to 1 | -0.051 to 0.111 |  |  |  |  | met |
-| Gain, 30 mismatch samples (mV/fC) | 6 to 10 | 7.85 to 8.51 |  | 7.59 to 8.15 |  | 7.50 to 8.03 | met |
-| Gain, 30 mismatch samples at 1.98 V (mV/fC) | 6 to 10 |  | 8.20 to 8.93 |  |  |  | met |
-| Gain sigma over mean, 30 samples (%) | at most 3 | 2.13 |  |  |  |  | met |
-| the same at 1.98 V (%) | at most 3 |  | 2.38 |  |  |  | met |
-| Peaking, 30 mismatch samples (ns) | 12 to 20 | 15.5 to 15.7 |  | 18.8 to 19.0 |  | 19.0 to 19.3 | met |
-| Shaper output offset sigma (mV) | below 5 | 1.71 |  | 1.74 |  | 1.78 | met |
+| Baseline 50 us after power-up, 30 samples (mV) | -5 to 5 | -2.64 to 3.10 |  |  |  |  | met |
+| Hit edge shift 50 us after power-up, 30 samples (ns) | -1 to 1 | -0.048 to 0.051 |  |  |  |  | met |
+| Gain, 30 mismatch samples (mV/fC) | 6 to 10 | 7.87 to 8.56 |  | 7.58 to 8.19 |  | 7.48 to 8.07 | met |
+| Gain, 30 mismatch samples at 1.98 V (mV/fC) | 6 to 10 |  | 8.17 to 9.06 |  |  |  | met |
+| Gain sigma over mean, 30 samples (%) | at most 3 | 2.07 |  |  |  |  | met |
+| the same at 1.98 V (%) | at most 3 |  | 2.42 |  |  |  | met |
+| Peaking, 30 mismatch samples (ns) | 12 to 20 | 15.5 to 15.7 |  | 18.8 to 19.0 |  | 19.0 to 19.2 | met |
+| Shaper output offset sigma (mV) | below 5 | 1.57 |  | 1.65 |  | 1.70 | met |
 | Hysteresis at code 15 (mV) | below 20 | 14.0 to 16.7 | 13.8 to 16.1 | 13.8 to 16.1 | 14.1 to 17.6 | 15.1 to 17.4 | met |
 | Hysteresis at code 0 (mV) | below 1 | 0.25 to 0.40 | 0.28 to 0.43 | 0.28 to 0.43 | 0.21 to 0.33 | 0.24 to 0.31 | met |
 | Hysteresis rising from code 0 to 4 to 15 | 1 | 1 | 1 | 1 | 1 | 1 | met |
-| Stage-1 offset sigma, stretch (mV) | below 5 | 4.4 |  | 4.4 |  | 4.2 | met |
-| ENC at typical, stretch (e) | below 6000 | 5701 |  |  |  |  | met |
+| Stage-1 offset sigma, stretch (mV) | below 5 | 4.3 |  | 4.4 |  | 4.1 | met |
+| ENC at typical, stretch (e) | below 6000 | 5699 |  |  |  |  | met |
 | Discriminator offset sigma, stretch (mV) | below 4 | 1.76 |  |  |  |  | met |
 | Logic bench, failed checks | 0 | 0 |  |  |  |  | met |
 | Dead-time settings met | 8 | 8 |  |  |  |  | met |
@@ -141,10 +146,10 @@ the curves.
 The drawn shaper is judged alone by `signoff run signoff/shaper.toml` in the
 same CI run, which ends in SIGNOFF PASS. It has no DRC error in Magic's
 rules or the kit's KLayout deck, it matches its LVS netlist, and it
-measures 647.8 by 426.2 um (276,100 um2), with 106 extracted capacitors
-(`make layout` at commit 46f2185). Its one row, the
+measures 571.2 by 441.6 um (252,260 um2), with 120 extracted capacitors
+(`make layout` at commit 2f76da4). Its one row, the
 output offset sigma driven through the preamplifier's output impedance and
-loaded by the discriminator's input, is 1.80 mV at tt against the 5 mV
+loaded by the discriminator's input, is 1.72 mV at tt against the 5 mV
 budget of the architecture.
 
 ![Drawn shaper](doc/shaper_layout.png)
@@ -166,22 +171,29 @@ array, which are not built yet, with their locked rows.
 
 The crossing sweep over every combination of process, supply, temperature
 and passives is recorded in `doc/corners.rst`, misses included (`make
-corners SWEEP_JOBS=3` at commit 46f2185, 3081 s of wall time beside two
-CI runs and `make rate`). Over its 23 corners one row misses. The
-bipolar tail is 6.96% at ff, 1.62 V, -40 C, passives high, where the
-servo's window is lowest and an 80 fC pulse trips its hold (failure note
-73). The misses of failure notes 51 and 52 are mended: the tail at ss,
-1.62 V, 105 C, passives low is within its limit and the servo crosses
-there at 13.7 kHz, and the overload error of the other polarity is at
-most 0.38%. Over the sweep the servo crosses at 5.77 to 13.7 kHz, the
-baseline after 100 pC of either polarity stays within 3.4 mV and the
-probe's edge within 0.22 ns, the baselines after the trains and after
-power-up within 2.1 and 1.0 mV, and the gain spans 6.79 to 8.62 mV/fC,
-the ENC 5001 to 6575 e, the supply rejection 3.2 to 13.6 dB and the input
-impedance at 10 MHz 90 to 151 Ohm. The preamplifier's load cascode M7 at
-ss, 1.62 V, 105 C, passives low sits 36 mV inside triode by its BSIM
-saturation voltage (an operating point printed from the pulse deck at
-commit f60b0ef, which no bench prints), and no row misses there. The
+corners SWEEP_JOBS=4` at commit e421cec, 6514 s of wall time beside two
+CI runs). Over its 23 corners six figures miss, at two crossings. The
+bipolar tail, integrated to 40 us, is 11.72% at ss, 1.62 V, 105 C,
+passives low, where the first 500 ns after the charge leave a net
+positive area that the servo takes back later; that miss is not mended.
+Elsewhere the tail is at most 2.74% (0.51% at ff, 1.98 V, 105 C, passives
+high). At ss, 1.98 V, -40 C, passives high, the overload and train decks
+fell back on ngspice's transient operating point under the partial
+nodeset of e421cec, which left the hold asserted, so the baselines after
+100 pC of either polarity and after the trains read -37.3, -37.6, -37.1
+and -18.9 mV and the rate train's edge -1.31 ns. The same two decks run by hand there with the
+nodeset of d41148d converge by source stepping and give 0.24 and
+-0.03 mV after 100 pC, -0.25 and -0.15 mV after the trains, and edges
+within 0.021 ns. The psrr deck at ss, 1.98 V, -40 C, passives low fell
+back in the same way, and its figure is inside the span given below. Over
+the other crossings the servo crosses at 5.78 to 13.6 kHz, the baseline after
+100 pC of either polarity stays within 3.7 mV and the probe's edge within
+0.28 ns, the baselines after the trains and after power-up within 0.48
+and 0.51 mV, and the gain spans 6.79 to 8.62 mV/fC, the ENC 5000 to
+6573 e and the supply rejection 3.3 to 13.6 dB. The preamplifier's load
+cascode M7 at ss, 1.62 V, 105 C, passives low sits 36 mV inside triode
+by its BSIM saturation voltage (an operating point printed from the
+pulse deck at commit f60b0ef, which no bench prints). The
 attempts on gain, ENC and the output offset are recorded in
 `doc/attempts/`.
 
@@ -283,11 +295,14 @@ is signed off. SIGNOFF OPEN means that everything that failed stands in
 
 ## 5. Run times
 
-The whole of `.ci/run` took 19 min 56 s of wall time on a clean clone of
-commit 58fa128 on this 8-core machine, beside `make corners` (three runs
-at a time) and `make rate` (four), and 21 min 33 s on commit 46f2185
-beside `make corners` alone. Its CPU time was not measured in these
-runs. The 30 mismatch samples of the power-up bench took about 17 min of
+The whole of `.ci/run` took 29 min 50 s of wall time on a clean clone of
+commit 2f76da4 on this 8-core machine with nothing else running (193 min
+of user CPU time), where the balance deck still stepped at up to 5 ns,
+49 min 59 s on commit d41148d beside `make corners` (four runs at a time), and
+48 min 21 s on commit e421cec beside the same sweep. At 2f76da4 the
+channel's spec rows took 1404 s of the 29 min 50 s. The balance deck
+takes 51 s at ff_hot and 53 s at ss_cold with its 10 ns steps (the CI
+decks of 2f76da4 run by hand, two at a time on an idle machine). The 30 mismatch samples of the power-up bench took about 17 min of
 CPU time, 33 s a sample, in a `signoff sim` of that bench at tt at commit
 2503628, and the overload, train and power-up benches took 51, 40 and
 24 s of wall time at ss_cold, each alone, in `signoff sim` runs at commit
@@ -304,7 +319,7 @@ clone except where a commit is named.
 | make flow | 64 s | two cores |
 | make rate | 44 min 50 s | at 374578e, four runs at a time, 2000 hits a setting, beside make corners and a CI run |
 | make plots | 5 min 20 s | at 5126623, three runs at a time, beside make corners |
-| make corners SWEEP_JOBS=3 | 51 min 21 s | at 46f2185, three runs at a time, 23 corners of ten benches, beside two CI runs and make rate |
+| make corners SWEEP_JOBS=4 | 108 min 34 s | at e421cec, four runs at a time, 23 corners of ten benches, beside two CI runs |
 
 ## 6. Files
 

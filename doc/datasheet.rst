@@ -184,6 +184,8 @@ clean clone. The source column says what was simulated. "Extracted" means
 transistors with the shaper as its extracted layout and the other analog
 blocks as their schematics. "Model" means the real-number model fitted at
 that corner, and "RTL", "netlist" and "flow" refer to the control logic.
+Peaking time is measured from the centre of the charge pulse, 1 ns after
+its start, to the peak of the differential output.
 
 .. list-table::
    :header-rows: 1
@@ -775,6 +777,14 @@ shaper's own offset from the reference it started at. The integrator is
 reset by rst_n and not by a power-on detector of its own, so the board
 must hold rst_n low through the supply ramp. A power-up without that
 reset is not covered by the benches.
+
+At the fs corner at 105 C the window detector's trip node leaks high, so
+the hold is never released after a reset and the servo does not act.
+This case fails. In the power-up deck at fs, 1.62 V, 105 C, passives
+typical (``signoff sim corners/sweep.toml powerup`` at commit d41148d),
+trip sits at 1.34 V
+and hold and pwr are still high 50 us after the ramp. The output then
+keeps the shaper's own offset, which the servo would otherwise remove.
 
 The servo's loop crosses at 5.8 to 12.5 kHz at the five corners (loops
 bench, CI run of commit d41148d) and 5.78 to 13.6 kHz over the crossing
